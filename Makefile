@@ -1,0 +1,53 @@
+# WOLT library build. `make` builds the library, `make check` adds the tests and sign-off.
+
+PYTHON ?= python3
+VENV := build/venv
+WOLT := $(VENV)/bin/wolt
+CELLS := inv_1 nand2_1
+NAMES := $(addprefix wolt_,$(CELLS))
+TIMED := scripts/timed
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all library install cells extract views test signoff check clean
+
+all: library views
+
+# The checks never copy views, so that a stale committed view fails [[rebuilt]].
+library: cells extract
+
+# INSTALL
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+install: $(VENV)/.installed
+
+# CELLS
+cells: install
+	$(TIMED) build $(WOLT) build $(CELLS)
+
+extract: cells
+	$(TIMED) extract signoff extract signoff/wolt.toml $(NAMES)
+
+# COMMITTED VIEWS
+views: cells
+	mkdir -p cdl lef verilog
+	for cell in $(NAMES); do \
+	  cp build/cdl/$$cell.cdl cdl/ && cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/ || exit 1; \
+	done
+
+# CHECKS
+test: install
+	$(TIMED) pytest $(VENV)/bin/python -m pytest -q tests
+
+signoff: library
+	$(TIMED) signoff signoff run signoff/wolt.toml
+
+check: library test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+import pytest
+
+from wolt import cli, library
+
+
+def test_unknown_cell_names_the_valid_ones(tmp_path, capsys):
+    assert cli.main(["build", "xor2_1", "--out", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert "unknown cell 'xor2_1'" in error and "nand2_1" in error
+    assert not any(tmp_path.iterdir())
+
+
+def test_one_bad_name_writes_nothing(tmp_path):
+    assert cli.main(["build", "inv_1", "xor2_1", "--out", str(tmp_path)]) == 2
+    assert not any(tmp_path.iterdir())
+
+
+def test_cell_not_built_yet_is_refused(tmp_path, capsys):
+    assert cli.main(["build", "dfrbp_1", "--out", str(tmp_path)]) == 2
+    assert "not built yet" in capsys.readouterr().err
+
+
+def test_full_names_are_accepted():
+    assert [cell.short for cell in library.lookup(["wolt_inv_1", "nand2_1"])] == ["inv_1", "nand2_1"]
+
+
+def test_no_names_take_every_built_cell():
+    assert [cell.short for cell in library.lookup([])] == list(library.BUILT)
+
+
+def test_missing_template_is_a_clear_error(tmp_path, capsys):
+    assert cli.main(["build", "inv_1", "--template", str(tmp_path / "none.yaml"), "--out", str(tmp_path)]) == 2
+    assert "sweep-ratio" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["sweep-ratio", "build", "char", "effort", "chain", "block"])
+def test_every_command_has_help(command, capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        cli.main([command, "--help"])
+    assert exit_info.value.code == 0
+    assert "usage" in capsys.readouterr().out

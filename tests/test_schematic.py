@@ -1,0 +1,55 @@
+import re
+
+import pytest
+
+from wolt import schematic, sizing
+from wolt.library import CELLS
+
+
+def _devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("M")]
+
+
+@pytest.mark.parametrize("short", ["inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1"])
+def test_widths_follow_sizing(short, template):
+    widths = sizing.widths(short, template)
+    text = schematic.cdl(short, template)
+    assert text.startswith(f".SUBCKT {CELLS[short].name} {' '.join(CELLS[short].ports)}\n")
+    totals = {}
+    for transistor in schematic.NETLISTS[short]:
+        found = [d for d in _devices(text) if re.fullmatch(transistor.name + r"(_\d+)?", d[0])]
+        width = sum(float(d[7].removeprefix("w=").removesuffix("u")) for d in found)
+        totals[transistor.name] = width
+        assert width == pytest.approx(widths[transistor.role].total, abs=1e-4)
+
+
+def test_wide_device_is_split_into_equal_fingers(template):
+    width = sizing.device("p", 2.0)
+    assert (width.fingers, width.finger) == (2, 1.0)
+    width = sizing.device("p", sizing.MAX_FINGER["p"])
+    assert width.fingers == 1
+    width = sizing.device("p", sizing.MAX_FINGER["p"] + 0.005)
+    assert width.fingers == 2
+
+
+def test_width_under_the_model_range_fails():
+    with pytest.raises(ValueError, match="under the model"):
+        sizing.device("n", 0.10)
+
+
+def test_nand2_stack_is_kn2_wider_than_the_inverter(template):
+    inverter = sizing.widths("inv_1", template)
+    nand = sizing.widths("nand2_1", template)
+    assert nand["n"].total == pytest.approx(template.kn2 * inverter["n"].total, abs=0.006)
+    assert nand["p"].total == pytest.approx(inverter["p"].total, abs=1e-6)
+
+
+def test_spice_view_uses_subcircuit_devices(template):
+    text = schematic.spice("nand2_1", template, name="dut")
+    assert text.startswith(".subckt dut Y A B VDD VSS")
+    assert all(line.startswith("X") for line in text.splitlines()[1:-2])
+
+
+def test_cell_without_netlist_fails(template):
+    with pytest.raises(KeyError):
+        schematic.cdl("dfrbp_1", template)

@@ -1,0 +1,36 @@
+import pytest
+
+from wolt import template
+
+
+def test_committed_template_loads():
+    chosen = template.load()
+    assert 1.0 <= chosen.s <= 3.0
+    assert chosen.wn_um > 0
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(template.TemplateError, match="missing"):
+        template.load(tmp_path / "template.yaml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("s: [2.0\n", "not valid YAML"),
+    ("- 1\n- 2\n", "mapping"),
+    ("s: 2.0\nkn2: 2.0\n", "lacks"),
+    ("s: two\nkn2: 2\nkp2: 2\nwn_um: 0.45\nl_um: 0.13\ns_bal: {}\nsupplies: {}\n", "positive number"),
+    ("s: -1\nkn2: 2\nkp2: 2\nwn_um: 0.45\nl_um: 0.13\ns_bal: {}\nsupplies: {}\n", "positive number"),
+    ("s: 2\nkn2: 2\nkp2: 2\nwn_um: 0.45\nl_um: 0.13\ns_bal: {}\nsupplies: {}\nratio: 3\n", "unknown keys"),
+])
+def test_garbled_template_fails(tmp_path, text, message):
+    path = tmp_path / "template.yaml"
+    path.write_text(text)
+    with pytest.raises(template.TemplateError, match=message):
+        template.load(path)
+
+
+def test_save_and_load_round_trip(tmp_path):
+    chosen = template.Template(s=2.1, kn2=1.9, kp2=2.05, wn_um=0.45, s_bal={"vdd": 1.5}, supplies={"vdd": 1.2})
+    path = tmp_path / "template.yaml"
+    template.save(chosen, path, header="# test\n")
+    assert template.load(path) == chosen

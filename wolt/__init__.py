@@ -1,0 +1,3 @@
+"""WOLT: rise/fall balanced standard cells for IHP SG13G2."""
+
+__version__ = "0.1.0"

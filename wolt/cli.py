@@ -1,0 +1,91 @@
+import argparse
+import os
+import shlex
+import sys
+import time
+from pathlib import Path
+
+from . import kit, library, template
+from .kit import KitError
+from .library import CellError
+from .template import TemplateError
+
+BUILD = Path("build")
+
+
+def _cells(names):
+    return library.lookup(names)
+
+
+# SWEEP-RATIO
+def sweep_ratio(args):
+    from . import sweep
+
+    start = time.monotonic()
+    chosen = sweep.run(vdd=args.vdd, vdd_low=args.vdd_low, wn_um=args.wn, jobs=args.jobs)
+    command = "wolt sweep-ratio " + " ".join(shlex.quote(word) for word in sys.argv[2:])
+    sweep.write(chosen, Path(args.out), command.strip())
+    print(f"wrote {args.out} in {time.monotonic() - start:.0f} s")
+    return 1 if chosen.misses else 0
+
+
+# BUILD
+def build(args):
+    cells = _cells(args.cells)
+    chosen = template.load(Path(args.template))
+
+    from . import schematic
+    from .views import gds, lef, verilog
+
+    out = Path(args.out)
+    for cell in cells:
+        gds_path = gds.write(cell.short, chosen, out / "gds")
+        schematic.write([cell.short], chosen, out / "cdl")
+        lef.write(cell.short, out / "gds", out / "lef")
+        verilog.write(cell.short, out / "verilog")
+        print(f"{cell.name}: {gds_path}")
+    return 0
+
+
+def not_yet(args):
+    print(f"wolt {args.command}: not built yet; signoff/pending lists it", file=sys.stderr)
+    return 2
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="wolt", description="WOLT cell library for IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    sweep = commands.add_parser("sweep-ratio", help="choose s, kn2 and kp2 and write spec/template.yaml")
+    sweep.add_argument("--vdd", type=float, default=1.2, help="nominal supply (V)")
+    sweep.add_argument("--vdd-low", type=float, default=0.45, help="near-threshold supply (V)")
+    sweep.add_argument("--wn", type=float, default=0.45, help="unit NMOS width (um)")
+    sweep.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1), help="ngspice workers")
+    sweep.add_argument("--out", default=str(template.PATH), help="template to write")
+    sweep.set_defaults(run=sweep_ratio)
+
+    make = commands.add_parser("build", help="layout, schematic, LEF and Verilog of cells")
+    make.add_argument("cells", nargs="*", help="cells (default: every built cell)")
+    make.add_argument("--template", default=str(template.PATH))
+    make.add_argument("--out", default=str(BUILD))
+    make.set_defaults(run=build)
+
+    for name, text in (("char", "characterise cells into Liberty"), ("effort", "logical effort of cells"),
+                       ("chain", "size an inverter chain"), ("block", "place and route the demonstration block")):
+        later = commands.add_parser(name, help=f"{text} (not built yet)")
+        later.add_argument("rest", nargs=argparse.REMAINDER)
+        later.set_defaults(run=not_yet)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args)
+    except (KitError, CellError, TemplateError) as error:
+        print(f"wolt: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

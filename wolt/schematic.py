@@ -1,0 +1,125 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit, sizing
+from .library import CELLS, PREFIX
+from .template import Template
+
+# Diffusion of a contacted source or drain (Cnt.c + Cnt.a + Cnt.f) and of a
+# shared, uncontacted node between two gates (Gat.b), in um. Only the ngspice
+# view carries these areas, so that a schematic-level sweep sees junction load.
+CONTACTED = 0.34
+SHARED = 0.18
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    role: str  # sizing role; its first letter is the kind
+
+
+# NETLISTS
+# Each stack is listed from the output towards the rail.
+NETLISTS = {
+    "inv_1": (
+        Transistor("MN0", "Y", "A", "VSS", "VSS", "n"),
+        Transistor("MP0", "Y", "A", "VDD", "VDD", "p"),
+    ),
+    "nand2_1": (
+        Transistor("MN0", "Y", "A", "n0", "VSS", "n"),
+        Transistor("MN1", "n0", "B", "VSS", "VSS", "n"),
+        Transistor("MP0", "Y", "A", "VDD", "VDD", "p"),
+        Transistor("MP1", "Y", "B", "VDD", "VDD", "p"),
+    ),
+    "nor2_1": (
+        Transistor("MN0", "Y", "A", "VSS", "VSS", "n"),
+        Transistor("MN1", "Y", "B", "VSS", "VSS", "n"),
+        Transistor("MP0", "Y", "B", "p0", "VDD", "p"),
+        Transistor("MP1", "p0", "A", "VDD", "VDD", "p"),
+    ),
+    "aoi21_1": (
+        Transistor("MN0", "Y", "A1", "n0", "VSS", "nA"),
+        Transistor("MN1", "n0", "A2", "VSS", "VSS", "nA"),
+        Transistor("MN2", "Y", "B1", "VSS", "VSS", "nB"),
+        Transistor("MP0", "Y", "B1", "p0", "VDD", "p"),
+        Transistor("MP1", "p0", "A1", "VDD", "VDD", "p"),
+        Transistor("MP2", "p0", "A2", "VDD", "VDD", "p"),
+    ),
+    "oai21_1": (
+        Transistor("MN0", "Y", "B1", "n0", "VSS", "nA"),
+        Transistor("MN1", "n0", "A1", "VSS", "VSS", "nA"),
+        Transistor("MN2", "n0", "A2", "VSS", "VSS", "nA"),
+        Transistor("MP0", "Y", "A1", "p0", "VDD", "pA"),
+        Transistor("MP1", "p0", "A2", "VDD", "VDD", "pA"),
+        Transistor("MP2", "Y", "B1", "VDD", "VDD", "pB"),
+    ),
+}
+NETLISTS["inv_4"] = NETLISTS["inv_1"]
+
+
+def has_netlist(short: str) -> bool:
+    return short in NETLISTS
+
+
+def _devices(short, template, **overrides):
+    if short not in NETLISTS:
+        raise KeyError(f"{PREFIX}{short} has no schematic yet")
+    sizes = sizing.widths(short, template, **overrides)
+    for transistor in NETLISTS[short]:
+        width = sizes[transistor.role]
+        for finger in range(width.fingers):
+            suffix = f"_{finger}" if width.fingers > 1 else ""
+            yield transistor, transistor.name + suffix, width.finger
+
+
+def _model(role: str) -> str:
+    return kit.NMOS if role[0] == "n" else kit.PMOS
+
+
+def _um(value: float) -> str:
+    return f"{value:.3f}u"
+
+
+def cdl(short: str, template: Template) -> str:
+    """The cell's transistor netlist for LVS, as CDL."""
+    cell = CELLS[short]
+    lines = [
+        f".SUBCKT {cell.name} {' '.join(cell.ports)}",
+        "*.PININFO " + " ".join([f"{p}:I" for p in cell.inputs] + [f"{p}:O" for p in cell.outputs] + ["VDD:B", "VSS:B"]),
+    ]
+    for transistor, name, width in _devices(short, template):
+        lines.append(f"{name} {transistor.drain} {transistor.gate} {transistor.source} {transistor.bulk} "
+                     f"{_model(transistor.role)} m=1 w={_um(width)} l={_um(template.l_um)} ng=1")
+    lines += [".ENDS", ""]
+    return "\n".join(lines)
+
+
+def spice(short: str, template: Template, name: str | None = None, **overrides) -> str:
+    """The same netlist as an ngspice subcircuit, with estimated junction areas."""
+    cell = CELLS[short]
+    shared_nodes = {t.source for t in NETLISTS[short]} - {"VDD", "VSS"} - set(cell.ports)
+    lines = [f".subckt {name or cell.name} {' '.join(cell.ports)}"]
+    for transistor, device_name, width in _devices(short, template, **overrides):
+        geometry = []
+        for side, node in (("d", transistor.drain), ("s", transistor.source)):
+            length = SHARED if node in shared_nodes else CONTACTED
+            geometry.append(f"a{side}={width * length:.4g}p p{side}={2 * (width + length):.4g}u")
+        lines.append(f"X{device_name} {transistor.drain} {transistor.gate} {transistor.source} {transistor.bulk} "
+                     f"{_model(transistor.role)} w={_um(width)} l={_um(template.l_um)} ng=1 " + " ".join(geometry))
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def write(shorts, template: Template, folder: Path) -> list[Path]:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for short in shorts:
+        path = folder / f"{PREFIX}{short}.cdl"
+        path.write_text(cdl(short, template))
+        written.append(path)
+    return written

@@ -1,0 +1,49 @@
+import math
+from dataclasses import dataclass
+
+from . import kit
+from .template import Template
+
+# Widest single finger that the row template holds between the taps and the
+# gate-contact channel. The layout and the schematic both split wider devices.
+MAX_FINGER = {"n": 1.00, "p": 1.30}
+MIN_WIDTH = 0.15  # um, smallest width of the lv models
+
+
+@dataclass(frozen=True)
+class Width:
+    kind: str  # "n" or "p"
+    fingers: int
+    finger: float  # um, snapped to the grid
+
+    @property
+    def total(self) -> float:
+        return round(self.fingers * self.finger, 4)
+
+
+def device(kind: str, width_um: float) -> Width:
+    if width_um < MIN_WIDTH:
+        raise ValueError(f"{kind}MOS width {width_um:.3f} um is under the model's {MIN_WIDTH} um")
+    fingers = max(1, math.ceil(round(width_um / MAX_FINGER[kind], 6)))
+    return Width(kind, fingers, kit.snap(width_um / fingers))
+
+
+def widths(cell: str, template: Template, s: float | None = None, kn2: float | None = None,
+           kp2: float | None = None, wn: float | None = None) -> dict[str, Width]:
+    """Device widths of a cell by role; the keyword values override the template's (for the sweep)."""
+    s = template.s if s is None else s
+    kn2 = template.kn2 if kn2 is None else kn2
+    kp2 = template.kp2 if kp2 is None else kp2
+    wn = template.wn_um if wn is None else wn
+    wp = s * wn
+    table = {
+        "inv_1": {"n": wn, "p": wp},
+        "inv_4": {"n": 4 * wn, "p": 4 * wp},
+        "nand2_1": {"n": kn2 * wn, "p": wp},
+        "nor2_1": {"n": wn, "p": kp2 * wp},
+        "aoi21_1": {"nA": kn2 * wn, "nB": wn, "p": kp2 * wp},
+        "oai21_1": {"nA": kn2 * wn, "pA": kp2 * wp, "pB": wp},
+    }
+    if cell not in table:
+        raise KeyError(f"no sizing rule for {cell}")
+    return {role: device(role[0], value) for role, value in table[cell].items()}

@@ -1,0 +1,108 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+from ..library import CELLS
+
+POWER = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class ViewError(Exception):
+    pass
+
+
+def _region(cell, layout, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name))))
+
+
+def _labels(cell, layout):
+    labels = {}
+    for shape in cell.shapes(layout.layer(*kit.layer("Metal1.text"))).each():
+        if shape.is_text():
+            labels.setdefault(shape.text_string, []).append(shape.text.trans.disp)
+    return labels
+
+
+def _rects(region, dbu):
+    rows = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if db.Polygon(box).area() != piece.area():
+                raise ViewError(f"Metal1 shape {polygon} is not rectilinear")
+            rows.append(box.to_dtype(dbu))
+    return sorted(rows, key=lambda box: (box.bottom, box.left))
+
+
+def abstract(gds: Path) -> str:
+    """The LEF macro of one cell, read from its GDS."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise ViewError(f"missing layout {gds}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    name = gds.stem
+    if not layout.has_cell(name):
+        raise ViewError(f"{gds} has no top cell {name}")
+    cell = layout.cell(name)
+    short = name.removeprefix("wolt_")
+    if short not in CELLS:
+        raise ViewError(f"{name} is not a cell of the library")
+    ports = CELLS[short]
+
+    boundary = _region(cell, layout, "prBoundary.boundary").bbox().to_dtype(layout.dbu)
+    if boundary.empty():
+        raise ViewError(f"{name} has no prBoundary")
+    metal = _region(cell, layout, "Metal1").merged()
+    pins = _region(cell, layout, "Metal1.pin").merged()
+    labels = _labels(cell, layout)
+
+    lines = [
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {boundary.width():.3f} BY {boundary.height():.3f} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {kit.SITE} ;",
+    ]
+    covered = db.Region()
+    for pin in ports.outputs + ports.inputs + ("VDD", "VSS"):
+        if pin not in labels:
+            raise ViewError(f"{name} has no Metal1 label {pin}")
+        marks = db.Region([db.Box(point, point).enlarged(1, 1) for point in labels[pin]])
+        shapes = pins.interacting(marks)
+        if shapes.is_empty():
+            raise ViewError(f"{name}: label {pin} is on no Metal1 pin shape")
+        net = metal.interacting(shapes)
+        covered += net
+        lines.append(f"  PIN {pin}")
+        if pin in POWER:
+            lines += ["    DIRECTION INOUT ;", f"    USE {POWER[pin]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            direction = "OUTPUT" if pin in ports.outputs else "INPUT"
+            lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [f"        RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
+                  for box in _rects(net, layout.dbu)]
+        lines += ["    END", f"  END {pin}"]
+
+    rest = metal - covered
+    if not rest.is_empty():
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += [f"      RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
+                  for box in _rects(rest, layout.dbu)]
+        lines.append("  END")
+    lines += [f"END {name}", ""]
+    return "\n".join(lines)
+
+
+def write(short: str, gds_folder: Path, folder: Path) -> Path:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"wolt_{short}"
+    text = "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + abstract(Path(gds_folder) / f"{name}.gds")
+    path = folder / f"{name}.lef"
+    path.write_text(text + "END LIBRARY\n")
+    return path

@@ -1,0 +1,33 @@
+import re
+from pathlib import Path
+
+from ..library import CELLS
+
+
+def _expression(function: str) -> str:
+    if function in ("0", "1"):
+        return f"1'b{function}"
+    return re.sub(r"!", "~", function)
+
+
+def functional(short: str) -> str:
+    """Functional model of a combinational cell; timing comes from Liberty later."""
+    cell = CELLS[short]
+    if cell.sequential:
+        raise NotImplementedError(f"{cell.name} has no Verilog model yet")
+    ports = cell.outputs + cell.inputs
+    lines = ["`timescale 1ns/1ps", "`celldefine", f"module {cell.name} ({', '.join(ports)});"]
+    lines += [f"  output {pin};" for pin in cell.outputs]
+    lines += [f"  input {pin};" for pin in cell.inputs]
+    lines.append("")
+    lines += [f"  assign {pin} = {_expression(cell.function[pin])};" for pin in cell.outputs]
+    lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def write(short: str, folder: Path) -> Path:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{CELLS[short].name}.v"
+    path.write_text(functional(short))
+    return path

@@ -1,0 +1,41 @@
+# WOLT
+
+WOLT is a standard-cell library for IHP SG13G2 whose rise and fall delays stay matched at the nominal 1.2 V supply and at a near-threshold 0.45 V supply. Every cell is sized from one PMOS/NMOS width ratio s and two stack factors, chosen by a ratio sweep over both supplies. The cells are drawn by our own KLayout PCells, signed off with the kit's DRC and LVS, and characterised from ngspice runs on extracted netlists.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | installs the `wolt` package into build/venv, builds every drawn cell, extracts it, and copies the small views into cdl/, lef/ and verilog/ |
+| `make check` | builds the library, runs the tests (pytest) and then `signoff run signoff/wolt.toml` |
+
+`make check` never copies views, so a committed view that differs from a fresh build fails sign-off's rebuilt check. After a change to a cell, run `make` and commit the views.
+
+## Tools
+
+The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen, and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk). ngspice is run with the kit's .spiceinit and `PDK=ihp-sg13g2`, one thread per run.
+
+`signoff run signoff/wolt.toml` judges the library. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the library is not signed off while that list holds a row.
+
+## Commands
+
+| Command | Writes |
+|---|---|
+| `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, kn2, kp2, Wn, s_bal, thresholds, schematic-level skews) |
+| `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog |
+| `wolt char`, `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
+
+With no cell names, `wolt build` takes every drawn cell. A cell that the library does not have is an error that names the valid ones, and nothing is written.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| wolt/ | the package: sizing, schematics, PCells, view writers, ratio sweep |
+| spec/template.yaml | the sizing template, written by the sweep |
+| cdl/, lef/, verilog/ | committed views, copied from build/ by `make` |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/design_review.rst | findings of the plan's design review and what covers each |
+| tests/ | pytest suite; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
