@@ -10,7 +10,7 @@ TIMED := scripts/timed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all library install cells extract views test signoff check clean
+.PHONY: all library install sweep cells extract views test signoff check clean
 
 all: library views
 
@@ -25,6 +25,11 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 install: $(VENV)/.installed
+
+# SIZING
+# The template is committed, so the library build never reruns the sweep.
+sweep: install
+	$(TIMED) sweep $(WOLT) sweep-ratio --vdd 1.2 --vdd-low 0.45
 
 # CELLS
 cells: install

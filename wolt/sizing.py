@@ -6,7 +6,7 @@ from .template import Template
 
 # Widest single finger that the row template holds between the taps and the
 # gate-contact channel. The layout and the schematic both split wider devices.
-MAX_FINGER = {"n": 1.00, "p": 1.30}
+MAX_FINGER = {"n": 0.96, "p": 1.24}
 MIN_WIDTH = 0.15  # um, smallest width of the lv models
 
 
