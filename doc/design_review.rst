@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and a second set of cases was
-raised later from the plan and the specification. This table keeps each finding
+Three reviewers read the plan before any design work, and a second set of cases
+was raised later from the plan and the specification. This table keeps each finding
 with its severity, the fix we adopted and the test or run that covers it. A row
 whose part is not built yet says so, and the part's items stay in
 ``signoff/pending`` until it lands.

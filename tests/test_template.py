@@ -34,3 +34,20 @@ def test_save_and_load_round_trip(tmp_path):
     path = tmp_path / "template.yaml"
     template.save(chosen, path, header="# test\n")
     assert template.load(path) == chosen
+
+
+def test_stack_factors_per_cell(tmp_path):
+    path = tmp_path / "template.yaml"
+    path.write_text("s: 2\nkn2: {nand2_1: 2.3, aoi21_1: 1.8}\nkp2: {nor2_1: 1.4}\nwn_um: 0.4\nl_um: 0.13\n"
+                    "s_bal: {}\nsupplies: {}\n")
+    chosen = template.load(path)
+    assert template.factor(chosen, "kn2", "aoi21_1") == 1.8
+    with pytest.raises(template.TemplateError, match="no kp2 for aoi21_1"):
+        template.factor(chosen, "kp2", "aoi21_1")
+
+
+def test_garbled_stack_factor_fails(tmp_path):
+    path = tmp_path / "template.yaml"
+    path.write_text("s: 2\nkn2: {nand2_1: big}\nkp2: 1.4\nwn_um: 0.4\nl_um: 0.13\ns_bal: {}\nsupplies: {}\n")
+    with pytest.raises(template.TemplateError, match="kn2 of nand2_1"):
+        template.load(path)

@@ -79,10 +79,15 @@ def parser():
 
 
 def main(argv=None):
+    from .spice import SpiceError
+    from .sweep import SweepError
+    from .views.gds import GdsError
+    from .views.lef import ViewError
+
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (KitError, CellError, TemplateError) as error:
+    except (KitError, CellError, TemplateError, SpiceError, SweepError, GdsError, ViewError) as error:
         print(f"wolt: {error}", file=sys.stderr)
         return 2
 

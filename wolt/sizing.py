@@ -2,12 +2,19 @@ import math
 from dataclasses import dataclass
 
 from . import kit
-from .template import Template
+from .template import Template, factor
 
 # Widest single finger that the row template holds between the taps and the
 # gate-contact channel. The layout and the schematic both split wider devices.
 MAX_FINGER = {"n": 0.96, "p": 1.24}
 MIN_WIDTH = 0.15  # um, smallest width of the lv models
+
+
+# Cells whose sizing uses each stack factor
+STACKS = {
+    "kn2": ("nand2_1", "aoi21_1", "oai21_1"),
+    "kp2": ("nor2_1", "aoi21_1", "oai21_1"),
+}
 
 
 @dataclass(frozen=True)
@@ -32,18 +39,30 @@ def widths(cell: str, template: Template, s: float | None = None, kn2: float | N
            kp2: float | None = None, wn: float | None = None) -> dict[str, Width]:
     """Device widths of a cell by role; the keyword values override the template's (for the sweep)."""
     s = template.s if s is None else s
-    kn2 = template.kn2 if kn2 is None else kn2
-    kp2 = template.kp2 if kp2 is None else kp2
     wn = template.wn_um if wn is None else wn
     wp = s * wn
-    table = {
-        "inv_1": {"n": wn, "p": wp},
-        "inv_4": {"n": 4 * wn, "p": 4 * wp},
-        "nand2_1": {"n": kn2 * wn, "p": wp},
-        "nor2_1": {"n": wn, "p": kp2 * wp},
-        "aoi21_1": {"nA": kn2 * wn, "nB": wn, "p": kp2 * wp},
-        "oai21_1": {"nA": kn2 * wn, "pA": kp2 * wp, "pB": wp},
+    if kn2 is None and cell in STACKS["kn2"]:
+        kn2 = factor(template, "kn2", cell)
+    if kp2 is None and cell in STACKS["kp2"]:
+        kp2 = factor(template, "kp2", cell)
+    rules = {
+        "inv_1": lambda: {"n": wn, "p": wp},
+        "inv_4": lambda: {"n": 4 * wn, "p": 4 * wp},
+        "nand2_1": lambda: {"n": kn2 * wn, "p": wp},
+        "nor2_1": lambda: {"n": wn, "p": kp2 * wp},
+        "aoi21_1": lambda: {"nA": kn2 * wn, "nB": wn, "p": kp2 * wp},
+        "oai21_1": lambda: {"nA": kn2 * wn, "pA": kp2 * wp, "pB": wp},
     }
-    if cell not in table:
+    if cell not in rules:
         raise KeyError(f"no sizing rule for {cell}")
-    return {role: device(role[0], value) for role, value in table[cell].items()}
+    return {role: device(role[0], value) for role, value in rules[cell]().items()}
+
+
+def single_finger_width(s: float, kn2: float, limit: float, step: float = 0.01) -> float:
+    """Largest unit NMOS width, on a step grid and at most limit, that keeps every device of
+    inv_1 and nand2_1 in one finger."""
+    widest = min(MAX_FINGER["p"] / s, MAX_FINGER["n"] / kn2, MAX_FINGER["n"], limit)
+    width = math.floor(round(widest / step, 6)) * step
+    if width < MIN_WIDTH:
+        raise ValueError(f"no unit width of at least {MIN_WIDTH} um keeps inv_1 and nand2_1 single-finger")
+    return round(width, 4)

@@ -16,8 +16,8 @@ class TemplateError(Exception):
 @dataclass
 class Template:
     s: float
-    kn2: float
-    kp2: float
+    kn2: float | dict  # one value, or one per cell with an NMOS 2-stack
+    kp2: float | dict  # the same for PMOS 2-stacks
     wn_um: float
     l_um: float = 0.13
     s_bal: dict = field(default_factory=dict)
@@ -43,14 +43,26 @@ def load(path: Path = PATH) -> Template:
     if missing:
         raise TemplateError(f"{path} lacks {', '.join(missing)}")
     for key in ("s", "kn2", "kp2", "wn_um", "l_um"):
-        value = data[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise TemplateError(f"{path}: {key} must be a positive number, not {value!r}")
+        values = data[key].items() if key in ("kn2", "kp2") and isinstance(data[key], dict) else [(key, data[key])]
+        for name, value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise TemplateError(f"{path}: {key} of {name} must be a positive number, not {value!r}"
+                                    if name != key else f"{path}: {key} must be a positive number, not {value!r}")
     known = set(Template.__dataclass_fields__)
     unknown = sorted(set(data) - known)
     if unknown:
         raise TemplateError(f"{path}: unknown keys {', '.join(unknown)}")
     return Template(**data)
+
+
+def factor(template: Template, name: str, cell: str) -> float:
+    """A stack factor ('kn2' or 'kp2') of one cell."""
+    value = getattr(template, name)
+    if not isinstance(value, dict):
+        return value
+    if cell not in value:
+        raise TemplateError(f"the template has no {name} for {cell}; it has {', '.join(value) or 'none'}")
+    return value[cell]
 
 
 def save(template: Template, path: Path = PATH, header: str = "") -> None:

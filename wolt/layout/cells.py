@@ -2,7 +2,7 @@ import klayout.db as db
 
 from .. import kit, sizing
 from ..library import CELLS, PREFIX
-from ..template import Template, load
+from ..template import Template, factor, load
 from . import columns, row
 from .columns import SHARED, Contacts, Placement
 from .row import RowError, layer, rule
@@ -170,9 +170,10 @@ class CellDeclaration(db.PCellDeclarationHelper):
         super().__init__()
         self.short = short
         defaults = load()
+        self.stacks = [name for name in ("kn2", "kp2") if short in sizing.STACKS[name]]
         self.param("s", self.TypeDouble, "PMOS/NMOS ratio", default=defaults.s)
-        self.param("kn2", self.TypeDouble, "NMOS 2-stack factor", default=defaults.kn2)
-        self.param("kp2", self.TypeDouble, "PMOS 2-stack factor", default=defaults.kp2)
+        for name in self.stacks:
+            self.param(name, self.TypeDouble, f"{name} stack factor", default=factor(defaults, name, short))
         self.param("wn_um", self.TypeDouble, "unit NMOS width (um)", default=defaults.wn_um)
         self.param("l_um", self.TypeDouble, "gate length (um)", default=defaults.l_um)
 
@@ -180,7 +181,8 @@ class CellDeclaration(db.PCellDeclarationHelper):
         return f"{PREFIX}{self.short}(s={self.s:g}, wn={self.wn_um:g})"
 
     def produce_impl(self):
-        template = Template(s=self.s, kn2=self.kn2, kp2=self.kp2, wn_um=self.wn_um, l_um=self.l_um)
+        stacks = {name: getattr(self, name) if name in self.stacks else {} for name in ("kn2", "kp2")}
+        template = Template(s=self.s, wn_um=self.wn_um, l_um=self.l_um, **stacks)
         RECIPES[self.short](self.layout, self.cell, template)
 
 
@@ -189,7 +191,10 @@ class WoltLibrary(db.Library):
         super().__init__()
         self.description = "WOLT standard cells for IHP SG13G2"
         for short in RECIPES:
-            self.layout().register_pcell(PREFIX + short, CellDeclaration(short))
+            # KLayout keeps parameter accessors on the class, and the cells differ in their
+            # stack factors, so each cell gets a class of its own.
+            declaration = type(f"{short}_declaration", (CellDeclaration,), {})
+            self.layout().register_pcell(PREFIX + short, declaration(short))
         self.register(NAME)
 
 

@@ -3,8 +3,9 @@ from pathlib import Path
 import klayout.db as db
 
 from ..layout import cells
+from .. import sizing
 from ..library import PREFIX
-from ..template import Template
+from ..template import Template, factor
 
 
 class GdsError(Exception):
@@ -27,8 +28,8 @@ def write(short: str, template: Template, folder: Path) -> Path:
 
     layout = db.Layout()
     layout.dbu = library.layout().dbu
-    parameters = {"s": template.s, "kn2": template.kn2, "kp2": template.kp2, "wn_um": template.wn_um,
-                  "l_um": template.l_um}
+    parameters = {"s": template.s, "wn_um": template.wn_um, "l_um": template.l_um}
+    parameters.update({name: factor(template, name, short) for name in ("kn2", "kp2") if short in sizing.STACKS[name]})
     proxy = layout.create_cell(name, cells.NAME, parameters)
     static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
     layout.delete_cell(proxy.cell_index())
