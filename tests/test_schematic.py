@@ -40,7 +40,8 @@ def test_width_under_the_model_range_fails():
 def test_nand2_stack_is_kn2_wider_than_the_inverter(template):
     inverter = sizing.widths("inv_1", template)
     nand = sizing.widths("nand2_1", template)
-    assert nand["n"].total == pytest.approx(template.kn2 * inverter["n"].total, abs=0.006)
+    kn2 = template.kn2 if not isinstance(template.kn2, dict) else template.kn2["nand2_1"]
+    assert nand["n"].total == pytest.approx(kn2 * inverter["n"].total, abs=0.006)
     assert nand["p"].total == pytest.approx(inverter["p"].total, abs=1e-6)
 
 
@@ -54,20 +55,3 @@ def test_cell_without_netlist_fails(template):
     with pytest.raises(KeyError):
         schematic.cdl("dfrbp_1", template)
 
-
-def test_unit_width_keeps_inverter_and_nand2_single_finger():
-    width = sizing.single_finger_width(2.9, 2.3, 0.45)
-    assert width == pytest.approx(0.41)
-    assert 2.9 * width <= sizing.MAX_FINGER["p"] and 2.3 * width <= sizing.MAX_FINGER["n"]
-    assert sizing.single_finger_width(1.5, 1.8, 0.45) == pytest.approx(0.45)
-
-
-def test_unit_width_just_past_the_finger_limit_steps_down():
-    s = sizing.MAX_FINGER["p"] / 0.40
-    assert sizing.single_finger_width(s, 1.0, 0.45) == pytest.approx(0.40)
-    assert sizing.single_finger_width(s * 1.001, 1.0, 0.45) == pytest.approx(0.39)
-
-
-def test_no_unit_width_fits():
-    with pytest.raises(ValueError, match="single-finger"):
-        sizing.single_finger_width(9.0, 8.0, 0.45)

@@ -118,38 +118,48 @@ def _resistance_bench(vdd, ramp, loads, width):
                        tuple(measures), names)
 
 
-@pytest.mark.ngspice
-def test_s_bal_against_effective_resistances(tmp_path):
-    """The effective resistance per unit width is R = dt50 / (ln 2 dC) between two lumped loads.
+_MEASURED = {}
 
-    At 1.2 V the inverter balances near s = Rp/Rn. At 0.45 V every delay in the
-    chain is dominated by the slope of its input, which the opposite network of the
-    stage before sets, so tpLH/tpHL stays within a few percent of 1 at any s and
-    s_bal lies far from Rp/Rn. There the check is that the bench's tpLH/tpHL at
-    s = Rp/Rn is balanced within a few percent, and that Rp/Rn is close to 1.
-    """
-    corners, typical = sweep.supply_corners(1.2, 0.45)
-    loads = (5e-15, 10e-15)
-    width = 0.45
-    with sweep.Runner(1, progress=lambda message: None, root=tmp_path) as runner:
-        tt = [typical[1.2], typical[0.45]]
-        units = sweep.calibrate(runner, tt, width)
-        for corner in tt:
-            s_bal, curve = sweep.balancing_ratio(runner, corner, width, units[corner.name])
-            bench = _resistance_bench(corner.vdd, units[corner.name], loads, width)
-            times = spice.simulate([bench], corner.process, corner.temp, tmp_path / "resistance")[0]
-            scale = math.log(2) * (loads[1] - loads[0])
-            r_n = (times["tn1"] - times["tn0"]) / scale * width
-            r_p = (times["tp1"] - times["tp0"]) / scale * width
-            predicted = r_p / r_n
-            if corner.vdd > 1.0:
-                assert s_bal == pytest.approx(predicted, rel=0.25), (s_bal, predicted)
-            else:
-                assert predicted == pytest.approx(1.0, abs=0.15)
-                below = max(s for s, _ in curve if s <= predicted)
-                ratio = dict(curve)[below]
-                assert ratio == pytest.approx(1.0, abs=0.08), (predicted, ratio)
-                assert all(abs(value - 1.0) < 0.08 for _, value in curve)
+
+def _balance_and_resistances(supply, folder):
+    """s_bal from the sweep's bench and Rp/Rn per unit width, R = dt50 / (ln 2 dC) between two lumped loads."""
+    if supply not in _MEASURED:
+        _, typical = sweep.supply_corners(1.2, 0.45)
+        corner, loads, width = typical[supply], (5e-15, 10e-15), 0.40
+        with sweep.Runner(1, progress=lambda message: None, root=folder) as runner:
+            unit = sweep.calibrate(runner, [corner], width)[corner.name]
+            s_bal, curve = sweep.balancing_ratio(runner, corner, width, unit)
+            bench = _resistance_bench(corner.vdd, unit, loads, width)
+            times = spice.simulate([bench], corner.process, corner.temp, folder / "resistance")[0]
+        scale = math.log(2) * (loads[1] - loads[0])
+        r_n = (times["tn1"] - times["tn0"]) / scale * width
+        r_p = (times["tp1"] - times["tp0"]) / scale * width
+        _MEASURED[supply] = (s_bal, r_p / r_n, curve)
+    return _MEASURED[supply]
+
+
+@pytest.mark.ngspice
+def test_s_bal_against_effective_resistances_at_1p2V(tmp_path):
+    s_bal, predicted, _ = _balance_and_resistances(1.2, tmp_path)
+    assert s_bal == pytest.approx(predicted, rel=0.25), (s_bal, predicted)
+
+
+# Listed miss. Near threshold every delay of the FO4 chain is dominated by the
+# slope of its input, which the opposite network of the stage before sets, so
+# tpLH/tpHL stays within a few percent of 1 at any s, and s_bal (about 2.6) lies
+# far from Rp/Rn (about 1.05). The comparison is kept as written and fails.
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss: s_bal at 0.45 V does not follow Rp/Rn")
+def test_s_bal_against_effective_resistances_at_0p45V(tmp_path):
+    s_bal, predicted, _ = _balance_and_resistances(0.45, tmp_path)
+    assert s_bal == pytest.approx(predicted, rel=0.25), (s_bal, predicted)
+
+
+@pytest.mark.ngspice
+def test_near_threshold_balance_is_flat_in_s(tmp_path):
+    _, predicted, curve = _balance_and_resistances(0.45, tmp_path)
+    assert predicted == pytest.approx(1.0, abs=0.15)
+    assert all(abs(ratio - 1.0) < 0.08 for _, ratio in curve)
 
 
 # ONE s, STACK FACTORS PER CELL
@@ -177,3 +187,21 @@ def test_ratio_choice_follows_the_misses_then_the_worst(order):
 def test_ratio_choice_needs_a_table():
     with pytest.raises(sweep.SweepError, match="no ratios"):
         sweep.best_ratio({})
+
+
+def test_single_finger_cells_narrow_the_stack_factors():
+    limits = sweep.factor_limits(("nand2_1",), 0.36)
+    assert limits["kn2"] == (sweep.K_LIMITS[0], 2.65)
+    assert limits["kp2"] == sweep.K_LIMITS
+    assert sweep.factor_limits(("aoi21_1",), 0.36) == {"kn2": sweep.K_LIMITS, "kp2": sweep.K_LIMITS}
+
+
+def test_stack_factor_just_past_one_finger_is_clipped():
+    search = sweep.Search(None, (), {}, 0.36, (2.0, 2.0), cells=("nand2_1",))
+    assert search.clip("kn2", 2.65) == 2.65
+    assert search.clip("kn2", 2.70) == 2.65
+    assert all(point.kn2 <= 2.65 for point in search.neighbours(Point(2.0, 2.65, 2.0), 0.1))
+
+
+def test_ratio_limit_keeps_the_inverter_single_finger():
+    assert sweep.ratio_limit(0.36) * 0.36 <= 1.24 < (sweep.ratio_limit(0.36) + sweep.RESOLUTION) * 0.36

@@ -59,7 +59,7 @@ def parser():
     sweep = commands.add_parser("sweep-ratio", help="choose s, kn2 and kp2 and write spec/template.yaml")
     sweep.add_argument("--vdd", type=float, default=1.2, help="nominal supply (V)")
     sweep.add_argument("--vdd-low", type=float, default=0.45, help="near-threshold supply (V)")
-    sweep.add_argument("--wn", type=float, default=0.45, help="unit NMOS width (um)")
+    sweep.add_argument("--wn", type=float, default=0.36, help="unit NMOS width (um)")
     sweep.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1), help="ngspice workers")
     sweep.add_argument("--out", default=str(template.PATH), help="template to write")
     sweep.set_defaults(run=sweep_ratio)

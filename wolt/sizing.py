@@ -57,12 +57,3 @@ def widths(cell: str, template: Template, s: float | None = None, kn2: float | N
         raise KeyError(f"no sizing rule for {cell}")
     return {role: device(role[0], value) for role, value in rules[cell]().items()}
 
-
-def single_finger_width(s: float, kn2: float, limit: float, step: float = 0.01) -> float:
-    """Largest unit NMOS width, on a step grid and at most limit, that keeps every device of
-    inv_1 and nand2_1 in one finger."""
-    widest = min(MAX_FINGER["p"] / s, MAX_FINGER["n"] / kn2, MAX_FINGER["n"], limit)
-    width = math.floor(round(widest / step, 6)) * step
-    if width < MIN_WIDTH:
-        raise ValueError(f"no unit width of at least {MIN_WIDTH} um keeps inv_1 and nand2_1 single-finger")
-    return round(width, 4)

@@ -34,6 +34,7 @@ S_FIRST, S_LAST, S_STEP = 1.0, 3.0, 0.1
 COARSE_S = 5  # s values across the span between the two s_bal
 COARSE_K = (1.2, 1.6, 2.0, 2.4, 2.8)
 K_LIMITS = (1.0, 3.2)
+SINGLE_FINGER = ("inv_1", "nand2_1")  # first cells, kept to one finger per device
 SEARCH_STEPS = (0.2, 0.1, 0.05)
 MOVES_PER_STEP = 4
 
@@ -312,6 +313,21 @@ def best_ratio(table: dict) -> float:
     return min(table, key=lambda s: (score(table[s]), s))
 
 
+def factor_limits(cells, wn: float) -> dict:
+    """Range of each stack factor, narrowed so that the single-finger cells among cells stay so at wn."""
+    limits = {"kn2": K_LIMITS, "kp2": K_LIMITS}
+    for name, kind in (("kn2", "n"), ("kp2", "p")):
+        if any(cell in SINGLE_FINGER and cell in sizing.STACKS[name] for cell in cells):
+            widest = math.floor(round(sizing.MAX_FINGER[kind] / wn / RESOLUTION, 6)) * RESOLUTION
+            limits[name] = (K_LIMITS[0], min(K_LIMITS[1], round(widest, 4)))
+    return limits
+
+
+def ratio_limit(wn: float) -> float:
+    """Largest s on the grid at which the template inverter's PMOS stays one finger."""
+    return round(math.floor(round(sizing.MAX_FINGER["p"] / wn / RESOLUTION, 6)) * RESOLUTION, 4)
+
+
 class Search:
     """Search of the stack factors of some cells over s values inside a span."""
 
@@ -323,6 +339,7 @@ class Search:
         self.lengths = lengths or {}
         self.cache: dict = {} if cache is None else cache  # (cell, corner, key, lengths) -> rows
         self.table: dict = {}  # point -> {cell: {corner: skew}}
+        self.limits = factor_limits(self.cells, wn)
 
     def _key(self, cell, corner, point):
         return (cell, corner.name, point.key(cell), tuple(self.lengths.get(cell, ())))
@@ -361,8 +378,12 @@ class Search:
         else:
             levels = sorted({self.clip_s(_grid(self.s_low + (self.s_high - self.s_low) * i / (COARSE_S - 1)))
                              for i in range(COARSE_S)})
-        return list(dict.fromkeys(self.restrict(Point(s, kn2, kp2))
+        return list(dict.fromkeys(self.restrict(Point(s, self.clip("kn2", kn2), self.clip("kp2", kp2)))
                                   for s in levels for kn2 in COARSE_K for kp2 in COARSE_K))
+
+    def clip(self, name: str, value: float) -> float:
+        low, high = self.limits[name]
+        return min(max(value, low), high)
 
     def restrict(self, point: Point) -> Point:
         """The point with the factors that none of the searched cells uses set to their default,
@@ -374,8 +395,8 @@ class Search:
         found = []
         for ds, dn, dp in itertools.product((-1, 0, 1), repeat=3):
             s = self.clip_s(_grid(centre.s + ds * step))
-            kn2 = min(max(_grid(centre.kn2 + dn * step), K_LIMITS[0]), K_LIMITS[1])
-            kp2 = min(max(_grid(centre.kp2 + dp * step), K_LIMITS[0]), K_LIMITS[1])
+            kn2 = self.clip("kn2", _grid(centre.kn2 + dn * step))
+            kp2 = self.clip("kp2", _grid(centre.kp2 + dp * step))
             found.append(self.restrict(Point(s, kn2, kp2)))
         return list(dict.fromkeys(found))
 
@@ -385,6 +406,7 @@ class Search:
             self.evaluate(self.coarse())
             centre, steps = best(self.table), SEARCH_STEPS
         else:
+            start = Point(start.s, self.clip("kn2", start.kn2), self.clip("kp2", start.kp2))
             centre, steps = self.restrict(start), SEARCH_STEPS[1:]
             self.evaluate([centre])
         progress(f"sweep-ratio: {'/'.join(self.cells)} start {centre}, worst skew {self.worst(centre):.3f}")
@@ -504,16 +526,19 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
                 _grid(math.floor(round(high / RESOLUTION, 6)) * RESOLUTION))
         if span[0] > span[1]:
             span = (_grid((low + high) / 2),) * 2
+        if span[0] > ratio_limit(wn_um):
+            raise SweepError(f"at Wn {wn_um:g} um the template inverter's PMOS needs two fingers for s above "
+                             f"{ratio_limit(wn_um):g}, under the s_bal span {span[0]:g} to {span[1]:g}")
+        span = (span[0], min(span[1], ratio_limit(wn_um)))
 
         search = RatioSearch(runner, corners, units, wn_um, span)
         s = search.run(progress)
         points = search.points[s]
         kn2 = {cell: points[cell].kn2 for cell in SWEPT if "kn2" in FACTORS[cell]}
         kp2 = {cell: points[cell].kp2 for cell in SWEPT if "kp2" in FACTORS[cell]}
-        unit_width = sizing.single_finger_width(s, kn2["nand2_1"], wn_um)
         skews = {}
         for cell in SWEPT:
-            skews.update(skew_table(runner, points[cell], corners, units, unit_width, (cell,)))
+            skews.update(skew_table(runner, points[cell], corners, units, wn_um, (cell,)))
         simulations = runner.done
 
     misses = []
@@ -524,14 +549,14 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
             # each with the cell's own stack factors.
             least = min(max(table[cell].values()) for table in search.table.values())
             misses.append({"cell": cell, "skew": over, "least_over_s": round(least, 4)})
-    progress(f"sweep-ratio: chose s {s:.2f}, Wn {unit_width:.2f} um, {simulations} simulations in "
+    progress(f"sweep-ratio: chose s {s:.2f}, Wn {wn_um:.2f} um, {simulations} simulations in "
              f"{time.monotonic() - start:.0f} s")
     return Template(
-        s=s, kn2=kn2, kp2=kp2, wn_um=unit_width, l_um=kit.L_GATE,
+        s=s, kn2=kn2, kp2=kp2, wn_um=wn_um, l_um=kit.L_GATE,
         s_bal={label: round(value, 3) for label, value in s_bal.items()},
         supplies={"vdd": vdd, "vdd_low": vdd_low},
         vth=vth, skew=skews, bound=BOUND, misses=misses,
-        made_by={"simulations": simulations, "search_wn_um": wn_um},
+        made_by={"simulations": simulations},
     )
 
 
