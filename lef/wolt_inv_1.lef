@@ -14,7 +14,7 @@ MACRO wolt_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.855 1.070 1.065 3.025 ;
+        RECT 0.855 1.115 1.065 2.790 ;
     END
   END Y
   PIN A
@@ -31,7 +31,7 @@ MACRO wolt_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.370 2.085 0.530 3.560 ;
+        RECT 0.370 2.190 0.530 3.560 ;
         RECT 0.000 3.560 1.440 4.000 ;
     END
   END VDD
@@ -42,7 +42,7 @@ MACRO wolt_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 1.440 0.220 ;
-        RECT 0.370 0.220 0.530 1.330 ;
+        RECT 0.370 0.220 0.530 1.375 ;
     END
   END VSS
 END wolt_inv_1

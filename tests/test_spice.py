@@ -117,6 +117,18 @@ def test_worst_state_sets_the_skew():
         assert balance.skew(values) == pytest.approx(1.3)
 
 
+@pytest.mark.parametrize("slow_edge", ["rise", "fall"])
+def test_skew_takes_either_edge_as_the_slower(slow_edge):
+    cell = CELLS["inv_1"]
+    template = _template(2.0)
+    balance = spice.balance_bench(cell, schematic.spice("inv_1", template),
+                                  schematic.spice("inv_1", template, name="bench_inv"), 1.2, 75e-12)
+    (_, rise, fall), = balance.arcs
+    values = {rise: 1.0e-10, fall: 1.0e-10}
+    values[rise if slow_edge == "rise" else fall] = 1.25e-10
+    assert balance.skew(values) == pytest.approx(1.25)
+
+
 # NGSPICE
 
 
