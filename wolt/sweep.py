@@ -504,6 +504,7 @@ def skew_table(runner: Runner, point: Point, corners, units: dict, wn: float, ce
 
 def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> Template:
     start = time.monotonic()
+    commit = revision()
     corners, typical = supply_corners(vdd, vdd_low)
     with Runner(jobs, progress) as runner:
         vth = thresholds(runner, corners)
@@ -556,7 +557,7 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
         s_bal={label: round(value, 3) for label, value in s_bal.items()},
         supplies={"vdd": vdd, "vdd_low": vdd_low},
         vth=vth, skew=skews, bound=BOUND, misses=misses,
-        made_by={"simulations": simulations},
+        made_by={"simulations": simulations, "commit": commit},
     )
 
 
@@ -573,7 +574,9 @@ def revision(root: Path = kit.ROOT) -> str:
 
 
 def write(template: Template, path, command: str) -> None:
-    made_by = dict(template.made_by, command=command, commit=revision())
+    """Write the template; the commit is the one the sweep started at, where run() recorded it."""
+    made_by = dict(template.made_by, command=command)
+    made_by.setdefault("commit", revision())
     template.made_by = made_by
     header = f"# Written by `{command}` at commit {made_by['commit']}.\n"
     templates.save(template, Path(path), header)
