@@ -24,13 +24,15 @@ First review
        (nand2_1 at 1.27 to 1.47, aoi21_1 at 1.3 to 1.48, nor2_1 at 1.23 to
        1.37 near threshold).
      - high
-     - The stack factors kn2 and kp2 are template values. ``wolt sweep-ratio``
-       chooses s, kn2 and kp2 together against the worst skew over the four
-       corners, and a cell that no choice brings under the bound is listed as
-       pending before its layout is drawn.
-     - The per-cell, per-corner skew table in ``spec/template.yaml`` (sweep
-       run named in its first line), ``tests/test_sweep.py``. The skew rows on
-       extracted netlists are not built yet.
+     - The stack factors kn2 and kp2 are template values, kept per cell with
+       one library-wide s. ``wolt sweep-ratio`` chooses s and each cell's
+       factors against the worst skew over the four corners. A cell that no
+       choice brings under the bound is listed as pending before its layout is
+       drawn (oai21_1 at 1.237).
+     - The per-cell, per-corner skew table in ``spec/template.yaml`` and
+       ``doc/sizing.rst`` (sweep run named in the template's first line), and
+       ``tests/test_sweep.py``. The skew rows on extracted netlists are not
+       built yet.
    * - R2
      - The tie cells were counted as misses, so "8 of 10" left no room.
      - medium
@@ -119,15 +121,21 @@ simulation.
        PMOS 2-stack is relatively slower at 1.2 V and an NMOS 2-stack at
        0.45 V.
      - oai21_1 is part of the sweep's objective, so its miss shows in the
-       template before any layout.
-     - See the sweep's skew table in ``spec/template.yaml``.
+       template before any layout. Stack factors are kept per cell. Longer
+       channels on one stack were tried and made both cells worse.
+     - Still open and listed. The case holds for oai21_1, whose least skew over
+       the sweep is 1.237 (``doc/sizing.rst``). aoi21_1 reaches 1.179 with its
+       own factors. The two-miss allowance of the first-release target is kept,
+       and a release still waits for an empty pending list.
    * - C3
      - The balance bench tested only the slowest side state, so the B1 arc of
        aoi21_1 with A1 = A2 = 0 was never measured.
      - The bench measures tpLH and tpHL in every side state that sensitises
        the arc, forms the ratio within each state and reports the largest.
-     - The sweep's bench does this, ``tests/test_sweep.py``. The extracted
-       skew benches are not built yet.
+     - Fixed in the balance bench that the sweep uses
+       (``tests/test_spice.py`` lists the side states of aoi21_1 and oai21_1
+       and takes the worst state). The extracted skew benches are not built
+       yet and will reuse it.
    * - C4
      - The flip-flop's Q_N output had no balance check.
      - skew_dfrbp_1 measures CLK to Q and CLK to Q_N with both outputs loaded

@@ -37,5 +37,6 @@ With no cell names, `wolt build` takes every drawn cell. A cell that the library
 | spec/template.yaml | the sizing template, written by the sweep |
 | cdl/, lef/, verilog/ | committed views, copied from build/ by `make` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/sizing.rst | how s, Wn and the stack factors were chosen, with the sweep's figures |
 | doc/design_review.rst | findings of the plan's design review and what covers each |
 | tests/ | pytest suite; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
