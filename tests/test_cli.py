@@ -39,3 +39,10 @@ def test_every_command_has_help(command, capsys):
         cli.main([command, "--help"])
     assert exit_info.value.code == 0
     assert "usage" in capsys.readouterr().out
+
+
+def test_sweep_at_a_supply_the_library_has_not_fails(tmp_path, capsys):
+    out = tmp_path / "template.yaml"
+    assert cli.main(["sweep-ratio", "--vdd", "1.3", "--out", str(out)]) == 2
+    assert "do not match" in capsys.readouterr().err
+    assert not out.exists()

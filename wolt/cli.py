@@ -1,6 +1,5 @@
 import argparse
 import os
-import shlex
 import sys
 import time
 from pathlib import Path
@@ -13,25 +12,25 @@ from .template import TemplateError
 BUILD = Path("build")
 
 
-def _cells(names):
-    return library.lookup(names)
-
-
 # SWEEP-RATIO
 def sweep_ratio(args):
     from . import sweep
 
     start = time.monotonic()
     chosen = sweep.run(vdd=args.vdd, vdd_low=args.vdd_low, wn_um=args.wn, jobs=args.jobs)
-    command = "wolt sweep-ratio " + " ".join(shlex.quote(word) for word in sys.argv[2:])
-    sweep.write(chosen, Path(args.out), command.strip())
+    command = f"wolt sweep-ratio --vdd {args.vdd:g} --vdd-low {args.vdd_low:g} --wn {args.wn:g} --jobs {args.jobs}"
+    sweep.write(chosen, Path(args.out), command)
     print(f"wrote {args.out} in {time.monotonic() - start:.0f} s")
+    for miss in chosen.misses:
+        corners = ", ".join(f"{value:.3f} at {corner}" for corner, value in miss["skew"].items())
+        print(f"sweep-ratio: {miss['cell']} misses the {chosen.bound:.2f} bound: {corners}")
+    # Misses are a result, not a failure of the run, but the status tells a script about them.
     return 1 if chosen.misses else 0
 
 
 # BUILD
 def build(args):
-    cells = _cells(args.cells)
+    cells = library.lookup(args.cells)
     chosen = template.load(Path(args.template))
 
     from . import schematic
