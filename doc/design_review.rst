@@ -134,8 +134,11 @@ simulation.
        the arc, forms the ratio within each state and reports the largest.
      - Fixed in the balance bench that the sweep uses
        (``tests/test_spice.py`` lists the side states of aoi21_1 and oai21_1
-       and takes the worst state). The extracted skew benches are not built
-       yet and will reuse it.
+       and takes the worst state). The case held: a run of that bench on the
+       schematic aoi21_1 at the committed template gave the B1 arc at
+       tt_0p45V_25C a ratio of 1.017 in its slowest state (A1 A2 = 10) and
+       1.110 with both low. The extracted skew benches are not built yet and
+       will reuse the bench.
    * - C4
      - The flip-flop's Q_N output had no balance check.
      - skew_dfrbp_1 measures CLK to Q and CLK to Q_N with both outputs loaded
