@@ -108,8 +108,9 @@ PMOS 2-stack and fall through the NMOS 2-stack. The PMOS stack is relatively
 slower at 1.2 V and the NMOS stack at 0.45 V, and a width moves both supplies by
 about the same factor, so no kn2 and kp2 balance both. Its least worst skew
 over every s that the search tried is 1.237. A longer channel on one stack was
-tried as a study on an earlier template and made both cells worse, because a
-longer device in the kit has a lower threshold (NMOS 31 mV lower at 0.15 um and
+tried as a study on an earlier template, with code that is not kept in the
+package, and made both cells worse, because a longer device in the kit has a
+lower threshold (NMOS 31 mV lower at 0.15 um and
 69 mV at 0.18 um, tt). oai21_1 stays in ``signoff/pending`` with its value, and
 is drawn in the rest of the set.
 

@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import kit, library, template
+from . import library, template
 from .kit import KitError
 from .library import CellError
 from .template import TemplateError

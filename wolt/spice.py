@@ -270,10 +270,6 @@ def subckt_ports(text: str) -> tuple[str, list[str]]:
     raise SpiceError("no .subckt line in the netlist")
 
 
-def subckt_name(text: str) -> str:
-    return subckt_ports(text)[0]
-
-
 def gate_widths(text: str) -> dict:
     """Gate width in um on each net of a subcircuit of four-terminal M or X devices.
 

@@ -82,7 +82,6 @@ class Job:
     wn: float = 0.45
     unit: float = 0.0
     step: float = SEARCH_STEP
-    lengths: tuple = ()  # (role, length in um) overrides, for the channel-length study
 
 
 def _grid(value: float) -> float:
@@ -93,31 +92,14 @@ def _template(point: Point, wn: float) -> Template:
     return Template(s=point.s, kn2=point.kn2, kp2=point.kp2, wn_um=wn, l_um=kit.L_GATE)
 
 
-def _netlist(cell: str, point: Point, wn: float, name: str | None = None, lengths=()) -> str:
-    text = schematic.spice(cell, _template(point, wn), name=name)
-    if not lengths:
-        return text
-    # Longer channels for the study only, on every finger of a sizing role or a device.
-    roles = {t.name: t.role for t in schematic.NETLISTS[cell]}
-    longer = dict(lengths)
-    unknown = set(longer) - set(roles) - set(roles.values())
-    if unknown:
-        raise SweepError(f"{cell} has no device or sizing role {', '.join(sorted(unknown))}")
-    lines = []
-    for line in text.splitlines():
-        if line[:1] in "xX":
-            device = line.split()[0][1:].split("_")[0]
-            length = longer.get(device, longer.get(roles.get(device)))
-            if length is not None:
-                line = line.replace(f" l={kit.L_GATE:.3f}u", f" l={length:.3f}u")
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+def _netlist(cell: str, point: Point, wn: float, name: str | None = None) -> str:
+    return schematic.spice(cell, _template(point, wn), name=name)
 
 
 def balance(cell: str, point: Point, wn: float, corner: kit.Corner, unit: float,
-            step: float = SEARCH_STEP, lengths=()) -> spice.Balance:
+            step: float = SEARCH_STEP) -> spice.Balance:
     inverter = _netlist("inv_1", point, wn, name="bench_inv")
-    return spice.balance_bench(CELLS[cell], _netlist(cell, point, wn, lengths=lengths), inverter,
+    return spice.balance_bench(CELLS[cell], _netlist(cell, point, wn), inverter,
                                corner.vdd, unit, max_step=step)
 
 
@@ -152,10 +134,9 @@ def _work(job: Job):
     corner = job.corner
     if job.kind == "threshold":
         return spice.simulate([threshold_bench()], corner.process, corner.temp, folder, f"vth_{corner.name}")[0]
-    benches = [balance(job.cell, point, job.wn, corner, job.unit, job.step, job.lengths) for point in job.points]
+    benches = [balance(job.cell, point, job.wn, corner, job.unit, job.step) for point in job.points]
     first = job.points[0]
     label = f"{job.cell}_{corner.name}_s{first.s:.2f}_n{first.kn2:.2f}_p{first.kp2:.2f}"
-    label += "".join(f"_{role}{length:.2f}" for role, length in job.lengths)
     try:
         results = spice.simulate([b.bench for b in benches], corner.process, corner.temp, folder, label)
     except spice.SpiceError:
@@ -332,17 +313,16 @@ class Search:
     """Search of the stack factors of some cells over s values inside a span."""
 
     def __init__(self, runner: Runner, corners, units: dict, wn: float, s_span: tuple, cells=SWEPT,
-                 lengths=None, cache=None):
+                 cache=None):
         self.runner, self.corners, self.units, self.wn = runner, corners, units, wn
         self.s_low, self.s_high = s_span
         self.cells = tuple(cells)
-        self.lengths = lengths or {}
-        self.cache: dict = {} if cache is None else cache  # (cell, corner, key, lengths) -> rows
+        self.cache: dict = {} if cache is None else cache  # (cell, corner, key) -> rows
         self.table: dict = {}  # point -> {cell: {corner: skew}}
         self.limits = factor_limits(self.cells, wn)
 
     def _key(self, cell, corner, point):
-        return (cell, corner.name, point.key(cell), tuple(self.lengths.get(cell, ())))
+        return (cell, corner.name, point.key(cell))
 
     def evaluate(self, points) -> None:
         points = list(dict.fromkeys(points))
@@ -359,7 +339,7 @@ class Search:
                     part = batch[start:start + POINTS_PER_JOB]
                     keys.append([key for key, _ in part])
                     jobs.append(Job("balance", corner, cell, tuple(point for _, point in part), self.wn,
-                                    self.units[corner.name], lengths=tuple(self.lengths.get(cell, ()))))
+                                    self.units[corner.name]))
         if jobs:
             for part, rows in zip(keys, self.runner.run(jobs)):
                 self.cache.update(zip(part, rows))
@@ -491,10 +471,9 @@ def supply_corners(vdd: float, vdd_low: float):
     return corners, typical
 
 
-def skew_table(runner: Runner, point: Point, corners, units: dict, wn: float, cells=SWEPT, lengths=None) -> dict:
+def skew_table(runner: Runner, point: Point, corners, units: dict, wn: float, cells=SWEPT) -> dict:
     """Skew of every cell at every corner at one point, with the fine time step."""
-    lengths = lengths or {}
-    jobs = [Job("balance", corner, cell, (point,), wn, units[corner.name], FINE_STEP, tuple(lengths.get(cell, ())))
+    jobs = [Job("balance", corner, cell, (point,), wn, units[corner.name], FINE_STEP)
             for cell in cells for corner in corners]
     skews: dict = {cell: {} for cell in cells}
     for job, result in zip(jobs, runner.run(jobs)):
@@ -580,42 +559,3 @@ def write(template: Template, path, command: str) -> None:
     template.made_by = made_by
     header = f"# Written by `{command}` at commit {made_by['commit']}.\n"
     templates.save(template, Path(path), header)
-
-
-# CHANNEL-LENGTH STUDY
-STUDY_LENGTHS = (0.15, 0.18)
-STUDY_STRETCH = 2  # longer channels slow the stacks, so the bench unit is doubled
-STUDY_NETWORKS = {  # sizing roles or device groups whose length the study changes
-    "aoi21_1": (("nA",), ("p",), ("MP1", "MP2")),
-    "oai21_1": (("nA",), ("pA",), ("MN1", "MN2")),
-}
-
-
-def length_study(chosen: Template, jobs: int, progress=print, cells=tuple(STUDY_NETWORKS),
-                 networks=None) -> list[dict]:
-    """Best worst-corner skew of each cell at the template's s, with kn2 and kp2 searched again,
-    at the minimum length and with one network or group of devices made longer.
-
-    The sizing rules stay as they are. The bench scales drive and load by gate
-    area, so a longer device also loads its driver more.
-    """
-    corners, _ = supply_corners(chosen.supplies["vdd"], chosen.supplies["vdd_low"])
-    rows = []
-    with Runner(jobs, progress, RUN / "study") as runner:
-        units = {name: unit * STUDY_STRETCH for name, unit in calibrate(runner, corners, chosen.wn_um).items()}
-        for cell in cells:
-            groups = (networks or STUDY_NETWORKS)[cell]
-            variants = [()] + [tuple((name, length) for name in group) for group in groups for length in STUDY_LENGTHS]
-            for lengths in variants:
-                search = Search(runner, corners, units, chosen.wn_um, (chosen.s, chosen.s), cells=(cell,),
-                                lengths={cell: lengths})
-                point = search.run(lambda message: None)
-                skews = skew_table(runner, point, corners, units, chosen.wn_um, (cell,), {cell: lengths})[cell]
-                row = {"cell": cell, "lengths": dict(lengths), "kn2": point.kn2, "kp2": point.kp2,
-                       "skew": skews, "worst": max(skews.values())}
-                progress(f"sweep-ratio study: {cell} {dict(lengths) or 'all at minimum length'} "
-                         f"kn2 {point.kn2:.2f} kp2 {point.kp2:.2f} worst {row['worst']:.3f} "
-                         + " ".join(f"{name} {value:.3f}" for name, value in skews.items()))
-                rows.append(row)
-    return rows
-
