@@ -21,9 +21,11 @@ def sweep_ratio(args):
     command = f"wolt sweep-ratio --vdd {args.vdd:g} --vdd-low {args.vdd_low:g} --wn {args.wn:g} --jobs {args.jobs}"
     sweep.write(chosen, Path(args.out), command)
     print(f"wrote {args.out} in {time.monotonic() - start:.0f} s")
+    print(f"sweep-ratio: in-context FO4 chain tpLH/tpHL "
+          + ", ".join(f"{value:.3f} at {name}" for name, value in chosen.in_context.items()))
     for miss in chosen.misses:
-        corners = ", ".join(f"{value:.3f} at {corner}" for corner, value in miss["skew"].items())
-        print(f"sweep-ratio: {miss['cell']} misses the {chosen.bound:.2f} bound: {corners}")
+        points = ", ".join(f"{value:.3f} at {name}" for name, value in miss["skew"].items())
+        print(f"sweep-ratio: {miss['cell']} misses the {chosen.bound:.2f} bound: {points}")
     # Misses are a result, not a failure of the run, but the status tells a script about them.
     return 1 if chosen.misses else 0
 
@@ -55,11 +57,11 @@ def parser():
     top = argparse.ArgumentParser(prog="wolt", description="WOLT cell library for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
 
-    sweep = commands.add_parser("sweep-ratio", help="choose s, kn2 and kp2 and write spec/template.yaml")
+    sweep = commands.add_parser("sweep-ratio", help="choose s, Ln and the stack factors and write spec/template.yaml")
     sweep.add_argument("--vdd", type=float, default=1.2, help="nominal supply (V)")
     sweep.add_argument("--vdd-low", type=float, default=0.45, help="near-threshold supply (V)")
     sweep.add_argument("--wn", type=float, default=0.36, help="unit NMOS width (um)")
-    sweep.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1), help="ngspice workers")
+    sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     sweep.add_argument("--out", default=str(template.PATH), help="template to write")
     sweep.set_defaults(run=sweep_ratio)
 

@@ -73,7 +73,7 @@ def _devices(short, template, **overrides):
         width = sizes[transistor.role]
         for finger in range(width.fingers):
             suffix = f"_{finger}" if width.fingers > 1 else ""
-            yield transistor, transistor.name + suffix, width.finger
+            yield transistor, transistor.name + suffix, width
 
 
 def _model(role: str) -> str:
@@ -93,7 +93,7 @@ def cdl(short: str, template: Template) -> str:
     ]
     for transistor, name, width in _devices(short, template):
         lines.append(f"{name} {transistor.drain} {transistor.gate} {transistor.source} {transistor.bulk} "
-                     f"{_model(transistor.role)} m=1 w={_um(width)} l={_um(template.l_um)} ng=1")
+                     f"{_model(transistor.role)} m=1 w={_um(width.finger)} l={_um(width.length)} ng=1")
     lines += [".ENDS", ""]
     return "\n".join(lines)
 
@@ -106,10 +106,11 @@ def spice(short: str, template: Template, name: str | None = None, **overrides) 
     for transistor, device_name, width in _devices(short, template, **overrides):
         geometry = []
         for side, node in (("d", transistor.drain), ("s", transistor.source)):
-            length = SHARED if node in shared_nodes else CONTACTED
-            geometry.append(f"a{side}={width * length:.4g}p p{side}={2 * (width + length):.4g}u")
+            extent = SHARED if node in shared_nodes else CONTACTED
+            geometry.append(f"a{side}={width.finger * extent:.4g}p p{side}={2 * (width.finger + extent):.4g}u")
         lines.append(f"X{device_name} {transistor.drain} {transistor.gate} {transistor.source} {transistor.bulk} "
-                     f"{_model(transistor.role)} w={_um(width)} l={_um(template.l_um)} ng=1 " + " ".join(geometry))
+                     f"{_model(transistor.role)} w={_um(width.finger)} l={_um(width.length)} ng=1 "
+                     + " ".join(geometry))
     lines += [".ends", ""]
     return "\n".join(lines)
 

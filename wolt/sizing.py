@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import kit
-from .template import Template, factor
+from .template import Template, factor, length
 
 # Widest single finger that the row template holds between the taps and the
 # gate-contact channel. The layout and the schematic both split wider devices.
@@ -16,23 +16,32 @@ STACKS = {
     "kp2": ("nor2_1", "aoi21_1", "oai21_1"),
 }
 
+# Roles that sit in a 2-stack, which take the stack lengths
+STACKED = {
+    "nand2_1": ("n",),
+    "nor2_1": ("p",),
+    "aoi21_1": ("nA", "p"),
+    "oai21_1": ("nA", "pA"),
+}
+
 
 @dataclass(frozen=True)
 class Width:
     kind: str  # "n" or "p"
     fingers: int
     finger: float  # um, snapped to the grid
+    length: float = kit.L_GATE  # um
 
     @property
     def total(self) -> float:
         return round(self.fingers * self.finger, 4)
 
 
-def device(kind: str, width_um: float) -> Width:
+def device(kind: str, width_um: float, length_um: float = kit.L_GATE) -> Width:
     if width_um < MIN_WIDTH:
         raise ValueError(f"{kind}MOS width {width_um:.3f} um is under the model's {MIN_WIDTH} um")
     fingers = max(1, math.ceil(round(width_um / MAX_FINGER[kind], 6)))
-    return Width(kind, fingers, kit.snap(width_um / fingers))
+    return Width(kind, fingers, kit.snap(width_um / fingers), kit.snap(length_um))
 
 
 def widths(cell: str, template: Template, s: float | None = None, kn2: float | None = None,
@@ -55,5 +64,7 @@ def widths(cell: str, template: Template, s: float | None = None, kn2: float | N
     }
     if cell not in rules:
         raise KeyError(f"no sizing rule for {cell}")
-    return {role: device(role[0], value) for role, value in rules[cell]().items()}
+    stacked = STACKED.get(cell, ())
+    return {role: device(role[0], value, length(template, role[0], cell, role in stacked))
+            for role, value in rules[cell]().items()}
 

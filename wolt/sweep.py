@@ -4,21 +4,21 @@ import multiprocessing
 import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import kit, schematic, sizing, spice
+from . import benches, kit, schematic, sizing, spice
 from . import template as templates
 from .library import CELLS
 from .template import Template
 
 SWEPT = ("inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1")
-FACTORS = {  # stack factors that each cell's sizing uses
+FACTORS = {  # sizing values that each cell's search moves, beside s and Ln
     "inv_1": (),
-    "nand2_1": ("kn2",),
+    "nand2_1": ("kn2", "dl2"),
     "nor2_1": ("kp2",),
-    "aoi21_1": ("kn2", "kp2"),
-    "oai21_1": ("kn2", "kp2"),
+    "aoi21_1": ("kn2", "kp2", "dl2"),
+    "oai21_1": ("kn2", "kp2", "dl2"),
 }
 BOUND = 1.20
 RESOLUTION = 0.05  # grid of s, kn2 and kp2
@@ -27,12 +27,22 @@ RESOLUTION = 0.05  # grid of s, kn2 and kp2
 # cell does not outweigh a real gain in the next worst one.
 TIE = 0.005
 
-# Template inverter sweep for s_bal
-S_FIRST, S_LAST, S_STEP = 1.0, 3.0, 0.1
+# Balance-only points: near threshold, hot, where a longer NMOS spreads the figure
+HOT = (kit.Corner("tt_0p45V_125C", "tt", 0.45, 125.0), kit.Corner("ss_0p45V_125C", "ss", 0.45, 125.0))
 
-# Search for s, kn2 and kp2
-COARSE_S = 5  # s values across the span between the two s_bal
-COARSE_K = (1.2, 1.6, 2.0, 2.4, 2.8)
+# Channel lengths in um. The NMOS stack length is Ln plus dl2.
+LENGTH_STEP = 0.005
+LN_FIRST, LN_LAST = 0.13, 0.18
+DL2_LAST = 0.03
+SHIFTS = (-1, 1)  # the chosen NMOS lengths are judged this many grid steps away too
+
+# Template inverter sweep for s_bal
+S_FIRST, S_LAST, S_STEP = 0.6, 3.0, 0.1
+S_MARGIN = 0.15  # the inverter's fine pass reaches this far past the two s_bal
+
+# Search of the stack factors at each candidate s and Ln
+CANDIDATES = 3
+COARSE = {"kn2": (1.4, 1.8, 2.2, 2.6), "kp2": (1.2, 1.6, 2.0, 2.4), "dl2": (0.0, 0.01, 0.02)}
 K_LIMITS = (1.0, 3.2)
 SINGLE_FINGER = ("inv_1", "nand2_1")  # first cells, kept to one finger per device
 SEARCH_STEPS = (0.2, 0.1, 0.05)
@@ -43,69 +53,77 @@ VTH_WIDTH = 1.0  # um
 VTH_CURRENT = 100e-9  # A, times W/L
 VTH_VDS = 0.05
 
-# Delay unit calibration and time step
-CALIBRATION_S = 2.0
-FIRST_UNIT = 100e-12
-CALIBRATION_TRIES = 6
-SEARCH_STEP = 0.25  # largest time step in delay units, during the search
-FINE_STEP = 1 / 30  # for s_bal and the reported table
+FIRST_GUESS = {1.2: 50e-12, 0.45: 3e-9}  # s, FO4 delay to start the chain's window from
+GUESS_POINT = (1.8, 0.15)  # s and Ln of the inverter that finds each point's FO4 delay first
 
 RUN = kit.ROOT / "build" / "sweep"
-POINTS_PER_JOB = 10
+POINTS_PER_JOB = 12
 
 
 class SweepError(Exception):
     pass
 
 
-# POINTS AND JOBS
+# POINTS
+def _snap(value: float, grid: float) -> float:
+    return round(round(value / grid) * grid, 4)
+
+
 @dataclass(frozen=True)
 class Point:
     s: float
+    ln: float = kit.L_GATE
     kn2: float = 2.0
     kp2: float = 2.0
+    dl2: float = 0.0
 
     def key(self, cell: str) -> tuple:
         """The sizing values that the cell depends on, so that points share results."""
-        return (self.s,) + tuple(getattr(self, factor) for factor in FACTORS[cell])
+        return (self.s, self.ln) + tuple(getattr(self, factor) for factor in FACTORS[cell])
+
+    def shifted(self, steps: int) -> "Point":
+        return replace(self, ln=_snap(self.ln + steps * LENGTH_STEP, LENGTH_STEP))
+
+    def template(self, wn: float) -> Template:
+        return Template(s=self.s, kn2=self.kn2, kp2=self.kp2, wn_um=wn, ln_um=self.ln,
+                        ln2_um=_snap(self.ln + self.dl2, LENGTH_STEP))
 
     def __str__(self):
-        return f"s {self.s:.2f} kn2 {self.kn2:.2f} kp2 {self.kp2:.2f}"
+        return (f"s {self.s:.2f} Ln {self.ln * 1000:.0f} nm kn2 {self.kn2:.2f} kp2 {self.kp2:.2f} "
+                f"Ln2 +{self.dl2 * 1000:.0f} nm")
 
 
+def label(condition: kit.Corner, steps: int = 0) -> str:
+    """Name of a judged point: the condition, with the length shift in nm where there is one."""
+    if steps == 0:
+        return condition.name
+    return f"{condition.name}{steps * LENGTH_STEP * 1000:+.0f}nm"
+
+
+def shifts(point: Point) -> list[int]:
+    """The length shifts judged at a point; a shift under the kit's minimum length is left out."""
+    return [0] + [steps for steps in SHIFTS if point.shifted(steps).ln >= kit.L_GATE - 1e-9]
+
+
+# JOBS
 @dataclass(frozen=True)
 class Job:
-    kind: str  # "balance", "calibration" or "threshold"
+    kind: str  # "balance", "chain" or "threshold"
     corner: kit.Corner
     cell: str = ""
     points: tuple = ()
-    wn: float = 0.45
-    unit: float = 0.0
-    step: float = SEARCH_STEP
+    wn: float = 0.36
+    stimulus: benches.Stimulus | None = None
+    guess: float = 0.0
 
 
-def _grid(value: float) -> float:
-    return round(round(value / RESOLUTION) * RESOLUTION, 4)
-
-
-def _template(point: Point, wn: float) -> Template:
-    return Template(s=point.s, kn2=point.kn2, kp2=point.kp2, wn_um=wn, l_um=kit.L_GATE)
-
-
-def _netlist(cell: str, point: Point, wn: float, name: str | None = None) -> str:
-    return schematic.spice(cell, _template(point, wn), name=name)
-
-
-def balance(cell: str, point: Point, wn: float, corner: kit.Corner, unit: float,
-            step: float = SEARCH_STEP) -> spice.Balance:
-    inverter = _netlist("inv_1", point, wn, name="bench_inv")
-    return spice.balance_bench(CELLS[cell], _netlist(cell, point, wn), inverter,
-                               corner.vdd, unit, max_step=step)
+def netlist(cell: str, point: Point, wn: float, name: str | None = None) -> str:
+    return schematic.spice(cell, point.template(wn), name=name)
 
 
 def threshold_bench(width: float = VTH_WIDTH) -> spice.Bench:
     current = VTH_CURRENT * width / kit.L_GATE
-    netlist = "\n".join([
+    lines = [
         "vgate gate 0 0",
         "egate gate_p 0 gate 0 -1",
         f"vdrain_n drain_n 0 {VTH_VDS}",
@@ -113,12 +131,12 @@ def threshold_bench(width: float = VTH_WIDTH) -> spice.Bench:
         f"xnmos drain_n gate 0 0 {kit.NMOS} w={width}u l={kit.L_GATE}u ng=1",
         f"xpmos drain_p gate_p 0 0 {kit.PMOS} w={width}u l={kit.L_GATE}u ng=1",
         "",
-    ])
+    ]
     measures = (
         f"meas dc nmos find v(gate) when i(vdrain_n)={-current:.6g}",
         f"meas dc pmos find v(gate) when i(vdrain_p)={current:.6g}",
     )
-    return spice.Bench(netlist, "dc vgate 0 1.2 0.0005", measures, ("nmos", "pmos"))
+    return spice.Bench("\n".join(lines), "dc vgate 0 1.2 0.0005", measures, ("nmos", "pmos"))
 
 
 _folder: Path | None = None
@@ -134,18 +152,19 @@ def _work(job: Job):
     corner = job.corner
     if job.kind == "threshold":
         return spice.simulate([threshold_bench()], corner.process, corner.temp, folder, f"vth_{corner.name}")[0]
-    benches = [balance(job.cell, point, job.wn, corner, job.unit, job.step) for point in job.points]
+    if job.kind == "chain":
+        point = job.points[0]
+        inverter = netlist("inv_1", point, job.wn, name="chain_inv")
+        tag = f"chain_{corner.name}_s{point.s:.2f}_l{point.ln * 1000:.0f}"
+        return benches.settle_chain(lambda bench: spice.simulate([bench], corner.process, corner.temp, folder, tag)[0],
+                                    inverter, corner.vdd, job.guess)
+    cell = CELLS[job.cell]
+    balances = [benches.balance_bench(cell, netlist(job.cell, point, job.wn), job.stimulus) for point in job.points]
     first = job.points[0]
-    label = f"{job.cell}_{corner.name}_s{first.s:.2f}_n{first.kn2:.2f}_p{first.kp2:.2f}"
-    try:
-        results = spice.simulate([b.bench for b in benches], corner.process, corner.temp, folder, label)
-    except spice.SpiceError:
-        # A calibration run that misses its window is retried with another unit.
-        if job.kind == "calibration":
-            return None
-        raise
+    tag = f"{job.cell}_{corner.name}_s{first.s:.2f}_l{first.ln * 1000:.0f}"
+    results = spice.simulate([b.bench for b in balances], corner.process, corner.temp, folder, tag)
     return [[(arc.pin, arc.state, tplh, tphl) for arc, tplh, tphl, _ in b.skews(values)]
-            for b, values in zip(benches, results)]
+            for b, values in zip(balances, results)]
 
 
 class Runner:
@@ -180,7 +199,8 @@ class Runner:
             index = futures[future]
             results[index] = future.result()
             self.done += max(1, len(jobs[index].points))
-            self.progress(f"sweep-ratio: {self.done}/{self.planned} simulations")
+            if self.done % 100 < max(1, len(jobs[index].points)) or self.done == self.planned:
+                self.progress(f"sweep-ratio: {self.done}/{self.planned} simulations")
         return results
 
 
@@ -189,37 +209,6 @@ def thresholds(runner: Runner, corners) -> dict:
     found = runner.run([Job("threshold", corner) for corner in corners])
     return {corner.name: {"nmos": round(values["nmos"], 4), "pmos": round(values["pmos"], 4)}
             for corner, values in zip(corners, found)}
-
-
-# DELAY UNIT
-def calibrate(runner: Runner, corners, wn: float) -> dict:
-    """FO4 delay of the template inverter at s = 2 at every corner, in seconds.
-
-    A corner whose delay does not fit the stimulus is retried with a ten times
-    longer unit, and a delay far from the unit is measured again with itself as the unit.
-    """
-    units = {corner.name: FIRST_UNIT for corner in corners}
-    settled: dict[str, float] = {}
-    point = Point(CALIBRATION_S)
-    for _ in range(CALIBRATION_TRIES):
-        pending = [corner for corner in corners if corner.name not in settled]
-        if not pending:
-            break
-        jobs = [Job("calibration", corner, "inv_1", (point,), wn, units[corner.name]) for corner in pending]
-        for corner, result in zip(pending, runner.run(jobs)):
-            unit = units[corner.name]
-            if result is None:
-                units[corner.name] = unit * 10
-                continue
-            delay = max(max(tplh, tphl) for _, _, tplh, tphl in result[0])
-            if unit / 2 <= delay <= 1.1 * unit:
-                settled[corner.name] = delay
-            else:
-                units[corner.name] = delay
-    missing = [corner.name for corner in corners if corner.name not in settled]
-    if missing:
-        raise SweepError(f"no FO4 delay found for {', '.join(missing)} after {CALIBRATION_TRIES} tries")
-    return settled
 
 
 # BALANCING RATIO
@@ -254,24 +243,15 @@ def crossing(curve, label: str = "") -> float:
                      f"the sweep")
 
 
-def balancing_ratio(runner: Runner, corner: kit.Corner, wn: float, unit: float) -> tuple[float, list]:
-    points = [Point(s) for s in s_values()]
-    jobs = [Job("balance", corner, "inv_1", tuple(points[i:i + POINTS_PER_JOB]), wn, unit, FINE_STEP)
-            for i in range(0, len(points), POINTS_PER_JOB)]
-    rows = [row for result in runner.run(jobs) for row in result]
-    curve = [(point.s, row[0][2] / row[0][3]) for point, row in zip(points, rows)]
-    return crossing(curve, f"{corner.name}"), curve
-
-
-# CHOICE OF s AND THE STACK FACTORS
+# CHOICE
 def ranking(skews: dict) -> tuple:
-    """Sort key of one point's {cell: {corner: skew}}: worst first, then the next worst, and so on."""
+    """Sort key of one point's {cell: {label: skew}}: worst first, then the next worst, and so on."""
     values = sorted((value for cell in skews.values() for value in cell.values()), reverse=True)
     return tuple(round(value / TIE) for value in values)
 
 
 def over_bound(skews: dict) -> int:
-    """How many cells of {cell: {corner: skew}} miss the bound at some corner."""
+    """How many cells of {cell: {label: skew}} miss the bound at some point."""
     return sum(1 for cell in skews.values() if max(cell.values()) > BOUND)
 
 
@@ -281,24 +261,21 @@ def score(skews: dict) -> tuple:
 
 
 def best(table: dict):
-    """The point of {point: {cell: {corner: skew}}} with the best score; ties go to the smaller values."""
+    """The key of {key: {cell: {label: skew}}} with the best score; ties go to the smaller key."""
     if not table:
         raise SweepError("no points to choose from")
-    return min(table, key=lambda point: (score(table[point]), point.s, point.kn2, point.kp2))
+    return min(table, key=lambda key: (score(table[key]), key))
 
 
-def best_ratio(table: dict) -> float:
-    """The s of {s: {cell: {corner: skew}}}, each cell at its own stack factors, with the best score."""
-    if not table:
-        raise SweepError("no ratios to choose from")
-    return min(table, key=lambda s: (score(table[s]), s))
+def worst(rows) -> float:
+    return max(max(tplh, tphl) / min(tplh, tphl) for _, _, tplh, tphl in rows)
 
 
-def factor_limits(cells, wn: float) -> dict:
-    """Range of each stack factor, narrowed so that the single-finger cells among cells stay so at wn."""
-    limits = {"kn2": K_LIMITS, "kp2": K_LIMITS}
+def factor_limits(cell: str, wn: float) -> dict:
+    """Range of each stack factor, narrowed so that a single-finger cell stays so at wn."""
+    limits = {"kn2": K_LIMITS, "kp2": K_LIMITS, "dl2": (0.0, DL2_LAST)}
     for name, kind in (("kn2", "n"), ("kp2", "p")):
-        if any(cell in SINGLE_FINGER and cell in sizing.STACKS[name] for cell in cells):
+        if cell in SINGLE_FINGER and cell in sizing.STACKS[name]:
             widest = math.floor(round(sizing.MAX_FINGER[kind] / wn / RESOLUTION, 6)) * RESOLUTION
             limits[name] = (K_LIMITS[0], min(K_LIMITS[1], round(widest, 4)))
     return limits
@@ -309,150 +286,101 @@ def ratio_limit(wn: float) -> float:
     return round(math.floor(round(sizing.MAX_FINGER["p"] / wn / RESOLUTION, 6)) * RESOLUTION, 4)
 
 
-class Search:
-    """Search of the stack factors of some cells over s values inside a span."""
+class Sweep:
+    """Simulations of the sweep, kept so that every point is simulated once."""
 
-    def __init__(self, runner: Runner, corners, units: dict, wn: float, s_span: tuple, cells=SWEPT,
-                 cache=None):
-        self.runner, self.corners, self.units, self.wn = runner, corners, units, wn
-        self.s_low, self.s_high = s_span
-        self.cells = tuple(cells)
-        self.cache: dict = {} if cache is None else cache  # (cell, corner, key) -> rows
-        self.table: dict = {}  # point -> {cell: {corner: skew}}
-        self.limits = factor_limits(self.cells, wn)
+    def __init__(self, runner: Runner, conditions, wn: float, guesses: dict):
+        self.runner, self.conditions, self.wn, self.guesses = runner, tuple(conditions), wn, guesses
+        self.chains: dict = {}  # (condition, s, ln) -> benches.Chain
+        self.rows: dict = {}  # (cell, condition, key) -> [(pin, state, tplh, tphl)]
 
-    def _key(self, cell, corner, point):
-        return (cell, corner.name, point.key(cell))
+    def chain(self, condition: kit.Corner, point: Point) -> benches.Chain:
+        return self.chains[(condition.name, point.s, point.ln)]
 
-    def evaluate(self, points) -> None:
+    def ensure_chains(self, wanted) -> None:
+        """Chains of the template inverter for (condition, point) pairs, where not yet run."""
+        missing = {}
+        for condition, point in wanted:
+            key = (condition.name, point.s, point.ln)
+            if key not in self.chains:
+                missing.setdefault(key, Job("chain", condition, "inv_1", (Point(point.s, point.ln),), self.wn,
+                                            guess=self.guesses[condition.name]))
+        jobs = list(missing.values())
+        for key, chain in zip(missing, self.runner.run(jobs)):
+            self.chains[key] = chain
+
+    def run(self, cell: str, points, conditions=None, with_shifts: bool = True) -> dict:
+        """{point: {label: skew}} of a cell, simulating what is not cached."""
+        conditions = self.conditions if conditions is None else tuple(conditions)
         points = list(dict.fromkeys(points))
+        judged = {point: [(condition, steps, point.shifted(steps)) for condition in conditions
+                          for steps in (shifts(point) if with_shifts else [0])] for point in points}
+        self.ensure_chains({(condition, moved) for entries in judged.values() for condition, _, moved in entries})
+
+        groups: dict = {}
+        for entries in judged.values():
+            for condition, _, moved in entries:
+                key = (cell, condition.name, moved.key(cell))
+                if key not in self.rows:
+                    groups.setdefault((condition.name, moved.s, moved.ln), {})[key] = (condition, moved)
         jobs, keys = [], []
-        for cell in reversed(self.cells):
-            for corner in self.corners:
-                wanted = {}
-                for point in points:
-                    key = self._key(cell, corner, point)
-                    if key not in self.cache:
-                        wanted.setdefault(key, point)
-                batch = list(wanted.items())
-                for start in range(0, len(batch), POINTS_PER_JOB):
-                    part = batch[start:start + POINTS_PER_JOB]
-                    keys.append([key for key, _ in part])
-                    jobs.append(Job("balance", corner, cell, tuple(point for _, point in part), self.wn,
-                                    self.units[corner.name]))
+        for (name, s, ln), members in groups.items():
+            batch = list(members.items())
+            for start in range(0, len(batch), POINTS_PER_JOB):
+                part = batch[start:start + POINTS_PER_JOB]
+                condition = part[0][1][0]
+                stimulus = self.chain(condition, part[0][1][1]).stimulus(condition.vdd)
+                jobs.append(Job("balance", condition, cell, tuple(moved for _, (_, moved) in part), self.wn, stimulus))
+                keys.append([key for key, _ in part])
         if jobs:
-            for part, rows in zip(keys, self.runner.run(jobs)):
-                self.cache.update(zip(part, rows))
-        for point in points:
-            self.table[point] = {
-                cell: {corner.name: worst(self.cache[self._key(cell, corner, point)]) for corner in self.corners}
-                for cell in self.cells
-            }
+            for part, found in zip(keys, self.runner.run(jobs)):
+                self.rows.update(zip(part, found))
+        return {point: {label(condition, steps): worst(self.rows[(cell, condition.name, moved.key(cell))])
+                        for condition, steps, moved in entries}
+                for point, entries in judged.items()}
 
-    def clip_s(self, s: float) -> float:
-        return min(max(s, self.s_low), self.s_high)
-
-    def coarse(self) -> list[Point]:
-        if self.s_high - self.s_low < RESOLUTION / 2:
-            levels = [self.s_low]
-        else:
-            levels = sorted({self.clip_s(_grid(self.s_low + (self.s_high - self.s_low) * i / (COARSE_S - 1)))
-                             for i in range(COARSE_S)})
-        return list(dict.fromkeys(self.restrict(Point(s, self.clip("kn2", kn2), self.clip("kp2", kp2)))
-                                  for s in levels for kn2 in COARSE_K for kp2 in COARSE_K))
-
-    def clip(self, name: str, value: float) -> float:
-        low, high = self.limits[name]
-        return min(max(value, low), high)
-
-    def restrict(self, point: Point) -> Point:
-        """The point with the factors that none of the searched cells uses set to their default,
-        so that the search does not wander in a direction that changes nothing."""
-        used = {factor for cell in self.cells for factor in FACTORS[cell]}
-        return Point(point.s, point.kn2 if "kn2" in used else 2.0, point.kp2 if "kp2" in used else 2.0)
-
-    def neighbours(self, centre: Point, step: float) -> list[Point]:
-        found = []
-        for ds, dn, dp in itertools.product((-1, 0, 1), repeat=3):
-            s = self.clip_s(_grid(centre.s + ds * step))
-            kn2 = self.clip("kn2", _grid(centre.kn2 + dn * step))
-            kp2 = self.clip("kp2", _grid(centre.kp2 + dp * step))
-            found.append(self.restrict(Point(s, kn2, kp2)))
-        return list(dict.fromkeys(found))
-
-    def run(self, progress=print, start: Point | None = None) -> Point:
-        """Coarse grid then neighbourhood moves; from a start point, the coarse grid and first step are left out."""
-        if start is None:
-            self.evaluate(self.coarse())
-            centre, steps = best(self.table), SEARCH_STEPS
-        else:
-            start = Point(start.s, self.clip("kn2", start.kn2), self.clip("kp2", start.kp2))
-            centre, steps = self.restrict(start), SEARCH_STEPS[1:]
-            self.evaluate([centre])
-        progress(f"sweep-ratio: {'/'.join(self.cells)} start {centre}, worst skew {self.worst(centre):.3f}")
-        for step in steps:
-            for _ in range(MOVES_PER_STEP):
-                around = self.neighbours(centre, step)
-                self.evaluate(around)
-                chosen = best({point: self.table[point] for point in around})
-                if chosen == centre:
-                    break
-                centre = chosen
-        progress(f"sweep-ratio: {'/'.join(self.cells)} best {centre}, worst skew {self.worst(centre):.3f}")
-        return best(self.table)
-
-    def worst(self, point: Point) -> float:
-        return max(value for cell in self.table[point].values() for value in cell.values())
+    def curve(self, condition: kit.Corner, ln: float) -> list[tuple[float, float]]:
+        """tpLH/tpHL of the template inverter against s on the s_bal grid."""
+        points = [Point(s, ln) for s in s_values()]
+        self.run("inv_1", points, (condition,), with_shifts=False)
+        return [(point.s, rows[0][2] / rows[0][3])
+                for point in points
+                for rows in [self.rows[("inv_1", condition.name, point.key("inv_1"))]]]
 
 
-class RatioSearch:
-    """One s for the library, and at each s the stack factors of each cell on their own."""
-
-    def __init__(self, runner: Runner, corners, units: dict, wn: float, s_span: tuple, cells=SWEPT):
-        self.runner, self.corners, self.units, self.wn = runner, corners, units, wn
-        self.s_low, self.s_high = s_span
-        self.cells = tuple(cells)
-        self.cache: dict = {}
-        self.points: dict = {}  # s -> {cell: Point}
-        self.table: dict = {}  # s -> {cell: {corner: skew}}
-
-    def at(self, s: float, start: dict | None = None, progress=print) -> None:
-        if s in self.table:
-            return
-        points, skews = {}, {}
-        for cell in self.cells:
-            search = Search(self.runner, self.corners, self.units, self.wn, (s, s), (cell,), cache=self.cache)
-            seed = None if start is None else Point(s, start[cell].kn2, start[cell].kp2)
-            points[cell] = search.run(lambda message: None, seed)
-            skews[cell] = search.table[points[cell]][cell]
-        self.points[s], self.table[s] = points, skews
-        progress(f"sweep-ratio: s {s:.2f} worst skew {max(max(c.values()) for c in skews.values()):.3f}, "
-                 f"{over_bound(skews)} cells over {BOUND:.2f}; "
-                 + " ".join(f"{cell} {max(value.values()):.3f}" for cell, value in skews.items()))
-
-    def levels(self) -> list[float]:
-        if self.s_high - self.s_low < RESOLUTION / 2:
-            return [self.s_low]
-        return sorted({_grid(self.s_low + (self.s_high - self.s_low) * i / (COARSE_S - 1)) for i in range(COARSE_S)})
-
-    def run(self, progress=print) -> float:
-        for s in self.levels():
-            self.at(s, progress=progress)
-        centre = best_ratio(self.table)
-        for step in SEARCH_STEPS:
-            for _ in range(MOVES_PER_STEP):
-                around = sorted({min(max(_grid(centre + sign * step), self.s_low), self.s_high) for sign in (-1, 1)})
-                for s in around:
-                    self.at(s, self.points[centre], progress)
-                chosen = best_ratio({s: self.table[s] for s in around + [centre]})
-                if chosen == centre:
-                    break
-                centre = chosen
-        return best_ratio(self.table)
+def neighbours(cell: str, centre: Point, step: float, limits: dict) -> list[Point]:
+    """The centre and one move along each of the cell's factors, on their grids and inside their limits."""
+    found = [centre]
+    for name in FACTORS[cell]:
+        grid, size = (LENGTH_STEP, LENGTH_STEP) if name == "dl2" else (RESOLUTION, step)
+        low, high = limits[name]
+        for sign in (-1, 1):
+            value = min(max(_snap(getattr(centre, name) + sign * size, grid), low), high)
+            found.append(replace(centre, **{name: value}))
+    return list(dict.fromkeys(found))
 
 
-def worst(rows) -> float:
-    return max(max(tplh, tphl) / min(tplh, tphl) for _, _, tplh, tphl in rows)
+def search_cell(sweep: Sweep, cell: str, s: float, ln: float, progress=print) -> tuple[Point, dict]:
+    """The cell's stack factors at one s and Ln: a coarse grid, then moves of one factor at a time."""
+    base = Point(s, ln)
+    if not FACTORS[cell]:
+        return base, sweep.run(cell, [base])[base]
+    limits = factor_limits(cell, sweep.wn)
+    axes = [[min(max(value, limits[name][0]), limits[name][1]) for value in COARSE[name]] for name in FACTORS[cell]]
+    grid = [replace(base, **dict(zip(FACTORS[cell], values))) for values in itertools.product(*axes)]
+    table = sweep.run(cell, grid)
+    centre = best({point: {cell: skews} for point, skews in table.items()})
+    for step in SEARCH_STEPS:
+        for _ in range(MOVES_PER_STEP):
+            around = neighbours(cell, centre, step, limits)
+            table.update(sweep.run(cell, around))
+            chosen = best({point: {cell: table[point]} for point in around})
+            if chosen == centre:
+                break
+            centre = chosen
+    centre = best({point: {cell: skews} for point, skews in table.items()})
+    progress(f"sweep-ratio: {cell} at s {s:.2f}, Ln {ln * 1000:.0f} nm: {centre}, worst {max(table[centre].values()):.3f}")
+    return centre, table[centre]
 
 
 # SWEEP
@@ -471,73 +399,112 @@ def supply_corners(vdd: float, vdd_low: float):
     return corners, typical
 
 
-def skew_table(runner: Runner, point: Point, corners, units: dict, wn: float, cells=SWEPT) -> dict:
-    """Skew of every cell at every corner at one point, with the fine time step."""
-    jobs = [Job("balance", corner, cell, (point,), wn, units[corner.name], FINE_STEP)
-            for cell in cells for corner in corners]
-    skews: dict = {cell: {} for cell in cells}
-    for job, result in zip(jobs, runner.run(jobs)):
-        skews[job.cell][job.corner.name] = round(worst(result[0]), 4)
-    return skews
+def lengths() -> list[float]:
+    count = round((LN_LAST - LN_FIRST) / LENGTH_STEP)
+    return [_snap(LN_FIRST + index * LENGTH_STEP, LENGTH_STEP) for index in range(count + 1)]
+
+
+def calibrate(runner: Runner, conditions, wn: float) -> dict:
+    """FO4 delay of one template inverter at each condition, to start every other chain's window from."""
+    s, ln = GUESS_POINT
+    jobs = [Job("chain", condition, "inv_1", (Point(s, ln),), wn, guess=FIRST_GUESS[condition.vdd])
+            for condition in conditions]
+    return {condition.name: chain.unit for condition, chain in zip(conditions, runner.run(jobs))}
 
 
 def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> Template:
     start = time.monotonic()
     commit = revision()
     corners, typical = supply_corners(vdd, vdd_low)
+    conditions = tuple(corners) + HOT
+    if ratio_limit(wn_um) < S_FIRST:
+        raise SweepError(f"at Wn {wn_um:g} um no s of the sweep keeps the inverter's PMOS to one finger")
     with Runner(jobs, progress) as runner:
         vth = thresholds(runner, corners)
-        units = calibrate(runner, corners, wn_um)
-        for corner in corners:
-            progress(f"sweep-ratio: {corner.name} Vth n {vth[corner.name]['nmos']:.3f} V "
-                     f"p {vth[corner.name]['pmos']:.3f} V, FO4 unit {units[corner.name] * 1e12:.1f} ps")
+        guesses = calibrate(runner, conditions, wn_um)
+        for condition in conditions:
+            text = f"FO4 {guesses[condition.name] * 1e12:.1f} ps at s {GUESS_POINT[0]:g}, Ln {GUESS_POINT[1]:g} um"
+            if condition.name in vth:
+                text += f", Vth n {vth[condition.name]['nmos']:.3f} V p {vth[condition.name]['pmos']:.3f} V"
+            progress(f"sweep-ratio: {condition.name} {text}")
+        sweep = Sweep(runner, conditions, wn_um, guesses)
 
-        s_bal = {}
-        for label, supply in (("vdd", vdd), ("vdd_low", vdd_low)):
-            corner = typical[supply]
-            s_bal[label], curve = balancing_ratio(runner, corner, wn_um, units[corner.name])
-            progress(f"sweep-ratio: s_bal {s_bal[label]:.3f} at {supply:g} V; tpLH/tpHL "
-                     + " ".join(f"{s:.1f}:{ratio:.4f}" for s, ratio in curve))
-            if len(crossings(curve)) > 1:
-                progress(f"sweep-ratio: note that tpLH/tpHL crosses 1 at s = "
-                         + ", ".join(f"{s:.3f}" for s in crossings(curve)) + "; the first is taken")
-        low, high = sorted(s_bal.values())
-        span = (_grid(math.ceil(round(low / RESOLUTION, 6)) * RESOLUTION),
-                _grid(math.floor(round(high / RESOLUTION, 6)) * RESOLUTION))
-        if span[0] > span[1]:
-            span = (_grid((low + high) / 2),) * 2
-        if span[0] > ratio_limit(wn_um):
-            raise SweepError(f"at Wn {wn_um:g} um the template inverter's PMOS needs two fingers for s above "
-                             f"{ratio_limit(wn_um):g}, under the s_bal span {span[0]:g} to {span[1]:g}")
-        span = (span[0], min(span[1], ratio_limit(wn_um)))
+        # s_bal against Ln, inverter alone
+        balancing = {}
+        for ln in lengths():
+            found = {}
+            for name, supply in (("vdd", vdd), ("vdd_low", vdd_low)):
+                curve = sweep.curve(typical[supply], ln)
+                try:
+                    found[name] = crossing(curve, f"Ln {ln:g} um at {supply:g} V")
+                except SweepError as error:
+                    progress(f"sweep-ratio: {error}; Ln {ln:g} um is left out")
+                    break
+            else:
+                balancing[ln] = found
+                progress(f"sweep-ratio: Ln {ln * 1000:.0f} nm: s_bal {found['vdd']:.3f} at {vdd:g} V, "
+                         f"{found['vdd_low']:.3f} at {vdd_low:g} V")
+        if not balancing:
+            raise SweepError("the template inverter balances at no Ln of the sweep at both supplies")
 
-        search = RatioSearch(runner, corners, units, wn_um, span)
-        s = search.run(progress)
-        points = search.points[s]
-        kn2 = {cell: points[cell].kn2 for cell in SWEPT if "kn2" in FACTORS[cell]}
-        kp2 = {cell: points[cell].kp2 for cell in SWEPT if "kp2" in FACTORS[cell]}
-        skews = {}
-        for cell in SWEPT:
-            skews.update(skew_table(runner, points[cell], corners, units, wn_um, (cell,)))
+        # inverter at every point, on the fine s grid around both s_bal
+        limit = ratio_limit(wn_um)
+        inverter = {}
+        for ln, found in balancing.items():
+            low = max(S_FIRST, min(found.values()) - S_MARGIN)
+            high = min(limit, max(found.values()) + S_MARGIN)
+            levels = [_snap(value, RESOLUTION) for value in _range(low, high)]
+            for point, skews in sweep.run("inv_1", [Point(s, ln) for s in levels]).items():
+                inverter[(point.s, point.ln)] = {"inv_1": skews}
+        if not inverter:
+            raise SweepError(f"no s between the s_bal values keeps the inverter's PMOS to one finger at Wn {wn_um:g}")
+        ordered = sorted(inverter, key=lambda key: (score(inverter[key]), key))
+        candidates = ordered[:CANDIDATES]
+        for s, ln in candidates:
+            progress(f"sweep-ratio: candidate s {s:.2f}, Ln {ln * 1000:.0f} nm, inverter worst "
+                     f"{max(inverter[(s, ln)]['inv_1'].values()):.3f}")
+
+        # stack factors of every cell at each candidate
+        chosen_points, tables = {}, {}
+        for s, ln in candidates:
+            points, skews = {}, {}
+            for cell in SWEPT:
+                points[cell], skews[cell] = search_cell(sweep, cell, s, ln, progress)
+            chosen_points[(s, ln)], tables[(s, ln)] = points, skews
+            progress(f"sweep-ratio: s {s:.2f}, Ln {ln * 1000:.0f} nm: {over_bound(skews)} cells over {BOUND:.2f}; "
+                     + " ".join(f"{cell} {max(value.values()):.3f}" for cell, value in skews.items()))
+        s, ln = best(tables)
+        points, skews = chosen_points[(s, ln)], tables[(s, ln)]
+        in_context = {condition.name: round(sweep.chain(condition, Point(s, ln)).ratio, 4) for condition in conditions}
         simulations = runner.done
 
     misses = []
     for cell in SWEPT:
-        over = {corner: value for corner, value in skews[cell].items() if value > BOUND}
+        over = {name: value for name, value in skews[cell].items() if value > BOUND}
         if over:
-            # The cell's least worst-corner skew over every s that the search tried,
-            # each with the cell's own stack factors.
-            least = min(max(table[cell].values()) for table in search.table.values())
-            misses.append({"cell": cell, "skew": over, "least_over_s": round(least, 4)})
-    progress(f"sweep-ratio: chose s {s:.2f}, Wn {wn_um:.2f} um, {simulations} simulations in "
-             f"{time.monotonic() - start:.0f} s")
+            least = min(max(table[cell].values()) for table in tables.values())
+            misses.append({"cell": cell, "skew": {name: round(value, 4) for name, value in over.items()},
+                           "least_over_candidates": round(least, 4)})
+    elapsed = time.monotonic() - start
+    progress(f"sweep-ratio: chose s {s:.2f}, Ln {ln:g} um, Wn {wn_um:g} um, {simulations} simulations in {elapsed:.0f} s")
+    kn2 = {cell: points[cell].kn2 for cell in SWEPT if "kn2" in FACTORS[cell]}
+    kp2 = {cell: points[cell].kp2 for cell in SWEPT if "kp2" in FACTORS[cell]}
+    ln2 = {cell: _snap(ln + points[cell].dl2, LENGTH_STEP) for cell in SWEPT if "dl2" in FACTORS[cell]}
     return Template(
-        s=s, kn2=kn2, kp2=kp2, wn_um=wn_um, l_um=kit.L_GATE,
-        s_bal={label: round(value, 3) for label, value in s_bal.items()},
+        s=s, kn2=kn2, kp2=kp2, wn_um=wn_um, ln_um=ln, ln2_um=ln2,
+        s_bal={label: round(value, 3) for label, value in balancing[ln].items()},
         supplies={"vdd": vdd, "vdd_low": vdd_low},
-        vth=vth, skew=skews, bound=BOUND, misses=misses,
-        made_by={"simulations": simulations, "commit": commit},
+        vth=vth,
+        skew={cell: {name: round(value, 4) for name, value in skews[cell].items()} for cell in SWEPT},
+        in_context=in_context, bound=BOUND, misses=misses,
+        made_by={"simulations": simulations, "seconds": round(elapsed), "commit": commit},
     )
+
+
+def _range(low: float, high: float) -> list[float]:
+    first = math.ceil(round(low / RESOLUTION, 6))
+    last = math.floor(round(high / RESOLUTION, 6))
+    return [index * RESOLUTION for index in range(first, last + 1)]
 
 
 # TEMPLATE FILE

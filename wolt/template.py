@@ -3,10 +3,12 @@ from pathlib import Path
 
 import yaml
 
-from .kit import ROOT
+from .kit import GRID, L_GATE, ROOT
 
 PATH = ROOT / "spec" / "template.yaml"
-REQUIRED = ("s", "kn2", "kp2", "wn_um", "l_um", "s_bal", "supplies")
+REQUIRED = ("s", "kn2", "kp2", "wn_um", "ln_um", "s_bal", "supplies")
+FACTORS = ("kn2", "kp2")
+LENGTHS = ("ln_um", "ln2_um", "lp2_um")
 
 
 class TemplateError(Exception):
@@ -19,14 +21,38 @@ class Template:
     kn2: float | dict  # one value, or one per cell with an NMOS 2-stack
     kp2: float | dict  # the same for PMOS 2-stacks
     wn_um: float
-    l_um: float = 0.13
+    ln_um: float = L_GATE  # NMOS outside a stack
+    ln2_um: float | dict = field(default_factory=dict)  # NMOS 2-stacks; Ln where a cell has none
+    lp2_um: float | dict = field(default_factory=dict)  # PMOS 2-stacks; the kit's minimum where a cell has none
     s_bal: dict = field(default_factory=dict)
     supplies: dict = field(default_factory=dict)
     vth: dict = field(default_factory=dict)
     skew: dict = field(default_factory=dict)
+    in_context: dict = field(default_factory=dict)
     bound: float = 1.20
     misses: list = field(default_factory=list)
     made_by: dict = field(default_factory=dict)
+
+
+def _entries(data: dict, key: str):
+    value = data[key]
+    if isinstance(value, dict):
+        return [(f"{key} of {name}", item) for name, item in value.items()]
+    return [(key, value)]
+
+
+def _positive(path, label, value) -> None:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise TemplateError(f"{path}: {label} must be a positive number, not {value!r}")
+
+
+def check_length(label: str, value, where="template") -> None:
+    """A channel length in um: a number, at least the kit's minimum, on the manufacturing grid."""
+    _positive(where, label, value)
+    if value < L_GATE - 1e-9:
+        raise TemplateError(f"{where}: {label} {value:g} um is under the kit's minimum length {L_GATE:g} um")
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise TemplateError(f"{where}: {label} {value:g} um is off the {GRID * 1000:g} nm grid")
 
 
 def load(path: Path = PATH) -> Template:
@@ -42,16 +68,17 @@ def load(path: Path = PATH) -> Template:
     missing = [key for key in REQUIRED if key not in data]
     if missing:
         raise TemplateError(f"{path} lacks {', '.join(missing)}")
-    for key in ("s", "kn2", "kp2", "wn_um", "l_um"):
-        values = data[key].items() if key in ("kn2", "kp2") and isinstance(data[key], dict) else [(key, data[key])]
-        for name, value in values:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise TemplateError(f"{path}: {key} of {name} must be a positive number, not {value!r}"
-                                    if name != key else f"{path}: {key} must be a positive number, not {value!r}")
     known = set(Template.__dataclass_fields__)
     unknown = sorted(set(data) - known)
     if unknown:
         raise TemplateError(f"{path}: unknown keys {', '.join(unknown)}")
+    for key in ("s", "wn_um") + FACTORS:
+        for label, value in _entries(data, key):
+            _positive(path, label, value)
+    for key in LENGTHS:
+        if key in data:
+            for label, value in _entries(data, key):
+                check_length(label, value, path)
     return Template(**data)
 
 
@@ -63,6 +90,17 @@ def factor(template: Template, name: str, cell: str) -> float:
     if cell not in value:
         raise TemplateError(f"the template has no {name} for {cell}; it has {', '.join(value) or 'none'}")
     return value[cell]
+
+
+def length(template: Template, kind: str, cell: str, stacked: bool) -> float:
+    """Channel length in um of a device of kind 'n' or 'p' in cell, in a 2-stack or not."""
+    if not stacked:
+        return template.ln_um if kind == "n" else L_GATE
+    name, default = ("ln2_um", template.ln_um) if kind == "n" else ("lp2_um", L_GATE)
+    value = getattr(template, name)
+    if isinstance(value, dict):
+        return value.get(cell, default)
+    return value
 
 
 def save(template: Template, path: Path = PATH, header: str = "") -> None:
