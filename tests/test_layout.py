@@ -1,10 +1,10 @@
 import klayout.db as db
 import pytest
 
-from wolt import kit, sizing
+from wolt import kit, schematic, sizing
 from wolt.layout import cells, columns, row
 from wolt.layout.row import RowError, nm, rule
-from wolt.template import Template, load
+from wolt.template import Template, TemplateError, load
 from wolt.views import gds
 
 DRAWN = tuple(cells.RECIPES)
@@ -167,6 +167,115 @@ def test_widest_finger_draws_and_one_step_more_is_refused():
             p = columns.device("VDD", "A", "Y", size["p"])
             if fails:
                 with pytest.raises(RowError, match="wider than"):
-                    columns.place(*n, *p, 0.13)
+                    columns.place(*n, *p)
             else:
-                columns.place(*n, *p, 0.13)
+                columns.place(*n, *p)
+
+
+# LENGTHS
+def _drawn(placement):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("trial")
+    row.draw(layout, top, placement.width)
+    placement.draw(layout, top)
+    return layout, top
+
+
+def _inverter(n_length, p_length):
+    n = columns.device("VSS", "A", "Y", sizing.Width("n", 1, 0.5, n_length))
+    p = columns.device("VDD", "A", "Y", sizing.Width("p", 1, 0.8, p_length))
+    return columns.place(*n, *p)
+
+
+@pytest.mark.parametrize("n_length, p_length", [(0.18, 0.13), (0.13, 0.16), (0.155, 0.145)])
+def test_unequal_lengths_step_between_the_diffusions(n_length, p_length):
+    placement = _inverter(n_length, p_length)
+    layout, top = _drawn(placement)
+    poly = _region(layout, top, "GatPoly")
+    activ = _region(layout, top, "Activ")
+    psd = _region(layout, top, "pSD")
+
+    gates = poly & activ
+    assert all(polygon.is_box() for polygon in gates.each())
+    assert [polygon.bbox().width() for polygon in (gates - psd).each()] == [nm(n_length)]
+    assert [polygon.bbox().width() for polygon in (gates & psd).each()] == [nm(p_length)]
+    for polygon in gates.each():
+        cap = db.Region(polygon.bbox().enlarged(0, rule("Gat.c")))
+        assert (cap - poly).is_empty()
+
+    steps = poly.edges().with_angle(0, False)
+    assert (steps & activ).is_empty()
+    column = placement.poly[0].bbox()
+    left = [edge for edge in poly.edges().each() if edge.x1 == edge.x2 == column.left]
+    assert [abs(edge.dy()) for edge in left] == [column.height()]
+
+
+@pytest.mark.parametrize("length, pitch", [(0.13, 0.51), (0.145, 0.525), (0.15, 0.53), (0.155, 0.535)])
+def test_contacted_pitch_follows_the_length(length, pitch):
+    n = columns.stack(["VSS", "Y", "VSS"], ["A", "A"], sizing.Width("n", 1, 0.5, length))
+    p = columns.stack(["VDD", "Y", "VDD"], ["A", "A"], sizing.Width("p", 1, 0.8))
+    placement = columns.place(*n, *p)
+    assert placement.gates[1] - placement.gates[0] == nm(pitch)
+
+    contact = placement.contacts("n", 1)
+    half = rule("Cnt.a") // 2
+    assert contact.x - half - (placement.gates[0] + nm(length)) >= rule("Cnt.f")
+    assert placement.gates[1] - (contact.x + half) >= rule("Cnt.f")
+
+
+def test_each_row_sets_the_pitch_from_its_own_length():
+    n = columns.stack(["VSS", "Y", "VSS"], ["B", "A"], sizing.Width("n", 1, 0.5, 0.13))
+    p = columns.stack(["VDD", "Y", "VDD"], ["B", "A"], sizing.Width("p", 1, 0.8, 0.16))
+    assert columns.place(*n, *p).gates[1] - columns.place(*n, *p).gates[0] == nm(0.54)
+    n = columns.stack(["VSS", "Y", "VSS"], ["B", "A"], sizing.Width("n", 1, 0.5, 0.175))
+    p = columns.stack(["VDD", "Y", "VDD"], ["B", "A"], sizing.Width("p", 1, 0.8, 0.13))
+    assert columns.place(*n, *p).gates[1] - columns.place(*n, *p).gates[0] == nm(0.555)
+
+
+@pytest.mark.parametrize("length, message", [(0.125, "under the kit's minimum"), (0.1475, "off the 5 nm grid")])
+def test_length_under_the_minimum_or_off_the_grid_is_refused(tmp_path, length, message):
+    for kind in ("n", "p"):
+        with pytest.raises(RowError, match=message):
+            columns.device("VSS", "A", "Y", sizing.Width(kind, 1, 0.5, length))
+    cases = [("inv_1", {"ln_um": length}), ("nand2_1", {"ln2_um": {"nand2_1": length}})]
+    for short, lengths in cases:
+        with pytest.raises(TemplateError, match=message):
+            gds.write(short, Template(s=2.0, kn2=2.0, kp2=2.0, wn_um=0.4, **lengths), tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def _schematic_lengths(short, template):
+    lengths = {"n": [], "p": []}
+    for line in schematic.cdl(short, template).splitlines():
+        if line.startswith("M"):
+            fields = dict(field.split("=") for field in line.split() if "=" in field)
+            kind = "n" if kit.NMOS in line else "p"
+            lengths[kind].append(nm(float(fields["l"].rstrip("u"))))
+    return lengths
+
+
+@pytest.mark.parametrize("template", [
+    Template(s=1.75, kn2=2.1, kp2=2.0, wn_um=0.45, ln_um=0.155, ln2_um={"nand2_1": 0.17}),
+    Template(s=2.4, kn2=1.5, kp2=2.0, wn_um=0.36, ln_um=0.18, ln2_um={"aoi21_1": 0.2}),
+], ids=["own_stack_length", "stack_length_falls_back"])
+@pytest.mark.parametrize("short", DRAWN)
+def test_drawn_lengths_match_the_schematic(tmp_path, short, template):
+    layout = _read(gds.write(short, template, tmp_path))
+    top = layout.top_cell()
+    gates = _region(layout, top, "GatPoly") & _region(layout, top, "Activ")
+    psd = _region(layout, top, "pSD")
+    drawn = {kind: sorted(polygon.bbox().width() for polygon in region.each())
+             for kind, region in (("n", gates - psd), ("p", gates & psd))}
+    expected = {kind: sorted(values) for kind, values in _schematic_lengths(short, template).items()}
+    assert drawn == expected
+
+
+def test_declaration_takes_the_stack_lengths_of_its_cell():
+    layout = cells.library().layout()
+    names = {short: {parameter.name for parameter in layout.pcell_declaration(f"wolt_{short}").get_parameters()}
+             for short in DRAWN}
+    assert {"ln_um", "ln2_um"} <= names["nand2_1"] and "lp2_um" not in names["nand2_1"]
+    assert "ln_um" in names["inv_1"] and not names["inv_1"] & {"ln2_um", "lp2_um", "l_um"}
+    assert cells.stack_lengths("nor2_1") == {"lp2_um": "p"}
+    assert cells.stack_lengths("aoi21_1") == {"ln2_um": "n", "lp2_um": "p"}

@@ -458,8 +458,11 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
                 inverter[(point.s, point.ln)] = {"inv_1": skews}
         if not inverter:
             raise SweepError(f"no s between the s_bal values keeps the inverter's PMOS to one finger at Wn {wn_um:g}")
-        ordered = sorted(inverter, key=lambda key: (score(inverter[key]), key))
-        candidates = ordered[:CANDIDATES]
+        # the best s at each Ln, and of those the best few, so that the candidates differ in Ln
+        at_length = {}
+        for key in sorted(inverter, key=lambda key: (score(inverter[key]), key)):
+            at_length.setdefault(key[1], key)
+        candidates = sorted(at_length.values(), key=lambda key: (score(inverter[key]), key))[:CANDIDATES]
         for s, ln in candidates:
             progress(f"sweep-ratio: candidate s {s:.2f}, Ln {ln * 1000:.0f} nm, inverter worst "
                      f"{max(inverter[(s, ln)]['inv_1'].values()):.3f}")

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from .. import kit, sizing
 from ..library import CELLS, PREFIX
-from ..template import Template, factor, load
+from ..template import Template, check_length, factor, length, load
 from . import columns, row
 from .columns import SHARED, Contacts, Placement
 from .row import RowError, layer, rule
@@ -76,7 +76,7 @@ class Drawing:
 
     def pad(self, net: str, gates: list[int]) -> None:
         """Contact the gate columns of net in the channel, on the nearest free track."""
-        polys = [self.placement.poly[column] for column in gates]
+        polys = [self.placement.poly[column].bbox() for column in gates]
         centre = (polys[0].left + polys[-1].right) // 2
         for x in sorted(range(TRACK, self.placement.width, TRACK), key=lambda x: abs(x - centre)):
             poly, contact, metal = self.placement.pad(gates, x)
@@ -130,20 +130,32 @@ def _output_slot(terms: list, net: str) -> int:
     return next(index for index, term in enumerate(terms) if term == net)
 
 
+def _sizes(short: str, template: Template) -> dict[str, sizing.Width]:
+    """Device sizes of a cell, with its lengths checked before sizing snaps them to the grid."""
+    size = sizing.widths(short, template)
+    stacked = sizing.STACKED.get(short, ())
+    check_length("ln_um", template.ln_um, PREFIX + short)
+    for role in size:
+        kind, in_stack = role[0], role in stacked
+        name = f"l{kind}2_um" if in_stack else f"l{kind}_um"
+        check_length(name, length(template, kind, short, in_stack), PREFIX + short)
+    return size
+
+
 # RECIPES
 def inv_1(layout: db.Layout, cell: db.Cell, template: Template) -> None:
-    size = sizing.widths("inv_1", template)
+    size = _sizes("inv_1", template)
     n, p = _pair(columns.device("VSS", "A", "Y", size["n"]), columns.device("VDD", "A", "Y", size["p"]))
     output = _output_slot(p[0], "Y")
-    placement = columns.place(*n, *p, template.l_um, on_track=(("p", output),))
+    placement = columns.place(*n, *p, on_track=(("p", output),))
     _finish(layout, cell, placement, "Y", ("p", output), ("A",), CELLS["inv_1"].ports)
 
 
 def nand2_1(layout: db.Layout, cell: db.Cell, template: Template) -> None:
-    size = sizing.widths("nand2_1", template)
+    size = _sizes("nand2_1", template)
     n = columns.stack(["VSS", SHARED, "Y"], ["B", "A"], size["n"])
     p = columns.stack(["VDD", "Y", "VDD"], ["B", "A"], size["p"])
-    placement = columns.place(*n, *p, template.l_um, on_track=(("p", 1),))
+    placement = columns.place(*n, *p, on_track=(("p", 1),))
     _finish(layout, cell, placement, "Y", ("p", 1), ("B", "A"), CELLS["nand2_1"].ports)
 
 
@@ -165,24 +177,35 @@ RECIPES = {"inv_1": inv_1, "nand2_1": nand2_1}
 
 
 # PCELLS
+def stack_lengths(short: str) -> dict[str, str]:
+    """Stack length parameters of a cell ('ln2_um', 'lp2_um') by the device kind they size."""
+    kinds = sorted({role[0] for role in sizing.STACKED.get(short, ())})
+    return {f"l{kind}2_um": kind for kind in kinds}
+
+
 class CellDeclaration(db.PCellDeclarationHelper):
     def __init__(self, short: str):
         super().__init__()
         self.short = short
         defaults = load()
         self.stacks = [name for name in ("kn2", "kp2") if short in sizing.STACKS[name]]
+        self.lengths = stack_lengths(short)
         self.param("s", self.TypeDouble, "PMOS/NMOS ratio", default=defaults.s)
         for name in self.stacks:
             self.param(name, self.TypeDouble, f"{name} stack factor", default=factor(defaults, name, short))
         self.param("wn_um", self.TypeDouble, "unit NMOS width (um)", default=defaults.wn_um)
-        self.param("l_um", self.TypeDouble, "gate length (um)", default=defaults.l_um)
+        self.param("ln_um", self.TypeDouble, "NMOS length outside a stack (um)", default=defaults.ln_um)
+        for name, kind in self.lengths.items():
+            self.param(name, self.TypeDouble, f"{kind.upper()}MOS 2-stack length (um)",
+                       default=length(defaults, kind, short, True))
 
     def display_text_impl(self):
-        return f"{PREFIX}{self.short}(s={self.s:g}, wn={self.wn_um:g})"
+        return f"{PREFIX}{self.short}(s={self.s:g}, wn={self.wn_um:g}, ln={self.ln_um:g})"
 
     def produce_impl(self):
         stacks = {name: getattr(self, name) if name in self.stacks else {} for name in ("kn2", "kp2")}
-        template = Template(s=self.s, wn_um=self.wn_um, l_um=self.l_um, **stacks)
+        lengths = {name: getattr(self, name) if name in self.lengths else {} for name in ("ln2_um", "lp2_um")}
+        template = Template(s=self.s, wn_um=self.wn_um, ln_um=self.ln_um, **stacks, **lengths)
         RECIPES[self.short](self.layout, self.cell, template)
 
 

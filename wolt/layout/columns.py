@@ -13,6 +13,7 @@ SHARED = None  # diffusion between two gates of a stack, with no contact
 class Gate:
     net: str
     width: int  # nm
+    length: int  # nm
 
 
 @dataclass(frozen=True)
@@ -27,19 +28,32 @@ def stack(terminals: list, gates: list[str], width: Width) -> tuple[list, list[G
     """Devices in diffusion order, folded into width.fingers mirrored copies."""
     if len(terminals) != len(gates) + 1:
         raise ValueError("a stack has one terminal more than it has gates")
-    finger = nm(width.finger)
+    finger, length = nm(width.finger), _length(width)
     forward_terms, forward_gates = list(terminals), list(gates)
     backward_terms, backward_gates = forward_terms[::-1], forward_gates[::-1]
     out_terms, out_gates = [forward_terms[0]], []
     for index in range(width.fingers):
         terms, nets = (forward_terms, forward_gates) if index % 2 == 0 else (backward_terms, backward_gates)
         out_terms += terms[1:]
-        out_gates += [Gate(net, finger) for net in nets]
+        out_gates += [Gate(net, finger, length) for net in nets]
     return out_terms, out_gates
 
 
 def device(source: str, gate: str, drain: str, width: Width) -> tuple[list, list[Gate]]:
     return stack([source, drain], [gate], width)
+
+
+def _length(width: Width) -> int:
+    """Gate length in nm, refused under the kit's minimum or off the grid."""
+    kind = width.kind.upper()
+    least = rule("Gat.a1" if width.kind == "n" else "Gat.a2")
+    grid = nm(kit.GRID)
+    exact = width.length * 1000
+    if abs(exact - round(exact / grid) * grid) > 1e-3:
+        raise RowError(f"{kind}MOS length {width.length:g} um is off the {grid} nm grid")
+    if round(exact) < least:
+        raise RowError(f"{kind}MOS length {width.length:g} um is under the kit's minimum {least / 1000:g} um")
+    return round(exact)
 
 
 @dataclass
@@ -109,13 +123,29 @@ def _gap(diffusion: Diffusion, index: int) -> int:
     return end + rule("Gat.d")
 
 
+def _poly_width(rows: dict[str, Diffusion], index: int, kind: str) -> int:
+    """Poly width of a gate column beside one row; a column with no gate there has the other row's length."""
+    gate = rows[kind].gates[index]
+    if gate is None:
+        gate = rows["p" if kind == "n" else "n"].gates[index]
+    return gate.length
+
+
+def _column(left: int, bottom: int, top: int, lower: int, upper: int, step: int) -> db.Polygon:
+    """Gate column with a straight left edge, lower wide below step and upper wide above it."""
+    if lower == upper:
+        return db.Polygon(db.Box(left, bottom, left + lower, top))
+    points = [(left, bottom), (left, top), (left + upper, top), (left + upper, step), (left + lower, step),
+              (left + lower, bottom)]
+    return db.Polygon([db.Point(x, y) for x, y in points])
+
+
 @dataclass
 class Placement:
     width: int
-    gates: list[int]  # left edge of each gate column
-    length: int
+    gates: list[int]  # left edge of each gate column, straight through both rows
     rows: dict[str, Diffusion]
-    poly: list[db.Box]
+    poly: list[db.Polygon]
 
     def contacts(self, kind: str, slot) -> Contacts:
         return self.rows[kind].contacts[slot]
@@ -127,15 +157,15 @@ class Placement:
             for column in diffusion.contacts.values():
                 for box in column.boxes:
                     cell.shapes(layer(layout, "Cont")).insert(box)
-        for box in self.poly:
-            cell.shapes(layer(layout, "GatPoly")).insert(box)
+        for column in self.poly:
+            cell.shapes(layer(layout, "GatPoly")).insert(column)
 
     def pad(self, gates: list[int], x: int) -> tuple[db.Box, db.Box, db.Box]:
         """Poly, contact and Metal1 of a gate contact on the channel track at x, joined to the gate columns."""
         row = plan()
         half = rule("Cnt.a") // 2
         reach = half + rule("Cnt.d")
-        polys = [self.poly[column] for column in gates]
+        polys = [self.poly[column].bbox() for column in gates]
         for gate in polys:
             if gate.bottom > row.channel - reach or gate.top < row.channel + reach:
                 raise RowError(f"a gate at x = {gate.left / 1000:.3f} does not cross the channel")
@@ -156,7 +186,7 @@ def _centres(low: int, high: int) -> list[int]:
     return [first + index * pitch for index in range(count)]
 
 
-def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list, length_um: float,
+def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
           on_track: tuple[tuple[str, int], ...] = ()) -> Placement:
     """Pack gate columns by the rules and centre them in the narrowest cell of whole sites.
 
@@ -167,7 +197,6 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list, length_um:
     rows = {"n": Diffusion("n", list(n_terms), list(n_gates)), "p": Diffusion("p", list(p_terms), list(p_gates))}
     for diffusion in rows.values():
         _check(diffusion)
-    length = nm(length_um)
     count = len(n_gates)
     if count == 0:
         raise RowError("a cell needs at least one gate column")
@@ -182,11 +211,14 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list, length_um:
             present = diffusion.gates[0 if index == 0 else count - 1] is not None
             if present and (term is SHARED or isinstance(term, Break)):
                 raise RowError(f"the {diffusion.kind} row must end in a contacted net")
+    # Each row sets its own pitch from its own gate lengths, and the channel, where the
+    # column is as wide as its longer gate, needs Gat.b as well.
     gates = [end]
     for index in range(1, count):
-        gap = max([rule("Gat.b")] + [_gap(diffusion, index) for diffusion in rows.values()])
-        gates.append(gates[-1] + length + gap)
-    span = gates[-1] + length + end
+        widths = {kind: _poly_width(rows, index - 1, kind) for kind in rows}
+        pitch = max(widths[kind] + _gap(diffusion, index) for kind, diffusion in rows.items())
+        gates.append(gates[-1] + max(pitch, max(widths.values()) + rule("Gat.b")))
+    span = gates[-1] + max(_poly_width(rows, count - 1, kind) for kind in rows) + end
 
     # centre in whole sites, then slide so that the wanted contact columns sit on tracks
     margin = -(-rule("Act.b") // 2)
@@ -198,7 +230,7 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list, length_um:
     for offset in range(snap_up(margin), width - span - margin + 1, grid):
         miss = 0
         for kind, slot in on_track:
-            x = offset + _slot_x(rows[kind], gates, length, slot)
+            x = offset + _slot_x(rows[kind], gates, slot)
             miss += abs(x - round(x / track) * track)
         score = (miss, abs(offset - centre))
         if best is None or score < best[0]:
@@ -221,7 +253,8 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list, length_um:
                 runs.append([index])
         for run in runs:
             low, high = diffusion.extent(diffusion.gates[run[0]])
-            diffusion.strips.append(db.Box(gates[run[0]] - end, low, gates[run[-1]] + length + end, high))
+            last = gates[run[-1]] + diffusion.gates[run[-1]].length
+            diffusion.strips.append(db.Box(gates[run[0]] - end, low, last + end, high))
 
         for index, term in enumerate(diffusion.terminals):
             if term is SHARED:
@@ -230,7 +263,7 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list, length_um:
             if isinstance(term, Break):
                 sides = [((index, "left"), term.left, "left"), ((index, "right"), term.right, "right")]
             for key, net, side in sides:
-                x = _slot_x(diffusion, gates, length, index, side)
+                x = _slot_x(diffusion, gates, index, side)
                 beside = diffusion.gates[index - 1] if side == "left" or index == count else diffusion.gates[index]
                 if beside is None:
                     beside = diffusion.gates[index - 1]
@@ -245,30 +278,36 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list, length_um:
                 boxes = [db.Box(x - half, y - half, x + half, y + half) for y in centres]
                 diffusion.contacts[key] = Contacts(net, x, centres[0] - half, centres[-1] + half, boxes)
 
-    # poly, straight through both rows and the channel between them
+    # poly through both rows and the channel
+    # A column whose gates differ in length changes width on the gate-contact track, where the
+    # pad covers the step, because a corner on Activ fails Gat.f and each wide part needs its end cap.
     poly = []
     pad = rule("Cnt.a") // 2 + rule("Cnt.d")
+    step = row.channel
     for index in range(count):
         n_gate, p_gate = n_gates[index], p_gates[index]
         bottom = rows["n"].extent(n_gate)[0] - rule("Gat.c") if n_gate else row.channel - pad
         top = rows["p"].extent(p_gate)[1] + rule("Gat.c") if p_gate else row.channel + pad
         if n_gate and p_gate and n_gate.net != p_gate.net:
             raise RowError(f"gate column {index} joins {n_gate.net} and {p_gate.net}")
-        poly.append(db.Box(gates[index], bottom, gates[index] + length, top))
+        lower, upper = _poly_width(rows, index, "n"), _poly_width(rows, index, "p")
+        if lower != upper and min(step - row.n_high, row.p_low - step) < rule("Gat.c"):
+            raise RowError(f"gate column {index} has no room between the diffusions to change its length")
+        poly.append(_column(gates[index], bottom, top, lower, upper, step))
 
-    return Placement(width, gates, length, rows, poly)
+    return Placement(width, gates, rows, poly)
 
 
-def _slot_x(diffusion: Diffusion, gates: list[int], length: int, slot: int, side: str | None = None) -> int:
+def _slot_x(diffusion: Diffusion, gates: list[int], slot: int, side: str | None = None) -> int:
     """Centre of the contact column in a slot, next to the gate or gates beside it."""
     count = len(diffusion.gates)
     reach = rule("Cnt.f") + rule("Cnt.a") // 2
     left = diffusion.gates[slot - 1] if slot > 0 and side != "right" else None
     right = diffusion.gates[slot] if slot < count and side != "left" else None
     if left is not None and right is not None:
-        return snap_down((gates[slot - 1] + length + gates[slot]) // 2)
+        return snap_down((gates[slot - 1] + left.length + gates[slot]) // 2)
     if left is not None:
-        return gates[slot - 1] + length + reach
+        return gates[slot - 1] + left.length + reach
     if right is not None:
         return gates[slot] - reach
     if slot == 0:

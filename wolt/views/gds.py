@@ -5,7 +5,7 @@ import klayout.db as db
 from ..layout import cells
 from .. import sizing
 from ..library import PREFIX
-from ..template import Template, factor
+from ..template import Template, factor, length
 
 
 class GdsError(Exception):
@@ -28,8 +28,9 @@ def write(short: str, template: Template, folder: Path) -> Path:
 
     layout = db.Layout()
     layout.dbu = library.layout().dbu
-    parameters = {"s": template.s, "wn_um": template.wn_um, "l_um": template.l_um}
+    parameters = {"s": template.s, "wn_um": template.wn_um, "ln_um": template.ln_um}
     parameters.update({name: factor(template, name, short) for name in ("kn2", "kp2") if short in sizing.STACKS[name]})
+    parameters.update({name: length(template, kind, short, True) for name, kind in cells.stack_lengths(short).items()})
     proxy = layout.create_cell(name, cells.NAME, parameters)
     static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
     layout.delete_cell(proxy.cell_index())
