@@ -21,6 +21,11 @@ SETTLED = 0.1  # an output within this share of the supply of its rail has settl
 STAGES = 5
 MEASURED = 3  # the stage whose edges are reported, odd
 CHAIN_TRIES = 6
+FIRST_GUESS = {1.2: 50e-12, 0.45: 3e-9}  # s, FO4 delay that a chain's first window is scaled from
+
+
+def first_guess(vdd: float) -> float:
+    return FIRST_GUESS[min(FIRST_GUESS, key=lambda supply: abs(supply - vdd))]
 
 
 # NETLIST HELPERS

@@ -53,7 +53,6 @@ VTH_WIDTH = 1.0  # um
 VTH_CURRENT = 100e-9  # A, times W/L
 VTH_VDS = 0.05
 
-FIRST_GUESS = {1.2: 50e-12, 0.45: 3e-9}  # s, FO4 delay to start the chain's window from
 GUESS_POINT = (1.8, 0.15)  # s and Ln of the inverter that finds each point's FO4 delay first
 
 RUN = kit.ROOT / "build" / "sweep"
@@ -311,20 +310,27 @@ class Sweep:
 
     def run(self, cell: str, points, conditions=None, with_shifts: bool = True) -> dict:
         """{point: {label: skew}} of a cell, simulating what is not cached."""
+        return self.run_many({cell: points}, conditions, with_shifts)[cell]
+
+    def run_many(self, wanted: dict, conditions=None, with_shifts: bool = True) -> dict:
+        """{cell: {point: {label: skew}}} for {cell: points}, in one batch of jobs."""
         conditions = self.conditions if conditions is None else tuple(conditions)
-        points = list(dict.fromkeys(points))
-        judged = {point: [(condition, steps, point.shifted(steps)) for condition in conditions
-                          for steps in (shifts(point) if with_shifts else [0])] for point in points}
-        self.ensure_chains({(condition, moved) for entries in judged.values() for condition, _, moved in entries})
+        judged = {cell: {point: [(condition, steps, point.shifted(steps)) for condition in conditions
+                                 for steps in (shifts(point) if with_shifts else [0])]
+                         for point in dict.fromkeys(points)}
+                  for cell, points in wanted.items()}
+        self.ensure_chains({(condition, moved) for table in judged.values() for entries in table.values()
+                            for condition, _, moved in entries})
 
         groups: dict = {}
-        for entries in judged.values():
-            for condition, _, moved in entries:
-                key = (cell, condition.name, moved.key(cell))
-                if key not in self.rows:
-                    groups.setdefault((condition.name, moved.s, moved.ln), {})[key] = (condition, moved)
+        for cell, table in judged.items():
+            for entries in table.values():
+                for condition, _, moved in entries:
+                    key = (cell, condition.name, moved.key(cell))
+                    if key not in self.rows:
+                        groups.setdefault((cell, condition.name, moved.s, moved.ln), {})[key] = (condition, moved)
         jobs, keys = [], []
-        for (name, s, ln), members in groups.items():
+        for (cell, _, _, _), members in groups.items():
             batch = list(members.items())
             for start in range(0, len(batch), POINTS_PER_JOB):
                 part = batch[start:start + POINTS_PER_JOB]
@@ -332,20 +338,25 @@ class Sweep:
                 stimulus = self.chain(condition, part[0][1][1]).stimulus(condition.vdd)
                 jobs.append(Job("balance", condition, cell, tuple(moved for _, (_, moved) in part), self.wn, stimulus))
                 keys.append([key for key, _ in part])
-        if jobs:
-            for part, found in zip(keys, self.runner.run(jobs)):
-                self.rows.update(zip(part, found))
-        return {point: {label(condition, steps): worst(self.rows[(cell, condition.name, moved.key(cell))])
-                        for condition, steps, moved in entries}
-                for point, entries in judged.items()}
+        # the slowest cells first, so that they do not end the batch alone
+        order = sorted(range(len(jobs)), key=lambda index: -len(CELLS[jobs[index].cell].inputs) * len(jobs[index].points))
+        found = self.runner.run([jobs[index] for index in order]) if jobs else []
+        for index, rows in zip(order, found):
+            self.rows.update(zip(keys[index], rows))
+        return {cell: {point: {label(condition, steps): worst(self.rows[(cell, condition.name, moved.key(cell))])
+                               for condition, steps, moved in entries}
+                       for point, entries in table.items()}
+                for cell, table in judged.items()}
 
-    def curve(self, condition: kit.Corner, ln: float) -> list[tuple[float, float]]:
-        """tpLH/tpHL of the template inverter against s on the s_bal grid."""
-        points = [Point(s, ln) for s in s_values()]
+    def curves(self, condition: kit.Corner, lns) -> dict:
+        """{ln: [(s, tpLH/tpHL)]} of the template inverter against s on the s_bal grid, for every ln."""
+        points = [Point(s, ln) for ln in lns for s in s_values()]
         self.run("inv_1", points, (condition,), with_shifts=False)
-        return [(point.s, rows[0][2] / rows[0][3])
-                for point in points
-                for rows in [self.rows[("inv_1", condition.name, point.key("inv_1"))]]]
+        found = {}
+        for point in points:
+            rows = self.rows[("inv_1", condition.name, point.key("inv_1"))]
+            found.setdefault(point.ln, []).append((point.s, rows[0][2] / rows[0][3]))
+        return found
 
 
 def neighbours(cell: str, centre: Point, step: float, limits: dict) -> list[Point]:
@@ -360,27 +371,78 @@ def neighbours(cell: str, centre: Point, step: float, limits: dict) -> list[Poin
     return list(dict.fromkeys(found))
 
 
-def search_cell(sweep: Sweep, cell: str, s: float, ln: float, progress=print) -> tuple[Point, dict]:
-    """The cell's stack factors at one s and Ln: a coarse grid, then moves of one factor at a time."""
-    base = Point(s, ln)
-    if not FACTORS[cell]:
-        return base, sweep.run(cell, [base])[base]
-    limits = factor_limits(cell, sweep.wn)
-    axes = [[min(max(value, limits[name][0]), limits[name][1]) for value in COARSE[name]] for name in FACTORS[cell]]
-    grid = [replace(base, **dict(zip(FACTORS[cell], values))) for values in itertools.product(*axes)]
-    table = sweep.run(cell, grid)
-    centre = best({point: {cell: skews} for point, skews in table.items()})
-    for step in SEARCH_STEPS:
-        for _ in range(MOVES_PER_STEP):
-            around = neighbours(cell, centre, step, limits)
-            table.update(sweep.run(cell, around))
-            chosen = best({point: {cell: table[point]} for point in around})
-            if chosen == centre:
-                break
-            centre = chosen
-    centre = best({point: {cell: skews} for point, skews in table.items()})
-    progress(f"sweep-ratio: {cell} at s {s:.2f}, Ln {ln * 1000:.0f} nm: {centre}, worst {max(table[centre].values()):.3f}")
-    return centre, table[centre]
+class CellSearch:
+    """Search of one cell's stack factors at one s and Ln: a coarse grid, then moves of one factor at a time."""
+
+    def __init__(self, cell: str, s: float, ln: float, wn: float):
+        self.cell, self.base = cell, Point(s, ln)
+        self.limits = factor_limits(cell, wn)
+        self.table: dict = {}
+        self.centre: Point | None = None
+        self.steps = list(SEARCH_STEPS)
+        self.moves = 0
+        self.done = not FACTORS[cell]
+
+    def first(self) -> list[Point]:
+        if not FACTORS[self.cell]:
+            return [self.base]
+        names = FACTORS[self.cell]
+        axes = [[min(max(value, self.limits[name][0]), self.limits[name][1]) for value in COARSE[name]]
+                for name in names]
+        return [replace(self.base, **dict(zip(names, values))) for values in itertools.product(*axes)]
+
+    def best(self, points=None) -> Point:
+        points = self.table if points is None else points
+        return best({point: {self.cell: self.table[point]} for point in points})
+
+    def next(self, found: dict) -> list[Point]:
+        """Take the results of the last points and return the next ones; none once the search ends."""
+        self.table.update(found)
+        if self.done:
+            return []
+        if self.centre is None:
+            self.centre = self.best()
+        else:
+            chosen = self.best(found)
+            self.moves += 1
+            if chosen == self.centre or self.moves >= MOVES_PER_STEP:
+                self.steps.pop(0)
+                self.moves = 0
+            self.centre = chosen
+        if not self.steps:
+            self.done = True
+            return []
+        return neighbours(self.cell, self.centre, self.steps[0], self.limits)
+
+    def result(self) -> tuple[Point, dict]:
+        chosen = self.best()
+        return chosen, self.table[chosen]
+
+
+def search_cells(sweep: Sweep, candidates, progress=print) -> dict:
+    """{(s, ln): {cell: (point, skews)}}, every cell's search at every candidate advanced together."""
+    searches = [CellSearch(cell, s, ln, sweep.wn) for s, ln in candidates for cell in SWEPT]
+    asked = {index: search.first() for index, search in enumerate(searches)}
+    while asked:
+        wanted: dict = {}
+        for index, points in asked.items():
+            wanted.setdefault(searches[index].cell, []).extend(points)
+        found = sweep.run_many(wanted)
+        asked = {}
+        for index, search in enumerate(searches):
+            if search.done and search.centre is not None:
+                continue
+            points = search.next({point: found[search.cell][point] for point in found.get(search.cell, {})
+                                  if point.s == search.base.s and point.ln == search.base.ln})
+            if points:
+                asked[index] = points
+    results: dict = {}
+    for search in searches:
+        point, skews = search.result()
+        results.setdefault((search.base.s, search.base.ln), {})[search.cell] = (point, skews)
+        progress(f"sweep-ratio: {search.cell} at s {search.base.s:.2f}, Ln {search.base.ln * 1000:.0f} nm: "
+                 f"{point}, worst {max(skews.values()):.3f}")
+    return results
 
 
 # SWEEP
@@ -407,7 +469,7 @@ def lengths() -> list[float]:
 def calibrate(runner: Runner, conditions, wn: float) -> dict:
     """FO4 delay of one template inverter at each condition, to start every other chain's window from."""
     s, ln = GUESS_POINT
-    jobs = [Job("chain", condition, "inv_1", (Point(s, ln),), wn, guess=FIRST_GUESS[condition.vdd])
+    jobs = [Job("chain", condition, "inv_1", (Point(s, ln),), wn, guess=benches.first_guess(condition.vdd))
             for condition in conditions]
     return {condition.name: chain.unit for condition, chain in zip(conditions, runner.run(jobs))}
 
@@ -430,32 +492,28 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
         sweep = Sweep(runner, conditions, wn_um, guesses)
 
         # s_bal against Ln, inverter alone
+        curves = {name: sweep.curves(typical[supply], lengths()) for name, supply in (("vdd", vdd), ("vdd_low", vdd_low))}
         balancing = {}
         for ln in lengths():
-            found = {}
-            for name, supply in (("vdd", vdd), ("vdd_low", vdd_low)):
-                curve = sweep.curve(typical[supply], ln)
-                try:
-                    found[name] = crossing(curve, f"Ln {ln:g} um at {supply:g} V")
-                except SweepError as error:
-                    progress(f"sweep-ratio: {error}; Ln {ln:g} um is left out")
-                    break
-            else:
-                balancing[ln] = found
-                progress(f"sweep-ratio: Ln {ln * 1000:.0f} nm: s_bal {found['vdd']:.3f} at {vdd:g} V, "
-                         f"{found['vdd_low']:.3f} at {vdd_low:g} V")
+            try:
+                balancing[ln] = {name: crossing(curves[name][ln], f"Ln {ln:g} um at {supply:g} V")
+                                 for name, supply in (("vdd", vdd), ("vdd_low", vdd_low))}
+            except SweepError as error:
+                progress(f"sweep-ratio: {error}; Ln {ln:g} um is left out")
+                continue
+            progress(f"sweep-ratio: Ln {ln * 1000:.0f} nm: s_bal {balancing[ln]['vdd']:.3f} at {vdd:g} V, "
+                     f"{balancing[ln]['vdd_low']:.3f} at {vdd_low:g} V")
         if not balancing:
             raise SweepError("the template inverter balances at no Ln of the sweep at both supplies")
 
         # inverter at every point, on the fine s grid around both s_bal
         limit = ratio_limit(wn_um)
-        inverter = {}
+        fine = []
         for ln, found in balancing.items():
             low = max(S_FIRST, min(found.values()) - S_MARGIN)
             high = min(limit, max(found.values()) + S_MARGIN)
-            levels = [_snap(value, RESOLUTION) for value in _range(low, high)]
-            for point, skews in sweep.run("inv_1", [Point(s, ln) for s in levels]).items():
-                inverter[(point.s, point.ln)] = {"inv_1": skews}
+            fine += [Point(_snap(value, RESOLUTION), ln) for value in _range(low, high)]
+        inverter = {(point.s, point.ln): {"inv_1": skews} for point, skews in sweep.run("inv_1", fine).items()}
         if not inverter:
             raise SweepError(f"no s between the s_bal values keeps the inverter's PMOS to one finger at Wn {wn_um:g}")
         # the best s at each Ln, and of those the best few, so that the candidates differ in Ln
@@ -469,11 +527,9 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
 
         # stack factors of every cell at each candidate
         chosen_points, tables = {}, {}
-        for s, ln in candidates:
-            points, skews = {}, {}
-            for cell in SWEPT:
-                points[cell], skews[cell] = search_cell(sweep, cell, s, ln, progress)
-            chosen_points[(s, ln)], tables[(s, ln)] = points, skews
+        for (s, ln), found in search_cells(sweep, candidates, progress).items():
+            chosen_points[(s, ln)] = {cell: point for cell, (point, _) in found.items()}
+            tables[(s, ln)] = skews = {cell: table for cell, (_, table) in found.items()}
             progress(f"sweep-ratio: s {s:.2f}, Ln {ln * 1000:.0f} nm: {over_bound(skews)} cells over {BOUND:.2f}; "
                      + " ".join(f"{cell} {max(value.values()):.3f}" for cell, value in skews.items()))
         s, ln = best(tables)

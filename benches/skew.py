@@ -1,0 +1,62 @@
+import os
+import sys
+from pathlib import Path
+
+from wolt import benches, spice
+from wolt.kit import KitError
+from wolt.library import CellError, lookup
+
+# The template inverter for the other cells' ramps, as `signoff extract` writes it
+INVERTER = Path("build/extracted/wolt_inv_1.spice")
+NEEDED = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_TEMP",
+          "SIGNOFF_CORNER")
+
+
+def main(argv) -> int:
+    if len(argv) != 2:
+        print("usage: skew.py CELL", file=sys.stderr)
+        return 2
+    missing = [name for name in NEEDED if not os.environ.get(name)]
+    if missing:
+        print(f"skew: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
+        return 2
+    cell = lookup([argv[1]])[0]
+    netlist, header = Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_HEADER"]
+    vdd, process, temp = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "ngspice"
+    inverter = netlist if cell.short == "inv_1" else INVERTER
+    for path in (netlist, inverter):
+        if not path.is_file():
+            print(f"skew: missing netlist {path}", file=sys.stderr)
+            return 2
+
+    def simulate(bench, name):
+        return spice.simulate([bench], process, temp, folder, name, header=header)[0]
+
+    chain = benches.settle_chain(lambda bench: simulate(bench, "chain"), inverter.read_text(), vdd,
+                                 benches.first_guess(vdd),
+                                 include=str(inverter.resolve()))
+    stimulus = chain.stimulus(vdd)
+    balance = benches.balance_bench(cell, netlist.read_text(), stimulus, include=str(netlist.resolve()))
+    values = simulate(balance.bench, "balance")
+    rows = balance.skews(values)
+
+    corner = os.environ["SIGNOFF_CORNER"]
+    print(f"{cell.name} at {corner}: ramp {stimulus.transition * 1e12:.4g} ps (20 % to 80 %), "
+          f"FO4 delay {chain.unit * 1e12:.4g} ps")
+    for pin, capacitance in balance.capacitance(values).items():
+        print(f"pin {pin}: {capacitance * 1e15:.4g} fF, load {benches.FANOUT * capacitance * 1e15:.4g} fF")
+    for arc, tplh, tphl, skew in rows:
+        print(f"arc {arc.pin} side {arc.state or '-'}: tpLH {tplh * 1e12:.5g} ps, tpHL {tphl * 1e12:.5g} ps, "
+              f"skew {skew:.4f}")
+    print(f"in-context FO4 chain of wolt_inv_1: tpLH/tpHL {chain.ratio:.4f}, not judged")
+    print(f"ratio = {max(row[3] for row in rows):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (spice.SpiceError, CellError, KitError) as error:
+        print(f"skew: {error}", file=sys.stderr)
+        sys.exit(1)
