@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from wolt import benches as bench_module
 from wolt import schematic, spice
 from wolt.library import CELLS
 from wolt.template import Template
@@ -80,55 +81,6 @@ def test_batch_is_bounded():
         spice.deck([bench] * (spice.MAX_POINTS + 1), "tt", 25)
 
 
-# BALANCE BENCH
-
-
-def test_every_sensitising_side_state_is_an_arc():
-    states = {pin: sorted(a.state for a in spice.arcs(CELLS["aoi21_1"]) if a.pin == pin) for pin in ("A1", "B1")}
-    assert states == {"A1": ["10"], "B1": ["00", "01", "10"]}
-    states = {pin: sorted(a.state for a in spice.arcs(CELLS["oai21_1"]) if a.pin == pin) for pin in ("A1", "B1")}
-    assert states == {"A1": ["01"], "B1": ["01", "10", "11"]}
-    assert all(arc.inverting for arc in spice.arcs(CELLS["nor2_1"]))
-
-
-def test_bench_scales_drive_and_load_by_pin_width():
-    template = _template(2.0)
-    inverter = schematic.spice("inv_1", template, name="bench_inv")
-    dut = schematic.spice("nand2_1", template)
-    bench = spice.balance_bench(CELLS["nand2_1"], dut, inverter, 1.2, 75e-12).bench.netlist
-    # Pin A has 0.9 um of NMOS and 0.9 um of PMOS gate, the inverter 1.35 um in all.
-    ratio = 1.8 / 1.35
-    multipliers = {name: float(m) for name, m in re.findall(r"subckt (bench_\w+_a) .*?m=([\d.e-]+)", bench, re.S)}
-    assert multipliers["bench_first_a"] == pytest.approx(ratio / 16, rel=1e-6)
-    assert multipliers["bench_second_a"] == pytest.approx(ratio / 4, rel=1e-6)
-    assert multipliers["bench_load_a"] == pytest.approx(ratio * 4, rel=1e-6)
-
-
-def test_worst_state_sets_the_skew():
-    cell = CELLS["nand2_1"]
-    template = _template(2.0)
-    balance = spice.balance_bench(cell, schematic.spice("nand2_1", template),
-                                  schematic.spice("inv_1", template, name="bench_inv"), 1.2, 75e-12)
-    for slow in (0, 1):
-        values = {}
-        for index, (arc, rise, fall) in enumerate(balance.arcs):
-            values[rise] = 1.3e-10 if index == slow else 1.05e-10
-            values[fall] = 1.0e-10
-        assert balance.skew(values) == pytest.approx(1.3)
-
-
-@pytest.mark.parametrize("slow_edge", ["rise", "fall"])
-def test_skew_takes_either_edge_as_the_slower(slow_edge):
-    cell = CELLS["inv_1"]
-    template = _template(2.0)
-    balance = spice.balance_bench(cell, schematic.spice("inv_1", template),
-                                  schematic.spice("inv_1", template, name="bench_inv"), 1.2, 75e-12)
-    (_, rise, fall), = balance.arcs
-    values = {rise: 1.0e-10, fall: 1.0e-10}
-    values[rise if slow_edge == "rise" else fall] = 1.25e-10
-    assert balance.skew(values) == pytest.approx(1.25)
-
-
 # NGSPICE
 
 
@@ -163,16 +115,17 @@ def test_loop_memory_stays_flat(tmp_path):
         "echo \"RSS $name $(sed -n 's/^VmRSS:[[:space:]]*\\([0-9]*\\).*/\\1/p' /proc/$p/status)\"\n"
     )
     benches = []
+    stimulus = bench_module.Stimulus(1.2, 60e-12, 70e-12)
     for index in range(50):
         template = _template(1.5 + 0.01 * index)
-        balance = spice.balance_bench(CELLS["inv_1"], schematic.spice("inv_1", template),
-                                      schematic.spice("inv_1", template, name="bench_inv"), 1.2, 75e-12)
-        bench = balance.bench
+        bench = bench_module.balance_bench(CELLS["inv_1"], schematic.spice("inv_1", template), stimulus).bench
         stop = bench.analysis.split()[2]
         # About 1,300 time points a run, where a kept transient grows by megabytes.
-        benches.append(spice.Bench(bench.netlist, f"tran 1.25p {stop} 0 1.25p", bench.measures, bench.names))
+        analysis = f"tran 1p {stop} 0 1p"
+        control = tuple(analysis if line.startswith("tran ") else line for line in bench.measures)
+        benches.append(spice.Bench(bench.netlist, analysis, control, bench.names, bench.variables))
     text = spice.run(spice.deck(benches, "tt", 25, probe="shell sh rss.sh"), tmp_path, "memory")
-    spice.parse(text, 50, benches[0].names)
+    spice.parse(text, 50, benches[0].reported)
     readings = re.findall(r"^RSS (\S+) (\d+)$", text, re.M)
     assert len(readings) == 50
     assert {name for name, _ in readings} == {"ngspice"}
@@ -180,22 +133,14 @@ def test_loop_memory_stays_flat(tmp_path):
     assert growth_kb < 5 * 1024, f"ngspice grew by {growth_kb} kB over 49 runs"
 
 
-def test_delay_past_the_window_is_an_error():
-    template = _template(2.0)
-    balance = spice.balance_bench(CELLS["inv_1"], schematic.spice("inv_1", template),
-                                  schematic.spice("inv_1", template, name="bench_inv"), 1.2, 75e-12)
-    (arc, rise, fall), = balance.arcs
-    assert balance.skew({rise: 75e-12 * spice.LONGEST, fall: 75e-12}) == pytest.approx(spice.LONGEST)
-    with pytest.raises(spice.SpiceError, match="longer than the bench allows"):
-        balance.skew({rise: 75e-12 * (spice.LONGEST + 0.1), fall: 75e-12})
+def test_variables_are_reported_beside_vectors():
+    bench = spice.Bench("r1 a 0 1k\n", "op", ("let x = 1", 'set y = "2"'), ("x",), ("y",))
+    text = spice.deck([bench], "tt", 25)
+    assert 'echo "@@ 0 x=$&x y=$y"' in text
 
 
-def test_bench_follows_the_port_order_of_the_netlist():
-    template = _template(2.0)
-    inverter = schematic.spice("inv_1", template, name="bench_inv")
-    dut = schematic.spice("nand2_1", template)
-    reordered = dut.replace(".subckt wolt_nand2_1 Y A B VDD VSS", ".subckt wolt_nand2_1 VSS B A Y VDD")
-    bench = spice.balance_bench(CELLS["nand2_1"], reordered, inverter, 1.2, 75e-12).bench.netlist
-    assert "xdut_a 0 side_a_b in_a y_a vdd wolt_nand2_1" in bench
-    with pytest.raises(spice.SpiceError, match="has ports"):
-        spice.balance_bench(CELLS["nand2_1"], dut.replace(" B VDD", " B C VDD"), inverter, 1.2, 75e-12)
+def test_header_replaces_the_model_lines():
+    bench = spice.Bench("r1 a 0 1k\n", "op", (), ())
+    text = spice.deck([bench], "tt", 25, header="/some/header.spice")
+    assert ".include /some/header.spice" in text
+    assert ".lib" not in text and ".temp" not in text

@@ -18,9 +18,9 @@ def test_missing_template_fails(tmp_path):
     ("s: [2.0\n", "not valid YAML"),
     ("- 1\n- 2\n", "mapping"),
     ("s: 2.0\nkn2: 2.0\n", "lacks"),
-    ("s: two\nkn2: 2\nkp2: 2\nwn_um: 0.45\nl_um: 0.13\ns_bal: {}\nsupplies: {}\n", "positive number"),
-    ("s: -1\nkn2: 2\nkp2: 2\nwn_um: 0.45\nl_um: 0.13\ns_bal: {}\nsupplies: {}\n", "positive number"),
-    ("s: 2\nkn2: 2\nkp2: 2\nwn_um: 0.45\nl_um: 0.13\ns_bal: {}\nsupplies: {}\nratio: 3\n", "unknown keys"),
+    ("s: two\nkn2: 2\nkp2: 2\nwn_um: 0.45\nln_um: 0.13\ns_bal: {}\nsupplies: {}\n", "positive number"),
+    ("s: -1\nkn2: 2\nkp2: 2\nwn_um: 0.45\nln_um: 0.13\ns_bal: {}\nsupplies: {}\n", "positive number"),
+    ("s: 2\nkn2: 2\nkp2: 2\nwn_um: 0.45\nln_um: 0.13\ns_bal: {}\nsupplies: {}\nratio: 3\n", "unknown keys"),
 ])
 def test_garbled_template_fails(tmp_path, text, message):
     path = tmp_path / "template.yaml"
@@ -38,7 +38,7 @@ def test_save_and_load_round_trip(tmp_path):
 
 def test_stack_factors_per_cell(tmp_path):
     path = tmp_path / "template.yaml"
-    path.write_text("s: 2\nkn2: {nand2_1: 2.3, aoi21_1: 1.8}\nkp2: {nor2_1: 1.4}\nwn_um: 0.4\nl_um: 0.13\n"
+    path.write_text("s: 2\nkn2: {nand2_1: 2.3, aoi21_1: 1.8}\nkp2: {nor2_1: 1.4}\nwn_um: 0.4\nln_um: 0.13\n"
                     "s_bal: {}\nsupplies: {}\n")
     chosen = template.load(path)
     assert template.factor(chosen, "kn2", "aoi21_1") == 1.8
@@ -48,6 +48,36 @@ def test_stack_factors_per_cell(tmp_path):
 
 def test_garbled_stack_factor_fails(tmp_path):
     path = tmp_path / "template.yaml"
-    path.write_text("s: 2\nkn2: {nand2_1: big}\nkp2: 1.4\nwn_um: 0.4\nl_um: 0.13\ns_bal: {}\nsupplies: {}\n")
+    path.write_text("s: 2\nkn2: {nand2_1: big}\nkp2: 1.4\nwn_um: 0.4\nln_um: 0.13\ns_bal: {}\nsupplies: {}\n")
     with pytest.raises(template.TemplateError, match="kn2 of nand2_1"):
         template.load(path)
+
+
+BASE = "s: 2\nkn2: 2\nkp2: 2\nwn_um: 0.4\ns_bal: {}\nsupplies: {}\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "lacks ln_um"),
+    ("ln_um: long\n", "ln_um must be a positive number"),
+    ("ln_um: 0.15\nln2_um: {nand2_1: [0.16]}\n", "ln2_um of nand2_1 must be a positive number"),
+    ("ln_um: 0.125\n", "under the kit's minimum"),
+    ("ln_um: 0.15\nln2_um: {nand2_1: 0.125}\n", "ln2_um of nand2_1 0.125 um is under the kit's minimum"),
+    ("ln_um: 0.15\nlp2_um: 0.12\n", "lp2_um 0.12 um is under"),
+    ("ln_um: 0.1525\n", "off the 5 nm grid"),
+])
+def test_bad_lengths_fail(tmp_path, text, message):
+    path = tmp_path / "template.yaml"
+    path.write_text(BASE + text)
+    with pytest.raises(template.TemplateError, match=message):
+        template.load(path)
+
+
+def test_lengths_by_role(tmp_path):
+    path = tmp_path / "template.yaml"
+    path.write_text(BASE + "ln_um: 0.15\nln2_um: {nand2_1: 0.165}\nlp2_um: 0.135\n")
+    chosen = template.load(path)
+    assert template.length(chosen, "n", "inv_1", stacked=False) == 0.15
+    assert template.length(chosen, "p", "inv_1", stacked=False) == 0.13
+    assert template.length(chosen, "n", "nand2_1", stacked=True) == 0.165
+    assert template.length(chosen, "n", "aoi21_1", stacked=True) == 0.15  # no entry: Ln
+    assert template.length(chosen, "p", "nor2_1", stacked=True) == 0.135

@@ -68,7 +68,7 @@ def _snap(value: float, grid: float) -> float:
     return round(round(value / grid) * grid, 4)
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, order=True)
 class Point:
     s: float
     ln: float = kit.L_GATE

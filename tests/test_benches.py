@@ -1,0 +1,281 @@
+import math
+import re
+
+import pytest
+
+from wolt import benches, schematic, spice
+from wolt.library import CELLS
+from wolt.template import Template
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+STIMULUS = benches.Stimulus(1.2, 60e-12, 70e-12)
+
+
+def _template(s=1.75, ln=0.15):
+    return Template(s=s, kn2=2.0, kp2=2.0, wn_um=0.36, ln_um=ln)
+
+
+def _balance(cell, stimulus=STIMULUS):
+    return benches.balance_bench(CELLS[cell], schematic.spice(cell, _template()), stimulus)
+
+
+def _values(balance, delays, vdd=1.2):
+    """Bench values from {tag: (tplh, tphl)}, with settled outputs."""
+    values = {}
+    for arc, tag in balance.arcs:
+        tplh, tphl = delays[tag]
+        values[f"up_{tag}"], values[f"down_{tag}"] = (tphl, tplh) if arc.inverting else (tplh, tphl)
+        values[f"after_up_{tag}"] = 0.0 if arc.inverting else vdd
+        values[f"after_down_{tag}"] = vdd if arc.inverting else 0.0
+    return values
+
+
+# ARCS
+def test_every_sensitising_side_state_is_an_arc():
+    states = {pin: sorted(a.state for a in benches.arcs(CELLS["aoi21_1"]) if a.pin == pin) for pin in ("A1", "B1")}
+    assert states == {"A1": ["10"], "B1": ["00", "01", "10"]}
+    states = {pin: sorted(a.state for a in benches.arcs(CELLS["oai21_1"]) if a.pin == pin) for pin in ("A1", "B1")}
+    assert states == {"A1": ["01"], "B1": ["01", "10", "11"]}
+    assert all(arc.inverting for arc in benches.arcs(CELLS["nor2_1"]))
+
+
+def test_side_inputs_sit_at_their_state():
+    netlist = _balance("aoi21_1").bench.netlist
+    copies = re.findall(r"^xdut_(b1_\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) wolt_aoi21_1$", netlist, re.M)
+    # ports Y A1 A2 B1 VDD VSS
+    assert sorted((a1, a2) for _, _, a1, a2, _, _, _ in copies) == [("0", "0"), ("0", "vdd"), ("vdd", "0")]
+
+
+# THE FIGURE
+@pytest.mark.parametrize("slow_edge", ["rise", "fall"])
+def test_skew_takes_either_edge_as_the_slower(slow_edge):
+    balance = _balance("inv_1")
+    (_, tag), = balance.arcs
+    delays = (1.25e-10, 1.0e-10) if slow_edge == "rise" else (1.0e-10, 1.25e-10)
+    rows = balance.skews(_values(balance, {tag: delays}))
+    assert rows[0][1:3] == delays
+    assert balance.skew(_values(balance, {tag: delays})) == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_worst_arc_sets_the_skew(slow):
+    balance = _balance("nand2_1")
+    delays = {tag: (1.3e-10 if index == slow else 1.05e-10, 1.0e-10) for index, (_, tag) in enumerate(balance.arcs)}
+    assert balance.skew(_values(balance, delays)) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_state_that_is_not_the_slowest_can_be_the_worst(order):
+    balance = _balance("aoi21_1")
+    b1 = [tag for arc, tag in balance.arcs if arc.pin == "B1"]
+    delays = {tag: (1.0e-10, 1.0e-10) for _, tag in balance.arcs}
+    # One B1 state is slower on both edges but balanced; another is faster and skewed.
+    slow, skewed = (b1[0], b1[1]) if order == 0 else (b1[1], b1[0])
+    delays[slow] = (3.0e-10, 3.0e-10)
+    delays[skewed] = (1.0e-10, 1.4e-10)
+    assert balance.skew(_values(balance, delays)) == pytest.approx(1.4)
+
+
+def test_delay_past_the_window_is_an_error():
+    balance = _balance("inv_1")
+    (_, tag), = balance.arcs
+    longest = STIMULUS.longest
+    assert balance.skew(_values(balance, {tag: (longest, longest / 2)})) == pytest.approx(2.0)
+    with pytest.raises(spice.SpiceError, match="longer than the bench allows"):
+        balance.skew(_values(balance, {tag: (longest * 1.01, longest / 2)}))
+
+
+def test_unsettled_output_is_an_error():
+    balance = _balance("inv_1")
+    (_, tag), = balance.arcs
+    values = _values(balance, {tag: (1e-10, 1e-10)})
+    values[f"after_up_{tag}"] = 0.1 * 1.2 + 0.001
+    with pytest.raises(spice.SpiceError, match="too short"):
+        balance.skews(values)
+    values[f"after_up_{tag}"] = 0.1 * 1.2 - 0.001
+    balance.skews(values)
+
+
+def test_negative_pin_charge_is_an_error():
+    balance = _balance("inv_1")
+    with pytest.raises(spice.SpiceError, match="not a positive one"):
+        balance.capacitance({"cap_a": -1e-15})
+
+
+# STIMULUS
+def _pwl(netlist, name):
+    text = re.search(rf"^{name} \S+ 0 pwl\(([^)]*)\)", netlist, re.M).group(1).split()
+    return [(float(t), float(v)) for t, v in zip(text[::2], text[1::2])]
+
+
+def _crossing(points, level):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise AssertionError(f"no crossing of {level}")
+
+
+def test_ramp_is_the_transition_on_both_edges():
+    stimulus = benches.Stimulus(0.45, 3.1e-9, 4.9e-9)
+    points = _pwl(_balance("nand2_1", stimulus).bench.netlist, "vramp")
+    rising, falling = points[:4], points[3:]
+    # By hand: a straight ramp of 0.45 V in 3.1 ns / 0.6 crosses 20 % and 80 % 0.6 of it apart.
+    for edge in (rising, falling):
+        low, high = _crossing(edge, 0.2 * 0.45), _crossing(edge, 0.8 * 0.45)
+        assert abs(high - low) == pytest.approx(3.1e-9, rel=1e-6)
+    assert points[2][0] - points[1][0] == pytest.approx(3.1e-9 / 0.6, rel=1e-6)
+
+
+def test_non_positive_stimulus_is_refused():
+    for values in ((0.0, 1e-10, 1e-10), (1.2, -1e-10, 1e-10), (1.2, 1e-10, 0.0)):
+        with pytest.raises(spice.SpiceError, match="must be positive"):
+            benches.Stimulus(*values)
+
+
+# NETLISTS
+def test_bench_follows_the_port_order_of_the_netlist():
+    dut = schematic.spice("nand2_1", _template())
+    reordered = dut.replace(".subckt wolt_nand2_1 Y A B VDD VSS", ".subckt wolt_nand2_1 VSS B A Y VDD")
+    netlist = benches.balance_bench(CELLS["nand2_1"], reordered, STIMULUS).bench.netlist
+    assert re.search(r"^xdut_a_0 0 vdd in_a_0 y_a_0 vdd wolt_nand2_1$", netlist, re.M)
+    with pytest.raises(spice.SpiceError, match="has ports"):
+        benches.balance_bench(CELLS["nand2_1"], dut.replace(" B VDD", " B C VDD"), STIMULUS)
+
+
+@pytest.mark.parametrize("text", ["", "* no subcircuit here\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"])
+def test_netlist_without_a_subcircuit_fails(text):
+    with pytest.raises(spice.SpiceError, match="no .subckt"):
+        benches.balance_bench(CELLS["inv_1"], text, STIMULUS)
+    with pytest.raises(spice.SpiceError, match="no .subckt"):
+        benches.chain_bench(text, STIMULUS)
+
+
+def test_every_load_in_the_chain_is_loaded():
+    inverter = schematic.spice("inv_1", _template(), name="chain_inv")
+    netlist = benches.chain_bench(inverter, STIMULUS).netlist
+    drivers = {}
+    for line in netlist.splitlines():
+        if line.startswith("x"):
+            _, output, into, *_ = line.split()
+            drivers.setdefault(into, []).append(output)
+    # Every stage drives the next and three side loads; every side load drives four inverters.
+    for stage in range(1, benches.STAGES):
+        assert len(drivers[f"c{stage}"]) == benches.FANOUT
+    side_loads = [node for node in drivers if node.startswith("d")]
+    assert side_loads and all(len(drivers[node]) == benches.FANOUT for node in side_loads)
+
+
+# IN-CONTEXT CHAIN
+def _chain_values(unit, transition):
+    return {"tplh": unit * 1.05, "tphl": unit * 0.95, "rise": transition, "fall": transition,
+            "settle_low": 0.0, "settle_high": 1.2}
+
+
+def test_chain_window_follows_its_own_delay():
+    calls = []
+
+    def simulate(bench):
+        calls.append(bench)
+        stop = float(bench.analysis.split()[2])
+        if stop < 1e-9:  # window far too short for a 200 ps delay
+            raise spice.SpiceError("measure failed")
+        return _chain_values(200e-12, 150e-12)
+
+    chain = benches.settle_chain(simulate, schematic.spice("inv_1", _template(), name="i"), 1.2, 5e-12)
+    assert chain.unit == pytest.approx(200e-12)
+    assert chain.ratio == pytest.approx(1.05 / 0.95)
+    assert chain.skew == pytest.approx(1.05 / 0.95)
+    assert len(calls) <= benches.CHAIN_TRIES
+
+
+def test_chain_that_never_settles_fails_after_a_fixed_count():
+    calls = []
+
+    def simulate(bench):
+        calls.append(bench)
+        raise spice.SpiceError("measure failed")
+
+    with pytest.raises(spice.SpiceError, match="no settled FO4 chain"):
+        benches.settle_chain(simulate, schematic.spice("inv_1", _template(), name="i"), 1.2, 5e-12)
+    assert len(calls) == benches.CHAIN_TRIES
+
+
+def test_chain_edge_outside_the_window_is_an_error():
+    values = _chain_values(70e-12, 60e-12)
+    values["fall"] = STIMULUS.longest * 1.01
+    with pytest.raises(spice.SpiceError, match="outside the bench's window"):
+        benches.chain_result(values, STIMULUS)
+
+
+# RC FIT
+def test_rc_fit_against_a_hand_calculation():
+    loads = (4e-15, 12e-15)
+    # t50 = p + ln 2 R C, with R 10 kohm rising, 5 kohm falling, p 20 ps and 15 ps
+    values = {}
+    for index, load in enumerate(loads):
+        values[f"rise{index}"] = 20e-12 + math.log(2) * 10e3 * load
+        values[f"fall{index}"] = 15e-12 + math.log(2) * 5e3 * load
+    fit = benches.resistance(values, loads)
+    assert (fit.rise, fit.fall) == (pytest.approx(10e3), pytest.approx(5e3))
+    assert (fit.rise_at_zero, fit.fall_at_zero) == (pytest.approx(20e-12), pytest.approx(15e-12))
+    assert fit.ratio(1.5) == pytest.approx(3.0)
+    step = benches.resistance({"rise0": values["rise0"], "fall0": values["fall0"]}, loads[:1])
+    assert step.rise == pytest.approx(10e3 + 20e-12 / (math.log(2) * 4e-15))
+
+
+def test_rc_fit_needs_growing_delays_and_loads():
+    with pytest.raises(spice.SpiceError, match="do not grow"):
+        benches.resistance({"rise0": 2e-11, "rise1": 1e-11, "fall0": 1e-11, "fall1": 2e-11}, (4e-15, 8e-15))
+    with pytest.raises(spice.SpiceError, match="two increasing"):
+        benches.resistance({}, (8e-15, 4e-15))
+
+
+# NGSPICE
+def _run(bench, folder, name, probe=""):
+    text = spice.run(spice.deck([bench], "tt", 25, probe=probe), folder, name)
+    return text, spice.parse(text, 1, bench.reported)[0]
+
+
+@pytest.mark.ngspice
+def test_load_is_four_times_the_measured_pin_capacitance(tmp_path):
+    balance = _balance("inv_1")
+    (_, tag), = balance.arcs
+    text, values = _run(balance.bench, tmp_path, "load", probe=f"print @cload_{tag}[capacitance]")
+    charge = {name: float(value) for name, value in re.findall(r"^(q[rf]_\S+)\s+=\s+(\S+)", text, re.M)}
+    load = float(re.search(rf"@cload_{tag}\[capacitance\] = (\S+)", text).group(1))
+    # By hand: the charge of both full edges over twice the swing, times four
+    by_hand = 4 * (charge[f"qr_{tag}"] - charge[f"qf_{tag}"]) / (2 * 1.2)
+    assert load == pytest.approx(by_hand, rel=1e-4)
+    assert 4 * balance.capacitance(values)["A"] == pytest.approx(load, rel=1e-4)
+    assert 0.5e-15 < balance.capacitance(values)["A"] < 5e-15
+
+
+def _plain(netlist_path, name, stimulus, load, folder):
+    deck = (CASES / "plain_transient.sp").read_text().format(
+        netlist=netlist_path, name=name, vdd=stimulus.vdd, half=stimulus.vdd / 2, rise_at=stimulus.rise_at,
+        rise_end=stimulus.rise_at + stimulus.ramp, fall_at=stimulus.fall_at, fall_end=stimulus.fall_at + stimulus.ramp,
+        load=load, step=min(stimulus.ramp, stimulus.unit) / 50, stop=stimulus.stop)
+    text = spice.run(deck, folder, "plain")
+    return {key: float(value) for key, value in re.findall(r"^(tplh|tphl)\s+=\s+(\S+)", text, re.M)}
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("case", ["template", "skewed"])
+def test_bench_against_a_plain_transient(tmp_path, template, case):
+    if case == "template":
+        netlist = schematic.spice("inv_1", template)
+    else:
+        netlist = (CASES / "skewed_inverter.sp").read_text()
+    path = tmp_path / "inverter.sp"
+    path.write_text(netlist)
+    name, _ = benches.subckt_ports(netlist)
+    cell = CELLS["inv_1"]
+    balance = benches.balance_bench(cell, netlist, STIMULUS)
+    _, values = _run(balance.bench, tmp_path, "bench")
+    (_, tplh, tphl, _), = balance.skews(values)
+    plain = _plain(path, name, STIMULUS, 4 * balance.capacitance(values)["A"], tmp_path)
+    assert tplh == pytest.approx(plain["tplh"], rel=0.01)
+    assert tphl == pytest.approx(plain["tphl"], rel=0.01)
+    if case == "skewed":
+        # A swap of the edges would move each by far more than the tolerance.
+        assert plain["tplh"] / plain["tphl"] > 1.2
