@@ -403,12 +403,15 @@ class CellSearch:
         if self.centre is None:
             self.centre = self.best()
         else:
+            # a move needs a better score; a tie keeps the centre
             chosen = self.best(found)
+            better = score({self.cell: self.table[chosen]}) < score({self.cell: self.table[self.centre]})
             self.moves += 1
-            if chosen == self.centre or self.moves >= MOVES_PER_STEP:
+            if not better or self.moves >= MOVES_PER_STEP:
                 self.steps.pop(0)
                 self.moves = 0
-            self.centre = chosen
+            if better:
+                self.centre = chosen
         if not self.steps:
             self.done = True
             return []
