@@ -145,3 +145,82 @@ simulation.
        and prints the larger ratio.
      - Not built yet. The rule is part of the flip-flop's bench and its row
        is in ``signoff/pending``.
+
+Second round: the balance bench and the NMOS channel length
+-----------------------------------------------------------
+
+The balance bench of the first landing drove each pin through template
+inverters and loaded it with an unloaded inverter. R12 is the case that started
+the change, and R13 to R17 were raised by a reviewer of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The bench measured its drivers and a Miller kick, not the cell. The
+       s = 2.4, Wn = 0.36 um inverter at tt_0p45V_25C gave 1.004 on the old
+       bench and 1.61 with equal ramps into loaded fanout, and the sweep put
+       s_bal at 0.45 V above the nominal one (2.525 against 1.579).
+     - high
+     - ``wolt/benches.py`` drives each pin with a straight ramp whose 20 % to
+       80 % time is the template inverter's FO4 output transition at that
+       point (mean of rise and fall, from the in-context chain), loads the
+       output with four times the pin capacitance measured as charge over
+       swing, and measures every sensitising side state. The NMOS length Ln
+       joins the sweep.
+     - ``tests/test_benches.py`` (edges in both orders, a faster side state
+       with the worst ratio, the ramp and the load against hand calculations
+       from the deck's numbers, the bench against a plain transient in
+       ``tests/cases``). The skew_inv_1 and skew_nand2_1 rows run by signoff
+       on extracted netlists. On the old template's extracted cells the new
+       bench gave 1.63 (inv_1) and 1.78 (nand2_1) at tt_0p45V_25C.
+   * - R13
+     - The worst near-threshold skew lies at 0.45 V and 125 C, outside the
+       four corners.
+     - high
+     - Two balance-only points, tt and ss at 0.45 V and 125 C, are judged by
+       the sweep beside the corners.
+     - The sweep's table in ``spec/template.yaml`` (labels ``tt_0p45V_125C``
+       and ``ss_0p45V_125C``) and ``tests/test_sweep.py``, where a miss at a
+       hot point outranks a better corner figure. A miss there is a project
+       row of ``signoff/pending``. The balance summary comes with
+       characterisation.
+   * - R14
+     - The near-threshold figure moves by about 0.02 per nm of Ln.
+     - medium
+     - The sweep judges every point with all NMOS lengths one 5 nm step
+       shorter and longer too (the shorter step is left out at 0.13 um,
+       where no shorter device exists).
+     - Labels ending in ``-5nm`` and ``+5nm`` in the template's skew table,
+       and ``tests/test_sweep.py``.
+   * - R15
+     - A step-input resistance ratio no longer predicts s_bal once Ln
+       differs from the PMOS length.
+     - medium
+     - s_bal is compared with Rp/Rn per unit width from the RC fit on the
+       bench's own ramp (two lumped loads). The step into one load is printed
+       beside it as a study column.
+     - ``tests/test_sweep.py::test_s_bal_against_effective_resistances`` at
+       both supplies.
+   * - R16
+     - The flip-flop has no side state with both output edges.
+     - medium
+     - Its figure is clock-to-Q with Q rising over Q falling, for Q and Q_N.
+     - Not built yet. It comes with the flip-flop and its characterisation.
+   * - R17
+     - The contacted gate pitch grows with the gate length, and a length step
+       on Activ fails Gat.f.
+     - low
+     - Each gate takes its own length. A column whose NMOS and PMOS lengths
+       differ changes width on the gate-contact track, between the
+       diffusions, with its left edge straight, and each pitch follows the
+       lengths of its own row.
+     - The kit's DRC on every drawn cell and on abutted rows, and
+       ``tests/test_layout.py`` (step off Activ, pitch L + 0.38 um, lengths
+       drawn equal to the schematic's).

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from wolt import benches, schematic, spice
+from wolt import benches, kit, schematic, spice
 from wolt.library import CELLS
 from wolt.template import Template
 
@@ -178,7 +178,7 @@ def test_chain_window_follows_its_own_delay():
         calls.append(bench)
         stop = float(bench.analysis.split()[2])
         if stop < 1e-9:  # window far too short for a 200 ps delay
-            raise spice.SpiceError("measure failed")
+            raise spice.MeasureError("measure failed")
         return _chain_values(200e-12, 150e-12)
 
     chain = benches.settle_chain(simulate, schematic.spice("inv_1", _template(), name="i"), 1.2, 5e-12)
@@ -193,11 +193,23 @@ def test_chain_that_never_settles_fails_after_a_fixed_count():
 
     def simulate(bench):
         calls.append(bench)
-        raise spice.SpiceError("measure failed")
+        raise spice.MeasureError("measure failed")
 
     with pytest.raises(spice.SpiceError, match="no settled FO4 chain"):
         benches.settle_chain(simulate, schematic.spice("inv_1", _template(), name="i"), 1.2, 5e-12)
     assert len(calls) == benches.CHAIN_TRIES
+
+
+def test_chain_that_crashes_fails_at_once():
+    calls = []
+
+    def simulate(bench):
+        calls.append(bench)
+        raise spice.SpiceError("ngspice exited with 1")
+
+    with pytest.raises(spice.SpiceError, match="exited"):
+        benches.settle_chain(simulate, schematic.spice("inv_1", _template(), name="i"), 1.2, 5e-12)
+    assert len(calls) == 1
 
 
 def test_chain_edge_outside_the_window_is_an_error():
@@ -279,3 +291,34 @@ def test_bench_against_a_plain_transient(tmp_path, template, case):
     if case == "skewed":
         # A swap of the edges would move each by far more than the tolerance.
         assert plain["tplh"] / plain["tphl"] > 1.2
+
+
+# LEAKAGE
+def test_every_input_vector_has_its_own_supply():
+    bench = benches.leakage_bench(CELLS["nand2_1"], schematic.spice("nand2_1", _template()), 1.2)
+    assert bench.names == ("leak0", "leak1", "leak2", "leak3")
+    assert re.search(r"^xdut2 out2 high2 0 supply2 0 wolt_nand2_1$", bench.netlist, re.M)  # A=1, B=0
+
+
+@pytest.mark.parametrize("values", [{"leak0": 1e-11, "leak1": 0.0}, {"leak0": -1e-12, "leak1": 1e-11}])
+def test_non_positive_leakage_is_an_error(values):
+    with pytest.raises(spice.SpiceError, match="not a positive leakage"):
+        benches.leakage(CELLS["inv_1"], values)
+
+
+def _kit_inverter():
+    """The kit's inverter, renamed and given the library's port order."""
+    path = kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    text = path.read_text()
+    start = text.index(".subckt sg13g2_inv_1")
+    return text[start:text.index(".ends", start) + len(".ends")] + "\n"
+
+
+@pytest.mark.ngspice
+def test_leakage_of_the_kits_inverter_against_its_liberty(tmp_path):
+    # Second source: the kit's own typical Liberty gives 43.5 pW with A low and 82.5 pW with A high.
+    netlist = _kit_inverter()
+    bench = benches.leakage_bench(CELLS["inv_1"], netlist, 1.2)
+    found = benches.leakage(CELLS["inv_1"], spice.simulate([bench], "tt", 25, tmp_path)[0])
+    assert found["0"] == pytest.approx(43.5e-12, rel=0.1)
+    assert found["1"] == pytest.approx(82.5e-12, rel=0.1)

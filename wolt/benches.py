@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 
 from .library import Cell
-from .spice import Bench, SpiceError, _format, number
+from .spice import Bench, MeasureError, SpiceError, _format, number
 
 OPTIONS = ".options reltol=1e-4 trtol=1"
 SWING = 0.6  # share of the full swing between the 20 % and 80 % points
@@ -165,7 +165,7 @@ class Stimulus:
         for when, value, high in (("rising", after_rise, high_after_rise), ("falling", after_fall, not high_after_rise)):
             target = self.vdd if high else 0.0
             if abs(value - target) > SETTLED * self.vdd:
-                raise SpiceError(f"{label}: output at {value:.4g} V, not at {target:g} V, before the edge after "
+                raise MeasureError(f"{label}: output at {value:.4g} V, not at {target:g} V, before the edge after "
                                  f"the {when} input; the stimulus is too short for this delay")
 
 
@@ -193,7 +193,7 @@ class Balance:
                 raise SpiceError(f"non-positive delay on {arc.pin} in state {arc.state}: "
                                  f"tpLH {tplh:.4g}, tpHL {tphl:.4g}")
             if max(tplh, tphl) > self.stimulus.longest:
-                raise SpiceError(f"delay on {arc.pin} in state {arc.state} is {max(tplh, tphl):.4g} s, longer than "
+                raise MeasureError(f"delay on {arc.pin} in state {arc.state} is {max(tplh, tphl):.4g} s, longer than "
                                  f"the bench allows ({self.stimulus.longest:.4g} s); use a longer unit")
             rows.append((arc, tplh, tphl, max(tplh, tphl) / min(tplh, tphl)))
         return rows
@@ -352,7 +352,7 @@ def chain_result(values: dict, stimulus: Stimulus) -> Chain:
     for label in ("tplh", "tphl", "rise", "fall"):
         value = getattr(chain, label)
         if not 0 < value <= stimulus.longest:
-            raise SpiceError(f"chain {label} {value:.4g} s lies outside the bench's window "
+            raise MeasureError(f"chain {label} {value:.4g} s lies outside the bench's window "
                              f"(0 to {stimulus.longest:.4g} s)")
     return chain
 
@@ -368,9 +368,10 @@ def settle_chain(simulate, inverter: str, vdd: float, guess: float, include: str
     unit = transition = guess
     for _ in range(CHAIN_TRIES):
         stimulus = Stimulus(vdd, transition, unit)
+        bench = chain_bench(inverter, stimulus, include)
         try:
-            chain = chain_result(simulate(chain_bench(inverter, stimulus, include)), stimulus)
-        except SpiceError:
+            chain = chain_result(simulate(bench), stimulus)
+        except MeasureError:
             unit, transition = unit * 10, transition * 10
             continue
         if unit / 2 <= chain.unit <= 2 * unit and transition / 2 <= chain.transition <= 2 * transition:
@@ -431,3 +432,45 @@ def resistance(values: dict, loads: tuple[float, ...]) -> Resistance:
         slope = (second - first) / span
         found[edge] = (slope / math.log(2), first - slope * loads[0])
     return Resistance(found["rise"][0], found["fall"][0], found["rise"][1], found["fall"][1])
+
+
+# LEAKAGE
+def input_states(cell: Cell) -> list[tuple[tuple[str, int], ...]]:
+    """Every input vector of a cell, first input as the highest bit."""
+    count = len(cell.inputs)
+    return [tuple((pin, (code >> (count - 1 - index)) & 1) for index, pin in enumerate(cell.inputs))
+            for code in range(2 ** count)]
+
+
+def leakage_bench(cell: Cell, dut: str, vdd: float, include: str | None = None) -> Bench:
+    """One copy of the cell per input vector, at the operating point.
+
+    Each copy has its own supply and its own source for the inputs it holds high, and its
+    leakage is the power drawn from both, in W, so that gate current counts as it does in
+    the kit's Liberty.
+    """
+    name, ports = subckt_ports(dut)
+    _check_ports(name, ports, cell.ports)
+    lines = [OPTIONS, _source(dut, include), ""]
+    measures, names = [], []
+    for index, state in enumerate(input_states(cell)):
+        nets = {pin: f"high{index}" if level else "0" for pin, level in state}
+        nets.update({output: f"out{index}" for output in cell.outputs})
+        nets["VDD"] = f"supply{index}"
+        lines.append(f"vsupply{index} supply{index} 0 {_format(vdd)}")
+        lines.append(f"vhigh{index} high{index} 0 {_format(vdd)}")
+        lines.append(f"xdut{index} {_connect(ports, **nets)} {name}")
+        measures.append(f"let leak{index} = -(i(vsupply{index}) + i(vhigh{index})) * {_format(vdd)}")
+        names.append(f"leak{index}")
+    return Bench("\n".join(lines) + "\n", "op", tuple(measures), tuple(names))
+
+
+def leakage(cell: Cell, values: dict) -> dict[str, float]:
+    """{state: W} with the state written as the input levels in pin order (e.g. '01' for A=0, B=1)."""
+    found = {}
+    for index, state in enumerate(input_states(cell)):
+        value = values[f"leak{index}"]
+        if not value > 0:
+            raise SpiceError(f"{cell.name} draws {value:.4g} W in state {state}, not a positive leakage")
+        found["".join(str(level) for _, level in state) or "-"] = value
+    return found

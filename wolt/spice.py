@@ -23,6 +23,10 @@ class SpiceError(Exception):
     """An ngspice run that failed, or output that does not hold the expected results."""
 
 
+class MeasureError(SpiceError):
+    """A run that ended but whose measures failed or fell outside the stimulus, which a longer window may mend."""
+
+
 def number(text: str) -> float:
     """A SPICE number with an optional scale suffix (0.45u, 2.516e-13, 1meg)."""
     match = NUMBER.match(text.strip())
@@ -97,8 +101,8 @@ def parse(text: str, count: int, names, source: str = "ngspice output") -> list[
             try:
                 values[key] = float(value)
             except ValueError:
-                raise SpiceError(f"{source}: point {index} has no number for {key} ({value!r}), "
-                                 f"so its measure failed") from None
+                raise MeasureError(f"{source}: point {index} has no number for {key} ({value!r}), "
+                                   f"so its measure failed") from None
             if not math.isfinite(values[key]):
                 raise SpiceError(f"{source}: point {index} gives {key} = {value}")
         if index in points:
