@@ -322,3 +322,11 @@ def test_leakage_of_the_kits_inverter_against_its_liberty(tmp_path):
     found = benches.leakage(CELLS["inv_1"], spice.simulate([bench], "tt", 25, tmp_path)[0])
     assert found["0"] == pytest.approx(43.5e-12, rel=0.1)
     assert found["1"] == pytest.approx(82.5e-12, rel=0.1)
+
+
+def test_a_fixed_load_replaces_the_measured_one():
+    control = benches.balance_bench(CELLS["inv_1"], schematic.spice("inv_1", _template()), STIMULUS,
+                                    load=7e-15).bench.measures
+    assert "let l_a = 7e-15" in control and "alterparam cload_a = $&l_a" in control
+    default = _balance("inv_1").bench.measures
+    assert f"let l_a = {benches.FANOUT} * c_a" in default

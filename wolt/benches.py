@@ -212,7 +212,8 @@ class Balance:
         return found
 
 
-def balance_bench(cell: Cell, dut: str, stimulus: Stimulus, include: str | None = None) -> Balance:
+def balance_bench(cell: Cell, dut: str, stimulus: Stimulus, include: str | None = None,
+                  load: float | None = None) -> Balance:
     """Every arc of a cell in every sensitising side state, each on its own copy of the cell.
 
     The pin is driven by the stimulus ramp through a zero-volt source that measures its
@@ -221,7 +222,8 @@ def balance_bench(cell: Cell, dut: str, stimulus: Stimulus, include: str | None 
     not depend on the load; the second run loads the output with FANOUT times that
     capacitance and measures the 50 % delays. dut is the cell's subcircuit, whose ports
     carry the library's pin names in any order; with include, the deck reads it from that
-    file instead of holding its text.
+    file instead of holding its text. A fixed load in F replaces the measured one, for
+    comparisons of two cells at one load.
     """
     dut_name, dut_ports = subckt_ports(dut)
     _check_ports(dut_name, dut_ports, cell.ports)
@@ -258,7 +260,7 @@ def balance_bench(cell: Cell, dut: str, stimulus: Stimulus, include: str | None 
         name = pin.lower()
         control.append(f"let c_{name} = ({charge}) / {_format(2 * len(tags) * vdd)}")
         control.append(f'set cap_{name} = "$&c_{name}"')
-        control.append(f"let l_{name} = {FANOUT} * c_{name}")
+        control.append(f"let l_{name} = {FANOUT} * c_{name}" if load is None else f"let l_{name} = {_format(load)}")
         control.append(f"alterparam cload_{name} = $&l_{name}")
     control += ["reset", analysis]
     names = []

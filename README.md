@@ -1,6 +1,6 @@
 # WOLT
 
-WOLT is a standard-cell library for IHP SG13G2 whose rise and fall delays stay matched at the nominal 1.2 V supply and at a near-threshold 0.45 V supply. Every cell is sized from one PMOS/NMOS width ratio s and two stack factors, chosen by a ratio sweep over both supplies. The cells are drawn by our own KLayout PCells, signed off with the kit's DRC and LVS, and characterised from ngspice runs on extracted netlists.
+WOLT is a standard-cell library for IHP SG13G2 whose rise and fall delays stay matched at the nominal 1.2 V supply and at a near-threshold 0.45 V supply. Every cell is sized from one PMOS/NMOS width ratio s, one NMOS channel length Ln and the stack factors, chosen by a ratio sweep over both supplies. A longer sg13_lv_nmos has a lower threshold, which strengthens it more near threshold than at 1.2 V, so Ln closes the gap between the ratios that balance the two supplies. The cells are drawn by our own KLayout PCells, signed off with the kit's DRC and LVS, and characterised from ngspice runs on extracted netlists.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 
 | Command | Writes |
 |---|---|
-| `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, kn2, kp2, Wn, s_bal, thresholds, schematic-level skews) |
+| `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, Ln, stack factors and lengths, Wn, s_bal, thresholds, schematic-level skews) |
 | `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog |
 | `wolt char`, `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
 
@@ -33,10 +33,15 @@ With no cell names, `wolt build` takes every drawn cell. A cell that the library
 
 | Path | Contents |
 |---|---|
-| wolt/ | the package: sizing, schematics, PCells, view writers, ratio sweep |
+| wolt/ | the package: sizing, schematics, PCells, view writers, benches, ratio sweep |
+| benches/ | bench commands that signoff runs (`skew.py`), and the comparison with the kit's cells (`kit_compare.py`) |
 | spec/template.yaml | the sizing template, written by the sweep |
 | cdl/, lef/, verilog/ | committed views, copied from build/ by `make` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/sizing.rst | how s, Wn and the stack factors were chosen, with the sweep's figures |
 | doc/design_review.rst | findings of the plan's design review and what covers each |
 | tests/ | pytest suite; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
+
+## Balance figure
+
+The balance of a cell is its worst max(tpLH, tpHL) / min(tpLH, tpHL) over every arc and every side state that sensitises it. Each input is driven by a straight ramp whose 20 % to 80 % time is the FO4 output transition of wolt_inv_1 at that corner, equal for both edges, and the output drives a capacitor of four times the pin capacitance (charge over swing). signoff runs this bench as `skew_CELL` on the netlists it extracts, at every corner, against the specification's bound of 1.20.
