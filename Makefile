@@ -12,9 +12,12 @@ export PDK := ihp-sg13g2
 
 .PHONY: all library install sweep cells extract views test signoff check clean
 
-all: library views
+# The views are copied before extraction, which compares the layout with the
+# committed schematic. The checks never copy views, so that a stale committed
+# view fails [[rebuilt]].
+all: views
+	$(MAKE) extract
 
-# The checks never copy views, so that a stale committed view fails [[rebuilt]].
 library: cells extract
 
 # INSTALL

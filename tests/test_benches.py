@@ -119,7 +119,7 @@ def test_ramp_is_the_transition_on_both_edges():
     stimulus = benches.Stimulus(0.45, 3.1e-9, 4.9e-9)
     points = _pwl(_balance("nand2_1", stimulus).bench.netlist, "vramp")
     rising, falling = points[:4], points[3:]
-    # By hand: a straight ramp of 0.45 V in 3.1 ns / 0.6 crosses 20 % and 80 % 0.6 of it apart.
+    # Hand calculation: a straight ramp of 0.45 V over 3.1 ns / 0.6 crosses 20 % and 80 % 0.6 of it apart.
     for edge in (rising, falling):
         low, high = _crossing(edge, 0.2 * 0.45), _crossing(edge, 0.8 * 0.45)
         assert abs(high - low) == pytest.approx(3.1e-9, rel=1e-6)
@@ -188,28 +188,20 @@ def test_chain_window_follows_its_own_delay():
     assert len(calls) <= benches.CHAIN_TRIES
 
 
-def test_chain_that_never_settles_fails_after_a_fixed_count():
+@pytest.mark.parametrize("error, message, runs", [
+    (spice.MeasureError("measure failed"), "no settled FO4 chain", benches.CHAIN_TRIES),
+    (spice.SpiceError("ngspice exited with 1"), "exited", 1),
+])
+def test_chain_that_fails_ends_after_a_fixed_count(error, message, runs):
     calls = []
 
     def simulate(bench):
         calls.append(bench)
-        raise spice.MeasureError("measure failed")
+        raise error
 
-    with pytest.raises(spice.SpiceError, match="no settled FO4 chain"):
+    with pytest.raises(spice.SpiceError, match=message):
         benches.settle_chain(simulate, schematic.spice("inv_1", _template(), name="i"), 1.2, 5e-12)
-    assert len(calls) == benches.CHAIN_TRIES
-
-
-def test_chain_that_crashes_fails_at_once():
-    calls = []
-
-    def simulate(bench):
-        calls.append(bench)
-        raise spice.SpiceError("ngspice exited with 1")
-
-    with pytest.raises(spice.SpiceError, match="exited"):
-        benches.settle_chain(simulate, schematic.spice("inv_1", _template(), name="i"), 1.2, 5e-12)
-    assert len(calls) == 1
+    assert len(calls) == runs
 
 
 def test_chain_edge_outside_the_window_is_an_error():
@@ -255,9 +247,9 @@ def test_load_is_four_times_the_measured_pin_capacitance(tmp_path):
     text, values = _run(balance.bench, tmp_path, "load", probe=f"print @cload_{tag}[capacitance]")
     charge = {name: float(value) for name, value in re.findall(r"^(q[rf]_\S+)\s+=\s+(\S+)", text, re.M)}
     load = float(re.search(rf"@cload_{tag}\[capacitance\] = (\S+)", text).group(1))
-    # By hand: the charge of both full edges over twice the swing, times four
-    by_hand = 4 * (charge[f"qr_{tag}"] - charge[f"qf_{tag}"]) / (2 * 1.2)
-    assert load == pytest.approx(by_hand, rel=1e-4)
+    # Hand calculation from the logged charges: both full edges over twice the swing, times four
+    hand = 4 * (charge[f"qr_{tag}"] - charge[f"qf_{tag}"]) / (2 * 1.2)
+    assert load == pytest.approx(hand, rel=1e-4)
     assert 4 * balance.capacitance(values)["A"] == pytest.approx(load, rel=1e-4)
     assert 0.5e-15 < balance.capacitance(values)["A"] < 5e-15
 

@@ -223,7 +223,7 @@ def test_s_bal_against_effective_resistances(tmp_path, template, supply, name, c
     with capsys.disabled():
         print(f"\ns_bal at {supply:g} V: {s_bal:.3f}; ramp RC fit Rp/Rn {ramp:.3f}; "
               f"step into one load (study) {step:.3f}")
-    assert s_bal == pytest.approx(ramp, rel=0.15), (s_bal, ramp, step)
+    assert s_bal == pytest.approx(ramp, rel=0.1), (s_bal, ramp, step)
 
 
 # Listed miss. This asserted a property of the old balance bench, whose driver
