@@ -28,11 +28,12 @@ First review
        one library-wide s. ``wolt sweep-ratio`` chooses s and each cell's
        factors against the worst skew over the four corners. A cell that no
        choice brings under the bound is listed as pending before its layout is
-       drawn (oai21_1 at 1.237).
+       drawn. After the second round the sweep also chooses Ln and the NMOS
+       stack lengths, and four cells miss (see R12 to R14).
      - The per-cell, per-corner skew table in ``spec/template.yaml`` and
        ``doc/sizing.rst`` (sweep run named in the template's first line), and
-       ``tests/test_sweep.py``. The skew rows on extracted netlists are not
-       built yet.
+       ``tests/test_sweep.py``. The skew rows on extracted netlists run for
+       inv_1 and nand2_1, and come with each further cell.
    * - R2
      - The tie cells were counted as misses, so "8 of 10" left no room.
      - medium
@@ -120,25 +121,27 @@ simulation.
      - aoi21_1 and oai21_1 may not be balanceable at both supplies, because a
        PMOS 2-stack is relatively slower at 1.2 V and an NMOS 2-stack at
        0.45 V.
-     - oai21_1 is part of the sweep's objective, so its miss shows in the
-       template before any layout. Stack factors are kept per cell. Longer
-       channels on one stack were tried and made both cells worse.
-     - Still open and listed. The case holds for oai21_1, whose least skew over
-       the sweep is 1.237 (``doc/sizing.rst``). aoi21_1 reaches 1.179 with its
-       own factors. The two-miss allowance of the first-release target is kept,
-       and a release still waits for an empty pending list.
+     - Both cells are part of the sweep's objective, so their misses show in
+       the template before any layout. Stack factors and NMOS stack lengths
+       are kept per cell.
+     - Still open and listed. On the repaired bench the case holds for both:
+       their worst schematic-level skews over the 18 judged points are 1.356
+       (aoi21_1) and 1.395 (oai21_1), and 1.295 and 1.350 at
+       tt_1p20V_25C at the chosen lengths (``doc/sizing.rst``). The two-miss
+       allowance of the first-release target is kept, and a release still
+       waits for an empty pending list.
    * - C3
      - The balance bench tested only the slowest side state, so the B1 arc of
        aoi21_1 with A1 = A2 = 0 was never measured.
      - The bench measures tpLH and tpHL in every side state that sensitises
        the arc, forms the ratio within each state and reports the largest.
-     - Fixed in the balance bench that the sweep uses
-       (``tests/test_spice.py`` lists the side states of aoi21_1 and oai21_1
-       and takes the worst state). The case held: a run of that bench on the
-       schematic aoi21_1 at the committed template gave the B1 arc at
-       tt_0p45V_25C a ratio of 1.017 in its slowest state (A1 A2 = 10) and
-       1.110 with both low. The extracted skew benches are not built yet and
-       will reuse the bench.
+     - Fixed, and kept in the repaired bench (``tests/test_benches.py`` lists
+       the side states of aoi21_1 and oai21_1 and takes a state that is not the
+       slowest when its ratio is the worst). On the first bench the case held:
+       the B1 arc of the schematic aoi21_1 at tt_0p45V_25C gave 1.017 in its
+       slowest state (A1 A2 = 10) and 1.110 with both low. On the repaired
+       bench, at the current template and tt_1p20V_25C, the same arc gives
+       1.016 with both low and 1.296 with A1 A2 = 10.
    * - C4
      - The flip-flop's Q_N output had no balance check.
      - skew_dfrbp_1 measures CLK to Q and CLK to Q_N with both outputs loaded

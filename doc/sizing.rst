@@ -2,11 +2,15 @@ Sizing
 ======
 
 Every WOLT cell is sized from one PMOS/NMOS width ratio s, one unit NMOS width
-Wn and the 2-stack factors kn2 and kp2. ``wolt sweep-ratio`` chooses them on
-schematic-level cells with the kit's models and writes ``spec/template.yaml``.
-The figures below are from that file, written by
-``wolt sweep-ratio --vdd 1.2 --vdd-low 0.45 --wn 0.36 --jobs 6`` at the commit
-named in its first line (3,500 simulations).
+Wn, one NMOS channel length Ln, and per cell the 2-stack factors kn2 and kp2
+and the NMOS stack length Ln2. Every PMOS keeps the kit's minimum length of
+0.13 um. ``wolt sweep-ratio`` chooses these values on schematic-level cells
+with the kit's models and writes ``spec/template.yaml``. The figures below come
+from that file, written by
+``wolt sweep-ratio --vdd 1.2 --vdd-low 0.45 --wn 0.36 --jobs 8`` at the commit
+named in its first line (12,502 simulations, 913 s on 8 cores), unless a
+paragraph names another run. An earlier run of the same command, from a clone
+of commit dde0f84, gave the same template figure for figure.
 
 Template
 --------
@@ -18,56 +22,172 @@ Template
      - Chosen
      - Note
    * - s
-     - 2.40
-     - between s_bal at 1.2 V (1.579) and at 0.45 V (2.525)
+     - 1.55
+     - between s_bal at 1.2 V (1.785) and at 0.45 V (1.471), both at Ln
+   * - Ln
+     - 0.145 um
+     - every NMOS outside a stack
    * - Wn
      - 0.36 um
-     - inv_1 and nand2_1 keep one finger per device
+     - compared with 0.45 um below
    * - kn2
-     - nand2_1 2.20, aoi21_1 1.90, oai21_1 1.80
+     - nand2_1 1.75, aoi21_1 1.45, oai21_1 1.80
      -
    * - kp2
-     - nor2_1 1.40, aoi21_1 1.35, oai21_1 1.20
+     - nor2_1 1.95, aoi21_1 1.75, oai21_1 1.70
      -
+   * - Ln2
+     - nand2_1 0.150 um, aoi21_1 0.155 um, oai21_1 0.145 um
+     - NMOS 2-stacks
 
-The resulting device widths are 0.36/0.865 um for inv_1 and 0.79/0.865 um for
-nand2_1. Both cells have the kit's footprints (1.44 and 1.92 um wide).
+The device widths are 0.36/0.56 um for inv_1 and 0.63/0.56 um for nand2_1, at
+lengths 0.145/0.13 um and 0.15/0.13 um. Both cells keep the kit's footprints
+(1.44 and 1.92 um wide).
+
+Why the bench changed
+---------------------
+
+The first template was chosen on a bench that drove each pin through two
+template inverters and loaded it with one inverter whose output was left open.
+For the s = 2.4, Wn = 0.36 um inverter at tt_0p45V_25C the figure depended on
+the bench far more than on the cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tpLH/tpHL or skew
+   * - the first landing's balance bench
+     - 1.004
+   * - the same, with the load inverter's output loaded by an FO4 inverter
+     - 1.12
+   * - a uniform FO4 chain of the template inverter
+     - 1.29
+   * - equal straight ramps on both edges, loaded fanout
+     - 1.61
+   * - extracted wolt_inv_1, equal 5 ns ramps into 5 fF
+     - 1.68
+
+These figures were measured before this change and are kept as the reason for
+it. A timing tool reads a cell's delays from Liberty tables at equal input
+transitions, and at that view the first template was badly skewed near
+threshold. The new bench (``wolt/benches.py``) gave 1.63 for that extracted
+inv_1 at tt_0p45V_25C, and 1.78 for its nand2_1, in a signoff run of the skew
+benches on the cells of the first template.
+
+The balance bench
+-----------------
+
+Each input pin is driven by a straight ramp, the same for both edges, whose
+20 % to 80 % time is the FO4 output transition of the template inverter at
+that point. That transition is the mean of the rise and fall of the third stage
+of a five-stage chain in which every stage drives the next and three side
+loads, and every side load drives four more inverters, so that no load switches
+with an open output. The other inputs sit at a sensitising side state, each
+state on its own copy of the cell. The output drives a capacitor of four times
+the pin capacitance, which a first run finds as the charge over both full edges
+divided by twice the swing. That charge does not depend on the load, because the
+models' charge is a state function of the terminal voltages, and
+``tests/test_benches.py`` holds the two edges of the inverter to 0.1 % of each
+other.
+tpLH and tpHL are taken from 50 % to 50 %, the ratio is formed within each
+state, and the largest over pins and states is the cell's figure.
+
+A run whose output has not reached its rail before the next edge, or whose
+delay is longer than half the quiet window, fails. The largest time step is a
+tenth of the shorter of the ramp and the FO4 delay. In a study run on aoi21_1
+at three points (with a script that is not kept) this moved the skew by at
+most 0.2 % against a thirtieth.
 
 How the sweep chooses
 ---------------------
 
-The balance bench drives each input through two template inverters sized for an
-electrical effort of 4 and loads the output with inverters of four times the
-pin's gate width. tpLH and tpHL are measured 50 % to 50 % in every side state
-that sensitises the arc, the ratio is formed within each state, and the largest
-ratio over arcs and states is the cell's skew.
+The sweep judges each cell at the four corners, at two balance-only points at
+0.45 V and 125 C (tt and ss), and at all of those again with every NMOS length
+one 5 nm step shorter and one longer. The shorter step is left out at
+Ln = 0.13 um, where the models have no shorter device. That makes 18 points a
+cell. Each point has its own ramp, from the chain of its own template inverter.
 
-s_bal is found for the template inverter at tt and 25 C at each supply, from
-s = 1.0 to 3.0 in steps of 0.1, by linear interpolation between the bracketing
-points. s is then searched between the two s_bal values. At each s, the stack
-factors of each cell are searched on their own, and s is chosen for the fewest
-cells over the 1.20 bound at any corner, then the least worst skew. The search
-is a coarse grid followed by neighbourhood moves of 0.2, 0.1 and 0.05, with a
-fixed number of moves, so it finds a local minimum and not a proven global one.
+#. The template inverter is swept from s = 0.6 to 3.0 in steps of 0.1 at tt,
+   25 C at both supplies, for every Ln from 0.13 to 0.18 um on the 5 nm grid.
+   s_bal is the first crossing of tpLH/tpHL = 1, interpolated linearly between
+   the two bracketing points. An Ln without a crossing would be left out.
+#. The inverter is judged at all 18 points on the 0.05 grid of s, from 0.15
+   below the lower s_bal to 0.15 above the higher one at each Ln. The best s at
+   each Ln is found, and the three best of those (s, Ln) pairs become
+   candidates.
+#. At each candidate the stack factors of nand2_1, nor2_1, aoi21_1 and oai21_1
+   (and the extra NMOS stack length, 0 to 30 nm) are searched for each cell on
+   its own, from a coarse grid and then by moves of one factor at a time in
+   steps of 0.2, 0.1 and 0.05, at most four moves a step. A move needs a
+   better score.
+#. The candidate with the fewest cells over the 1.20 bound at any point wins,
+   then the least worst skew, then the next worst.
 
-The stack factors are kept per cell, because one shared pair could not serve
-all the cells. An earlier version of the sweep, which shared one pair among the
-five cells, was run at Wn = 0.45 um before it was changed (that version was not
-committed). Its best point (s 2.90, kn2 2.35, kp2 1.35) left nand2_1 at 1.230,
-aoi21_1 at 1.226 and oai21_1 at 1.238. Without oai21_1 in the objective, the
-four central cells still reached only 1.207. With factors per cell, the four
-central cells pass.
+The search is local and bounded by count, so it finds a good point and not a
+proven best one. inv_1 and nand2_1 keep one finger per device, which bounds s
+to 3.40 and kn2 to 2.65 at Wn = 0.36 um.
 
-The search runs at a fixed Wn, and a stack factor that would split a device of
-inv_1 or nand2_1 into two fingers is not tried. This matters because a narrower
-finger has a higher threshold in the kit's models. In a run of the balance bench
-on nand2_1 at s 2.6 and kn2 2.65 (ss, 0.45 V, -40 C), tpHL was 300 ns with
-Wn = 0.40 um, where the NMOS takes two fingers of 0.53 um, and 256 ns with
-Wn = 0.36 um and one finger of 0.955 um, and the skew at that corner rose
-from 1.12 to 1.35.
+s_bal against Ln
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ln (um)
+     - s_bal at 1.2 V
+     - s_bal at 0.45 V
+   * - 0.130
+     - 1.772
+     - 1.062
+   * - 0.135
+     - 1.775
+     - 1.188
+   * - 0.140
+     - 1.781
+     - 1.316
+   * - 0.145
+     - 1.785
+     - 1.471
+   * - 0.150
+     - 1.789
+     - 1.635
+   * - 0.155
+     - 1.792
+     - 1.791
+   * - 0.160
+     - 1.795
+     - 1.966
+   * - 0.165
+     - 1.796
+     - 2.146
+   * - 0.170
+     - 1.796
+     - 2.314
+   * - 0.175
+     - 1.794
+     - 2.494
+   * - 0.180
+     - 1.792
+     - 2.675
+
+At the minimum length the near-threshold balancing ratio is far below the
+nominal one, as the lecture finds (Transistor sizing for asymmetric
+combinational circuits, logical effort of asymmetric gates). A longer NMOS has
+a lower threshold in the kit's models, so s_bal at 0.45 V rises by about 0.032
+per nm of Ln while the nominal one stays near 1.79, and the two meet at about
+Ln = 0.155 um. The sweep does not take that crossing, because the hot points and
+the length steps count as well as the two typical points.
+
+The candidates were (s 1.40, Ln 0.140 um), (1.55, 0.145) and (1.75, 0.150),
+with inverter worsts of 1.163, 1.169 and 1.181. With their cells searched, the
+worst cells were 1.420, 1.395 and 1.412 (oai21_1 each time), and the second
+candidate was chosen.
 
 Schematic-level skew
---------------------
+~~~~~~~~~~~~~~~~~~~~
+
+At the chosen lengths:
 
 .. list-table::
    :header-rows: 1
@@ -77,45 +197,193 @@ Schematic-level skew
      - ss_1p20V_125C
      - tt_0p45V_25C
      - ss_0p45V_m40C
+     - tt_0p45V_125C
+     - ss_0p45V_125C
    * - inv_1
-     - 1.099
-     - 1.122
-     - 1.004
+     - 1.091
+     - 1.038
+     - 1.038
+     - 1.064
      - 1.095
+     - 1.071
    * - nand2_1
-     - 1.095
-     - 1.104
-     - 1.192
-     - 1.195
+     - 1.146
+     - 1.105
+     - 1.143
+     - 1.103
+     - 1.187
+     - 1.115
    * - nor2_1
-     - 1.049
-     - 1.007
-     - 1.065
-     - 1.134
-   * - aoi21_1
-     - 1.179
-     - 1.170
-     - 1.177
+     - 1.119
+     - 1.048
+     - 1.024
+     - 1.081
+     - 1.121
      - 1.101
+   * - aoi21_1
+     - 1.295
+     - 1.214
+     - 1.158
+     - 1.198
+     - 1.254
+     - 1.230
    * - oai21_1
-     - 1.235
-     - 1.224
-     - 1.235
-     - 1.234
+     - 1.350
+     - 1.309
+     - 1.256
+     - 1.252
+     - 1.293
+     - 1.217
 
-oai21_1 misses the bound at every corner. Its A1 and A2 arcs rise through the
-PMOS 2-stack and fall through the NMOS 2-stack. The PMOS stack is relatively
-slower at 1.2 V and the NMOS stack at 0.45 V, and a width moves both supplies by
-about the same factor, so no kn2 and kp2 balance both. Its least worst skew
-over every s that the search tried is 1.237. A longer channel on one stack was
-tried as a study on an earlier template, with code that is not kept in the
-package, and made both cells worse, because a longer device in the kit has a
-lower threshold (NMOS 31 mV lower at 0.15 um and
-69 mV at 0.18 um, tt). oai21_1 stays in ``signoff/pending`` with its value, and
-is drawn in the rest of the set.
+With every NMOS length one step away, the worst figures are:
 
-nand2_1 passes with little margin (1.195 at ss_0p45V_m40C), so the extracted
-figure may cross the bound.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - 5 nm shorter
+     - 5 nm longer
+   * - inv_1
+     - 1.156 (tt_0p45V_125C)
+     - 1.169 (ss_0p45V_m40C)
+   * - nand2_1
+     - 1.260 (tt_0p45V_125C)
+     - 1.232 (ss_0p45V_m40C)
+   * - nor2_1
+     - 1.199 (ss_0p45V_125C)
+     - 1.218 (ss_0p45V_m40C)
+   * - aoi21_1
+     - 1.333 (tt_0p45V_125C)
+     - 1.356 (ss_0p45V_m40C)
+   * - oai21_1
+     - 1.382 (tt_0p45V_125C)
+     - 1.395 (ss_0p45V_m40C)
+
+At the chosen lengths inv_1, nand2_1 and nor2_1 meet the bound at all six
+points. A 5 nm step moves the near-threshold figures by about 0.1, shorter
+towards the hot points and longer towards ss_0p45V_m40C. That spread puts
+nand2_1 and nor2_1 over the bound one step away. aoi21_1 and oai21_1 miss at
+the chosen lengths already. Their B1 arcs change with the side state: in a run
+of the balance bench on the schematic cells of this template at tt_1p20V_25C,
+aoi21_1's B1 arc measured 1.016 with A1 = A2 = 0 and 1.296 with A1 = 1,
+A2 = 0, and oai21_1's 1.060 with A1 = 0, A2 = 1 and 1.350 with both high. The four misses
+are rows of ``signoff/pending`` with their values. The in-context FO4 chain of
+the template inverter, judged by no row, gives tpLH/tpHL of 1.004, 0.987,
+1.024, 1.041, 0.992 and 1.022 at the six points.
+
+Unit width
+----------
+
+The same sweep was run at Wn = 0.45 um
+(``wolt sweep-ratio --vdd 1.2 --vdd-low 0.45 --wn 0.45 --jobs 7`` at commit
+15d85e5, 12,230 simulations). That run's template says "with local changes"
+because the sweep's log lay untracked in its clone. It chose s 1.40 and
+Ln 0.140 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Worst skew over the 18 points
+     - Wn 0.36 um
+     - Wn 0.45 um
+   * - inv_1
+     - 1.169
+     - 1.162
+   * - nand2_1
+     - 1.260
+     - 1.264
+   * - nor2_1
+     - 1.218
+     - 1.267
+   * - aoi21_1
+     - 1.356
+     - 1.367
+   * - oai21_1
+     - 1.395
+     - 1.396
+   * - cells over 1.20
+     - 4
+     - 4
+
+Both leave the same cells over the bound and the same worst cell, and the
+sweep's own ranking puts 0.36 um ahead on the next worst cells (nor2_1 by
+0.05). We therefore keep Wn = 0.36 um. The cost is drive: at 0.45 um every
+device is 25 % wider in the same footprint. Both fit single fingers.
+
+Against the kit's cells
+-----------------------
+
+``benches/kit_compare.py`` runs both libraries' extracted cells (from
+``signoff extract``) at tt_1p20V_25C on the same ramp, from wolt_inv_1's FO4
+chain, and into one load, four times the WOLT cell's largest pin capacitance.
+Leakage is the power drawn from the supply and the input sources at the
+operating point, in every input state. That method gives 40.7 pW and 79.5 pW
+for the kit's inverter with A low and high, against 43.5 pW and 82.5 pW in the
+kit's typical Liberty (``tests/test_benches.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Load (fF)
+     - Worst delay (ps)
+     - Pin capacitance (fF)
+     - Leakage, mean and worst (pW)
+   * - wolt_inv_1
+     - 6.92
+     - 73.3
+     - 1.73
+     - 31.0, 44.3
+   * - sg13g2_inv_1
+     - 6.92
+     - 53.6
+     - 3.09
+     - 58.0, 78.5
+   * - wolt_nand2_1
+     - 9.46
+     - 98.0
+     - 2.37, 2.19
+     - 58.1, 123.8
+   * - sg13g2_nand2_1
+     - 9.46
+     - 82.5
+     - 3.30, 3.12
+     - 73.7, 157.0
+
+The WOLT cells are slower into the same load, because their devices are
+narrower (0.36/0.56 um against the kit's 0.74/1.12 um for the inverter). They
+present 56 % to 72 % of the kit's pin capacitance and draw 53 % (inv_1) and
+79 % (nand2_1) of its mean leakage. On the balance bench the kit's nand2_1 measures 1.253 at this corner,
+and ours 1.149. At Wn = 0.45 um the WOLT inverter gave 72.7 ps into its own
+7.85 fF load in the same comparison.
+
+The effective resistances
+-------------------------
+
+``tests/test_sweep.py`` compares s_bal with Rp/Rn per unit width of the
+template inverter from the RC fit on the bench's own ramp: two lumped loads,
+two and six times the pin capacitance, so that the cell's own output load drops
+out of the slope. The lecture's step into one load is printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - s_bal
+     - Rp/Rn, ramp RC fit
+     - Rp/Rn, step into one load (study)
+   * - 1.2 V
+     - 1.785
+     - 1.804
+     - 1.780
+   * - 0.45 V
+     - 1.471
+     - 1.452
+     - 1.460
+
+The two agree within 1.3 % at both supplies (pytest run on the committed
+template). The near-threshold case, a listed miss in the first landing, now
+passes.
 
 Thresholds
 ----------
@@ -123,13 +391,5 @@ Thresholds
 The constant-current threshold (100 nA times W/L at abs(VDS) = 50 mV, W = 1 um,
 L = 0.13 um) is 0.453 V for sg13_lv_nmos and 0.451 V for sg13_lv_pmos at tt and
 25 C, 0.448 V for both at ss and 125 C, and 0.550 V and 0.568 V at ss and -40 C.
-The 0.45 V supply is therefore at threshold at tt, not 0.1 V above it, and well
-below it at ss and -40 C.
-
-Near threshold the template inverter's tpLH/tpHL stays within 1.00 to 1.05 from
-s = 1 to 3, because each stage's delay there follows the slope of its input,
-which the opposite network of the stage before sets. s_bal at 0.45 V is
-therefore weakly determined, and it does not follow the ratio of the effective
-pull-up and pull-down resistances (about 1.05). That comparison is kept in
-``tests/test_sweep.py`` as a listed miss. At 1.2 V the same comparison passes
-within 25 %.
+The 0.45 V supply is therefore at threshold at tt, and well below it at ss and
+-40 C, where the FO4 delay of the template inverter is about 170 ns.

@@ -249,6 +249,8 @@ def test_load_is_four_times_the_measured_pin_capacitance(tmp_path):
     load = float(re.search(rf"@cload_{tag}\[capacitance\] = (\S+)", text).group(1))
     # Hand calculation from the logged charges: both full edges over twice the swing, times four
     hand = 4 * (charge[f"qr_{tag}"] - charge[f"qf_{tag}"]) / (2 * 1.2)
+    # The models' charge is a state function, so both full edges move the same charge.
+    assert charge[f"qr_{tag}"] == pytest.approx(-charge[f"qf_{tag}"], rel=1e-3)
     assert load == pytest.approx(hand, rel=1e-4)
     assert 4 * balance.capacitance(values)["A"] == pytest.approx(load, rel=1e-4)
     assert 0.5e-15 < balance.capacitance(values)["A"] < 5e-15
