@@ -71,19 +71,14 @@ def _skews(**worst):
             for cell in sweep.SWEPT}
 
 
+@pytest.mark.parametrize("worse, better", [
+    ({"aoi21_1": 1.31, "nand2_1": 1.12}, {"oai21_1": 1.22, "nor2_1": 1.18}),  # the worst cell decides
+    ({"aoi21_1": 1.25, "nand2_1": 1.19}, {"oai21_1": 1.25, "nor2_1": 1.10}),  # a tie goes to the next worst
+])
 @pytest.mark.parametrize("order", [0, 1])
-def test_choice_follows_the_worst_cell(order):
+def test_choice_follows_the_worst_then_the_next_worst(worse, better, order):
     first, second = Point(1.8, 0.15, 1.6, 1.4), Point(2.2, 0.15, 1.8, 1.5)
-    skews = [_skews(aoi21_1=1.31, nand2_1=1.12), _skews(oai21_1=1.22, nor2_1=1.18)]
-    if order:
-        skews.reverse()
-    assert sweep.best({first: skews[0], second: skews[1]}) == (second if order == 0 else first)
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_tie_on_the_worst_goes_to_the_next_worst(order):
-    first, second = Point(1.8, 0.15, 1.6, 1.4), Point(2.2, 0.15, 1.8, 1.5)
-    skews = [_skews(aoi21_1=1.25, nand2_1=1.19), _skews(oai21_1=1.25, nor2_1=1.10)]
+    skews = [_skews(**worse), _skews(**better)]
     if order:
         skews.reverse()
     assert sweep.best({first: skews[0], second: skews[1]}) == (second if order == 0 else first)

@@ -166,7 +166,7 @@ class Stimulus:
             target = self.vdd if high else 0.0
             if abs(value - target) > SETTLED * self.vdd:
                 raise MeasureError(f"{label}: output at {value:.4g} V, not at {target:g} V, before the edge after "
-                                 f"the {when} input; the stimulus is too short for this delay")
+                                   f"the {when} input; the stimulus is too short for this delay")
 
 
 def _half(vdd: float) -> str:
@@ -194,7 +194,7 @@ class Balance:
                                  f"tpLH {tplh:.4g}, tpHL {tphl:.4g}")
             if max(tplh, tphl) > self.stimulus.longest:
                 raise MeasureError(f"delay on {arc.pin} in state {arc.state} is {max(tplh, tphl):.4g} s, longer than "
-                                 f"the bench allows ({self.stimulus.longest:.4g} s); use a longer unit")
+                                   f"the bench allows ({self.stimulus.longest:.4g} s); use a longer unit")
             rows.append((arc, tplh, tphl, max(tplh, tphl) / min(tplh, tphl)))
         return rows
 
@@ -355,7 +355,7 @@ def chain_result(values: dict, stimulus: Stimulus) -> Chain:
         value = getattr(chain, label)
         if not 0 < value <= stimulus.longest:
             raise MeasureError(f"chain {label} {value:.4g} s lies outside the bench's window "
-                             f"(0 to {stimulus.longest:.4g} s)")
+                               f"(0 to {stimulus.longest:.4g} s)")
     return chain
 
 
