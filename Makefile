@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := build/venv
 WOLT := $(VENV)/bin/wolt
-CELLS := inv_1 nand2_1
+CELLS := inv_1 nand2_1 nor2_1 aoi21_1 buf_2 tiehi tielo
 NAMES := $(addprefix wolt_,$(CELLS))
 TIMED := scripts/timed
 
@@ -47,6 +47,13 @@ views: cells
 	for cell in $(NAMES); do \
 	  cp build/cdl/$$cell.cdl cdl/ && cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
+
+# FAULT BUILDS
+# A planted fault remakes one cell's layout and schematic from the package in
+# this tree, which may be signoff's patched copy, so the import path names it.
+fault-%:
+	PYTHONPATH=. $(VENV)/bin/python -m wolt.cli build $* --views gds,cdl
+	cp build/cdl/wolt_$*.cdl cdl/
 
 # CHECKS
 test: install

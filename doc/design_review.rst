@@ -45,7 +45,9 @@ First review
      - high
      - buf_2, tiehi and tielo are drawn before the block, and the platform copy
        names WOLT cells for ties, buffers and the clock tree.
-     - Not built yet. The routed check is pending.
+     - buf_2, tiehi and tielo are drawn and pass the drawn checks. The block
+       and its platform copy are not built yet, and the routed check is
+       pending.
    * - R4
      - The two effort fits measured different things.
      - high
@@ -92,8 +94,13 @@ First review
    * - R11
      - A fault whose build fails is no catch.
      - high
-     - A fault build remakes only one cell's GDS and CDL.
-     - Not built yet. The aoi21_1 and dfrbp_1 faults are pending.
+     - A fault build (``make fault-CELL``) remakes only one cell's GDS and
+       CDL, from the package of the tree it runs in, and never the
+       extraction.
+     - signoff's faults check: the A1/B1 swap in aoi21_1's layout fails lvs.
+       The swap in its schematic and layout together can only fail logic once
+       the clean cell passes logic, which needs Liberty, so it stays pending.
+       The dfrbp_1 faults come with the flip-flop.
 
 Second review
 -------------

@@ -46,3 +46,14 @@ def test_sweep_at_a_supply_the_library_has_not_fails(tmp_path, capsys):
     assert cli.main(["sweep-ratio", "--vdd", "1.3", "--out", str(out)]) == 2
     assert "do not match" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_views_can_be_chosen(tmp_path):
+    assert cli.main(["build", "inv_1", "--views", "gds,cdl", "--out", str(tmp_path)]) == 0
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cdl", "gds"]
+
+
+def test_unknown_view_writes_nothing(tmp_path, capsys):
+    assert cli.main(["build", "inv_1", "--views", "gds,spef", "--out", str(tmp_path)]) == 2
+    assert "unknown view spef" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())

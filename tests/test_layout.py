@@ -1,3 +1,5 @@
+import dataclasses
+
 import klayout.db as db
 import pytest
 
@@ -255,9 +257,11 @@ def _schematic_lengths(short, template):
     return lengths
 
 
+# Every PMOS stays a single finger, which nor2_1, aoi21_1 and buf_2 need.
 @pytest.mark.parametrize("template", [
-    Template(s=1.75, kn2=2.1, kp2=2.0, wn_um=0.45, ln_um=0.155, ln2_um={"nand2_1": 0.17}),
-    Template(s=2.4, kn2=1.5, kp2=2.0, wn_um=0.36, ln_um=0.18, ln2_um={"aoi21_1": 0.2}),
+    Template(s=1.3, kn2=2.1, kp2=2.0, wn_um=0.45, ln_um=0.155, ln2_um={"nand2_1": 0.17, "aoi21_1": 0.17},
+             lp2_um={"nor2_1": 0.145, "aoi21_1": 0.14}),
+    Template(s=1.7, kn2=1.5, kp2=2.0, wn_um=0.36, ln_um=0.18, ln2_um={"aoi21_1": 0.2}),
 ], ids=["own_stack_length", "stack_length_falls_back"])
 @pytest.mark.parametrize("short", DRAWN)
 def test_drawn_lengths_match_the_schematic(tmp_path, short, template):
@@ -279,3 +283,135 @@ def test_declaration_takes_the_stack_lengths_of_its_cell():
     assert "ln_um" in names["inv_1"] and not names["inv_1"] & {"ln2_um", "lp2_um", "l_um"}
     assert cells.stack_lengths("nor2_1") == {"lp2_um": "p"}
     assert cells.stack_lengths("aoi21_1") == {"ln2_um": "n", "lp2_um": "p"}
+
+
+# DIFFUSION STEPS
+def _stepped(widths, far=()):
+    n = columns.devices(["VSS", "Y", "VSS"], ["A", "B"], [sizing.Width("n", 1, width, 0.145) for width in widths])
+    p = columns.devices(["VDD", "Y", "VDD"], ["A", "B"], [sizing.Width("p", 1, 0.6)] * 2)
+    return columns.place(*n, *p, far=far)
+
+
+@pytest.mark.parametrize("far", [(), ("n",)], ids=["from_the_channel", "from_the_far_side"])
+def test_diffusion_steps_at_a_contact_between_unequal_widths(far):
+    placement = _stepped((0.4, 0.7), far)
+    layout, top = _drawn(placement)
+    plan = row.plan()
+    activ = _region(layout, top, "Activ") & db.Region(db.Box(0, plan.n_low, placement.width, plan.n_high))
+    (strip,) = activ.each()
+    assert not strip.is_box()
+    edges = {edge.x1 for edge in strip.each_edge() if edge.x1 == edge.x2}
+    assert placement.gates[1] - rule("Act.c") in edges
+
+    gates = _region(layout, top, "GatPoly") & activ
+    assert all(polygon.is_box() for polygon in gates.each())
+    narrow, wide = (placement.rows["n"].extent(gate) for gate in placement.rows["n"].gates)
+    assert narrow[0 if far else 1] == wide[0 if far else 1]
+    contact = placement.contacts("n", 1)
+    assert narrow[0] + rule("Cnt.c") <= contact.low and contact.high <= narrow[1] - rule("Cnt.c")
+
+
+def test_contact_between_unequal_widths_needs_the_narrower_to_hold_it():
+    plan = row.plan()
+    least = plan.n_high - plan.n_contact_top + rule("Cnt.a") + rule("Cnt.c")
+    _stepped((least / 1000, 0.7))
+    with pytest.raises(RowError, match="no contact fits"):
+        _stepped(((least - nm(kit.GRID)) / 1000, 0.7))
+
+
+def test_uncontacted_diffusion_between_unequal_widths_is_refused():
+    widths = [sizing.Width("n", 1, 0.4), sizing.Width("n", 1, 0.7)]
+    n = columns.devices(["VSS", columns.SHARED, "Y"], ["A", "B"], widths)
+    p = columns.devices(["VDD", "Y", "VDD"], ["A", "B"], [sizing.Width("p", 1, 0.6)] * 2)
+    with pytest.raises(RowError, match="one width only"):
+        columns.place(*n, *p)
+
+
+# ONE-ROW AND CUT COLUMNS
+def test_gate_in_one_row_stops_in_the_channel():
+    n = (["VSS", "Y", None], [columns.Gate("A", 400, 145), None])
+    p = (["VDD", "Y", "VDD"], [columns.Gate("A", 600, 130)] * 2)
+    placement = columns.place(*n, *p)
+    plan = row.plan()
+    column = placement.poly[1].bbox()
+    assert column.bottom == plan.channel - rule("Cnt.a") // 2 - rule("Cnt.d")
+    assert column.bottom >= plan.n_high + rule("Gat.d")
+    with pytest.raises(RowError, match="needs a contacted net"):
+        columns.place(["VSS", columns.SHARED, None], n[1], *p)
+
+
+def _tie():
+    n = columns.devices(["hold", "VSS"], ["L_HI"], [sizing.Width("n", 1, 0.36, 0.145)])
+    p = columns.devices(["VDD", "L_HI"], ["hold"], [sizing.Width("p", 1, 0.56)])
+    return columns.place(*n, *p)
+
+
+def test_cut_column_keeps_its_halves_apart():
+    placement = _tie()
+    layout, top = _drawn(placement)
+    poly = _region(layout, top, "GatPoly")
+    activ = _region(layout, top, "Activ")
+    assert poly.count() == 2
+    assert poly.space_check(rule("Gat.b")).is_empty()
+    for kind, half in placement.cuts[0].items():
+        low, high = placement.rows[kind].extent(placement.rows[kind].gates[0])
+        column = half.poly.bbox()
+        assert column.bottom <= low - rule("Gat.c") and column.top >= high + rule("Gat.c")
+        assert (db.Region(half.contact).sized(rule("Cnt.e") - 1) & activ).is_empty()
+        assert not (db.Region(half.contact) - db.Region(half.poly).sized(-rule("Cnt.d"))).count()
+
+
+def test_cut_needs_room_between_the_diffusions(monkeypatch):
+    plan = row.plan()
+    half, reach = rule("Cnt.a") // 2, rule("Cnt.a") // 2 + rule("Cnt.d")
+    # the NMOS half turns below the PMOS half, which turns to a pad that stays Cnt.e off its Activ
+    n_top = max(plan.n_high + rule("Gat.c"), plan.n_high + rule("Cnt.e") + half - reach + rule("Gat.a"))
+    least = n_top + rule("Gat.b") + max(rule("Gat.c"), rule("Gat.a") + rule("Cnt.e") + half - reach)
+    monkeypatch.setattr(columns, "plan", lambda: dataclasses.replace(plan, p_low=least))
+    _tie()
+    monkeypatch.setattr(columns, "plan", lambda: dataclasses.replace(plan, p_low=least - nm(kit.GRID)))
+    with pytest.raises(RowError, match="no room to cut"):
+        _tie()
+
+
+# CELL LIMITS
+def _draw(short, template):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(f"wolt_{short}")
+    cells.RECIPES[short](layout, top, template)
+    return top.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
+
+
+@pytest.mark.parametrize("short", ["nor2_1", "aoi21_1", "buf_2"])
+def test_single_finger_cells_refuse_a_second_finger(short):
+    # s = 1.55 and Wn = 0.4 um put each cell's widest PMOS at the widest finger
+    widest = Template(s=1.55, kn2=1.45, kp2=2.0, wn_um=0.4)
+    _draw(short, widest)
+    wider = dataclasses.replace(widest, **({"s": 1.55625} if short == "buf_2" else {"kp2": 2.0081}))
+    with pytest.raises(RowError, match="single fingers only"):
+        _draw(short, wider)
+
+
+def test_aoi21_needs_room_for_y_p0_and_vdd_in_its_pmos():
+    plan = row.plan()
+    # a low pin, the Y and p0 bands, and one VDD contact over them
+    least = (plan.channel + row.via_room()[1] + 2 * (rule("M1.b") + rule("M1.a")) + rule("M1.b") + rule("M1.c1")
+             + rule("Cnt.a") + rule("Cnt.c") - plan.p_low)
+    unit = 1.55 * 0.36
+    _draw("aoi21_1", Template(s=1.55, kn2=1.45, kp2=least / 1000 / unit, wn_um=0.36))
+    with pytest.raises(RowError, match="no contact fits the VDD"):
+        _draw("aoi21_1", Template(s=1.55, kn2=1.45, kp2=(least - nm(kit.GRID)) / 1000 / unit, wn_um=0.36))
+
+
+def test_buffer_input_nmos_leaves_room_for_a_n_over_its_vss_contact():
+    _draw("buf_2", Template(s=1.55, kn2=1.75, kp2=1.95, wn_um=0.335))
+    with pytest.raises(RowError, match="no contact fits the VSS"):
+        _draw("buf_2", Template(s=1.55, kn2=1.75, kp2=1.95, wn_um=0.33))
+
+
+@pytest.mark.parametrize("ln_um, ln2_um, width", [(0.145, 0.155, 2.4), (0.13, 0.13, 2.4), (0.145, 0.2, 2.88)],
+                         ids=["today", "short_columns_slide", "long_stack_grows"])
+def test_aoi21_slides_and_grows_until_its_wiring_fits(ln_um, ln2_um, width):
+    template = Template(s=1.55, kn2=1.45, kp2=1.75, wn_um=0.36, ln_um=ln_um, ln2_um={"aoi21_1": ln2_um})
+    assert _draw("aoi21_1", template) == nm(width)

@@ -10,7 +10,7 @@ def _devices(text):
     return [line.split() for line in text.splitlines() if line.startswith("M")]
 
 
-@pytest.mark.parametrize("short", ["inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1"])
+@pytest.mark.parametrize("short", ["inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1", "buf_2", "tiehi", "tielo"])
 def test_widths_follow_sizing(short, template):
     widths = sizing.widths(short, template)
     text = schematic.cdl(short, template)
@@ -55,3 +55,29 @@ def test_cell_without_netlist_fails(template):
     with pytest.raises(KeyError):
         schematic.cdl("dfrbp_1", template)
 
+
+
+def test_lengths_follow_the_template(template):
+    text = schematic.cdl("aoi21_1", template)
+    lengths = {device[0]: float(device[8].removeprefix("l=").removesuffix("u")) for device in _devices(text)}
+    stack = template.ln2_um["aoi21_1"] if isinstance(template.ln2_um, dict) else template.ln2_um
+    assert lengths["MN0"] == lengths["MN1"] == pytest.approx(stack)
+    assert lengths["MN2"] == pytest.approx(template.ln_um)
+    assert {lengths[name] for name in ("MP0", "MP1", "MP2")} == {0.13}
+
+
+def test_buffer_output_stage_is_twice_the_input_stage(template):
+    widths = sizing.widths("buf_2", template)
+    assert widths["n2"].total == pytest.approx(sizing.BUFFER_RATIO * widths["n1"].total, abs=0.006)
+    assert widths["p2"].total == pytest.approx(sizing.BUFFER_RATIO * widths["p1"].total, abs=0.006)
+
+
+@pytest.mark.parametrize("short, output", [("tiehi", "L_HI"), ("tielo", "L_LO")])
+def test_tie_output_drives_only_the_gate_that_holds_it(short, output, template):
+    devices = {device[0]: device for device in _devices(schematic.cdl(short, template))}
+    # MN0 and MP0: the output is one device's drain and the other's gate, never a rail's gate
+    drains = {name: device[1] for name, device in devices.items()}
+    gates = {name: device[2] for name, device in devices.items()}
+    assert sorted(drains.values()) == sorted([output, "hold"])
+    assert sorted(gates.values()) == sorted([output, "hold"])
+    assert not {"VDD", "VSS"} & set(gates.values())

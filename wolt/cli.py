@@ -10,6 +10,7 @@ from .library import CellError
 from .template import TemplateError
 
 BUILD = Path("build")
+VIEWS = ("gds", "cdl", "lef", "verilog")
 
 
 # SWEEP-RATIO
@@ -39,12 +40,19 @@ def build(args):
     from .views import gds, lef, verilog
 
     out = Path(args.out)
+    views = args.views.split(",")
+    unknown = sorted(set(views) - set(VIEWS))
+    if unknown:
+        raise CellError(f"unknown view {', '.join(unknown)}; the views are {', '.join(VIEWS)}")
     for cell in cells:
-        gds_path = gds.write(cell.short, chosen, out / "gds")
-        schematic.write([cell.short], chosen, out / "cdl")
-        lef.write(cell.short, out / "gds", out / "lef")
-        verilog.write(cell.short, out / "verilog")
-        print(f"{cell.name}: {gds_path}")
+        if "gds" in views:
+            print(f"{cell.name}: {gds.write(cell.short, chosen, out / 'gds')}")
+        if "cdl" in views:
+            schematic.write([cell.short], chosen, out / "cdl")
+        if "lef" in views:
+            lef.write(cell.short, out / "gds", out / "lef")
+        if "verilog" in views:
+            verilog.write(cell.short, out / "verilog")
     return 0
 
 
@@ -69,6 +77,7 @@ def parser():
     make.add_argument("cells", nargs="*", help="cells (default: every built cell)")
     make.add_argument("--template", default=str(template.PATH))
     make.add_argument("--out", default=str(BUILD))
+    make.add_argument("--views", default=",".join(VIEWS), help=f"comma-separated, of {', '.join(VIEWS)}")
     make.set_defaults(run=build)
 
     for name, text in (("char", "characterise cells into Liberty"), ("effort", "logical effort of cells"),

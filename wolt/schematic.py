@@ -58,6 +58,23 @@ NETLISTS = {
         Transistor("MP2", "Y", "B1", "VDD", "VDD", "pB"),
     ),
 }
+NETLISTS.update({
+    "buf_2": (
+        Transistor("MN0", "A_N", "A", "VSS", "VSS", "n1"),
+        Transistor("MP0", "A_N", "A", "VDD", "VDD", "p1"),
+        Transistor("MN1", "X", "A_N", "VSS", "VSS", "n2"),
+        Transistor("MP1", "X", "A_N", "VDD", "VDD", "p2"),
+    ),
+    # Cross-coupled ties: the output's own level holds the internal node that turns its driver on.
+    "tiehi": (
+        Transistor("MN0", "hold", "L_HI", "VSS", "VSS", "n"),
+        Transistor("MP0", "L_HI", "hold", "VDD", "VDD", "p"),
+    ),
+    "tielo": (
+        Transistor("MN0", "L_LO", "hold", "VSS", "VSS", "n"),
+        Transistor("MP0", "hold", "L_LO", "VDD", "VDD", "p"),
+    ),
+})
 NETLISTS["inv_4"] = NETLISTS["inv_1"]
 
 

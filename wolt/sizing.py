@@ -8,6 +8,7 @@ from .template import Template, factor, length
 # gate-contact channel. The layout and the schematic both split wider devices.
 MAX_FINGER = {"n": 0.96, "p": 1.24}
 MIN_WIDTH = 0.15  # um, smallest width of the lv models
+BUFFER_RATIO = 2  # buf_2's output stage over its input stage, which is the template inverter
 
 
 # Cells whose sizing uses each stack factor
@@ -61,6 +62,9 @@ def widths(cell: str, template: Template, s: float | None = None, kn2: float | N
         "nor2_1": lambda: {"n": wn, "p": kp2 * wp},
         "aoi21_1": lambda: {"nA": kn2 * wn, "nB": wn, "p": kp2 * wp},
         "oai21_1": lambda: {"nA": kn2 * wn, "pA": kp2 * wp, "pB": wp},
+        "buf_2": lambda: {"n1": wn, "p1": wp, "n2": BUFFER_RATIO * wn, "p2": BUFFER_RATIO * wp},
+        "tiehi": lambda: {"n": wn, "p": wp},
+        "tielo": lambda: {"n": wn, "p": wp},
     }
     if cell not in rules:
         raise KeyError(f"no sizing rule for {cell}")

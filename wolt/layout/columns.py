@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import kit
 from ..sizing import Width
-from .row import RowError, layer, nm, plan, rule, snap_down, snap_up, width_of
+from .row import RowError, area, layer, nm, plan, rule, snap_down, snap_up, via_room, width_of
 
 SHARED = None  # diffusion between two gates of a stack, with no contact
 
@@ -43,6 +43,17 @@ def device(source: str, gate: str, drain: str, width: Width) -> tuple[list, list
     return stack([source, drain], [gate], width)
 
 
+def devices(terminals: list, nets: list[str], widths: list[Width]) -> tuple[list, list[Gate]]:
+    """Single-finger devices in diffusion order, with a width of its own for each gate."""
+    if len(terminals) != len(nets) + 1 or len(nets) != len(widths):
+        raise ValueError("a row of devices has one terminal more than it has gates, and one width per gate")
+    for net, width in zip(nets, widths):
+        if width.fingers != 1:
+            raise RowError(f"the {net} {width.kind.upper()}MOS needs {width.fingers} fingers of "
+                           f"{width.finger:g} um, and this cell draws single fingers only")
+    return list(terminals), [Gate(net, nm(width.finger), _length(width)) for net, width in zip(nets, widths)]
+
+
 def _length(width: Width) -> int:
     """Gate length in nm, refused under the kit's minimum or off the grid."""
     kind = width.kind.upper()
@@ -62,6 +73,7 @@ class Contacts:
     x: int  # centre
     low: int  # lowest and highest contact edge
     high: int
+    window: tuple[int, int]  # where the diffusion beside the column holds contacts
     boxes: list[db.Box] = field(default_factory=list)
 
     @property
@@ -70,20 +82,43 @@ class Contacts:
         half = rule("Cnt.a") // 2
         return db.Box(self.x - half, self.low - rule("M1.c1"), self.x + half, self.high + rule("M1.c1"))
 
+    def spread(self, low: int, high: int) -> None:
+        half = rule("Cnt.a") // 2
+        centres = _centres(low, high)
+        if not centres:
+            raise RowError(f"no contact fits the {self.net} diffusion between y = {low / 1000:.3f} "
+                           f"and {high / 1000:.3f}")
+        self.boxes = [db.Box(self.x - half, y - half, self.x + half, y + half) for y in centres]
+        self.low, self.high = centres[0] - half, centres[-1] + half
+
 
 @dataclass
 class Diffusion:
     kind: str  # "n" or "p"
     terminals: list
     gates: list  # Gate or None per column
-    strips: list[db.Box] = field(default_factory=list)
+    far: bool = False  # gates hang from the far edge of the widest gate, not from the channel's edge
+    strips: list[db.Polygon] = field(default_factory=list)
     contacts: dict[int, Contacts] = field(default_factory=dict)
 
     def extent(self, gate: Gate) -> tuple[int, int]:
         row = plan()
+        reach = max(other.width for other in self.gates if other is not None) if self.far else gate.width
         if self.kind == "n":
-            return row.n_high - gate.width, row.n_high
-        return row.p_low, row.p_low + gate.width
+            bottom = row.n_high - reach
+            return bottom, bottom + gate.width
+        top = row.p_low + reach
+        return top - gate.width, top
+
+
+@dataclass
+class Cut:
+    """One row's half of a gate column cut between the rows, with its arm, pad and gate contact."""
+
+    net: str
+    poly: db.Polygon
+    contact: db.Box
+    landing: db.Box  # Metal1 over the contact, with endcaps left and right
 
 
 def _check(diffusion: Diffusion) -> None:
@@ -109,10 +144,10 @@ def _gap(diffusion: Diffusion, index: int) -> int:
             return 2 * end + rule("Act.b")
         if term is SHARED:
             if left.width != right.width:
-                raise RowError("a shared diffusion joins gates of one width only")
+                raise RowError("a shared diffusion joins gates of one width only; contact it to change the width")
             return rule("Gat.b")
         if left.width != right.width:
-            raise RowError(f"gates of unequal width share the {term} contact; put a Break there")
+            return max(2 * rule("Cnt.f") + rule("Cnt.a"), rule("Act.c") + rule("Gat.d"))
         return 2 * rule("Cnt.f") + rule("Cnt.a")
     if left is None and right is None:
         if term is not None:
@@ -140,15 +175,79 @@ def _column(left: int, bottom: int, top: int, lower: int, upper: int, step: int)
     return db.Polygon([db.Point(x, y) for x, y in points])
 
 
+def _cut_levels() -> tuple[int, int, int, int]:
+    """Top of the NMOS half, bottom of the PMOS half and the heights of their gate contacts in a cut column.
+
+    The NMOS half turns right below the PMOS half and the PMOS half turns left above the NMOS half,
+    each to a pad of its own, so the two halves keep Gat.b apart everywhere.
+    """
+    row = plan()
+    half, reach = rule("Cnt.a") // 2, rule("Cnt.a") // 2 + rule("Cnt.d")
+    n_y = row.n_high + rule("Cnt.e") + half
+    p_y = row.p_low - rule("Cnt.e") - half
+    n_top = max(row.n_high + rule("Gat.c"), n_y - reach + rule("Gat.a"))
+    p_bottom = n_top + rule("Gat.b")
+    if (n_y - reach < row.n_high + rule("Gat.d") or p_y + reach > row.p_low - rule("Gat.d")
+            or p_bottom > row.p_low - rule("Gat.c") or p_y + reach - p_bottom < rule("Gat.a")):
+        raise RowError(f"the {(row.p_low - row.n_high) / 1000:.3f} um channel has no room to cut a gate column")
+    return n_top, p_bottom, n_y, p_y
+
+
+def _cut_reach(p_length: int) -> tuple[int, int]:
+    """Poly of a cut column left and right of its left edge: the PMOS pad and the NMOS pad."""
+    pad = rule("Cnt.a") + 2 * rule("Cnt.d")
+    return -(rule("Gat.b") + pad), p_length + rule("Gat.b") + pad
+
+
+def _cut(left: int, n_gate: Gate, p_gate: Gate, bottom: int, top: int) -> dict[str, Cut]:
+    n_top, p_bottom, n_y, p_y = _cut_levels()
+    half = rule("Cnt.a") // 2
+    reach = half + rule("Cnt.d")
+    p_pad, n_pad = _cut_reach(p_gate.length)
+    n_x, p_x = left + n_pad - reach, left + p_pad + reach
+    n_poly = [db.Box(left, bottom, left + n_gate.length, n_top), db.Box(left, n_y - reach, n_x, n_top),
+              db.Box(n_x - reach, n_y - reach, n_x + reach, n_y + reach)]
+    p_poly = [db.Box(left, p_bottom, left + p_gate.length, top),
+              db.Box(p_x, p_bottom, left + p_gate.length, p_y + reach),
+              db.Box(p_x - reach, p_y - reach, p_x + reach, p_y + reach)]
+    cap = rule("M1.c1")
+    halves = {}
+    for kind, gate, boxes, x, y in (("n", n_gate, n_poly, n_x, n_y), ("p", p_gate, p_poly, p_x, p_y)):
+        (polygon,) = db.Region(boxes).merged().each()
+        contact = db.Box(x - half, y - half, x + half, y + half)
+        halves[kind] = Cut(gate.net, polygon, contact, contact.enlarged(cap, 0))
+    return halves
+
+
 @dataclass
 class Placement:
     width: int
     gates: list[int]  # left edge of each gate column, straight through both rows
     rows: dict[str, Diffusion]
-    poly: list[db.Polygon]
+    poly: list[db.Polygon | None]  # None for a cut column
+    cuts: dict[int, dict[str, Cut]] = field(default_factory=dict)  # by column, then row
+    offset: int = 0  # of the diffusion's left end, nm
+    offsets: range = range(0)  # every offset that keeps the cell's content inside it
 
     def contacts(self, kind: str, slot) -> Contacts:
         return self.rows[kind].contacts[slot]
+
+    def limit(self, kind: str, slot, low: int | None = None, high: int | None = None) -> Contacts:
+        """Respread the contacts of a slot between low and high (contact edges, nm) so that a wire passes by."""
+        contacts = self.contacts(kind, slot)
+        bottom, top = contacts.window
+        contacts.spread(bottom if low is None else max(bottom, low), top if high is None else min(top, high))
+        return contacts
+
+    def poly_nets(self) -> list[tuple[str, db.Polygon]]:
+        shapes = []
+        for index, column in enumerate(self.poly):
+            if index in self.cuts:
+                shapes += [(half.net, half.poly) for half in self.cuts[index].values()]
+                continue
+            gate = self.rows["n"].gates[index] or self.rows["p"].gates[index]
+            shapes.append((gate.net, column))
+        return shapes
 
     def draw(self, layout: db.Layout, cell: db.Cell) -> None:
         for diffusion in self.rows.values():
@@ -157,14 +256,23 @@ class Placement:
             for column in diffusion.contacts.values():
                 for box in column.boxes:
                     cell.shapes(layer(layout, "Cont")).insert(box)
-        for column in self.poly:
-            cell.shapes(layer(layout, "GatPoly")).insert(column)
+        for _, shape in self.poly_nets():
+            cell.shapes(layer(layout, "GatPoly")).insert(shape)
+        for halves in self.cuts.values():
+            for half in halves.values():
+                cell.shapes(layer(layout, "Cont")).insert(half.contact)
 
-    def pad(self, gates: list[int], x: int) -> tuple[db.Box, db.Box, db.Box]:
-        """Poly, contact and Metal1 of a gate contact on the channel track at x, joined to the gate columns."""
+    def pad(self, gates: list[int], x: int, shape: str = "pin") -> tuple[db.Box, db.Box, db.Box]:
+        """Poly, contact and Metal1 of a gate contact on the channel track at x, joined to the gate columns.
+
+        The Metal1 is a pin that holds a Via1 ("pin"), a pin as low as the Via1 and widened to the left
+        to the least Metal1 area ("low"), or only the landing over the contact ("landing").
+        """
         row = plan()
         half = rule("Cnt.a") // 2
         reach = half + rule("Cnt.d")
+        if any(column in self.cuts for column in gates):
+            raise RowError("a cut column brings its own gate contacts")
         polys = [self.poly[column].bbox() for column in gates]
         for gate in polys:
             if gate.bottom > row.channel - reach or gate.top < row.channel + reach:
@@ -172,6 +280,12 @@ class Placement:
         left, right = min(box.left for box in polys), max(box.right for box in polys)
         poly = db.Box(min(x - reach, left), row.channel - reach, max(x + reach, right), row.channel + reach)
         contact = db.Box(x - half, row.channel - half, x + half, row.channel + half)
+        if shape == "landing":
+            return poly, contact, contact.enlarged(0, rule("M1.c1"))
+        if shape == "low":
+            across, along = via_room()
+            width = max(2 * across, snap_up(-(-area("M1.d") // (2 * along))))
+            return poly, contact, db.Box(x + across - width, row.channel - along, x + across, row.channel + along)
         return poly, contact, db.Box(x - row.pin_half, row.pin_low, x + row.pin_half, row.pin_high)
 
 
@@ -187,14 +301,19 @@ def _centres(low: int, high: int) -> list[int]:
 
 
 def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
-          on_track: tuple[tuple[str, int], ...] = ()) -> Placement:
-    """Pack gate columns by the rules and centre them in the narrowest cell of whole sites.
+          on_track: tuple[tuple[str, int], ...] = (), far: tuple[str, ...] = (), sites: int = 0,
+          offset: int | None = None) -> Placement:
+    """Pack gate columns by the rules and centre them in the narrowest cell of whole sites, plus sites more.
 
-    on_track names (row, slot) contact columns that should sit on a vertical routing track.
+    on_track names (row, slot) contact columns or ("gate", column) gate columns that should sit on a
+    vertical routing track, and far names the rows whose narrower gates hang from the far edge of the
+    widest one. An offset from Placement.offsets overrides that choice.
+    A column whose two gates are on different nets is cut between the rows.
     """
     if len(n_gates) != len(p_gates):
         raise RowError(f"the n row has {len(n_gates)} gate columns and the p row {len(p_gates)}")
-    rows = {"n": Diffusion("n", list(n_terms), list(n_gates)), "p": Diffusion("p", list(p_terms), list(p_gates))}
+    rows = {kind: Diffusion(kind, list(terms), list(gates), kind in far)
+            for kind, terms, gates in (("n", n_terms, n_gates), ("p", p_terms, p_gates))}
     for diffusion in rows.values():
         _check(diffusion)
     count = len(n_gates)
@@ -202,6 +321,9 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
         raise RowError("a cell needs at least one gate column")
     if any(n is None and p is None for n, p in zip(n_gates, p_gates)):
         raise RowError("every gate column needs a gate in one row at least")
+    cut = {index for index, (n, p) in enumerate(zip(n_gates, p_gates)) if n and p and n.net != p.net}
+    if cut:
+        _cut_levels()
 
     # gate columns from the left end of the diffusion
     end = rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
@@ -212,35 +334,45 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
             if present and (term is SHARED or isinstance(term, Break)):
                 raise RowError(f"the {diffusion.kind} row must end in a contacted net")
     # Each row sets its own pitch from its own gate lengths, and the channel, where the
-    # column is as wide as its longer gate, needs Gat.b as well.
+    # column is as wide as its longer gate or a cut column has its pads, needs Gat.b as well.
+    reaches = [_cut_reach(p_gates[index].length) if index in cut
+               else (0, max(_poly_width(rows, index, kind) for kind in rows)) for index in range(count)]
     gates = [end]
     for index in range(1, count):
         widths = {kind: _poly_width(rows, index - 1, kind) for kind in rows}
         pitch = max(widths[kind] + _gap(diffusion, index) for kind, diffusion in rows.items())
-        gates.append(gates[-1] + max(pitch, max(widths.values()) + rule("Gat.b")))
+        gates.append(gates[-1] + max(pitch, reaches[index - 1][1] + rule("Gat.b") - reaches[index][0]))
     span = gates[-1] + max(_poly_width(rows, count - 1, kind) for kind in rows) + end
 
     # centre in whole sites, then slide so that the wanted contact columns sit on tracks
-    margin = -(-rule("Act.b") // 2)
-    width = width_of(span + 2 * margin)
+    margin, poly_margin = -(-rule("Act.b") // 2), rule("Gat.b") // 2
+    leftmost = min(-margin, min(x + reach[0] for x, reach in zip(gates, reaches)) - poly_margin)
+    rightmost = max(span + margin, max(x + reach[1] for x, reach in zip(gates, reaches)) + poly_margin)
+    width = width_of(rightmost - leftmost) + sites * nm(kit.SITE_WIDTH)
     track = nm(kit.TRACK_X)
     grid = nm(kit.GRID)
-    centre = snap_down((width - span) // 2)
+    centre = snap_down((width - rightmost - leftmost) // 2)
+    offsets = range(snap_up(-leftmost), width - rightmost + 1, grid)
     best = None
-    for offset in range(snap_up(margin), width - span - margin + 1, grid):
+    for shift in offsets:
         miss = 0
         for kind, slot in on_track:
-            x = offset + _slot_x(rows[kind], gates, slot)
+            if kind == "gate":
+                x = shift + gates[slot] + max(_poly_width(rows, slot, side) for side in rows) // 2
+            else:
+                x = shift + _slot_x(rows[kind], gates, slot)
             miss += abs(x - round(x / track) * track)
-        score = (miss, abs(offset - centre))
+        score = (miss, abs(shift - centre))
         if best is None or score < best[0]:
-            best = (score, offset)
-    offset = best[1]
+            best = (score, shift)
+    if offset is None:
+        offset = best[1]
+    elif offset not in offsets:
+        raise RowError(f"offset {offset / 1000:.3f} um is outside the cell")
     gates = [offset + x for x in gates]
 
-    # diffusion strips and contacts
+    # diffusion strips, which change width at a contact, and contacts
     row = plan()
-    half = rule("Cnt.a") // 2
     for diffusion in rows.values():
         runs = []
         for index, gate in enumerate(diffusion.gates):
@@ -252,9 +384,14 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
             else:
                 runs.append([index])
         for run in runs:
-            low, high = diffusion.extent(diffusion.gates[run[0]])
-            last = gates[run[-1]] + diffusion.gates[run[-1]].length
-            diffusion.strips.append(db.Box(gates[run[0]] - end, low, last + end, high))
+            pieces = db.Region()
+            for index in run:
+                gate = diffusion.gates[index]
+                left = gates[index] - end if index == run[0] else _step(diffusion, gates, index)
+                right = gates[index] + gate.length + end if index == run[-1] else _step(diffusion, gates, index + 1)
+                bottom, top = diffusion.extent(gate)
+                pieces.insert(db.Box(left, bottom, right, top))
+            diffusion.strips += list(pieces.merged().each())
 
         for index, term in enumerate(diffusion.terminals):
             if term is SHARED:
@@ -264,38 +401,48 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
                 sides = [((index, "left"), term.left, "left"), ((index, "right"), term.right, "right")]
             for key, net, side in sides:
                 x = _slot_x(diffusion, gates, index, side)
-                beside = diffusion.gates[index - 1] if side == "left" or index == count else diffusion.gates[index]
-                if beside is None:
-                    beside = diffusion.gates[index - 1]
-                low, high = diffusion.extent(beside)
+                beside = {"left": [index - 1], "right": [index], None: [index - 1, index]}[side]
+                extents = [diffusion.extent(diffusion.gates[column]) for column in beside
+                           if 0 <= column < count and diffusion.gates[column] is not None]
+                low, high = max(bottom for bottom, _ in extents), min(top for _, top in extents)
                 if diffusion.kind == "n":
                     window = (low + rule("Cnt.c"), min(high - rule("Cnt.c"), row.n_contact_top))
                 else:
                     window = (max(low + rule("Cnt.c"), row.p_contact_bottom), high - rule("Cnt.c"))
-                centres = _centres(*window)
-                if not centres:
-                    raise RowError(f"no contact fits the {net} diffusion of the {diffusion.kind} row")
-                boxes = [db.Box(x - half, y - half, x + half, y + half) for y in centres]
-                diffusion.contacts[key] = Contacts(net, x, centres[0] - half, centres[-1] + half, boxes)
+                contacts = Contacts(net, x, 0, 0, window)
+                contacts.spread(*window)
+                diffusion.contacts[key] = contacts
 
     # poly through both rows and the channel
     # A column whose gates differ in length changes width on the gate-contact track, where the
     # pad covers the step, because a corner on Activ fails Gat.f and each wide part needs its end cap.
-    poly = []
+    poly, cuts = [], {}
     pad = rule("Cnt.a") // 2 + rule("Cnt.d")
     step = row.channel
     for index in range(count):
         n_gate, p_gate = n_gates[index], p_gates[index]
         bottom = rows["n"].extent(n_gate)[0] - rule("Gat.c") if n_gate else row.channel - pad
         top = rows["p"].extent(p_gate)[1] + rule("Gat.c") if p_gate else row.channel + pad
-        if n_gate and p_gate and n_gate.net != p_gate.net:
-            raise RowError(f"gate column {index} joins {n_gate.net} and {p_gate.net}")
+        if index in cut:
+            cuts[index] = _cut(gates[index], n_gate, p_gate, bottom, top)
+            poly.append(None)
+            continue
         lower, upper = _poly_width(rows, index, "n"), _poly_width(rows, index, "p")
         if lower != upper and min(step - row.n_high, row.p_low - step) < rule("Gat.c"):
             raise RowError(f"gate column {index} has no room between the diffusions to change its length")
         poly.append(_column(gates[index], bottom, top, lower, upper, step))
 
-    return Placement(width, gates, rows, poly)
+    return Placement(width, gates, rows, poly, cuts, offset, offsets)
+
+
+def _step(diffusion: Diffusion, gates: list[int], slot: int) -> int:
+    """Where the diffusion changes width between the gates beside a slot: Act.c past the wider gate."""
+    left, right = diffusion.gates[slot - 1], diffusion.gates[slot]
+    if left.width > right.width:
+        return gates[slot - 1] + left.length + rule("Act.c")
+    if left.width < right.width:
+        return gates[slot] - rule("Act.c")
+    return _slot_x(diffusion, gates, slot)
 
 
 def _slot_x(diffusion: Diffusion, gates: list[int], slot: int, side: str | None = None) -> int:

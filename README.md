@@ -24,10 +24,10 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 | Command | Writes |
 |---|---|
 | `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, Ln, stack factors and lengths, Wn, s_bal, thresholds, schematic-level skews) |
-| `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog |
+| `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog (`--views gds,cdl` for some) |
 | `wolt char`, `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
 
-With no cell names, `wolt build` takes every drawn cell. A cell that the library does not have is an error that names the valid ones, and nothing is written.
+With no cell names, `wolt build` takes every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi and tielo. A cell that the library does not have is an error that names the valid ones, and nothing is written.
 
 ## Layout of the repository
 
