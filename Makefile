@@ -10,15 +10,15 @@ TIMED := scripts/timed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all library install sweep cells extract views test signoff check clean
+.PHONY: all library install sweep cells extract char views lib-views test signoff check clean
 
 # The views are copied before extraction, which compares the layout with the
 # committed schematic. The checks never copy views, so that a stale committed
 # view fails [[rebuilt]].
 all: views
-	$(MAKE) extract
+	$(MAKE) lib-views
 
-library: cells extract
+library: cells extract char
 
 # INSTALL
 $(VENV)/.installed: pyproject.toml
@@ -41,12 +41,22 @@ cells: install
 extract: cells
 	$(TIMED) extract signoff extract signoff/wolt.toml $(NAMES)
 
+# CHARACTERISATION
+# Liberty at every corner, and specify blocks in the Verilog models from the typical one.
+char: extract
+	$(TIMED) char $(WOLT) char $(CELLS)
+
 # COMMITTED VIEWS
 views: cells
 	mkdir -p cdl lef verilog
 	for cell in $(NAMES); do \
 	  cp build/cdl/$$cell.cdl cdl/ && cp build/lef/$$cell.lef lef/ && cp build/verilog/$$cell.v verilog/ || exit 1; \
 	done
+
+lib-views: char
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	for cell in $(NAMES); do cp build/verilog/$$cell.v verilog/ || exit 1; done
 
 # FAULT BUILDS
 # A planted fault remakes one cell's layout and schematic from the package in

@@ -1,6 +1,8 @@
+import os
+
 import pytest
 
-from wolt import benches, kit, spice, sweep, template
+from wolt import benches, kit, pool, spice, sweep, template
 from wolt.library import CELLS
 from wolt.sweep import Point
 
@@ -231,8 +233,7 @@ def test_near_threshold_balance_is_flat_in_s(tmp_path, template):
     _, typical = sweep.supply_corners(1.2, 0.45)
     corner = typical[0.45]
     ramp, _ = _ratios(0.45, template, tmp_path / "ratios")
-    with sweep.Runner(min(8, __import__("os").cpu_count() or 1), progress=lambda message: None,
-                      root=tmp_path / "sweep") as runner:
+    with pool.Runner(min(8, os.cpu_count() or 1), progress=lambda message: None, root=tmp_path / "sweep") as runner:
         guesses = sweep.calibrate(runner, [corner], template.wn_um)
         curve = sweep.Sweep(runner, [corner], template.wn_um, guesses).curves(corner, [template.ln_um])[template.ln_um]
     assert ramp == pytest.approx(1.0, abs=0.15)

@@ -5,5 +5,9 @@ module wolt_buf_2 (X, A);
   input A;
 
   assign X = A;
+
+  specify
+    (A => X) = (0.0914001, 0.093925);
+  endspecify
 endmodule
 `endcelldefine

@@ -5,5 +5,9 @@ module wolt_inv_1 (Y, A);
   input A;
 
   assign Y = ~A;
+
+  specify
+    (A => Y) = (0.0732119, 0.0670898);
+  endspecify
 endmodule
 `endcelldefine

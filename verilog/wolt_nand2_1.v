@@ -6,5 +6,10 @@ module wolt_nand2_1 (Y, A, B);
   input B;
 
   assign Y = ~(A&B);
+
+  specify
+    (A => Y) = (0.0785573, 0.0699824);
+    (B => Y) = (0.0837851, 0.0727411);
+  endspecify
 endmodule
 `endcelldefine

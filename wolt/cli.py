@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import library, template
+from . import kit, library, template
 from .kit import KitError
 from .library import CellError
 from .template import TemplateError
@@ -56,6 +56,43 @@ def build(args):
     return 0
 
 
+# CHARACTERISATION
+def select_corners(processes: str | None, vdd: float | None, low: bool) -> list:
+    """The library's corners that the options name; an unknown process, corner or supply is an error."""
+    corners = list(kit.corners())
+    if processes:
+        names = [name.strip() for name in processes.split(",") if name.strip()]
+        known = {corner.process for corner in corners} | {corner.name for corner in corners}
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise KitError(f"unknown corner {', '.join(unknown)}; the library has "
+                           + ", ".join(corner.name for corner in corners) + " (or their processes "
+                           + ", ".join(sorted({corner.process for corner in corners})) + ")")
+        corners = [corner for corner in corners if corner.process in names or corner.name in names]
+    supplies = sorted({corner.vdd for corner in kit.corners()})
+    if low:
+        vdd = supplies[0] if vdd is None else vdd
+    if vdd is not None:
+        if vdd not in supplies:
+            raise KitError(f"no corner at {vdd:g} V; the library's supplies are "
+                           + " V and ".join(f"{value:g}" for value in supplies) + " V")
+        corners = [corner for corner in corners if corner.vdd == vdd]
+    if not corners:
+        raise KitError("no corner of the library has both that process and that supply")
+    return corners
+
+
+def char(args):
+    cells = library.lookup(args.cells)
+    corners = select_corners(args.corner, args.vdd, args.vdd_low)
+    from .char import run
+
+    skews = run.characterise(cells, corners, args.jobs)
+    for line in run.summary(skews, library.BUILT, library.CELLS):
+        print(line)
+    return 0
+
+
 def not_yet(args):
     print(f"wolt {args.command}: not built yet; signoff/pending lists it", file=sys.stderr)
     return 2
@@ -80,7 +117,15 @@ def parser():
     make.add_argument("--views", default=",".join(VIEWS), help=f"comma-separated, of {', '.join(VIEWS)}")
     make.set_defaults(run=build)
 
-    for name, text in (("char", "characterise cells into Liberty"), ("effort", "logical effort of cells"),
+    characterise = commands.add_parser("char", help="characterise cells into Liberty at the library's corners")
+    characterise.add_argument("cells", nargs="*", help="cells (default: every built cell)")
+    characterise.add_argument("--corner", help="processes or corner names, comma-separated (default: all)")
+    characterise.add_argument("--vdd", type=float, help="only the corners at this supply (V)")
+    characterise.add_argument("--vdd-low", action="store_true", help="only the near-threshold corners")
+    characterise.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    characterise.set_defaults(run=char)
+
+    for name, text in (("effort", "logical effort of cells"),
                        ("chain", "size an inverter chain"), ("block", "place and route the demonstration block")):
         later = commands.add_parser(name, help=f"{text} (not built yet)")
         later.add_argument("rest", nargs=argparse.REMAINDER)
@@ -90,6 +135,9 @@ def parser():
 
 def main(argv=None):
     from .spice import SpiceError
+    from .char.liberty import LibertyError
+    from .char.run import CharError
+    from .pool import PoolError
     from .sweep import SweepError
     from .views.gds import GdsError
     from .views.lef import ViewError
@@ -97,7 +145,8 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         return args.run(args)
-    except (KitError, CellError, TemplateError, SpiceError, SweepError, GdsError, ViewError) as error:
+    except (KitError, CellError, TemplateError, SpiceError, SweepError, PoolError, GdsError, ViewError,
+            CharError, LibertyError) as error:
         print(f"wolt: {error}", file=sys.stderr)
         return 2
 

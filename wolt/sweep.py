@@ -1,13 +1,11 @@
 import itertools
 import math
-import multiprocessing
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import benches, kit, schematic, sizing, spice
+from . import benches, kit, pool, schematic, sizing, spice
 from . import template as templates
 from .library import CELLS
 from .template import Template
@@ -138,16 +136,12 @@ def threshold_bench(width: float = VTH_WIDTH) -> spice.Bench:
     return spice.Bench("\n".join(lines), "dc vgate 0 1.2 0.0005", measures, ("nmos", "pmos"))
 
 
-_folder: Path | None = None
-
-
-def _claim(folders) -> None:
-    global _folder
-    _folder = Path(folders.get())
+def _weight(job: Job) -> int:
+    return max(1, len(job.points))
 
 
 def _work(job: Job):
-    folder = _folder or RUN / "main"
+    folder = pool.folder(RUN / "main")
     corner = job.corner
     if job.kind == "threshold":
         return spice.simulate([threshold_bench()], corner.process, corner.temp, folder, f"vth_{corner.name}")[0]
@@ -166,46 +160,9 @@ def _work(job: Job):
             for b, values in zip(balances, results)]
 
 
-class Runner:
-    """A pool of workers, each with its own run folder, and the progress count."""
-
-    def __init__(self, jobs: int, progress=print, root: Path = RUN):
-        if jobs < 1:
-            raise SweepError(f"jobs must be at least 1, not {jobs}")
-        self.jobs, self.progress, self.root = jobs, progress, Path(root)
-        self.done = self.planned = 0
-
-    def __enter__(self):
-        folders = [self.root / f"worker{index}" for index in range(self.jobs)]
-        for folder in folders:
-            spice.prepare(folder)
-        context = multiprocessing.get_context("fork")
-        queue = context.Queue()
-        for folder in folders:
-            queue.put(str(folder))
-        self.pool = ProcessPoolExecutor(self.jobs, mp_context=context, initializer=_claim, initargs=(queue,))
-        return self
-
-    def __exit__(self, *exc):
-        self.pool.shutdown(cancel_futures=True)
-
-    def run(self, jobs: list[Job]) -> list:
-        count = sum(max(1, len(job.points)) for job in jobs)
-        self.planned += count
-        futures = {self.pool.submit(_work, job): index for index, job in enumerate(jobs)}
-        results = [None] * len(jobs)
-        for future in as_completed(futures):
-            index = futures[future]
-            results[index] = future.result()
-            self.done += max(1, len(jobs[index].points))
-            if self.done % 100 < max(1, len(jobs[index].points)) or self.done == self.planned:
-                self.progress(f"sweep-ratio: {self.done}/{self.planned} simulations")
-        return results
-
-
 # THRESHOLDS
-def thresholds(runner: Runner, corners) -> dict:
-    found = runner.run([Job("threshold", corner) for corner in corners])
+def thresholds(runner: pool.Runner, corners) -> dict:
+    found = runner.run(_work, [Job("threshold", corner) for corner in corners])
     return {corner.name: {"nmos": round(values["nmos"], 4), "pmos": round(values["pmos"], 4)}
             for corner, values in zip(corners, found)}
 
@@ -288,7 +245,7 @@ def ratio_limit(wn: float) -> float:
 class Sweep:
     """Simulations of the sweep, kept so that every point is simulated once."""
 
-    def __init__(self, runner: Runner, conditions, wn: float, guesses: dict):
+    def __init__(self, runner: pool.Runner, conditions, wn: float, guesses: dict):
         self.runner, self.conditions, self.wn, self.guesses = runner, tuple(conditions), wn, guesses
         self.chains: dict = {}  # (condition, s, ln) -> benches.Chain
         self.rows: dict = {}  # (cell, condition, key) -> [(pin, state, tplh, tphl)]
@@ -305,7 +262,7 @@ class Sweep:
                 missing.setdefault(key, Job("chain", condition, "inv_1", (Point(point.s, point.ln),), self.wn,
                                             guess=self.guesses[condition.name]))
         jobs = list(missing.values())
-        for key, chain in zip(missing, self.runner.run(jobs)):
+        for key, chain in zip(missing, self.runner.run(_work, jobs, _weight)):
             self.chains[key] = chain
 
     def run(self, cell: str, points, conditions=None, with_shifts: bool = True) -> dict:
@@ -340,7 +297,7 @@ class Sweep:
                 keys.append([key for key, _ in part])
         # the slowest cells first, so that they do not end the batch alone
         order = sorted(range(len(jobs)), key=lambda index: -len(CELLS[jobs[index].cell].inputs) * len(jobs[index].points))
-        found = self.runner.run([jobs[index] for index in order]) if jobs else []
+        found = self.runner.run(_work, [jobs[index] for index in order], _weight) if jobs else []
         for index, rows in zip(order, found):
             self.rows.update(zip(keys[index], rows))
         return {cell: {point: {label(condition, steps): worst(self.rows[(cell, condition.name, moved.key(cell))])
@@ -469,12 +426,12 @@ def lengths() -> list[float]:
     return [_snap(LN_FIRST + index * LENGTH_STEP, LENGTH_STEP) for index in range(count + 1)]
 
 
-def calibrate(runner: Runner, conditions, wn: float) -> dict:
+def calibrate(runner: pool.Runner, conditions, wn: float) -> dict:
     """FO4 delay of one template inverter at each condition, to start every other chain's window from."""
     s, ln = GUESS_POINT
     jobs = [Job("chain", condition, "inv_1", (Point(s, ln),), wn, guess=benches.first_guess(condition.vdd))
             for condition in conditions]
-    return {condition.name: chain.unit for condition, chain in zip(conditions, runner.run(jobs))}
+    return {condition.name: chain.unit for condition, chain in zip(conditions, runner.run(_work, jobs))}
 
 
 def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> Template:
@@ -484,7 +441,7 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
     conditions = tuple(corners) + HOT
     if ratio_limit(wn_um) < S_FIRST:
         raise SweepError(f"at Wn {wn_um:g} um no s of the sweep keeps the inverter's PMOS to one finger")
-    with Runner(jobs, progress) as runner:
+    with pool.Runner(jobs, progress, RUN, "sweep-ratio") as runner:
         vth = thresholds(runner, corners)
         guesses = calibrate(runner, conditions, wn_um)
         for condition in conditions:

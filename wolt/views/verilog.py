@@ -10,8 +10,8 @@ def _expression(function: str) -> str:
     return re.sub(r"!", "~", function)
 
 
-def functional(short: str) -> str:
-    """Functional model of a combinational cell; timing comes from Liberty later."""
+def functional(short: str, delays: dict | None = None) -> str:
+    """Model of a combinational cell; delays {input: (rise, fall) in ns} add a specify block."""
     cell = CELLS[short]
     if cell.sequential:
         raise NotImplementedError(f"{cell.name} has no Verilog model yet")
@@ -21,13 +21,22 @@ def functional(short: str) -> str:
     lines += [f"  input {pin};" for pin in cell.inputs]
     lines.append("")
     lines += [f"  assign {pin} = {_expression(cell.function[pin])};" for pin in cell.outputs]
+    if delays:
+        missing = [pin for pin in cell.inputs if pin not in delays]
+        if missing:
+            raise ValueError(f"{cell.name} has no delay for {', '.join(missing)}")
+        lines += ["", "  specify"]
+        for pin in cell.inputs:
+            rise, fall = delays[pin]
+            lines += [f"    ({pin} => {output}) = ({rise:.6g}, {fall:.6g});" for output in cell.outputs]
+        lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 
-def write(short: str, folder: Path) -> Path:
+def write(short: str, folder: Path, delays: dict | None = None) -> Path:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{CELLS[short].name}.v"
-    path.write_text(functional(short))
+    path.write_text(functional(short, delays))
     return path

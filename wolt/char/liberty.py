@@ -1,0 +1,208 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import benches
+from ..library import Cell
+from .tables import Measured, Scale
+
+TIME = 1e-9  # s, Liberty's time unit
+CAPACITANCE = 1e-12  # F
+POWER = 1e-12  # W, leakage
+ENERGY = 1e-12  # J, capacitance unit times volt squared
+ENERGY_STEP = 1e-7  # pJ; energies near zero are written at this resolution
+LOWER, UPPER = 20, 80  # slew thresholds, percent
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class CellData:
+    cell: Cell
+    area: float  # um2
+    capacitance: dict = field(default_factory=dict)  # pin -> (rise, fall) in F
+    leakage: dict = field(default_factory=dict)  # input state, first input highest -> W
+    arcs: list = field(default_factory=list)  # Measured, with their side states
+    when: dict = field(default_factory=dict)  # Arc -> Liberty condition, where a pin has several states
+
+
+def condition(arc) -> str:
+    return "&".join(pin if level else f"!{pin}" for pin, level in arc.side)
+
+
+def _state_condition(cell: Cell, state: str) -> str:
+    if not cell.inputs:
+        return ""
+    return "&".join(pin if level == "1" else f"!{pin}" for pin, level in zip(cell.inputs, state))
+
+
+def _number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def _energy(value: float) -> str:
+    return _number(round(value / ENERGY / ENERGY_STEP) * ENERGY_STEP)
+
+
+def _row(values, scale) -> str:
+    return ", ".join(_number(value / scale) for value in values)
+
+
+def _table(kind: str, template: str, scale: Scale, values, unit: float, writer=None) -> list[str]:
+    rows = [", ".join(writer(value) for value in row) if writer else _row(row, unit) for row in values]
+    lines = [f"{kind} ({template}) {{",
+             f'  index_1 ("{_row(scale.slews, TIME)}");',
+             f'  index_2 ("{_row(scale.loads, CAPACITANCE)}");',
+             "  values ( \\"]
+    lines += [f'    "{row}"' + (", \\" if index < len(rows) - 1 else " \\") for index, row in enumerate(rows)]
+    lines += ["  );", "}"]
+    return lines
+
+
+def _indent(lines, depth: int) -> list[str]:
+    return [("  " * depth + line) if line else line for line in lines]
+
+
+def library(name: str, corner, scale: Scale, cells: list[CellData]) -> str:
+    """One Liberty file of the given cells at one corner."""
+    lines = [f"library ({name}) {{",
+             "  technology (cmos);",
+             "  delay_model : table_lookup;",
+             "  time_unit : \"1ns\";",
+             "  voltage_unit : \"1V\";",
+             "  current_unit : \"1uA\";",
+             "  capacitive_load_unit (1, pf);",
+             "  leakage_power_unit : \"1pW\";",
+             "  pulling_resistance_unit : \"1kohm\";",
+             f"  nom_process : 1;",
+             f"  nom_voltage : {_number(corner.vdd)};",
+             f"  nom_temperature : {_number(corner.temp)};",
+             f"  operating_conditions ({corner.name}) {{",
+             "    process : 1;",
+             f"    voltage : {_number(corner.vdd)};",
+             f"    temperature : {_number(corner.temp)};",
+             "  }",
+             f"  default_operating_conditions : {corner.name};",
+             "  input_threshold_pct_rise : 50;",
+             "  input_threshold_pct_fall : 50;",
+             "  output_threshold_pct_rise : 50;",
+             "  output_threshold_pct_fall : 50;",
+             f"  slew_lower_threshold_pct_rise : {LOWER};",
+             f"  slew_lower_threshold_pct_fall : {LOWER};",
+             f"  slew_upper_threshold_pct_rise : {UPPER};",
+             f"  slew_upper_threshold_pct_fall : {UPPER};",
+             f"  slew_derate_from_library : {_number(benches.SWING)};",
+             "  default_cell_leakage_power : 0;",
+             "  default_fanout_load : 1;",
+             "  default_inout_pin_cap : 0;",
+             "  default_input_pin_cap : 0;",
+             "  default_output_pin_cap : 0;",
+             f"  default_max_transition : {_number(scale.slews[-1] / TIME)};",
+             "  lu_table_template (delay_7x7) {",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{_row(scale.slews, TIME)}");',
+             f'    index_2 ("{_row(scale.loads, CAPACITANCE)}");',
+             "  }",
+             "  power_lut_template (energy_7x7) {",
+             "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;",
+             f'    index_1 ("{_row(scale.slews, TIME)}");',
+             f'    index_2 ("{_row(scale.loads, CAPACITANCE)}");',
+             "  }"]
+    for data in cells:
+        lines += _indent(_cell(data, scale), 1)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def _cell(data: CellData, scale: Scale) -> list[str]:
+    cell = data.cell
+    if not data.leakage:
+        raise LibertyError(f"{cell.name} has no leakage")
+    lines = [f"cell ({cell.name}) {{", f"  area : {_number(data.area)};",
+             f"  cell_leakage_power : {_number(sum(data.leakage.values()) / len(data.leakage) / POWER)};"]
+    for state, value in data.leakage.items():
+        lines += ["  leakage_power () {"]
+        when = _state_condition(cell, state)
+        if when:
+            lines.append(f'    when : "{when}";')
+        lines += [f"    value : {_number(value / POWER)};", "  }"]
+    for pin in cell.inputs:
+        if pin not in data.capacitance:
+            raise LibertyError(f"{cell.name} has no capacitance for pin {pin}")
+        rise, fall = data.capacitance[pin]
+        lines += [f"  pin ({pin}) {{", "    direction : input;",
+                  f"    capacitance : {_number((rise + fall) / 2 / CAPACITANCE)};",
+                  f"    rise_capacitance : {_number(rise / CAPACITANCE)};",
+                  f"    fall_capacitance : {_number(fall / CAPACITANCE)};", "  }"]
+    for output in cell.outputs:
+        lines += [f"  pin ({output}) {{", "    direction : output;",
+                  f'    function : "{cell.function[output]}";',
+                  f"    max_capacitance : {_number(scale.loads[-1] / CAPACITANCE)};"]
+        for table in data.arcs:
+            lines += _indent(_timing(table, data.when.get(table.arc), scale), 2)
+        lines.append("  }")
+    lines.append("}")
+    return lines
+
+
+def _timing(table: Measured, when: str | None, scale: Scale) -> list[str]:
+    arc = table.arc
+    head = [f'related_pin : "{arc.pin}";']
+    if when:
+        head += [f'when : "{when}";', f'sdf_cond : "{when}";']
+    lines = ["timing () {", *("  " + line for line in head),
+             f"  timing_sense : {'negative_unate' if arc.inverting else 'positive_unate'};",
+             "  timing_type : combinational;"]
+    for kind, values in (("cell_rise", table.rise), ("rise_transition", table.rise_transition),
+                         ("cell_fall", table.fall), ("fall_transition", table.fall_transition)):
+        lines += _indent(_table(kind, "delay_7x7", scale, values, TIME), 1)
+    lines += ["}", "internal_power () {", *("  " + line for line in head)]
+    for kind, values in (("rise_power", table.rise_energy), ("fall_power", table.fall_energy)):
+        lines += _indent(_table(kind, "energy_7x7", scale, values, ENERGY, _energy), 1)
+    lines.append("}")
+    return lines
+
+
+# READING BACK
+def middle_delays(text: str, cell_name: str) -> dict[str, tuple[float, float]]:
+    """{related pin: (cell_rise, cell_fall) in ns} at the middle index point of each timing group of
+    a cell in a Liberty file written here, the largest over a pin's side states."""
+    start = re.search(rf"^\s*cell \({re.escape(cell_name)}\) \{{", text, re.M)
+    if not start:
+        raise LibertyError(f"no cell {cell_name} in the Liberty file")
+    end = re.search(r"^  \}$", text[start.end():], re.M)
+    if not end:
+        raise LibertyError(f"cell {cell_name} is not closed in the Liberty file")
+    body = text[start.end():start.end() + end.start()]
+    found: dict[str, tuple[float, float]] = {}
+    for group in re.finditer(r"timing \(\) \{(.*?)\n\s{6}\}", body, re.S):
+        inside = group.group(1)
+        pin = re.search(r'related_pin : "([^"]+)";', inside)
+        if not pin:
+            raise LibertyError(f"{cell_name}: a timing group without a related pin")
+        delays = []
+        for kind in ("cell_rise", "cell_fall"):
+            table = re.search(rf"{kind} \(\w+\) \{{.*?values \( \\\n(.*?)\);", inside, re.S)
+            if not table:
+                raise LibertyError(f"{cell_name}: the {pin.group(1)} arc has no {kind} table")
+            rows = re.findall(r'"([^"]*)"', table.group(1))
+            middle = len(rows) // 2
+            try:
+                row = [float(value) for value in rows[middle].split(",")]
+            except (ValueError, IndexError):
+                raise LibertyError(f"{cell_name}: unreadable {kind} table of the {pin.group(1)} arc") from None
+            delays.append(row[len(row) // 2])
+        rise, fall = found.get(pin.group(1), (0.0, 0.0))
+        found[pin.group(1)] = (max(rise, delays[0]), max(fall, delays[1]))
+    return found
+
+
+def write(path: Path, text: str) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
