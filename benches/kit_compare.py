@@ -3,19 +3,30 @@ import sys
 from pathlib import Path
 
 from wolt import benches, kit, spice
+from wolt.char import run, tables
 from wolt.library import lookup
 
 EXTRACTED = Path("build/extracted")
+FOLDER = Path("build/compare")
 
 
-def measure(cell, path: Path, corner, stimulus, load, folder):
+def figures(cell, path: Path, corner, scale: tables.Scale, folder: Path) -> dict:
+    """Delay, internal energy and leakage of a netlist with the cell's pins, at the middle index point."""
     text = path.read_text()
-    balance = benches.balance_bench(cell, text, stimulus, load=load)
-    values = spice.simulate([balance.bench], corner.process, corner.temp, folder, f"{path.stem}_delay")[0]
-    rows = balance.skews(values)
     leak = benches.leakage(cell, spice.simulate([benches.leakage_bench(cell, text, corner.vdd)], corner.process,
                                                 corner.temp, folder, f"{path.stem}_leakage")[0])
-    return rows, balance.capacitance(values), leak
+    middle = tables.SIZE // 2
+    delays, energies = [], []
+    for arc in benches.arcs(cell):
+        table = tables.arc_table(cell, text, arc, scale, str(path.resolve()))
+        name = f"{path.stem}_{arc.pin.lower()}_{arc.state or 'x'}"
+        log = spice.run(table.deck(corner.process, corner.temp), folder, name)
+        after = {"up": leak[run._state(cell, arc, 1)], "down": leak[run._state(cell, arc, 0)]}
+        found = tables.measured(table, spice.parse(log, len(table.points), tables.NAMES), after)
+        delays.append(max(found.rise[middle][middle], found.fall[middle][middle]))
+        energies.append((found.rise_energy[middle][middle] + found.fall_energy[middle][middle]) / 2)
+    return {"delay": max(delays), "energy": max(energies), "leakage": sum(leak.values()) / len(leak),
+            "worst_leakage": max(leak.values())}
 
 
 def main(argv=None) -> int:
@@ -24,36 +35,30 @@ def main(argv=None) -> int:
     parser.add_argument("--corner", default="tt_1p20V_25C")
     args = parser.parse_args(argv)
     corner = kit.corner(args.corner)
-    folder = Path("build/compare") / corner.name
-    inverter = EXTRACTED / "wolt_inv_1.spice"
-    chain = benches.settle_chain(
-        lambda bench: spice.simulate([bench], corner.process, corner.temp, folder, "chain")[0],
-        inverter.read_text(), corner.vdd, benches.first_guess(corner.vdd))
-    stimulus = chain.stimulus(corner.vdd)
-    print(f"{corner.name}: ramp {stimulus.transition * 1e12:.4g} ps (20 % to 80 %) from wolt_inv_1's FO4 chain")
+    folder = FOLDER / corner.name
+    spice.prepare(folder)
+    _, scale = run._work(run.Job("scale", corner))
+    middle = tables.SIZE // 2
+    print(f"{corner.name}: input transition {scale.slews[middle] * 1e12:.4g} ps (full swing), load "
+          f"{scale.loads[middle] * 1e15:.4g} fF, the middle point of WOLT's Liberty")
     for cell in lookup(args.cells):
-        ours, theirs = EXTRACTED / f"{cell.name}.spice", EXTRACTED / f"{cell.kit}.spice"
-        for path in (ours, theirs):
+        if not cell.inputs:
+            continue
+        for name in (cell.name, cell.kit):
+            path = EXTRACTED / f"{name}.spice"
             if not path.is_file():
                 print(f"kit_compare: missing {path}; run signoff extract for it", file=sys.stderr)
                 return 2
-        # one load for both: four times the WOLT cell's largest pin capacitance
-        _, capacitance, _ = measure(cell, ours, corner, stimulus, None, folder)
-        load = benches.FANOUT * max(capacitance.values())
-        for name, path in ((cell.name, ours), (cell.kit, theirs)):
-            rows, pins, leak = measure(cell, path, corner, stimulus, load, folder)
-            worst = max(max(tplh, tphl) for _, tplh, tphl, _ in rows)
-            print(f"{name}: load {load * 1e15:.3g} fF, worst delay {worst * 1e12:.4g} ps, skew "
-                  f"{max(row[3] for row in rows):.3f}, pins "
-                  + " ".join(f"{pin} {value * 1e15:.3g} fF" for pin, value in pins.items())
-                  + f", leakage mean {sum(leak.values()) / len(leak) * 1e12:.4g} pW, worst "
-                  f"{max(leak.values()) * 1e12:.4g} pW")
+            found = figures(cell, path, corner, scale, folder)
+            print(f"{name}: worst delay {found['delay'] * 1e12:.4g} ps, internal energy per output edge "
+                  f"(worst arc, mean of rise and fall) {found['energy'] * 1e15:.4g} fJ, leakage mean "
+                  f"{found['leakage'] * 1e12:.4g} pW, worst {found['worst_leakage'] * 1e12:.4g} pW")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, kit.KitError) as error:
+    except (spice.SpiceError, kit.KitError, run.CharError) as error:
         print(f"kit_compare: {error}", file=sys.stderr)
         sys.exit(1)

@@ -39,7 +39,8 @@ First review
      - medium
      - Tie cells have no arc. At most two of the eight cells with an arc may
        miss.
-     - Not built yet. The balance summary comes with characterisation.
+     - The balance summary that ``wolt char`` prints counts the cells with an
+       arc against at most two misses (``tests/test_char.py``).
    * - R3
      - The routed block cannot run with the central cells only.
      - high
@@ -70,8 +71,7 @@ First review
      - Every writer writes under ``build/``. ``make`` copies views into
        ``cdl/``, ``lef/`` and ``verilog/``, while ``make check`` never does,
        and ``[[rebuilt]]`` pairs compare each committed folder with its twin.
-     - signoff's rebuilt items in every CI run. The Liberty pair comes with
-       characterisation.
+     - signoff's rebuilt items in every CI run, the Liberty pair included.
    * - R8
      - The flip-flop's characterisation broke the CI budget.
      - high
@@ -83,7 +83,9 @@ First review
      - medium
      - ``destroy all`` after each point and at most 200 points per process.
      - ``tests/test_spice.py`` runs a 50-point loop and bounds the growth of
-       ngspice's resident memory to 5 MB.
+       ngspice's resident memory to 5 MB. A characterisation process runs the
+       49 points of one table, each ending in ``destroy all``. Peak memory of
+       the char jobs is not logged.
    * - R10
      - Gate columns on the site grid cost area.
      - medium
@@ -199,8 +201,8 @@ the change, and R13 to R17 were raised by a reviewer of the changed plan.
      - The sweep's table in ``spec/template.yaml`` (labels ``tt_0p45V_125C``
        and ``ss_0p45V_125C``) and ``tests/test_sweep.py``, where a miss at a
        hot point outranks a better corner figure. A miss there is a project
-       row of ``signoff/pending``. The balance summary comes with
-       characterisation.
+       row of ``signoff/pending``. The balance summary of ``wolt char``
+       prints both hot points on extracted netlists.
    * - R14
      - The near-threshold figure moves by about 0.02 per nm of Ln.
      - medium

@@ -63,7 +63,7 @@ def _simulate(job: Job, folder: Path, bench: spice.Bench, name: str) -> dict:
 
 def _work(job: Job):
     corner = job.corner
-    folder = pool.folder(RUN / corner.name / (job.cell or "scale"))
+    folder = pool.folder(RUN / "main")
     if job.kind == "scale":
         path = extracted(CELLS["inv_1"].name)
         text = path.read_text()
@@ -96,7 +96,8 @@ def _state(cell: Cell, arc: benches.Arc, level: int) -> str:
     return "".join(str(levels[pin]) for pin in cell.inputs)
 
 
-def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Path = LIB) -> dict:
+def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Path = LIB, runs: Path = RUN,
+                 views: Path = VERILOG) -> dict:
     """Liberty of the cells at each corner, and every timed cell's balance at each corner and hot point.
 
     Returns {cell: {point: skew}}.
@@ -111,7 +112,7 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
     timed = [cell for cell in cells if cell.inputs]
     balance_points = tuple(corners) + tuple(point for point in HOT if any(c.vdd == point.vdd for c in corners))
 
-    with pool.Runner(jobs, progress, RUN / "workers", "char") as runner:
+    with pool.Runner(jobs, progress, Path(runs) / "workers", "char") as runner:
         found = runner.run(_work, [Job("scale", point) for point in balance_points], lambda job: job.weight)
         chains = {point.name: chain for point, (chain, _) in zip(balance_points, found)}
         scales = {point.name: scale for point, (_, scale) in zip(balance_points, found)}
@@ -161,10 +162,11 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
     if typical.is_file():
         text = typical.read_text()
         for cell in cells:
-            verilog.write(cell.short, VERILOG, liberty.middle_delays(text, cell.name) if cell.inputs else {})
+            verilog.write(cell.short, views, liberty.middle_delays(text, cell.name) if cell.inputs else {})
     else:
         progress(f"char: no {TYPICAL} in this run, so the Verilog models keep their specify blocks as they are")
-    progress(f"char: {len(cells)} cells at {len(corners)} corners in {time.monotonic() - start:.0f} s")
+    progress(f"char: {len(cells)} cells at {len(corners)} corner{'s' if len(corners) > 1 else ''} in "
+             f"{time.monotonic() - start:.0f} s")
     return skews
 
 

@@ -1,0 +1,175 @@
+Characterisation
+================
+
+``wolt char`` turns the netlists that ``signoff extract`` writes into one
+Liberty file per corner of the specification (``lib/wolt_CORNER.lib``) and
+puts the typical corner's delays into the Verilog models. It simulates the
+extracted cells with the kit's models and nothing else, and every job runs in
+its own folder with one thread per ngspice process.
+
+Tables
+------
+
+Every arc has 7 by 7 tables of input transition and output load for delay,
+output transition and internal energy. An arc with several sensitising side
+states (aoi21_1's B1) is written once per state, with its ``when``, so each
+table holds exactly the state that its condition allows.
+
+The index points scale with the corner, so that a 0.45 V table spans
+nanoseconds where a 1.2 V table spans picoseconds:
+
+- The transitions are 1/8 to 8 times, in steps of 2, the FO4 output
+  transition of wolt_inv_1's own extracted chain at that corner (the mean of
+  rise and fall, 20 % to 80 %, over the derate).
+- The loads are 1/2 to 32 times, in steps of 2, wolt_inv_1's pin capacitance
+  there.
+
+The middle point of each table is therefore the balance bench's own point for
+wolt_inv_1. Delays are taken from 50 % to 50 %, and transitions from 20 % to
+80 % and written over ``slew_derate_from_library : 0.6``, so a table's
+transition is a full swing. Inputs are straight ramps.
+
+Pin capacitance is the charge over both full edges divided by twice the swing,
+in every side state. Leakage is written for every input vector, as the power
+drawn from the supply and from the sources that hold the inputs high at the
+operating point, so that gate current counts as in the kit's Liberty. Internal
+energy per output edge is the supply's charge after the input edge times VDD,
+less the leakage of the state that follows over the same window, and less the
+load's C VDD^2 where the supply charges the load. Energies are written in pJ at
+a resolution of 1e-7 pJ.
+
+All 49 points of one arc and side state run in one ngspice process, with
+``destroy all`` after each point. The runs are deterministic, so a second run
+writes the same file (``tests/test_char.py``).
+
+Time
+----
+
+One run of ``wolt char`` for the seven drawn cells at a single corner, on
+8 cores, took 13 s at tt_1p20V_25C, 15 s at ss_1p20V_125C, 20 s at
+tt_0p45V_25C and 21 s at ss_0p45V_m40C. The two 0.45 V runs include the
+balance figures at the hot points. All four corners in one run took 36 to 46 s.
+
+Balance summary
+---------------
+
+``wolt char`` prints each timed cell's balance figure at the four corners and
+at the two hot near-threshold points, on extracted netlists. In the run of
+``make`` that wrote the committed Liberty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_1p20V_25C
+     - ss_1p20V_125C
+     - tt_0p45V_25C
+     - ss_0p45V_m40C
+     - tt_0p45V_125C
+     - ss_0p45V_125C
+   * - inv_1
+     - 1.091
+     - 1.040
+     - 1.038
+     - 1.062
+     - 1.095
+     - 1.071
+   * - nand2_1
+     - 1.150
+     - 1.110
+     - 1.138
+     - 1.105
+     - 1.179
+     - 1.111
+   * - nor2_1
+     - 1.116
+     - 1.047
+     - 1.026
+     - 1.081
+     - 1.123
+     - 1.104
+   * - aoi21_1
+     - 1.275
+     - 1.196
+     - 1.160
+     - 1.184
+     - 1.252
+     - 1.230
+   * - buf_2
+     - 1.022
+     - 1.012
+     - 1.021
+     - 1.035
+     - 1.026
+     - 1.060
+
+aoi21_1 misses the 1.20 bound at tt_1p20V_25C, through its B1 arc with A1 = 1
+and A2 = 0 (signoff's skew_aoi21_1 log), and at both hot points. It is the only
+miss among the five timed
+cells drawn so far. The tie cells have no arc, so the first-release target of
+8 of the 10 logic cells allows at most two misses among the eight with an arc.
+inv_4, oai21_1 and mux2_1 are not drawn yet, and the sweep already expects
+oai21_1 to miss.
+
+``tests/test_char.py`` reads the committed typical Liberty at the bench's own
+ramp and load for inv_1 and nand2_1. The tables agree with a fresh run of the
+bench within 3 % on each delay and 0.02 on the ratio.
+
+Against the kit's cells
+-----------------------
+
+``benches/kit_compare.py`` runs the same table bench on both libraries'
+extracted cells at tt_1p20V_25C, at WOLT's middle index point (99.5 ps input
+transition, 6.92 fF load). Internal energy is the mean of the output's rise and
+fall on the worst arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Worst delay (ps)
+     - Kit's (ps)
+     - Internal energy (fJ)
+     - Kit's (fJ)
+     - Mean leakage (pW)
+     - Kit's (pW)
+   * - inv_1
+     - 73.2
+     - 53.6
+     - 0.88
+     - 1.65
+     - 31.0
+     - 58.0
+   * - nand2_1
+     - 83.8
+     - 71.9
+     - 2.03
+     - 2.89
+     - 58.1
+     - 73.7
+   * - nor2_1
+     - 82.2
+     - 85.8
+     - 2.24
+     - 2.79
+     - 59.4
+     - 75.9
+   * - aoi21_1
+     - 99.3
+     - 96.9
+     - 3.12
+     - 3.97
+     - 90.9
+     - 104.7
+   * - buf_2
+     - 93.9
+     - 84.7
+     - 5.28
+     - 9.46
+     - 95.3
+     - 166.8
+
+The kit's cells of the same function are sg13g2_inv_1, sg13g2_nand2_1,
+sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_buf_2. WOLT's devices are narrower
+(Wn = 0.36 um), so its cells are slower into the same load except nor2_1,
+and draw less energy and leakage.

@@ -8,7 +8,7 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the `wolt` package into build/venv, builds every drawn cell, extracts it, and copies the small views into cdl/, lef/ and verilog/ |
+| `make` | installs the `wolt` package into build/venv, builds every drawn cell, extracts and characterises it, and copies the small views into cdl/, lef/, verilog/ and lib/ |
 | `make check` | builds the library, runs the tests (pytest) and then `signoff run signoff/wolt.toml` |
 
 `make check` never copies views, so a committed view that differs from a fresh build fails sign-off's rebuilt check. After a change to a cell, run `make` and commit the views.
@@ -25,7 +25,8 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 |---|---|
 | `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, Ln, stack factors and lengths, Wn, s_bal, thresholds, schematic-level skews) |
 | `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog (`--views gds,cdl` for some) |
-| `wolt char`, `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
+| `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
+| `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
 
 With no cell names, `wolt build` takes every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi and tielo. A cell that the library does not have is an error that names the valid ones, and nothing is written.
 
@@ -36,9 +37,10 @@ With no cell names, `wolt build` takes every drawn cell: today inv_1, nand2_1, n
 | wolt/ | the package: sizing, schematics, PCells, view writers, benches, ratio sweep |
 | benches/ | bench commands that signoff runs (`skew.py`), and the comparison with the kit's cells (`kit_compare.py`) |
 | spec/template.yaml | the sizing template, written by the sweep |
-| cdl/, lef/, verilog/ | committed views, copied from build/ by `make` |
+| cdl/, lef/, verilog/, lib/ | committed views, copied from build/ by `make` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/sizing.rst | how s, Wn and the stack factors were chosen, with the sweep's figures |
+| doc/sizing.rst | how s, Ln, Wn and the stack factors were chosen, with the sweep's figures |
+| doc/characterisation.rst | how the Liberty is made, the balance summary, and the cells against the kit's |
 | doc/design_review.rst | findings of the plan's design review and what covers each |
 | tests/ | pytest suite; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
 
