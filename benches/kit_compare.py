@@ -37,7 +37,7 @@ def main(argv=None) -> int:
     corner = kit.corner(args.corner)
     folder = FOLDER / corner.name
     spice.prepare(folder)
-    _, scale = run._work(run.Job("scale", corner))
+    _, scale = run._measure(run.Job("scale", corner))
     middle = tables.SIZE // 2
     print(f"{corner.name}: input transition {scale.slews[middle] * 1e12:.4g} ps (full swing), load "
           f"{scale.loads[middle] * 1e15:.4g} fF, the middle point of WOLT's Liberty")

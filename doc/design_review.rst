@@ -84,8 +84,9 @@ First review
      - ``destroy all`` after each point and at most 200 points per process.
      - ``tests/test_spice.py`` runs a 50-point loop and bounds the growth of
        ngspice's resident memory to 5 MB. A characterisation process runs the
-       49 points of one table, each ending in ``destroy all``. Peak memory of
-       the char jobs is not logged.
+       49 points of one table, each ending in ``destroy all``, and
+       ``wolt char`` prints the largest resident memory of its ngspice
+       processes (47 MB in a run at the two tt corners).
    * - R10
      - Gate columns on the site grid cost area.
      - medium

@@ -1,4 +1,5 @@
 import re
+import resource
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -61,7 +62,16 @@ def _simulate(job: Job, folder: Path, bench: spice.Bench, name: str) -> dict:
     return spice.simulate([bench], job.corner.process, job.corner.temp, folder, name)[0]
 
 
+def peak_memory() -> int:
+    """Largest resident memory in kB of any ngspice process this worker has waited for."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss
+
+
 def _work(job: Job):
+    return _measure(job), peak_memory()
+
+
+def _measure(job: Job):
     corner = job.corner
     folder = pool.folder(RUN / "main")
     if job.kind == "scale":
@@ -91,6 +101,10 @@ def _work(job: Job):
     return table, spice.parse(log, len(table.points), tables.NAMES, source=str(folder / f"{name}.log"))
 
 
+def _unzip(pairs) -> tuple[list, list]:
+    return [first for first, _ in pairs], [second for _, second in pairs]
+
+
 def _state(cell: Cell, arc: benches.Arc, level: int) -> str:
     levels = dict(arc.side, **{arc.pin: level})
     return "".join(str(levels[pin]) for pin in cell.inputs)
@@ -113,7 +127,7 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
     balance_points = tuple(corners) + tuple(point for point in HOT if any(c.vdd == point.vdd for c in corners))
 
     with pool.Runner(jobs, progress, Path(runs) / "workers", "char") as runner:
-        found = runner.run(_work, [Job("scale", point) for point in balance_points], lambda job: job.weight)
+        found, peaks = _unzip(runner.run(_work, [Job("scale", point) for point in balance_points], lambda job: job.weight))
         chains = {point.name: chain for point, (chain, _) in zip(balance_points, found)}
         scales = {point.name: scale for point, (_, scale) in zip(balance_points, found)}
         work = []
@@ -127,8 +141,11 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
         # the longest jobs first, so that they do not end the run alone
         order = sorted(range(len(work)), key=lambda index: -work[index].weight)
         results = [None] * len(work)
-        for index, value in zip(order, runner.run(_work, [work[index] for index in order], lambda job: job.weight)):
+        values, more = _unzip(runner.run(_work, [work[index] for index in order], lambda job: job.weight))
+        for index, value in zip(order, values):
             results[index] = value
+        peaks += more
+    progress(f"char: largest ngspice resident memory {max(peaks) / 1024:.0f} MB")
     done = dict(zip(work, results))
 
     skews: dict = {}
