@@ -343,54 +343,22 @@ Ln 0.140 um.
 Both leave the same cells over the bound and the same worst cell, and the
 sweep's own ranking puts 0.36 um ahead on the next worst cells (nor2_1 by
 0.05). We therefore keep Wn = 0.36 um. The cost is drive: at 0.45 um every
-device is 25 % wider in the same footprint. Both fit single fingers.
+device is 25 % wider in the same footprint. Both fit single fingers. In a
+balance-bench run of each width's extracted wolt_inv_1 at tt_1p20V_25C, each
+into four times its own pin capacitance, the delay was 73.3 ps at 0.36 um and
+72.7 ps at 0.45 um, so the wider cell buys drive into a fixed load, not a
+faster FO4 stage.
 
 Against the kit's cells
 -----------------------
 
-``benches/kit_compare.py`` runs both libraries' extracted cells (from
-``signoff extract``) at tt_1p20V_25C on the same ramp, from wolt_inv_1's FO4
-chain, and into one load, four times the WOLT cell's largest pin capacitance.
-Leakage is the power drawn from the supply and the input sources at the
-operating point, in every input state. That method gives 40.7 pW and 79.5 pW
-for the kit's inverter with A low and high, against 43.5 pW and 82.5 pW in the
-kit's typical Liberty (``tests/test_benches.py``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Load (fF)
-     - Worst delay (ps)
-     - Pin capacitance (fF)
-     - Leakage, mean and worst (pW)
-   * - wolt_inv_1
-     - 6.92
-     - 73.3
-     - 1.73
-     - 31.0, 44.3
-   * - sg13g2_inv_1
-     - 6.92
-     - 53.6
-     - 3.09
-     - 58.0, 78.5
-   * - wolt_nand2_1
-     - 9.46
-     - 98.0
-     - 2.37, 2.19
-     - 58.1, 123.8
-   * - sg13g2_nand2_1
-     - 9.46
-     - 82.5
-     - 3.30, 3.12
-     - 73.7, 157.0
-
-The WOLT cells are slower into the same load, because their devices are
-narrower (0.36/0.56 um against the kit's 0.74/1.12 um for the inverter). They
-present 56 % to 72 % of the kit's pin capacitance and draw 53 % (inv_1) and
-79 % (nand2_1) of its mean leakage. On the balance bench the kit's nand2_1 measures 1.253 at this corner,
-and ours 1.149. At Wn = 0.45 um the WOLT inverter gave 72.7 ps into its own
-7.85 fF load in the same comparison.
+``doc/characterisation.rst`` compares each drawn cell with the kit's cell of
+the same function at tt_1p20V_25C, at one input transition and one load. At
+Wn = 0.36 um the WOLT cells are slower into the same load than the kit's,
+whose inverter is 0.74/1.12 um against our 0.36/0.56 um, and they draw less
+energy and leakage. The leakage method gives 40.7 pW and 79.5 pW for the kit's
+inverter with A low and high, against 43.5 pW and 82.5 pW in the kit's typical
+Liberty (``tests/test_benches.py``).
 
 The effective resistances
 -------------------------
