@@ -22,7 +22,7 @@ def sweep_ratio(args):
     command = f"wolt sweep-ratio --vdd {args.vdd:g} --vdd-low {args.vdd_low:g} --wn {args.wn:g} --jobs {args.jobs}"
     sweep.write(chosen, Path(args.out), command)
     print(f"wrote {args.out} in {time.monotonic() - start:.0f} s")
-    print(f"sweep-ratio: in-context FO4 chain tpLH/tpHL "
+    print("sweep-ratio: in-context FO4 chain tpLH/tpHL "
           + ", ".join(f"{value:.3f} at {name}" for name, value in chosen.in_context.items()))
     for miss in chosen.misses:
         points = ", ".join(f"{value:.3f} at {name}" for name, value in miss["skew"].items())

@@ -76,7 +76,7 @@ def library(name: str, corner, scale: Scale, cells: list[CellData]) -> str:
              "  capacitive_load_unit (1, pf);",
              "  leakage_power_unit : \"1pW\";",
              "  pulling_resistance_unit : \"1kohm\";",
-             f"  nom_process : 1;",
+             "  nom_process : 1;",
              f"  nom_voltage : {_number(corner.vdd)};",
              f"  nom_temperature : {_number(corner.temp)};",
              f"  operating_conditions ({corner.name}) {{",

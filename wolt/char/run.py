@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import benches, kit, pool, spice
-from ..library import CELLS, PREFIX, Cell
+from ..library import CELLS, Cell
 from ..sweep import BOUND, HOT
 from ..views import verilog
 from . import liberty, tables
@@ -130,10 +130,10 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
         found, peaks = _unzip(runner.run(_work, [Job("scale", point) for point in balance_points], lambda job: job.weight))
         chains = {point.name: chain for point, (chain, _) in zip(balance_points, found)}
         scales = {point.name: scale for point, (_, scale) in zip(balance_points, found)}
-        work = []
-        for cell in timed:
-            work += [Job("balance", point, cell.short, stimulus=chains[point.name].stimulus(point.vdd))
-                     for point in balance_points]
+        def balance(point, cell):
+            return Job("balance", point, cell.short, stimulus=chains[point.name].stimulus(point.vdd))
+
+        work = [balance(point, cell) for cell in timed for point in balance_points]
         for cell in cells:
             for corner in corners:
                 work.append(Job("leakage", corner, cell.short))
@@ -155,8 +155,7 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
             leak = done[Job("leakage", corner, cell.short)]
             entry = liberty.CellData(cell, area(cell), leakage=leak)
             if cell.inputs:
-                rows, capacitance = done[Job("balance", corner, cell.short,
-                                             stimulus=chains[corner.name].stimulus(corner.vdd))]
+                _, capacitance = done[balance(corner, cell)]
                 entry.capacitance = {pin: (value, value) for pin, value in capacitance.items()}
                 pins = [arc.pin for arc in benches.arcs(cell)]
                 for arc in benches.arcs(cell):
@@ -172,12 +171,11 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
     for cell in timed:
         skews[cell.short] = {}
         for point in balance_points:
-            rows, _ = done[Job("balance", point, cell.short, stimulus=chains[point.name].stimulus(point.vdd))]
+            rows, _ = done[balance(point, cell)]
             skews[cell.short][point.name] = max(max(tplh, tphl) / min(tplh, tphl) for _, _, tplh, tphl in rows)
 
-    typical = out / f"wolt_{TYPICAL}.lib"
-    if typical.is_file():
-        text = typical.read_text()
+    if TYPICAL in {corner.name for corner in corners}:
+        text = (out / f"wolt_{TYPICAL}.lib").read_text()
         for cell in cells:
             verilog.write(cell.short, views, liberty.middle_delays(text, cell.name) if cell.inputs else {})
     else:
@@ -214,5 +212,5 @@ def summary(skews: dict, built: tuple[str, ...], planned: dict) -> list[str]:
     lines.append(f"  Target: at least 8 of the 10 logic cells, so at most {TARGET_MISSES} misses among the "
                  f"{len(with_arcs)} with an arc (tie cells have no arc). "
                  + (f"Not characterised yet: {', '.join(missing)}." if missing else "")
-                 + (f" The target is already missed." if len(misses) > TARGET_MISSES else ""))
+                 + (" The target is already missed." if len(misses) > TARGET_MISSES else ""))
     return lines
