@@ -3,8 +3,10 @@
 PYTHON ?= python3
 VENV := build/venv
 WOLT := $(VENV)/bin/wolt
-CELLS := inv_1 nand2_1 nor2_1 aoi21_1 buf_2 tiehi tielo
+CELLS := inv_1 nand2_1 nor2_1 aoi21_1 buf_2 tiehi tielo dfrbp_1
 NAMES := $(addprefix wolt_,$(CELLS))
+# The register's characterisation is not built yet, so char leaves it out; signoff/pending lists it.
+CHARACTERISED := $(filter-out dfrbp_1,$(CELLS))
 TIMED := scripts/timed
 
 export PDK_ROOT ?= /opt/pdk
@@ -44,7 +46,7 @@ extract: cells
 # CHARACTERISATION
 # Liberty at every corner, and specify blocks in the Verilog models from the typical one.
 char: extract
-	$(TIMED) char $(WOLT) char $(CELLS)
+	$(TIMED) char $(WOLT) char $(CHARACTERISED)
 
 # COMMITTED VIEWS
 views: cells

@@ -93,17 +93,21 @@ First review
      - Gate columns are packed by the layout rules. Only the cell width and
        the pins keep to the routing grid.
      - Cell areas against the kit's cells in the closing note of each cell's
-       landing. Datasheets are not built yet.
+       landing. ``tests/test_layout.py`` holds wolt_dfrbp_1 to no more than
+       the width of the kit's sg13g2_dfrbp_1 (both 13.92 um today).
+       Datasheets are not built yet.
    * - R11
      - A fault whose build fails is no catch.
      - high
      - A fault build (``make fault-CELL``) remakes only one cell's GDS and
        CDL, from the package of the tree it runs in, and never the
        extraction.
-     - signoff's faults check: the A1/B1 swap in aoi21_1's layout fails lvs.
-       The swap in its schematic and layout together can only fail logic once
-       the clean cell passes logic, which needs Liberty, so it stays pending.
-       The dfrbp_1 faults come with the flip-flop.
+     - signoff's faults check. The A1/B1 swap in aoi21_1's layout fails lvs,
+       and the swap in its schematic and layout together fails logic. The
+       flip-flop's RESET_B PMOS dropped from its layout fails lvs, and dropped
+       from its schematic and layout together fails logic at tt_1p20V_25C,
+       where signoff simulates the extracted cell against its Verilog model
+       (doc/register.rst).
 
 Second review
 -------------
@@ -125,8 +129,9 @@ simulation.
      - A flip-flop constraint trial passes only if Q is right and clock-to-Q
        is within 10 % of its value with ample setup and hold. Recovery follows
        the same rule.
-     - Not built yet. The rule is part of the flip-flop's characterisation
-       plan and its row is in ``signoff/pending``.
+     - Not built yet. The flip-flop is drawn, and the rule is part of its
+       characterisation, which is not built. The row ``plan:case:C1`` is in
+       ``signoff/pending``.
    * - C2
      - aoi21_1 and oai21_1 may not be balanceable at both supplies, because a
        PMOS 2-stack is relatively slower at 1.2 V and an NMOS 2-stack at
@@ -156,8 +161,9 @@ simulation.
      - The flip-flop's Q_N output had no balance check.
      - skew_dfrbp_1 measures CLK to Q and CLK to Q_N with both outputs loaded
        and prints the larger ratio.
-     - Not built yet. The rule is part of the flip-flop's bench and its row
-       is in ``signoff/pending``.
+     - Not built yet. The flip-flop is drawn, and the rule is part of its
+       clock-to-Q bench, which comes with its characterisation. The row
+       ``plan:case:C4`` is in ``signoff/pending``.
 
 Second round: the balance bench and the NMOS channel length
 -----------------------------------------------------------
@@ -225,7 +231,8 @@ the change, and R13 to R17 were raised by a reviewer of the changed plan.
      - The flip-flop has no side state with both output edges.
      - medium
      - Its figure is clock-to-Q with Q rising over Q falling, for Q and Q_N.
-     - Not built yet. It comes with the flip-flop and its characterisation.
+     - Not built yet. The flip-flop is drawn, and its bench comes with its
+       characterisation.
    * - R17
      - The contacted gate pitch grows with the gate length, and a length step
        on Activ fails Gat.f.

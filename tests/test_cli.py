@@ -16,7 +16,7 @@ def test_one_bad_name_writes_nothing(tmp_path):
 
 
 def test_cell_not_built_yet_is_refused(tmp_path, capsys):
-    assert cli.main(["build", "dfrbp_1", "--out", str(tmp_path)]) == 2
+    assert cli.main(["build", "mux2_1", "--out", str(tmp_path)]) == 2
     assert "not built yet" in capsys.readouterr().err
 
 
@@ -57,3 +57,18 @@ def test_unknown_view_writes_nothing(tmp_path, capsys):
     assert cli.main(["build", "inv_1", "--views", "gds,spef", "--out", str(tmp_path)]) == 2
     assert "unknown view spef" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_char_without_names_leaves_the_register_out(monkeypatch, capsys):
+    from wolt.char import run
+
+    taken = []
+    monkeypatch.setattr(run, "characterise", lambda cells, corners, jobs: taken.extend(cells) or {})
+    assert cli.main(["char", "--corner", "tt_1p20V_25C"]) == 0
+    assert [cell.short for cell in taken] == [short for short in library.BUILT if short != "dfrbp_1"]
+    assert "wolt_dfrbp_1: not characterised" in capsys.readouterr().out
+
+
+def test_char_of_the_register_by_name_is_refused(capsys):
+    assert cli.main(["char", "dfrbp_1", "--corner", "tt_1p20V_25C"]) == 2
+    assert "sequential" in capsys.readouterr().err

@@ -257,13 +257,18 @@ def _schematic_lengths(short, template):
     return lengths
 
 
-# Every PMOS stays a single finger, which nor2_1, aoi21_1 and buf_2 need.
-@pytest.mark.parametrize("template", [
-    Template(s=1.3, kn2=2.1, kp2=2.0, wn_um=0.45, ln_um=0.155, ln2_um={"nand2_1": 0.17, "aoi21_1": 0.17},
-             lp2_um={"nor2_1": 0.145, "aoi21_1": 0.14}),
-    Template(s=1.7, kn2=1.5, kp2=2.0, wn_um=0.36, ln_um=0.18, ln2_um={"aoi21_1": 0.2}),
-], ids=["own_stack_length", "stack_length_falls_back"])
-@pytest.mark.parametrize("short", DRAWN)
+# Every PMOS stays a single finger, which nor2_1, aoi21_1 and buf_2 need. The register's NAND2
+# stack at kn2 = 2.1 and wn = 0.45 um is too wide for the poly under it, so it takes only the second.
+OWN_STACK_LENGTH = Template(s=1.3, kn2=2.1, kp2=2.0, wn_um=0.45, ln_um=0.155,
+                            ln2_um={"nand2_1": 0.17, "aoi21_1": 0.17}, lp2_um={"nor2_1": 0.145, "aoi21_1": 0.14})
+FALLS_BACK = Template(s=1.7, kn2=1.5, kp2=2.0, wn_um=0.36, ln_um=0.18, ln2_um={"aoi21_1": 0.2})
+
+
+@pytest.mark.parametrize("short, template",
+                         [(short, OWN_STACK_LENGTH) for short in DRAWN if short != "dfrbp_1"]
+                         + [(short, FALLS_BACK) for short in DRAWN],
+                         ids=[f"{short}-own_stack_length" for short in DRAWN if short != "dfrbp_1"]
+                         + [f"{short}-stack_length_falls_back" for short in DRAWN])
 def test_drawn_lengths_match_the_schematic(tmp_path, short, template):
     layout = _read(gds.write(short, template, tmp_path))
     top = layout.top_cell()
@@ -415,3 +420,200 @@ def test_buffer_input_nmos_leaves_room_for_a_n_over_its_vss_contact():
 def test_aoi21_slides_and_grows_until_its_wiring_fits(ln_um, ln2_um, width):
     template = Template(s=1.55, kn2=1.45, kp2=1.75, wn_um=0.36, ln_um=ln_um, ln2_um={"aoi21_1": ln2_um})
     assert _draw("aoi21_1", template) == nm(width)
+
+
+# CUT COLUMNS WITH CHOSEN PADS
+def _pair(pads=None, n_terms=("D", "m1", "mf"), p_terms=("D", "m1", "mf")):
+    n = [columns.Gate("cn", 360, 145), columns.Gate("cp", 325, 145)]
+    p = [columns.Gate("cp", 560, 130), columns.Gate("cn", 300, 130)]
+    return columns.place(list(n_terms), n, list(p_terms), p, pads=pads)
+
+
+def _gap_between(box, other):
+    return max(other.left - box.right, box.left - other.right, other.bottom - box.top, box.bottom - other.top)
+
+
+def test_pads_go_where_told_and_keep_the_rules():
+    placement = _pair({0: {"n": None, "p": "right"}})
+    layout, top = _drawn(placement)
+    poly = _region(layout, top, "GatPoly")
+    activ = _region(layout, top, "Activ")
+    assert poly.space_check(rule("Gat.b")).is_empty()
+    first, second = placement.cuts[0], placement.cuts[1]
+    assert first["n"].contact is None and first["n"].side is None
+    assert first["p"].contact.left > placement.gates[0] + 145
+    assert second["n"].contact.left > placement.gates[1] and second["p"].contact.right < placement.gates[1]
+    for half in (first["p"], second["n"], second["p"]):
+        assert (db.Region(half.contact).sized(rule("Cnt.e") - 1) & activ).is_empty()
+        assert not (db.Region(half.contact) - db.Region(half.poly).sized(-rule("Cnt.d"))).count()
+
+
+def test_a_half_without_a_pad_ends_at_its_end_cap():
+    placement = _pair({0: {"n": None, "p": None}})
+    plan = row.plan()
+    assert placement.cuts[0]["n"].poly.bbox().top == plan.n_high + rule("Gat.c")
+    assert placement.cuts[0]["p"].poly.bbox().bottom == plan.p_low - rule("Gat.c")
+
+
+@pytest.mark.parametrize("pads, message", [
+    ({0: {"n": "left", "p": "left"}}, "cannot both"),
+    ({0: {"n": "up"}}, "left, right or nowhere"),
+    ({0: {"q": "left"}}, "left, right or nowhere"),
+])
+def test_impossible_pads_are_refused(pads, message):
+    with pytest.raises(RowError, match=message):
+        _pair(pads)
+
+
+def test_pads_on_a_column_that_is_not_cut_are_refused():
+    n = columns.devices(["VSS", "Y", "VSS"], ["A", "B"], [sizing.Width("n", 1, 0.36, 0.145)] * 2)
+    p = columns.devices(["VDD", "Y", "VDD"], ["A", "B"], [sizing.Width("p", 1, 0.56)] * 2)
+    with pytest.raises(RowError, match="not cut"):
+        columns.place(*n, *p, pads={1: {"n": "left"}})
+
+
+def _pad_metal(half):
+    x = half.contact.center().x
+    return db.Box(x - columns.pad_metal(), half.contact.bottom, x + columns.pad_metal(), half.contact.top)
+
+
+def test_a_contact_beside_one_pad_leans_away_at_the_least_pitch():
+    # the pad of column 1 sits in slot 1, so the m1 contacts hug column 0
+    placement = _pair({0: {"n": None, "p": None}, 1: {"n": "right", "p": "left"}})
+    pad = _pad_metal(placement.cuts[1]["p"])
+    for kind in "np":
+        contacts = placement.contacts(kind, 1)
+        assert contacts.x == placement.gates[0] + 145 + rule("Cnt.f") + rule("Cnt.a") // 2
+        assert pad.left - contacts.metal.right == rule("M1.b")
+
+
+def test_a_contact_between_two_pads_sits_in_the_middle():
+    placement = _pair({0: {"n": None, "p": "right"}, 1: {"n": "right", "p": "left"}})
+    left, right = _pad_metal(placement.cuts[0]["p"]), _pad_metal(placement.cuts[1]["p"])
+    contacts = placement.contacts("n", 1)
+    assert contacts.metal.left - left.right >= rule("M1.b")
+    assert right.left - contacts.metal.right >= rule("M1.b")
+    assert abs((contacts.metal.left - left.right) - (right.left - contacts.metal.right)) <= nm(kit.GRID)
+    assert min(contacts.metal.left - left.right, right.left - contacts.metal.right) == rule("M1.b")
+
+
+def test_a_break_beside_a_pad_keeps_its_contacts_in_line_with_the_other_row():
+    n_terms = ("D", columns.Break("VSS", "m1"), "mf")
+    placement = _pair({0: {"n": None, "p": None}, 1: {"n": "right", "p": "left"}}, n_terms=n_terms)
+    pad = _pad_metal(placement.cuts[1]["p"])
+    far, plain = placement.contacts("n", (1, "right")), placement.contacts("p", 1)
+    assert far.x == plain.x
+    assert pad.left - far.metal.right == rule("M1.b")
+    near = placement.contacts("n", (1, "left"))
+    layout, top = _drawn(placement)
+    activ = _region(layout, top, "Activ") & db.Region(db.Box(near.x, row.plan().n_low, far.x, row.plan().n_high))
+    assert activ.count() == 2
+    assert activ.space_check(rule("Act.b")).is_empty()
+
+
+def test_a_break_between_two_pads_is_refused():
+    with pytest.raises(RowError, match="no room for its contacts"):
+        _pair({0: {"n": None, "p": "right"}, 1: {"n": "right", "p": "left"}},
+              n_terms=("D", columns.Break("VSS", "m1"), "mf"))
+
+
+# POLY BANDS, METAL2 AND VIAS
+def test_band_a_takes_nmos_up_to_its_limit():
+    plan = row.plan()
+    least = plan.tap + rule("Gat.d") + rule("Gat.a")
+    widest = plan.n_high - rule("Gat.c") - rule("Gat.b") - least
+    cells._band_a(widest)
+    with pytest.raises(RowError, match="band A"):
+        cells._band_a(widest + nm(kit.GRID))
+
+
+def test_band_b_takes_pmos_up_to_its_limit():
+    plan = row.plan()
+    widest = plan.height - plan.tap - rule("Gat.d") - rule("Gat.a") - rule("Gat.b") - rule("Gat.c") - plan.p_low
+    cells._band_b(widest)
+    with pytest.raises(RowError, match="band B"):
+        cells._band_b(widest + nm(kit.GRID))
+
+
+def _drawing():
+    placement = _pair()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("trial")
+    return layout, top, cells.Drawing(layout, top, placement)
+
+
+def test_metal2_keeps_its_width_and_space():
+    _, _, drawing = _drawing()
+    wide, space = rule("Mn.a"), rule("Mn.b")
+    with pytest.raises(RowError, match="narrower"):
+        drawing.wire2("a", db.Box(0, 0, 2000, wide - nm(kit.GRID)))
+    drawing.wire2("a", db.Box(0, 0, 2000, wide))
+    drawing.wire2("b", db.Box(0, wide + space, 2000, 2 * wide + space))
+    with pytest.raises(cells.Crowded, match="Metal2 of c .* too close to b"):
+        drawing.wire2("c", db.Box(0, 2 * wide + 2 * space - nm(kit.GRID), 2000, 3 * wide + 2 * space))
+
+
+def test_metal2_under_its_least_area_is_refused():
+    _, _, drawing = _drawing()
+    drawing.wire2("a", db.Box(0, 0, rule("Mn.a"), rule("Mn.a")))
+    with pytest.raises(RowError, match="least area"):
+        drawing.finish(())
+
+
+def test_via_meets_its_enclosures():
+    layout, top, drawing = _drawing()
+    metal = drawing.via("a", 5000, 1000)
+    drawing.wire2("a", db.Box(4900, 1000, 5100, 2000))
+    drawing.finish(())
+    (via,) = drawing.vias
+    assert via.width() == via.height() == rule("V1.a")
+    assert metal.left == via.left - rule("V1.c1") and metal.bottom == via.bottom - rule("V1.c")
+    upper = _region(layout, top, "Metal2")
+    assert (db.Region(via.enlarged(rule("Mn.c"), rule("V1.c1"))) - upper).is_empty()
+    assert _region(layout, top, "Via1").count() == 1
+
+
+def test_poly_too_close_to_another_net_is_refused():
+    _, _, drawing = _drawing()
+    column = drawing.placement.poly_nets()[0][1].bbox()
+    right = column.left - rule("Gat.b")
+    drawing.poly_wire("x", db.Box(right - rule("Gat.a"), column.bottom, right, column.bottom + rule("Gat.a")))
+    right += nm(kit.GRID)
+    with pytest.raises(cells.Crowded, match="poly of y .* too close to cn"):
+        drawing.poly_wire("y", db.Box(right - rule("Gat.a"), column.bottom + 2 * rule("Gat.a") + rule("Gat.b"),
+                                      right, column.bottom + 3 * rule("Gat.a") + rule("Gat.b")))
+
+
+# REGISTER
+def test_feedback_width_is_the_least_that_holds_a_contact():
+    plan = row.plan()
+    least = {"n": plan.n_high - plan.n_contact_top + rule("Cnt.a") + rule("Cnt.c"),
+             "p": plan.p_contact_bottom + rule("Cnt.a") + rule("Cnt.c") - plan.p_low}
+    assert {kind: nm(width) for kind, width in sizing.FEEDBACK_WIDTH.items()} == least
+    for kind, terms in (("n", ["VSS", "Y"]), ("p", ["VDD", "Y"])):
+        narrow = columns.devices(terms, ["A"], [sizing.Width(kind, 1, least[kind] / 1000 - kit.GRID, 0.145)])
+        other = columns.devices(["VDD" if kind == "n" else "VSS", "Y"], ["A"],
+                                [sizing.Width("p" if kind == "n" else "n", 1, 0.56, 0.145)])
+        rows = (narrow, other) if kind == "n" else (other, narrow)
+        with pytest.raises(RowError, match="no contact fits|no room for a contact"):
+            columns.place(*rows[0], *rows[1])
+
+
+def test_register_is_no_wider_than_the_kits(built):
+    kit_layout = _read(kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds")
+    kit_cell = kit_layout.cell("sg13g2_dfrbp_1")
+    kit_width = kit_cell.bbox_per_layer(kit_layout.layer(*kit.layer("prBoundary.boundary"))).width()
+    top = built["dfrbp_1"].top_cell()
+    ours = top.bbox_per_layer(built["dfrbp_1"].layer(*kit.layer("prBoundary.boundary"))).width()
+    assert ours <= kit_width
+
+
+def test_register_metal2_stays_inside_and_off_the_rails(built):
+    layout = built["dfrbp_1"]
+    top = layout.top_cell()
+    plan = row.plan()
+    upper = _region(layout, top, "Metal2")
+    assert not upper.is_empty()
+    inside = db.Box(rule("Mn.b") // 2, plan.rail + rule("Mn.b"), 10**6, plan.height - plan.rail - rule("Mn.b"))
+    assert (upper - db.Region(inside)).is_empty()

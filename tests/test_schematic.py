@@ -53,7 +53,7 @@ def test_spice_view_uses_subcircuit_devices(template):
 
 def test_cell_without_netlist_fails(template):
     with pytest.raises(KeyError):
-        schematic.cdl("dfrbp_1", template)
+        schematic.cdl("mux2_1", template)
 
 
 
@@ -81,3 +81,45 @@ def test_tie_output_drives_only_the_gate_that_holds_it(short, output, template):
     assert sorted(drains.values()) == sorted([output, "hold"])
     assert sorted(gates.values()) == sorted([output, "hold"])
     assert not {"VDD", "VSS"} & set(gates.values())
+
+
+def test_register_sizes_follow_the_template_and_the_feedback_width(template):
+    widths = sizing.widths("dfrbp_1", template)
+    inverter = sizing.widths("inv_1", template)
+    kn2 = template.kn2["nand2_1"] if isinstance(template.kn2, dict) else template.kn2
+    assert (widths["n"], widths["p"]) == (inverter["n"], inverter["p"])
+    assert widths["nA"].total == pytest.approx(kn2 * inverter["n"].total, abs=0.006)
+    assert (widths["nF"].total, widths["pF"].total) == (sizing.FEEDBACK_WIDTH["n"], sizing.FEEDBACK_WIDTH["p"])
+    assert widths["nFA"].total == pytest.approx(kn2 * sizing.FEEDBACK_WIDTH["n"], abs=0.006)
+    stack = template.ln2_um["nand2_1"] if isinstance(template.ln2_um, dict) else template.ln2_um
+    assert widths["nA"].length == widths["nFA"].length == pytest.approx(stack)
+    assert widths["n"].length == widths["nF"].length == pytest.approx(template.ln_um)
+
+
+def test_register_has_28_devices_each_a_template_role(template):
+    devices = _devices(schematic.cdl("dfrbp_1", template))
+    assert len(devices) == 28
+    roles = {transistor.role for transistor in schematic.NETLISTS["dfrbp_1"]}
+    assert roles == set(sizing.widths("dfrbp_1", template))
+
+
+def test_register_clock_pin_drives_one_inverter(template):
+    devices = _devices(schematic.cdl("dfrbp_1", template))
+    loads = [device[0] for device in devices if device[2] == "CLK"]
+    assert loads == ["MN0", "MP0"]
+    assert all(device[1] in ("cn",) for device in devices if device[2] == "CLK")
+
+
+def test_register_outputs_come_from_their_own_inverters(template):
+    devices = _devices(schematic.cdl("dfrbp_1", template))
+    for pin in ("Q", "Q_N"):
+        drivers = [device for device in devices if pin in (device[1], device[3])]
+        assert len(drivers) == 2
+        assert {device[3] for device in drivers} == {"VSS", "VDD"}
+        assert len({device[2] for device in drivers}) == 1
+        assert not any(device[2] == pin for device in devices)
+
+
+def test_a_feedback_width_may_be_given_for_the_hold_study(template):
+    widths = sizing.widths("dfrbp_1", template, wf=0.2)
+    assert (widths["nF"].total, widths["pF"].total) == (0.2, 0.2)

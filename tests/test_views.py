@@ -9,7 +9,7 @@ def _box(x1, y1, x2, y2):
     return db.DBox(x1, y1, x2, y2)
 
 
-def _cell(tmp_path, name="wolt_inv_1", labels=("A", "Y", "VDD", "VSS"), bent=False):
+def _cell(tmp_path, name="wolt_inv_1", labels=("A", "Y", "VDD", "VSS"), bent=False, upper=()):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
@@ -31,6 +31,8 @@ def _cell(tmp_path, name="wolt_inv_1", labels=("A", "Y", "VDD", "VSS"), bent=Fal
     top.shapes(metal).insert(_box(0.1, 2.5, 0.4, 3.0))  # an inner wire
     if bent:
         top.shapes(metal).insert(db.DPolygon([db.DPoint(0.1, 0.5), db.DPoint(0.3, 0.5), db.DPoint(0.1, 0.7)]))
+    for box in upper:
+        top.shapes(layout.layer(*kit.layer("Metal2"))).insert(box)
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     return path
@@ -81,3 +83,39 @@ def test_functional_verilog():
     assert "module wolt_nand2_1 (Y, A, B);" in text
     assert "assign Y = ~(A&B);" in text
     assert "assign L_HI = 1'b1;" in verilog.functional("tiehi")
+
+
+def test_metal2_is_an_obstruction(tmp_path):
+    text = lef.abstract(_cell(tmp_path, upper=(_box(0.1, 0.5, 0.3, 2.0), _box(0.1, 1.8, 0.8, 2.0))))
+    obstruction = text[text.index("  OBS"):]
+    upper = obstruction[obstruction.index("LAYER Metal2"):]
+    rects = [line for line in upper.splitlines() if "RECT" in line]
+    area = sum((float(x2) - float(x1)) * (float(y2) - float(y1))
+               for x1, y1, x2, y2 in (line.split()[1:5] for line in rects))
+    assert area == pytest.approx(0.2 * 1.5 + 0.5 * 0.2)
+    assert "LAYER Metal1 ;" in obstruction.split("LAYER Metal2")[0]
+    assert text.rstrip().endswith("END wolt_inv_1")
+
+
+def test_without_metal2_there_is_no_metal2_obstruction(tmp_path):
+    text = lef.abstract(_cell(tmp_path))
+    assert "LAYER Metal2" not in text
+    assert text.rstrip().endswith("END wolt_inv_1")
+
+
+def test_register_model():
+    text = verilog.functional("dfrbp_1")
+    assert "module wolt_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);" in text
+    assert "always @(posedge CLK or negedge RESET_B)" in text
+    assert "state <= 1'b0;" in text and "state <= D;" in text
+    assert "assign Q = state;" in text and "assign Q_N = ~state;" in text
+
+
+def test_register_takes_no_specify_block_yet():
+    with pytest.raises(ValueError, match="no specify block"):
+        verilog.functional("dfrbp_1", {"CLK": (0.1, 0.1)})
+
+
+def test_only_a_register_gets_a_register_model():
+    with pytest.raises(ValueError, match="not a register"):
+        verilog.register("nand2_1")

@@ -40,7 +40,7 @@ CELLS = {
 }
 
 # Cells whose schematic and layout exist so far, in build order.
-BUILT = ("inv_1", "nand2_1", "nor2_1", "aoi21_1", "buf_2", "tiehi", "tielo")
+BUILT = ("inv_1", "nand2_1", "nor2_1", "aoi21_1", "buf_2", "tiehi", "tielo", "dfrbp_1")
 
 
 class CellError(Exception):

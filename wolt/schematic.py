@@ -75,6 +75,52 @@ NETLISTS.update({
         Transistor("MP0", "hold", "L_LO", "VDD", "VDD", "p"),
     ),
 })
+# Positive-edge master-slave register of two transmission-gate multiplexer latches, after
+# Digital Integrated Circuits for Communication, lecture 3: Designing Sequential Logic
+# (Multiplexer-Based Latches; Master Slave Edge-triggered Register). CLK drives one inverter
+# (cn), which drives the other (cp). The master (m1, m2) is transparent while CLK is low and the
+# slave (s1, s2) while CLK is high. RESET_B acts through the master's forward NAND2 (m2), which
+# no clock phase switches off, and through the slave's feedback NAND2 (sf), which holds s1 while
+# CLK is low; while CLK is high the slave passes the master's reset level. Q and Q_N come from
+# their own inverters.
+NETLISTS["dfrbp_1"] = (
+    # clock phases
+    Transistor("MN0", "cn", "CLK", "VSS", "VSS", "n"),
+    Transistor("MP0", "cn", "CLK", "VDD", "VDD", "p"),
+    Transistor("MN1", "cp", "cn", "VSS", "VSS", "n"),
+    Transistor("MP1", "cp", "cn", "VDD", "VDD", "p"),
+    # master: data gate (on while CLK is low) and feedback gate (on while CLK is high)
+    Transistor("MN2", "m1", "cn", "D", "VSS", "n"),
+    Transistor("MP2", "m1", "cp", "D", "VDD", "p"),
+    Transistor("MN3", "m1", "cp", "mf", "VSS", "nF"),
+    Transistor("MP3", "m1", "cn", "mf", "VDD", "pF"),
+    # master forward NAND2: m2 = !(m1 & RESET_B)
+    Transistor("MN4", "m2", "m1", "n0", "VSS", "nA"),
+    Transistor("MN5", "n0", "RESET_B", "VSS", "VSS", "nA"),
+    Transistor("MP4", "m2", "m1", "VDD", "VDD", "p"),
+    Transistor("MP5", "m2", "RESET_B", "VDD", "VDD", "p"),
+    # master feedback inverter
+    Transistor("MN6", "mf", "m2", "VSS", "VSS", "nF"),
+    Transistor("MP6", "mf", "m2", "VDD", "VDD", "pF"),
+    # slave: data gate (on while CLK is high) and feedback gate (on while CLK is low)
+    Transistor("MN7", "s1", "cp", "m2", "VSS", "n"),
+    Transistor("MP7", "s1", "cn", "m2", "VDD", "p"),
+    Transistor("MN8", "s1", "cn", "sf", "VSS", "nF"),
+    Transistor("MP8", "s1", "cp", "sf", "VDD", "pF"),
+    # slave forward inverter
+    Transistor("MN9", "s2", "s1", "VSS", "VSS", "n"),
+    Transistor("MP9", "s2", "s1", "VDD", "VDD", "p"),
+    # slave feedback NAND2: sf = !(s2 & RESET_B)
+    Transistor("MN10", "sf", "s2", "n1", "VSS", "nFA"),
+    Transistor("MN11", "n1", "RESET_B", "VSS", "VSS", "nFA"),
+    Transistor("MP10", "sf", "s2", "VDD", "VDD", "pF"),
+    Transistor("MP11", "sf", "RESET_B", "VDD", "VDD", "pF"),
+    # output inverters
+    Transistor("MN12", "Q", "s1", "VSS", "VSS", "n"),
+    Transistor("MP12", "Q", "s1", "VDD", "VDD", "p"),
+    Transistor("MN13", "Q_N", "s2", "VSS", "VSS", "n"),
+    Transistor("MP13", "Q_N", "s2", "VDD", "VDD", "p"),
+)
 NETLISTS["inv_4"] = NETLISTS["inv_1"]
 
 

@@ -10,10 +10,17 @@ MAX_FINGER = {"n": 0.96, "p": 1.24}
 MIN_WIDTH = 0.15  # um, smallest width of the lv models
 BUFFER_RATIO = 2  # buf_2's output stage over its input stage, which is the template inverter
 
+# Width of the flip-flop's feedback devices (the master's feedback inverter, the slave's
+# feedback NAND2 and both feedback transmission gates), by kind. benches/dfrbp_hold.py holds the
+# schematic at ss_0p45V_m40C with narrower feedback, and it keeps its state down to the models'
+# least width, so the drawn width is the least whose diffusion holds a contact in the row. The
+# NMOS least is wider because its contacts stop short of the channel pins.
+FEEDBACK_WIDTH = {"n": 0.325, "p": 0.30}
+
 
 # Cells whose sizing uses each stack factor
 STACKS = {
-    "kn2": ("nand2_1", "aoi21_1", "oai21_1"),
+    "kn2": ("nand2_1", "aoi21_1", "oai21_1", "dfrbp_1"),
     "kp2": ("nor2_1", "aoi21_1", "oai21_1"),
 }
 
@@ -23,7 +30,22 @@ STACKED = {
     "nor2_1": ("p",),
     "aoi21_1": ("nA", "p"),
     "oai21_1": ("nA", "pA"),
+    "dfrbp_1": ("nA", "nFA"),
 }
+
+# Cells whose 2-stacks are those of another cell, and take its stack factor and stack length:
+# the flip-flop's two NAND2 gates are sized as wolt_nand2_1.
+BORROWED = {"dfrbp_1": "nand2_1"}
+
+
+def source(cell: str) -> str:
+    """The cell whose stack factors and stack lengths a cell takes."""
+    return BORROWED.get(cell, cell)
+
+
+def stack_names(cell: str) -> list[str]:
+    """The stack factors ('kn2', 'kp2') that size a cell."""
+    return [name for name in ("kn2", "kp2") if cell in STACKS[name]]
 
 
 @dataclass(frozen=True)
@@ -46,15 +68,17 @@ def device(kind: str, width_um: float, length_um: float = kit.L_GATE) -> Width:
 
 
 def widths(cell: str, template: Template, s: float | None = None, kn2: float | None = None,
-           kp2: float | None = None, wn: float | None = None) -> dict[str, Width]:
+           kp2: float | None = None, wn: float | None = None, wf: float | None = None) -> dict[str, Width]:
     """Device widths of a cell by role; the keyword values override the template's (for the sweep)."""
     s = template.s if s is None else s
     wn = template.wn_um if wn is None else wn
     wp = s * wn
-    if kn2 is None and cell in STACKS["kn2"]:
-        kn2 = factor(template, "kn2", cell)
-    if kp2 is None and cell in STACKS["kp2"]:
-        kp2 = factor(template, "kp2", cell)
+    names = stack_names(cell)
+    if kn2 is None and "kn2" in names:
+        kn2 = factor(template, "kn2", source(cell))
+    if kp2 is None and "kp2" in names:
+        kp2 = factor(template, "kp2", source(cell))
+    wfn, wfp = (FEEDBACK_WIDTH["n"], FEEDBACK_WIDTH["p"]) if wf is None else (wf, wf)
     rules = {
         "inv_1": lambda: {"n": wn, "p": wp},
         "inv_4": lambda: {"n": 4 * wn, "p": 4 * wp},
@@ -65,10 +89,13 @@ def widths(cell: str, template: Template, s: float | None = None, kn2: float | N
         "buf_2": lambda: {"n1": wn, "p1": wp, "n2": BUFFER_RATIO * wn, "p2": BUFFER_RATIO * wp},
         "tiehi": lambda: {"n": wn, "p": wp},
         "tielo": lambda: {"n": wn, "p": wp},
+        # n, p: the template inverter (clock, forward, output inverters and data transmission gates);
+        # nA: the master's forward NAND2 stack; nF, pF: feedback devices; nFA: the slave's feedback NAND2 stack
+        "dfrbp_1": lambda: {"n": wn, "p": wp, "nA": kn2 * wn, "nF": wfn, "pF": wfp, "nFA": kn2 * wfn},
     }
     if cell not in rules:
         raise KeyError(f"no sizing rule for {cell}")
     stacked = STACKED.get(cell, ())
-    return {role: device(role[0], value, length(template, role[0], cell, role in stacked))
+    return {role: device(role[0], value, length(template, role[0], source(cell), role in stacked))
             for role, value in rules[cell]().items()}
 

@@ -5,7 +5,7 @@ from ..library import CELLS, PREFIX
 from ..template import Template, check_length, factor, length, load
 from . import columns, row
 from .columns import SHARED, Contacts, Placement
-from .row import RowError, layer, rule
+from .row import RowError, area, layer, rule
 
 NAME = "WOLT"
 RAILS = {"n": "VSS", "p": "VDD"}
@@ -43,24 +43,69 @@ class Crowded(RowError):
 
 
 class Drawing:
-    """Metal1 and gate pads of one cell, kept per net so that a wire too close to another net is refused."""
+    """Metal1, Metal2 and gate poly of one cell, kept per net so that a wire too close to another net is refused."""
 
     def __init__(self, layout: db.Layout, cell: db.Cell, placement: Placement):
         self.layout, self.cell, self.placement = layout, cell, placement
         self.metal: dict[str, db.Region] = {}
+        self.metal2: dict[str, db.Region] = {}
         self.poly: dict[str, db.Region] = {}
+        self.vias: list[db.Box] = []
         self.labels: dict[str, tuple[int, int]] = {}
         for net, shape in placement.poly_nets():
             self.poly.setdefault(net, db.Region()).insert(shape)
 
     def _clear(self, table: dict[str, db.Region], net: str, box: db.Box, space: int) -> bool:
+        return self._near(table, net, box, space) is None
+
+    def _near(self, table: dict[str, db.Region], net: str, box: db.Box, space: int) -> str | None:
         grown = db.Region(box).sized(space - 1)
-        return all((grown & region).is_empty() for other, region in table.items() if other != net)
+        return next((other for other, region in table.items() if other != net and not (grown & region).is_empty()),
+                    None)
 
     def wire(self, net: str, box: db.Box) -> None:
-        if not self._clear(self.metal, net, box, rule("M1.b")):
-            raise Crowded(f"Metal1 of {net} at {box} comes too close to another net")
+        other = self._near(self.metal, net, box, rule("M1.b"))
+        if other is not None:
+            raise Crowded(f"Metal1 of {net} at {box} comes too close to {other}")
         self.metal.setdefault(net, db.Region()).insert(box)
+
+    def wire2(self, net: str, box: db.Box) -> None:
+        if min(box.width(), box.height()) < rule("Mn.a"):
+            raise RowError(f"Metal2 of {net} at {box} is narrower than Mn.a")
+        other = self._near(self.metal2, net, box, rule("Mn.b"))
+        if other is not None:
+            raise Crowded(f"Metal2 of {net} at {box} comes too close to {other}")
+        self.metal2.setdefault(net, db.Region()).insert(box)
+
+    def poly_wire(self, net: str, box: db.Box) -> None:
+        """Gate poly of net outside the gate columns, such as a run beyond the diffusions."""
+        other = self._near(self.poly, net, box, rule("Gat.b"))
+        if other is not None:
+            raise Crowded(f"poly of {net} at {box} comes too close to {other}")
+        self.cell.shapes(layer(self.layout, "GatPoly")).insert(box)
+        self.poly.setdefault(net, db.Region()).insert(box)
+
+    def poly_contact(self, net: str, x: int, y: int) -> db.Box:
+        """A poly pad with a contact centred at x, y; returns the contact."""
+        half, reach = rule("Cnt.a") // 2, rule("Cnt.a") // 2 + rule("Cnt.d")
+        self.poly_wire(net, db.Box(x - reach, y - reach, x + reach, y + reach))
+        contact = db.Box(x - half, y - half, x + half, y + half)
+        self.cell.shapes(layer(self.layout, "Cont")).insert(contact)
+        return contact
+
+    def via(self, net: str, x: int, y: int, vertical: bool = True) -> db.Box:
+        """A Via1 at x, y with its Metal1 and a Metal2 landing whose endcaps run along a vertical
+        or horizontal wire; returns the Metal1, endcaps across the other way."""
+        half = rule("V1.a") // 2
+        side, cap = rule("Mn.c"), rule("V1.c1")
+        across, along = (side, cap) if vertical else (cap, side)
+        across = max(across, (rule("Mn.a") - rule("V1.a") + 1) // 2)
+        self.wire2(net, db.Box(x - half - across, y - half - along, x + half + across, y + half + along))
+        metal = db.Box(x - half - rule("V1.c1"), y - half - rule("V1.c"),
+                       x + half + rule("V1.c1"), y + half + rule("V1.c"))
+        self.wire(net, metal)
+        self.vias.append(db.Box(x - half, y - half, x + half, y + half))
+        return metal
 
     def columns(self, net: str) -> list[tuple[str, Contacts]]:
         return [(kind, contacts) for kind, diffusion in self.placement.rows.items()
@@ -128,7 +173,7 @@ class Drawing:
         self.cell.shapes(layer(self.layout, "Cont")).insert(contact)
         self.poly.setdefault(net, db.Region()).insert(poly)
         self.wire(net, metal)
-        if shape != "landing":
+        if shape not in ("landing", "across"):
             self.labels[net] = (x, row.plan().channel)
         return metal
 
@@ -139,6 +184,13 @@ class Drawing:
             self.cell.shapes(metal).insert(region)
             if net in ports:
                 self.cell.shapes(layer(self.layout, "Metal1.pin")).insert(region)
+        for net, region in self.metal2.items():
+            region.merge()
+            if any(polygon.area() < area("Mn.d") for polygon in region.each()):
+                raise RowError(f"Metal2 of {net} is under the least area Mn.d")
+            self.cell.shapes(layer(self.layout, "Metal2")).insert(region)
+        for box in self.vias:
+            self.cell.shapes(layer(self.layout, "Via1")).insert(box)
         for net in ports:
             if net not in self.labels:
                 raise RowError(f"port {net} has no pin")
@@ -180,7 +232,7 @@ def _sizes(short: str, template: Template) -> dict[str, sizing.Width]:
     for role in size:
         kind, in_stack = role[0], role in stacked
         name = f"l{kind}2_um" if in_stack else f"l{kind}_um"
-        check_length(name, length(template, kind, short, in_stack), PREFIX + short)
+        check_length(name, length(template, kind, sizing.source(short), in_stack), PREFIX + short)
     return size
 
 
@@ -362,8 +414,243 @@ def tielo(layout: db.Layout, cell: db.Cell, template: Template) -> None:
     _tie(layout, cell, placement, "L_LO", CELLS["tielo"].ports)
 
 
+# FLIP-FLOP
+# Gate poly runs beyond the diffusions in two bands: band A between the substrate tap and the
+# NMOS, band B between the PMOS and the well tap. Poly passes under the rail straps there, so the
+# clock phase cn, m1, RESET_B, s1 and s2 reach their gates without Metal1 crossings.
+def _band_a(widest: int) -> tuple[int, int, int]:
+    """Bottom and top of a poly run in band A, under NMOS no wider than widest nm, and the height of
+    a gate contact there."""
+    plan = row.plan()
+    low = plan.tap + rule("Gat.d")
+    if plan.n_high - widest - rule("Gat.c") - rule("Gat.b") < low + rule("Gat.a"):
+        raise RowError(f"an NMOS {widest / 1000:.3f} um wide leaves no room for poly under it in band A")
+    return low, low + rule("Gat.a"), plan.rail + rule("M1.b") + rule("Cnt.a") // 2
+
+
+def _band_b(widest: int) -> tuple[int, int, int]:
+    """The same for band B, above PMOS no wider than widest nm."""
+    plan = row.plan()
+    low = plan.p_low + widest + rule("Gat.c") + rule("Gat.b")
+    top = plan.height - plan.rail - rule("M1.b") - rule("Cnt.a") // 2
+    reach = rule("Cnt.a") // 2 + rule("Cnt.d")
+    if max(low + rule("Gat.a"), top + reach) > plan.height - plan.tap - rule("Gat.d"):
+        raise RowError(f"a PMOS {widest / 1000:.3f} um wide leaves no room for poly over it in band B")
+    return low, low + rule("Gat.a"), top
+
+
+def _pad_metal(contact: db.Box, kind: str) -> tuple[db.Box, int]:
+    """Metal1 over a cut column's gate contact, grown into the channel to the least area, and the
+    height of a Via1 on it."""
+    half = columns.pad_metal()
+    tall = row.snap_up(-(-area("M1.d") // (2 * half)))
+    reach = rule("V1.a") // 2 + rule("V1.c")
+    if kind == "n":
+        box = db.Box(contact.center().x - half, contact.bottom, contact.center().x + half, contact.bottom + tall)
+        return box, box.top - reach
+    box = db.Box(contact.center().x - half, contact.top - tall, contact.center().x + half, contact.top)
+    return box, box.bottom + reach
+
+
+def dfrbp_1(layout: db.Layout, cell: db.Cell, template: Template) -> None:
+    sizes = {role: (row.nm(width.finger), columns._length(width))
+             for role, width in _sizes("dfrbp_1", template).items()}
+
+    def g(net, role):
+        return columns.Gate(net, *sizes[role])
+
+    brk = columns.Break
+    n_gates = [g("CLK", "n"), g("cn", "n"), g("cn", "n"), g("cp", "nF"), g("m2", "nF"), g("m1", "nA"),
+               g("RESET_B", "nA"), g("cp", "n"), g("cn", "nF"), g("s2", "nFA"), g("RESET_B", "nFA"), g("s1", "n"),
+               g("s1", "n"), g("s2", "n")]
+    p_gates = [g("CLK", "p"), g("cn", "p"), g("cp", "p"), g("cn", "pF"), g("m2", "pF"), g("m1", "p"),
+               g("RESET_B", "p"), g("cn", "p"), g("cp", "pF"), g("s2", "pF"), g("RESET_B", "pF"), g("s1", "p"),
+               g("s1", "p"), g("s2", "p")]
+    n_terms = ["cn", "VSS", brk("cp", "D"), "m1", "mf", brk("VSS", "m2"), SHARED, brk("VSS", "m2"), "s1", "sf",
+               SHARED, "VSS", brk("s2", "Q"), "VSS", "Q_N"]
+    p_terms = ["cn", "VDD", brk("cp", "D"), "m1", "mf", brk("VDD", "m2"), "VDD", "m2", "s1", "sf", "VDD",
+               brk("sf", "VDD"), brk("s2", "Q"), "VDD", "Q_N"]
+    # the transmission gates' halves on cn reach band A or B, those on cp have pads for Metal2
+    pads = {2: {"n": None, "p": "right"}, 3: {"n": "right", "p": "left"}, 7: {"n": "right", "p": "left"},
+            8: {"n": None, "p": "right"}}
+
+    def placer(sites: int, offset: int | None) -> Placement:
+        return columns.place(n_terms, n_gates, p_terms, p_gates, on_track=(("n", 14),), sites=sites,
+                             offset=offset, pads=pads)
+
+    def wiring(layout: db.Layout, cell: db.Cell, placement: Placement) -> None:
+        plan = row.plan()
+        drawing = _start(layout, cell, placement)
+        x_of = placement.gates
+        n_len = [gate.length if gate else 0 for gate in n_gates]
+        p_len = [gate.length if gate else 0 for gate in p_gates]
+        a_low, a_high, a_y = _band_a(max(gate.width for gate in n_gates if gate))
+        b_low, b_high, b_y = _band_b(max(gate.width for gate in p_gates if gate))
+        reach = rule("Cnt.a") // 2 + rule("Cnt.d")
+        half = rule("Cnt.a") // 2
+
+        def contact(kind, key):
+            return placement.contacts(kind, key)
+
+        def bottom_of(column):
+            return placement.rows["n"].extent(n_gates[column])[0] - rule("Gat.c")
+
+        def top_of(column):
+            return placement.rows["p"].extent(p_gates[column])[1] + rule("Gat.c")
+
+        def down(net, column):
+            drawing.poly_wire(net, db.Box(x_of[column], a_low, x_of[column] + n_len[column], bottom_of(column)))
+
+        def up(net, column):
+            drawing.poly_wire(net, db.Box(x_of[column], top_of(column), x_of[column] + p_len[column], b_high))
+
+        def join(net, n_key, p_key):
+            """Vertical Metal1 from an NMOS contact column to a PMOS one above it."""
+            low, high = contact("n", n_key), contact("p", p_key)
+            if abs(low.x - high.x) > half:
+                raise RowError(f"the {net} contacts at x = {low.x / 1000:.3f} and {high.x / 1000:.3f} are not in line")
+            drawing.wire(net, db.Box(min(low.x, high.x) - half, low.metal.bottom, max(low.x, high.x) + half,
+                                     high.metal.top))
+
+        def band_a_contact(net, x):
+            """Gate contact on a band A run at x, its Metal1 grown to the least area; returns the Metal1."""
+            drawing.poly_contact(net, x, a_y)
+            drawing.poly_wire(net, db.Box(x - reach, a_low, x + reach, a_y))
+            metal = db.Box(x - columns.pad_metal(), a_y - half, x + columns.pad_metal(),
+                           a_y - half + row.snap_up(-(-area("M1.d") // (2 * columns.pad_metal()))))
+            drawing.wire(net, metal)
+            return metal
+
+        def band_b_contact(net, x):
+            drawing.poly_contact(net, x, b_y)
+            drawing.poly_wire(net, db.Box(x - reach, b_low, x + reach, b_y + reach))
+            metal = db.Box(x - half - rule("M1.c1"), b_y - half, x + half + rule("M1.c1"), b_y + half)
+            drawing.wire(net, metal)
+            return metal
+
+        # supply-free verticals through the channel
+        for net, n_key, p_key in (("cp", (2, "left"), (2, "left")), ("m1", 3, 3), ("mf", 4, 4),
+                                  ("m2", (5, "right"), (5, "right")), ("m2", (7, "right"), 7), ("s1", 8, 8),
+                                  ("sf", 9, 9), ("s2", (12, "left"), (12, "left"))):
+            join(net, n_key, p_key)
+
+        # cn: band A under the NMOS, from inv1's drain to inv2's gate and the NMOS halves of T1 and T4
+        cn_metal = band_a_contact("cn", contact("n", 0).x)
+        drawing.wire("cn", db.Box(contact("n", 0).x - half, cn_metal.top - half, contact("n", 0).x + half,
+                                  contact("n", 0).metal.top))
+        drawing.poly_wire("cn", db.Box(contact("n", 0).x - reach, a_low, x_of[8] + n_len[8], a_high))
+        for column in (1, 2, 8):
+            down("cn", column)
+        # inv1's PMOS drain reaches inv2's gate through band B, which leaves the channel to the CLK pad
+        driver = contact("p", 0)
+        metal = band_b_contact("cn", driver.x)
+        drawing.wire("cn", db.Box(driver.x - half, driver.metal.bottom, driver.x + half, metal.top))
+        drawing.poly_wire("cn", db.Box(driver.x - reach, b_low, x_of[1] + p_len[1], b_high))
+        up("cn", 1)
+        # the PMOS halves of T2 and T3 come down in Metal2 from their pads
+        for column in (3, 7):
+            half_gate = placement.cuts[column]["p"]
+            metal, via_y = _pad_metal(half_gate.contact, "p")
+            drawing.wire("cn", metal)
+            x = half_gate.contact.center().x
+            drawing.via("cn", x, via_y)
+            # the Via1 sits at the top of the contact's Metal1, so its Metal2 keeps off the VSS rail
+            band = band_a_contact("cn", x)
+            low_via = band.top - rule("V1.c") - rule("V1.a") // 2
+            drawing.via("cn", x, low_via)
+            drawing.wire2("cn", db.Box(x - rule("Mn.a") // 2, low_via, x + rule("Mn.a") // 2, via_y))
+
+        # cp: one Metal2 run over the PMOS, fed at inv2's drain and taken down to the pads
+        rb_via_y = (b_y - half - rule("M1.b")) // row.nm(kit.TRACK_Y) * row.nm(kit.TRACK_Y)
+        cp_y = row.snap_down(rb_via_y - rule("V1.a") // 2 - rule("V1.c1") - rule("Mn.b") - rule("Mn.a") // 2)
+        driver = contact("p", (2, "left"))
+        drawing.via("cp", driver.x, cp_y)
+        drawing.wire("cp", db.Box(driver.x - half, driver.metal.bottom, driver.x + half, cp_y))
+        right = driver.x
+        for column, kind in ((2, "p"), (3, "n"), (7, "n"), (8, "p")):
+            half_gate = placement.cuts[column][kind]
+            metal, via_y = _pad_metal(half_gate.contact, kind)
+            drawing.wire("cp", metal)
+            x = half_gate.contact.center().x
+            drawing.via("cp", x, via_y)
+            drawing.wire2("cp", db.Box(x - rule("Mn.a") // 2, via_y, x + rule("Mn.a") // 2, cp_y + rule("Mn.a") // 2))
+            right = max(right, x)
+        drawing.wire2("cp", db.Box(driver.x - rule("Mn.a") // 2, cp_y - rule("Mn.a") // 2,
+                                   right + rule("Mn.a") // 2, cp_y + rule("Mn.a") // 2))
+
+        # m1: band B from the TG pair's PMOS contact to the NAND2's gate
+        m1 = contact("p", 3)
+        metal = band_b_contact("m1", m1.x)
+        drawing.wire("m1", db.Box(m1.x - half, m1.metal.top - half, m1.x + half, metal.top))
+        drawing.poly_wire("m1", db.Box(m1.x - reach, b_low, x_of[5] + p_len[5], b_high))
+        up("m1", 5)
+
+        # m2: channel run from the feedback inverter's gate to T3
+        landing = drawing.pad("m2", [4], x_of[4] + n_len[4] + rule("Gat.b") // 2 + reach - half, shape="across")
+        drawing.wire("m2", db.Box(landing.left, landing.bottom, contact("p", 7).x + half, landing.top))
+
+        # sf: channel run from the PMOS drain beyond RESET_B back to the TG
+        sf = contact("p", (11, "left"))
+        drawing.wire("sf", db.Box(contact("p", 9).x - half, plan.channel - rule("M1.a") // 2, sf.x + half,
+                                  plan.channel + rule("M1.a") // 2))
+        drawing.wire("sf", db.Box(sf.x - half, plan.channel - rule("M1.a") // 2, sf.x + half, sf.metal.top))
+
+        # RESET_B: band B over the slave from one NAND2 to the other. Its pin takes the first track
+        # with room, above the cp run, which keeps clear of a Via1 there.
+        across, along = row.via_room()
+        via_y = rb_via_y
+        fits = [x for x in range(TRACK, placement.width, TRACK)
+                if x_of[6] + p_len[6] + reach + rule("Gat.b") <= x <= x_of[10] - reach - rule("Gat.b")
+                and drawing._clear(drawing.metal, "RESET_B", db.Box(x - across, via_y - along, x + across, b_y + half),
+                                   rule("M1.b"))]
+        if not fits:
+            raise Crowded("no track for the RESET_B pin over the slave")
+        rb_x = fits[0]
+        drawing.poly_wire("RESET_B", db.Box(x_of[6], b_low, x_of[10] + p_len[10], b_high))
+        up("RESET_B", 6)
+        up("RESET_B", 10)
+        pin = band_b_contact("RESET_B", rb_x)
+        drawing.wire("RESET_B", db.Box(rb_x - across, via_y - along, rb_x + across, pin.top))
+        drawing.labels["RESET_B"] = (rb_x, via_y)
+
+        # s1: Metal2 under the channel from the slave's TGs to the inverter's pad, band B to the Q inverter
+        s1 = contact("n", 8)
+        s1_y = s1.metal.bottom + rule("V1.a") // 2 + rule("V1.c")
+        drawing.via("s1", s1.x, s1_y, vertical=False)
+        pad_x = contact("p", (11, "left")).x + half + rule("M1.b") + columns.pad_metal()
+        pad_x = max(pad_x, x_of[10] + n_len[10] + rule("Gat.b") + reach)
+        drawing.pad("s1", [11], pad_x, shape="across")
+        metal = db.Box(pad_x - columns.pad_metal(), plan.pin_low, pad_x + columns.pad_metal(),
+                       plan.pin_low + row.snap_up(-(-area("M1.d") // (2 * columns.pad_metal()))))
+        drawing.wire("s1", metal)
+        via_y = metal.bottom + rule("V1.a") // 2 + rule("V1.c")
+        drawing.via("s1", pad_x, via_y)
+        width = rule("Mn.a") // 2
+        drawing.wire2("s1", db.Box(s1.x, s1_y - width, pad_x + width, s1_y + width))
+        drawing.wire2("s1", db.Box(pad_x - width, s1_y - width, pad_x + width, via_y))
+        drawing.poly_wire("s1", db.Box(x_of[11], b_low, x_of[12] + p_len[12], b_high))
+        up("s1", 11)
+        up("s1", 12)
+
+        # s2: band A from the slave inverter's drain to the NAND2 and the Q_N inverter
+        s2 = contact("n", (12, "left"))
+        band_a_contact("s2", s2.x)
+        drawing.wire("s2", db.Box(s2.x - half, a_y, s2.x + half, s2.metal.top))
+        drawing.poly_wire("s2", db.Box(x_of[9], a_low, x_of[13] + n_len[13], a_high))
+        down("s2", 9)
+        down("s2", 13)
+
+        # pins
+        drawing.pad("CLK", [0])
+        for net, key in (("D", (2, "right")), ("Q", (12, "right")), ("Q_N", 14)):
+            drawing.trunk(net, round(contact("n", key).x / TRACK) * TRACK)
+        drawing.finish(_signals(CELLS["dfrbp_1"].ports))
+
+    _grown(layout, cell, placer, wiring)
+
+
 RECIPES = {"inv_1": inv_1, "nand2_1": nand2_1, "nor2_1": nor2_1, "aoi21_1": aoi21_1, "buf_2": buf_2,
-           "tiehi": tiehi, "tielo": tielo}
+           "tiehi": tiehi, "tielo": tielo, "dfrbp_1": dfrbp_1}
 
 
 # PCELLS
@@ -378,16 +665,17 @@ class CellDeclaration(db.PCellDeclarationHelper):
         super().__init__()
         self.short = short
         defaults = load()
-        self.stacks = [name for name in ("kn2", "kp2") if short in sizing.STACKS[name]]
+        self.stacks = sizing.stack_names(short)
         self.lengths = stack_lengths(short)
         self.param("s", self.TypeDouble, "PMOS/NMOS ratio", default=defaults.s)
         for name in self.stacks:
-            self.param(name, self.TypeDouble, f"{name} stack factor", default=factor(defaults, name, short))
+            self.param(name, self.TypeDouble, f"{name} stack factor",
+                       default=factor(defaults, name, sizing.source(short)))
         self.param("wn_um", self.TypeDouble, "unit NMOS width (um)", default=defaults.wn_um)
         self.param("ln_um", self.TypeDouble, "NMOS length outside a stack (um)", default=defaults.ln_um)
         for name, kind in self.lengths.items():
             self.param(name, self.TypeDouble, f"{kind.upper()}MOS 2-stack length (um)",
-                       default=length(defaults, kind, short, True))
+                       default=length(defaults, kind, sizing.source(short), True))
 
     def display_text_impl(self):
         return f"{PREFIX}{self.short}(s={self.s:g}, wn={self.wn_um:g}, ln={self.ln_um:g})"

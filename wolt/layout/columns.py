@@ -117,8 +117,9 @@ class Cut:
 
     net: str
     poly: db.Polygon
-    contact: db.Box
-    landing: db.Box  # Metal1 over the contact, with endcaps left and right
+    contact: db.Box | None  # None for a half whose gate is reached outside the channel
+    landing: db.Box | None  # Metal1 over the contact, with endcaps left and right
+    side: str | None = None  # of the pad
 
 
 def _check(diffusion: Diffusion) -> None:
@@ -193,29 +194,60 @@ def _cut_levels() -> tuple[int, int, int, int]:
     return n_top, p_bottom, n_y, p_y
 
 
-def _cut_reach(p_length: int) -> tuple[int, int]:
-    """Poly of a cut column left and right of its left edge: the PMOS pad and the NMOS pad."""
+PAD_SIDES = {"n": "right", "p": "left"}  # where a cut column's gate pads sit unless told otherwise
+
+
+def _cut_sides(sides: dict | None) -> dict[str, str | None]:
+    """Side of each half's pad ('left', 'right' or None for a half with no pad in the channel)."""
+    sides = dict(PAD_SIDES, **(sides or {}))
+    for kind, side in sides.items():
+        if kind not in PAD_SIDES or side not in ("left", "right", None):
+            raise RowError(f"a cut column's {kind} pad goes left, right or nowhere, not {side!r}")
+    if sides["n"] is not None and sides["n"] == sides["p"]:
+        raise RowError("the two halves of a cut column cannot both have their pads on the " + sides["n"])
+    return sides
+
+
+def _cut_reach(n_length: int, p_length: int, sides: dict | None = None) -> tuple[int, int]:
+    """Poly of a cut column left and right of its left edge, pads included."""
+    sides = _cut_sides(sides)
     pad = rule("Cnt.a") + 2 * rule("Cnt.d")
-    return -(rule("Gat.b") + pad), p_length + rule("Gat.b") + pad
+    left = -(rule("Gat.b") + pad) if "left" in sides.values() else 0
+    right = max(n_length, p_length)
+    for kind, side in sides.items():
+        if side == "right":
+            right = max(right, (p_length if kind == "n" else n_length) + rule("Gat.b") + pad)
+    return left, right
 
 
-def _cut(left: int, n_gate: Gate, p_gate: Gate, bottom: int, top: int) -> dict[str, Cut]:
+def _cut(left: int, n_gate: Gate, p_gate: Gate, bottom: int, top: int, sides: dict | None = None) -> dict[str, Cut]:
+    sides = _cut_sides(sides)
+    row = plan()
     n_top, p_bottom, n_y, p_y = _cut_levels()
+    if sides["n"] is None:
+        n_top = row.n_high + rule("Gat.c")
+    if sides["p"] is None:
+        p_bottom = row.p_low - rule("Gat.c")
     half = rule("Cnt.a") // 2
     reach = half + rule("Cnt.d")
-    p_pad, n_pad = _cut_reach(p_gate.length)
-    n_x, p_x = left + n_pad - reach, left + p_pad + reach
-    n_poly = [db.Box(left, bottom, left + n_gate.length, n_top), db.Box(left, n_y - reach, n_x, n_top),
-              db.Box(n_x - reach, n_y - reach, n_x + reach, n_y + reach)]
-    p_poly = [db.Box(left, p_bottom, left + p_gate.length, top),
-              db.Box(p_x, p_bottom, left + p_gate.length, p_y + reach),
-              db.Box(p_x - reach, p_y - reach, p_x + reach, p_y + reach)]
-    cap = rule("M1.c1")
     halves = {}
-    for kind, gate, boxes, x, y in (("n", n_gate, n_poly, n_x, n_y), ("p", p_gate, p_poly, p_x, p_y)):
+    for kind, gate, y in (("n", n_gate, n_y), ("p", p_gate, p_y)):
+        right = left + gate.length
+        boxes = [db.Box(left, bottom, right, n_top) if kind == "n" else db.Box(left, p_bottom, right, top)]
+        contact = landing = None
+        side = sides[kind]
+        if side is not None:
+            # a pad on the right keeps Gat.b from the other half, which shares only the left edge
+            other = p_gate if kind == "n" else n_gate
+            x = left + other.length + rule("Gat.b") + reach if side == "right" else left - rule("Gat.b") - reach
+            # the NMOS arm runs below the PMOS half's end, the PMOS arm above the NMOS half's end
+            low, high = (y - reach, n_top) if kind == "n" else (p_bottom, y + reach)
+            boxes += [db.Box(min(x, left), low, max(x, right), high),
+                      db.Box(x - reach, y - reach, x + reach, y + reach)]
+            contact = db.Box(x - half, y - half, x + half, y + half)
+            landing = contact.enlarged(rule("M1.c1"), 0)
         (polygon,) = db.Region(boxes).merged().each()
-        contact = db.Box(x - half, y - half, x + half, y + half)
-        halves[kind] = Cut(gate.net, polygon, contact, contact.enlarged(cap, 0))
+        halves[kind] = Cut(gate.net, polygon, contact, landing, side)
     return halves
 
 
@@ -260,13 +292,15 @@ class Placement:
             cell.shapes(layer(layout, "GatPoly")).insert(shape)
         for halves in self.cuts.values():
             for half in halves.values():
-                cell.shapes(layer(layout, "Cont")).insert(half.contact)
+                if half.contact is not None:
+                    cell.shapes(layer(layout, "Cont")).insert(half.contact)
 
     def pad(self, gates: list[int], x: int, shape: str = "pin") -> tuple[db.Box, db.Box, db.Box]:
         """Poly, contact and Metal1 of a gate contact on the channel track at x, joined to the gate columns.
 
         The Metal1 is a pin that holds a Via1 ("pin"), a pin as low as the Via1 and widened to the left
-        to the least Metal1 area ("low"), or only the landing over the contact ("landing").
+        to the least Metal1 area ("low"), or only the landing over the contact with its endcaps above
+        and below ("landing") or left and right ("across").
         """
         row = plan()
         half = rule("Cnt.a") // 2
@@ -282,6 +316,8 @@ class Placement:
         contact = db.Box(x - half, row.channel - half, x + half, row.channel + half)
         if shape == "landing":
             return poly, contact, contact.enlarged(0, rule("M1.c1"))
+        if shape == "across":
+            return poly, contact, contact.enlarged(rule("M1.c1"), 0)
         if shape == "low":
             across, along = via_room()
             width = max(2 * across, snap_up(-(-area("M1.d") // (2 * along))))
@@ -300,15 +336,55 @@ def _centres(low: int, high: int) -> list[int]:
     return [first + index * pitch for index in range(count)]
 
 
+def pad_metal() -> int:
+    """Half width of the Metal1 over a cut column's gate contact that also holds a Via1."""
+    return max(rule("Cnt.a") // 2 + rule("M1.c1"), rule("V1.a") // 2 + rule("V1.c1"))
+
+
+def _pad_room() -> int:
+    """From a cut column's edge to the far side of the Metal1 over its pad, plus the Metal1 space."""
+    return rule("Gat.b") + rule("Cnt.d") + rule("Cnt.a") // 2 + pad_metal() + rule("M1.b")
+
+
+def _leaning(term, left_pad: bool, right_pad: bool) -> int:
+    """Least gap between the gate columns of a contacted slot that a pad of either column reaches into."""
+    end = rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
+    if left_pad and right_pad:
+        if isinstance(term, Break):
+            raise RowError("a diffusion break between two gate pads has no room for its contacts")
+        return 2 * _pad_room() + rule("Cnt.a")
+    if isinstance(term, Break):
+        return end + rule("Act.b") + rule("Cnt.c") + rule("Cnt.a") + _pad_room()
+    return rule("Cnt.f") + rule("Cnt.a") + _pad_room()
+
+
+def _lean_x(term, side: str | None, left: int, right: int, left_pad: bool, right_pad: bool) -> int | None:
+    """Contact centre in a slot between gate edges left and right, away from the pads; None where no pad leans."""
+    if not (left_pad or right_pad):
+        return None
+    half = rule("Cnt.a") // 2
+    end = rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
+    if left_pad and right_pad:
+        return snap_down((left + right) // 2)
+    if isinstance(term, Break):
+        far = end + rule("Act.b") + rule("Cnt.c") + half
+        if right_pad:
+            return left + rule("Cnt.f") + half if side == "left" else left + far
+        return right - rule("Cnt.f") - half if side == "right" else right - far
+    return left + rule("Cnt.f") + half if right_pad else right - rule("Cnt.f") - half
+
+
 def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
           on_track: tuple[tuple[str, int], ...] = (), far: tuple[str, ...] = (), sites: int = 0,
-          offset: int | None = None) -> Placement:
+          offset: int | None = None, pads: dict[int, dict] | None = None) -> Placement:
     """Pack gate columns by the rules and centre them in the narrowest cell of whole sites, plus sites more.
 
     on_track names (row, slot) contact columns or ("gate", column) gate columns that should sit on a
     vertical routing track, and far names the rows whose narrower gates hang from the far edge of the
     widest one. An offset from Placement.offsets overrides that choice.
-    A column whose two gates are on different nets is cut between the rows.
+    A column whose two gates are on different nets is cut between the rows. pads gives, by column,
+    the side of each half's gate pad ({"n": "right", "p": "left"} unless given, None for no pad), and a
+    contact beside a pad moves away from it.
     """
     if len(n_gates) != len(p_gates):
         raise RowError(f"the n row has {len(n_gates)} gate columns and the p row {len(p_gates)}")
@@ -324,6 +400,13 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
     cut = {index for index, (n, p) in enumerate(zip(n_gates, p_gates)) if n and p and n.net != p.net}
     if cut:
         _cut_levels()
+    pads = pads or {}
+    stray = sorted(set(pads) - cut)
+    if stray:
+        raise RowError(f"gate columns {stray} are not cut, so they have no pads to place")
+    cut_sides = {index: _cut_sides(pads.get(index)) for index in cut}
+    pad_on = {(index, side): index in cut and side in cut_sides[index].values()
+              for index in range(count) for side in ("left", "right")}
 
     # gate columns from the left end of the diffusion
     end = rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
@@ -335,12 +418,18 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
                 raise RowError(f"the {diffusion.kind} row must end in a contacted net")
     # Each row sets its own pitch from its own gate lengths, and the channel, where the
     # column is as wide as its longer gate or a cut column has its pads, needs Gat.b as well.
-    reaches = [_cut_reach(p_gates[index].length) if index in cut
+    reaches = [_cut_reach(n_gates[index].length, p_gates[index].length, pads.get(index)) if index in cut
                else (0, max(_poly_width(rows, index, kind) for kind in rows)) for index in range(count)]
     gates = [end]
     for index in range(1, count):
         widths = {kind: _poly_width(rows, index - 1, kind) for kind in rows}
         pitch = max(widths[kind] + _gap(diffusion, index) for kind, diffusion in rows.items())
+        left_pad, right_pad = pad_on[(index - 1, "right")], pad_on[(index, "left")]
+        if left_pad or right_pad:
+            leaning = [widths[kind] + _leaning(diffusion.terminals[index], left_pad, right_pad)
+                       for kind, diffusion in rows.items() if diffusion.terminals[index] is not SHARED
+                       and diffusion.terminals[index] is not None]
+            pitch = max([pitch] + leaning)
         gates.append(gates[-1] + max(pitch, reaches[index - 1][1] + rule("Gat.b") - reaches[index][0]))
     span = gates[-1] + max(_poly_width(rows, count - 1, kind) for kind in rows) + end
 
@@ -371,6 +460,30 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
         raise RowError(f"offset {offset / 1000:.3f} um is outside the cell")
     gates = [offset + x for x in gates]
 
+    # contact centres that move away from a gate pad, with a row's plain contact in line with the
+    # other row's contact on the far side of a break
+    leans = {}
+    for index in range(1, count):
+        left_pad, right_pad = pad_on[(index - 1, "right")], pad_on[(index, "left")]
+        if not (left_pad or right_pad):
+            continue
+        left = gates[index - 1] + max(_poly_width(rows, index - 1, kind) for kind in rows)
+        far_side = "right" if right_pad and not left_pad else "left"
+        plain = []
+        for diffusion in rows.values():
+            term = diffusion.terminals[index]
+            if term is SHARED or term is None:
+                continue
+            for side in (("left", "right") if isinstance(term, Break) else (None,)):
+                leans[(diffusion.kind, index, side)] = _lean_x(term, side, left, gates[index], left_pad, right_pad)
+            if not isinstance(term, Break):
+                plain.append(diffusion.kind)
+        broken = [x for (kind, slot, side), x in leans.items() if slot == index and side == far_side]
+        if broken and not (left_pad and right_pad):
+            for kind in plain:
+                x = leans[(kind, index, None)]
+                leans[(kind, index, None)] = max([x] + broken) if far_side == "right" else min([x] + broken)
+
     # diffusion strips, which change width at a contact, and contacts
     row = plan()
     for diffusion in rows.values():
@@ -383,12 +496,19 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
                 runs[-1].append(index)
             else:
                 runs.append([index])
+        outer = rule("Cnt.a") // 2 + rule("Cnt.c")
         for run in runs:
             pieces = db.Region()
+            first, last = leans.get((diffusion.kind, run[0], "right"), leans.get((diffusion.kind, run[0], None))), \
+                leans.get((diffusion.kind, run[-1] + 1, "left"), leans.get((diffusion.kind, run[-1] + 1, None)))
             for index in run:
                 gate = diffusion.gates[index]
                 left = gates[index] - end if index == run[0] else _step(diffusion, gates, index)
                 right = gates[index] + gate.length + end if index == run[-1] else _step(diffusion, gates, index + 1)
+                if index == run[0] and first is not None:
+                    left = min(left, first - outer)
+                if index == run[-1] and last is not None:
+                    right = max(right, last + outer)
                 bottom, top = diffusion.extent(gate)
                 pieces.insert(db.Box(left, bottom, right, top))
             diffusion.strips += list(pieces.merged().each())
@@ -400,7 +520,7 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
             if isinstance(term, Break):
                 sides = [((index, "left"), term.left, "left"), ((index, "right"), term.right, "right")]
             for key, net, side in sides:
-                x = _slot_x(diffusion, gates, index, side)
+                x = leans.get((diffusion.kind, index, side), _slot_x(diffusion, gates, index, side))
                 beside = {"left": [index - 1], "right": [index], None: [index - 1, index]}[side]
                 extents = [diffusion.extent(diffusion.gates[column]) for column in beside
                            if 0 <= column < count and diffusion.gates[column] is not None]
@@ -424,7 +544,7 @@ def place(n_terms: list, n_gates: list, p_terms: list, p_gates: list,
         bottom = rows["n"].extent(n_gate)[0] - rule("Gat.c") if n_gate else row.channel - pad
         top = rows["p"].extent(p_gate)[1] + rule("Gat.c") if p_gate else row.channel + pad
         if index in cut:
-            cuts[index] = _cut(gates[index], n_gate, p_gate, bottom, top)
+            cuts[index] = _cut(gates[index], n_gate, p_gate, bottom, top, pads.get(index))
             poly.append(None)
             continue
         lower, upper = _poly_width(rows, index, "n"), _poly_width(rows, index, "p")

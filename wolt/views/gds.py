@@ -29,8 +29,9 @@ def write(short: str, template: Template, folder: Path) -> Path:
     layout = db.Layout()
     layout.dbu = library.layout().dbu
     parameters = {"s": template.s, "wn_um": template.wn_um, "ln_um": template.ln_um}
-    parameters.update({name: factor(template, name, short) for name in ("kn2", "kp2") if short in sizing.STACKS[name]})
-    parameters.update({name: length(template, kind, short, True) for name, kind in cells.stack_lengths(short).items()})
+    parameters.update({name: factor(template, name, sizing.source(short)) for name in sizing.stack_names(short)})
+    parameters.update({name: length(template, kind, sizing.source(short), True)
+                       for name, kind in cells.stack_lengths(short).items()})
     proxy = layout.create_cell(name, cells.NAME, parameters)
     static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
     layout.delete_cell(proxy.cell_index())

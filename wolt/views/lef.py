@@ -30,7 +30,7 @@ def _rects(region, dbu):
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if db.Polygon(box).area() != piece.area():
-                raise ViewError(f"Metal1 shape {polygon} is not rectilinear")
+                raise ViewError(f"metal shape {polygon} is not rectilinear")
             rows.append(box.to_dtype(dbu))
     return sorted(rows, key=lambda box: (box.bottom, box.left))
 
@@ -89,10 +89,15 @@ def abstract(gds: Path) -> str:
         lines += ["    END", f"  END {pin}"]
 
     rest = metal - covered
-    if not rest.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
-                  for box in _rects(rest, layout.dbu)]
+    upper = _region(cell, layout, "Metal2").merged()
+    if not rest.is_empty() or not upper.is_empty():
+        lines.append("  OBS")
+        for metal_name, region in (("Metal1", rest), ("Metal2", upper)):
+            if region.is_empty():
+                continue
+            lines.append(f"    LAYER {metal_name} ;")
+            lines += [f"      RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
+                      for box in _rects(region, layout.dbu)]
         lines.append("  END")
     lines += [f"END {name}", ""]
     return "\n".join(lines)

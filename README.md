@@ -28,7 +28,7 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 | `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
 | `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
 
-With no cell names, `wolt build` takes every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi and tielo. A cell that the library does not have is an error that names the valid ones, and nothing is written.
+With no cell names, `wolt build` takes every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi, tielo and the register dfrbp_1. `wolt char` with no names leaves the register out and says so, because its characterisation is not built yet. A cell that the library does not have is an error that names the valid ones, and nothing is written.
 
 ## Layout of the repository
 
@@ -41,6 +41,7 @@ With no cell names, `wolt build` takes every drawn cell: today inv_1, nand2_1, n
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/sizing.rst | how s, Ln, Wn and the stack factors were chosen, with the sweep's figures |
 | doc/characterisation.rst | how the Liberty is made, the balance summary, and the cells against the kit's |
+| doc/register.rst | the register wolt_dfrbp_1: circuit, sizing, layout and its function trials |
 | doc/design_review.rst | findings of the plan's design review and what covers each |
 | tests/ | pytest suite; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
 
