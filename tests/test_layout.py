@@ -617,3 +617,56 @@ def test_register_metal2_stays_inside_and_off_the_rails(built):
     assert not upper.is_empty()
     inside = db.Box(rule("Mn.b") // 2, plan.rail + rule("Mn.b"), 10**6, plan.height - plan.rail - rule("Mn.b"))
     assert (upper - db.Region(inside)).is_empty()
+
+
+def _escapes(pin, upper, width, height, x, y):
+    """Directions in which a Via1 at x, y on pin leads a vertical Metal2 wire out of the cell."""
+    across, along = row.via_room()
+    if not any((db.Region(box) - pin).is_empty() for box in (db.Box(x - across, y - along, x + across, y + along),
+                                                             db.Box(x - along, y - across, x + along, y + across))):
+        return set()
+    half = rule("Mn.a") // 2
+    found = set()
+    for direction, box in (("down", db.Box(x - half, -height, x + half, y + half)),
+                           ("up", db.Box(x - half, y - half, x + half, 2 * height))):
+        if (db.Region(box).sized(rule("Mn.b") - 1) & upper).is_empty():
+            found.add(direction)
+    return found
+
+
+@pytest.mark.parametrize("short", DRAWN)
+def test_every_pin_has_a_metal2_way_out(built, short):
+    layout = built[short]
+    top = layout.top_cell()
+    pins = _region(layout, top, "Metal1.pin")
+    upper = _region(layout, top, "Metal2")
+    texts = top.shapes(layout.layer(*kit.layer("Metal1.text")))
+    labels = {shape.text_string: shape.text for shape in texts.each()}
+    width = top.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
+    height = nm(kit.ROW_HEIGHT)
+    for port in (port for port in cells.CELLS[short].ports if port not in ("VDD", "VSS")):
+        text = labels[port]
+        pin = pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+        ways = set()
+        for x, y in _crossings(width, height):
+            ways |= _escapes(pin, upper, width, height, x, y)
+        assert ways, port
+
+
+def test_register_pins_leave_as_the_note_says(built):
+    layout = built["dfrbp_1"]
+    top = layout.top_cell()
+    pins = _region(layout, top, "Metal1.pin")
+    upper = _region(layout, top, "Metal2")
+    texts = top.shapes(layout.layer(*kit.layer("Metal1.text")))
+    labels = {shape.text_string: shape.text for shape in texts.each()}
+    width = top.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
+    height = nm(kit.ROW_HEIGHT)
+    expected = {"D": {"down"}, "CLK": {"down"}, "RESET_B": {"up"}, "Q": {"up", "down"}, "Q_N": {"up", "down"}}
+    for port, ways in expected.items():
+        text = labels[port]
+        pin = pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+        found = set()
+        for x, y in _crossings(width, height):
+            found |= _escapes(pin, upper, width, height, x, y)
+        assert ways <= found, port
