@@ -100,19 +100,25 @@ def _holds_via(pin, x, y):
     return False
 
 
-@pytest.mark.parametrize("short", DRAWN)
-def test_every_pin_holds_a_via_on_a_track_crossing(built, short):
-    layout = built[short]
+def _pins(layout):
+    """Width of the cell, its labels, and the Metal1 pin shape under each signal label."""
     top = layout.top_cell()
     pins = _region(layout, top, "Metal1.pin")
     texts = top.shapes(layout.layer(*kit.layer("Metal1.text")))
     labels = {shape.text_string: shape.text for shape in texts.each()}
-    ports = [port for port in cells.CELLS[short].ports if port not in ("VDD", "VSS")]
-    assert set(labels) == set(ports) | {"VDD", "VSS"}
     width = top.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
+    shapes = {port: pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+              for port, text in labels.items() if port not in ("VDD", "VSS")}
+    return width, set(labels), shapes
+
+
+@pytest.mark.parametrize("short", DRAWN)
+def test_every_pin_holds_a_via_on_a_track_crossing(built, short):
+    width, labels, shapes = _pins(built[short])
+    ports = [port for port in cells.CELLS[short].ports if port not in ("VDD", "VSS")]
+    assert labels == set(ports) | {"VDD", "VSS"}
     for port in ports:
-        text = labels[port]
-        pin = pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+        pin = shapes[port]
         assert not pin.is_empty(), port
         assert any(_holds_via(pin, x, y) for x, y in _crossings(width, nm(kit.ROW_HEIGHT))), port
 
@@ -634,39 +640,29 @@ def _escapes(pin, upper, width, height, x, y):
     return found
 
 
+def _ways_out(layout) -> dict[str, set]:
+    width, _, shapes = _pins(layout)
+    upper = _region(layout, layout.top_cell(), "Metal2")
+    height = nm(kit.ROW_HEIGHT)
+    return {port: set().union(*(_escapes(pin, upper, width, height, x, y) for x, y in _crossings(width, height)))
+            for port, pin in shapes.items()}
+
+
 @pytest.mark.parametrize("short", DRAWN)
 def test_every_pin_has_a_metal2_way_out(built, short):
-    layout = built[short]
-    top = layout.top_cell()
-    pins = _region(layout, top, "Metal1.pin")
-    upper = _region(layout, top, "Metal2")
-    texts = top.shapes(layout.layer(*kit.layer("Metal1.text")))
-    labels = {shape.text_string: shape.text for shape in texts.each()}
-    width = top.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
-    height = nm(kit.ROW_HEIGHT)
-    for port in (port for port in cells.CELLS[short].ports if port not in ("VDD", "VSS")):
-        text = labels[port]
-        pin = pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
-        ways = set()
-        for x, y in _crossings(width, height):
-            ways |= _escapes(pin, upper, width, height, x, y)
-        assert ways, port
+    ways = _ways_out(built[short])
+    assert set(ways) == set(cells.CELLS[short].ports) - {"VDD", "VSS"}
+    assert all(ways.values()), ways
 
 
 def test_register_pins_leave_as_the_note_says(built):
-    layout = built["dfrbp_1"]
-    top = layout.top_cell()
-    pins = _region(layout, top, "Metal1.pin")
-    upper = _region(layout, top, "Metal2")
-    texts = top.shapes(layout.layer(*kit.layer("Metal1.text")))
-    labels = {shape.text_string: shape.text for shape in texts.each()}
-    width = top.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
-    height = nm(kit.ROW_HEIGHT)
+    ways = _ways_out(built["dfrbp_1"])
     expected = {"D": {"down"}, "CLK": {"down"}, "RESET_B": {"up"}, "Q": {"up", "down"}, "Q_N": {"up", "down"}}
-    for port, ways in expected.items():
-        text = labels[port]
-        pin = pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
-        found = set()
-        for x, y in _crossings(width, height):
-            found |= _escapes(pin, upper, width, height, x, y)
-        assert ways <= found, port
+    assert all(expected[port] <= ways[port] for port in expected), ways
+
+
+def test_a_pin_boxed_in_by_metal2_has_no_way_out():
+    pin = db.Region(db.Box(1000, 1500, 1300, 1900))
+    upper = db.Region(db.Box(0, 1000, 3000, 1200)) + db.Region(db.Box(0, 2300, 3000, 2500))
+    assert _escapes(pin, upper, 3000, 3780, 1150, 1680) == set()
+    assert _escapes(pin, upper - db.Region(db.Box(0, 2300, 3000, 2500)), 3000, 3780, 1150, 1680) == {"up"}
