@@ -95,6 +95,17 @@ def table(widths, results) -> list[str]:
     return lines
 
 
+def least_width(widths, passed) -> float | None:
+    """The least candidate width whose trials passed; the drawn widths (None) are not candidates."""
+    passing = [width for width, ok in zip(widths, passed) if ok and width is not None]
+    return min(passing) if passing else None
+
+
+def sensitive(held: dict[str, bool]) -> bool:
+    """Whether the control kept its state with feedback and lost it without."""
+    return held["with feedback"] and not held["without feedback"]
+
+
 def control(template) -> list[tuple[str, flipflop.Outcome]]:
     """The drawn schematic and the one without feedback, each holding for CONTROL_HOLD at the hot corner."""
     corner = kit.corner(CONTROL_CORNER)
@@ -136,8 +147,7 @@ def main(argv=None) -> int:
     for width, (_, held) in zip(WIDTHS, results):
         print(f"{label(width)} held nodes: " + ", ".join(f"{name} {node} {value * 1e3:.1f} mV"
                                                          for name, (node, value, _) in held.items()))
-    passing = [width for width, (outcome, _) in zip(WIDTHS, results) if outcome.passed and width is not None]
-    least = min(passing) if passing else None
+    least = least_width(WIDTHS, [outcome.passed for outcome, _ in results])
     print(f"least feedback width with every expectation met: {f'{least:.2f} um' if least else 'none'}")
 
     print(f"control at {CONTROL_CORNER}, long holds of {flipflop.time_text(CONTROL_HOLD)} each:")
@@ -146,10 +156,9 @@ def main(argv=None) -> int:
         failed = [check for check in outcome.failed if check.startswith("long hold")]
         held[name] = not failed
         print(f"  {name}: " + ("every long hold met" if not failed else "failed " + ", ".join(failed)))
-    sensitive = held["with feedback"] and not held["without feedback"]
-    if not sensitive:
+    if not sensitive(held):
         print("the control does not tell the two apart, so the study cannot see a latch that loses its state")
-    return 0 if least and sensitive else 1
+    return 0 if least and sensitive(held) else 1
 
 
 if __name__ == "__main__":

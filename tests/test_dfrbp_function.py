@@ -212,3 +212,45 @@ def test_a_clock_edge_without_an_output_edge_raises(template):
     values[name] = flipflop.NO_EDGE
     with pytest.raises(spice.SpiceError, match="CLK to Q rise .* not a positive delay"):
         flipflop.outcome(trial, values)
+
+
+# SECOND SIMULATION
+# A deck written out in full, with its own sequence and measures, for the delays that the trials
+# report and signoff does not simulate. The two must agree closely enough to catch a swapped edge,
+# since Q rises about 15 % slower than it falls at tt_1p20V_25C.
+SECOND = """* wolt_dfrbp_1 delays, second simulation
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.include {netlist}
+vsupply vdd 0 1.2
+vd d 0 pwl(0 1.2 12n 1.2 {d1} 0 21n 0 {d2} 1.2)
+vclk clk 0 pwl(0 0 5n 0 {c1} 1.2 10n 1.2 {c2} 0 15n 0 {c3} 1.2 18n 1.2 {c4} 0 23n 0 {c5} 1.2 26n 1.2 {c6} 0)
+vreset reset_b 0 pwl(0 0 1n 0 {r1} 1.2 30n 1.2 {r2} 0)
+xdut q q_n clk d reset_b vdd 0 wolt_dfrbp_1
+cq q 0 2f
+cqn q_n 0 2f
+.control
+tran 1p 36n 0 1p
+meas tran rise trig v(clk) val=0.6 rise=1 targ v(q) val=0.6 rise=1
+meas tran fall trig v(clk) val=0.6 rise=2 targ v(q) val=0.6 fall=1
+meas tran clear trig v(reset_b) val=0.6 fall=1 targ v(q) val=0.6 fall=1 td=28n
+echo "@@ 0 rise=$&rise fall=$&fall clear=$&clear"
+.endc
+.end
+"""
+STARTS = {"d1": 12e-9, "d2": 21e-9, "c1": 5e-9, "c2": 10e-9, "c3": 15e-9, "c4": 18e-9, "c5": 23e-9, "c6": 26e-9,
+          "r1": 1e-9, "r2": 30e-9}  # s, start of each input ramp in SECOND
+
+
+@pytest.mark.ngspice
+def test_delays_agree_with_a_second_simulation(tt_chain, tmp_path):
+    assert EXTRACTED.is_file(), f"missing {EXTRACTED.relative_to(ROOT)}"
+    ramp = tt_chain.transition / benches.SWING
+    deck = SECOND.format(netlist=EXTRACTED, **{name: f"{start + ramp:.6g}" for name, start in STARTS.items()})
+    text = spice.run(deck, tmp_path / "second", "second")
+    second = spice.parse(text, 1, ("rise", "fall", "clear"))[0]
+
+    trials = flipflop.trials(flipflop.read(EXTRACTED), "tt_1p20V_25C", tmp_path / "trials", chain=tt_chain).delays
+    assert second["rise"] == pytest.approx(trials["CLK to Q rise"], rel=0.03)
+    assert second["fall"] == pytest.approx(trials["CLK to Q fall"], rel=0.03)
+    assert second["clear"] == pytest.approx(trials["RESET_B to Q fall, CLK low"], rel=0.03)
