@@ -199,6 +199,14 @@ and are not judged.
      - 5.29 ns
      - 191.5 ns
 
+The trials' delays were compared once with a second simulation: a deck written
+out in full in ``tests/test_dfrbp_function.py``, with its own input sequence
+and measures, on the same extracted netlist at tt_1p20V_25C. From a clean
+clone of commit cd0d015 it gave 205.2 ps for CLK to Q rise, 179.1 ps for CLK
+to Q fall and 208.2 ps for RESET_B to Q with CLK low, within 0.1 % of the
+trials. The test holds them within 3 %, which the 15 % between the two clock
+edges exceeds.
+
 Near threshold Q rises about 1.26 times slower than it falls. s1 falls only
 when cp turns on the NMOS of the slave's data gate, one inverter after cn
 turns on its PMOS, and the NMOS passes the low level. This is a first figure
