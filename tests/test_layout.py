@@ -666,3 +666,31 @@ def test_a_pin_boxed_in_by_metal2_has_no_way_out():
     upper = db.Region(db.Box(0, 1000, 3000, 1200)) + db.Region(db.Box(0, 2300, 3000, 2500))
     assert _escapes(pin, upper, 3000, 3780, 1150, 1680) == set()
     assert _escapes(pin, upper - db.Region(db.Box(0, 2300, 3000, 2500)), 3000, 3780, 1150, 1680) == {"up"}
+
+
+# DIFFUSION BREAKS
+def _broken(n_terms=("VSS", columns.Break("Y", "Z"), "VSS")):
+    n = [columns.Gate("A", 360, 145), columns.Gate("B", 360, 145)]
+    p = [columns.Gate("A", 560, 130), columns.Gate("B", 560, 130)]
+    return columns.place(list(n_terms), n, ["VDD", "Y", "VDD"], p)
+
+
+def test_a_diffusion_break_leaves_act_b_between_two_contacted_ends():
+    placement = _broken()
+    layout, top = _drawn(placement)
+    plan = row.plan()
+    activ = _region(layout, top, "Activ") & db.Region(db.Box(0, plan.n_low, placement.width, plan.n_high))
+    assert activ.count() == 2
+    left, right = sorted((polygon.bbox() for polygon in activ.each()), key=lambda box: box.left)
+    assert right.left - left.right == rule("Act.b")
+    near, far = placement.contacts("n", (1, "left")), placement.contacts("n", (1, "right"))
+    assert (near.net, far.net) == ("Y", "Z")
+    assert near.x - placement.gates[0] - 145 == rule("Cnt.f") + rule("Cnt.a") // 2
+    assert placement.gates[1] - far.x == rule("Cnt.f") + rule("Cnt.a") // 2
+
+
+@pytest.mark.parametrize("n_terms", [(columns.Break("VSS", "Y"), "Y", "VSS"), ("VSS", "Y", columns.Break("Y", "VSS"))],
+                         ids=["first", "last"])
+def test_a_break_at_either_end_of_a_row_is_refused(n_terms):
+    with pytest.raises(RowError, match="must end in a contacted net"):
+        _broken(n_terms)
