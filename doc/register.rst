@@ -228,8 +228,9 @@ MP5, fail the reset expectations as well.
 Sign-off
 --------
 
-drc, lvs (28 devices), pex (11.12 fF of wiring), lef, abutment, original and
-rebuilt pass for wolt_dfrbp_1. Its logic items pass at all four corners
+In the sign-off of ``.ci/run`` on a clean clone of commit 5769cee, drc, lvs (28
+devices), pex (11.09 fF of wiring), lef, abutment, original and rebuilt pass
+for wolt_dfrbp_1. Its logic items pass at all four corners
 against its Verilog model. signoff takes the step between input vectors from
 Liberty, and the register has none yet, so ``[[cell]]`` sets it to 2 us, which
 covers the slowest delay above. Both reset faults are caught: the RESET_B
