@@ -8,8 +8,9 @@ Latches; Master Slave Edge-triggered Register). Each latch is a pair of
 transmission gates that selects either its data input or its own feedback, so
 the feedback is switched off while the latch is written and no device has to
 overpower another. RESET_B clears it asynchronously. Its pins are those of the
-kit's sg13g2_dfrbp_1, and the kit's cell samples D through clocked gates
-instead, so the two netlists differ.
+kit's sg13g2_dfrbp_1. The kit's netlist passes D through a gate with RESET_B
+before its master and closes each latch with a clocked feedback gate rather
+than a second transmission gate, so the two netlists differ.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +48,8 @@ RESET_B acts through the master's forward NAND2 and the slave's feedback NAND2.
 With RESET_B low, m2 is forced high in either clock phase, so a release of
 reset never leaves the master holding a stale 1, and a rising edge under reset
 passes only that high level to s1. While CLK is low the slave's feedback NAND2
-drives s1 high. This departs from the plan's wording that the feedback
-inverters become 2-input gates in both latches: a clear through the master's
+drives s1 high. This departs from the wording that the feedback inverters
+become 2-input gates in both latches: a clear through the master's
 feedback gate would need RESET_B inverted, because that gate must drive m1 low,
 and it would act only while CLK is high.
 
