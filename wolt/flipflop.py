@@ -131,13 +131,14 @@ def fo4(corner, folder) -> benches.Chain:
 # NETLIST
 def ports(netlist: str) -> list[str]:
     """Ports of the flip-flop's subcircuit, in the netlist's order."""
-    for line in netlist.splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == NAME:
-            found = [name for name in fields[2:] if "=" not in name]
-            benches._check_ports(NAME, found, PORTS)
-            return found
-    raise SpiceError(f"the netlist has no .subckt {NAME}")
+    try:
+        name, found = benches.subckt_ports(netlist)
+    except SpiceError:
+        name = None
+    if name is None or name.lower() != NAME:
+        raise SpiceError(f"the netlist has no .subckt {NAME} as its first subcircuit")
+    benches._check_ports(NAME, found, PORTS)
+    return found
 
 
 def read(path) -> str:
