@@ -8,6 +8,8 @@ NAMES := $(addprefix wolt_,$(CELLS))
 # The register's characterisation is not built yet, so char leaves it out; signoff/pending lists it.
 CHARACTERISED := $(filter-out dfrbp_1,$(CELLS))
 TIMED := scripts/timed
+# Kit cells of the same functions, extracted for the energy test and benches/kit_compare.py
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_buf_2
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -41,7 +43,7 @@ cells: install
 	$(TIMED) build $(WOLT) build $(CELLS)
 
 extract: cells
-	$(TIMED) extract signoff extract signoff/wolt.toml $(NAMES)
+	$(TIMED) extract signoff extract signoff/wolt.toml $(NAMES) $(KIT_CELLS)
 
 # CHARACTERISATION
 # Liberty at every corner, and specify blocks in the Verilog models from the typical one.

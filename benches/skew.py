@@ -50,7 +50,7 @@ def main(argv) -> int:
         print(f"arc {arc.pin} side {arc.state or '-'}: tpLH {tplh * 1e12:.5g} ps, tpHL {tphl * 1e12:.5g} ps, "
               f"skew {skew:.4f}")
     print(f"in-context FO4 chain of wolt_inv_1: tpLH/tpHL {chain.ratio:.4f}, not judged")
-    print(f"ratio = {max(row[3] for row in rows):.4f}")
+    print(f"ratio = {balance.skew(values):.4f}")
     return 0
 
 

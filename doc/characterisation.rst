@@ -32,11 +32,16 @@ transition is a full swing. Inputs are straight ramps.
 Pin capacitance is the charge over both full edges divided by twice the swing,
 in every side state. Leakage is written for every input vector, as the power
 drawn from the supply and from the sources that hold the inputs high at the
-operating point, so that gate current counts as in the kit's Liberty. Internal
-energy per output edge is the supply's charge after the input edge times VDD,
-less the leakage of the state that follows over the same window, and less the
-load's C VDD^2 where the supply charges the load. Energies are written in pJ at
-a resolution of 1e-7 pJ.
+operating point, so that gate current counts as in the kit's Liberty.
+
+Internal energy per output edge is the mean of the charge drawn from VDD and
+the charge returned to VSS after the input edge, times VDD, less the leakage of
+the state that follows over the same window, and less half the load's C VDD^2.
+This is how the kit's Liberty splits the energy between the two edges. The
+input driver's charge couples through the gate into VDD on one edge and into
+VSS on the other, so a figure taken from VDD alone put it all on one edge and
+gave negative fall energies. The sum of the two edges is the same under both
+definitions. Energies are written in pJ at a resolution of 1e-7 pJ.
 
 All 49 points of one arc and side state run in one ngspice process, with
 ``destroy all`` after each point. The runs are deterministic, so a second run

@@ -38,26 +38,121 @@ def test_non_positive_scale_is_refused():
 
 
 # INTERNAL ENERGY
-def _results(charge_up, charge_down):
+def _results(charge_up, charge_down, ground_up=0.0, ground_down=0.0):
     return [{"up": 5e-11, "down": 6e-11, "slew_up": 3e-11, "slew_down": 4e-11, "charge_up": charge_up,
-             "charge_down": charge_down, "after_up": 0.0, "after_down": 1.2}] * (tables.SIZE ** 2)
+             "charge_down": charge_down, "ground_up": ground_up, "ground_down": ground_down, "after_up": 0.0,
+             "after_down": 1.2}] * (tables.SIZE ** 2)
 
 
 def test_energy_against_a_hand_calculation():
     arc = Arc("A", (), inverting=True)
     table = tables.ArcTable(arc, SCALE, "", (), tuple((i, j) for i in range(7) for j in range(7)))
     leakage = {"up": 50e-12, "down": 30e-12}
-    found = tables.measured(table, _results(-1e-15, -20e-15), leakage)
     load = SCALE.loads[2]
+    # Output falls on the rising input: VDD gives 1 fC of crowbar charge, VSS takes that and the
+    # load's C VDD. Output rises on the falling input: VDD charges the load and gives 3 fC more,
+    # VSS takes 2 fC. ngspice counts a source's current into its positive node, so VDD's is negative.
+    found = tables.measured(table, _results(-1e-15, -(load * 1.2 + 3e-15), 1e-15 + load * 1.2, 2e-15), leakage)
     stimulus = SCALE.stimulus(SCALE.slews[1], load)
-    # Output falls on the rising input: supply charge times VDD, less leakage over the window.
-    fall = 1e-15 * 1.2 - 50e-12 * (stimulus.fall_at - stimulus.rise_at)
-    # Output rises on the falling input: the load's C VDD^2 comes off too.
-    rise = 20e-15 * 1.2 - 30e-12 * (stimulus.stop - stimulus.fall_at) - load * 1.2 ** 2
+    half_load = load * 1.2 ** 2 / 2
+    fall = (1e-15 + 1e-15 + load * 1.2) / 2 * 1.2 - 50e-12 * (stimulus.fall_at - stimulus.rise_at) - half_load
+    rise = (load * 1.2 + 3e-15 + 2e-15) / 2 * 1.2 - 30e-12 * (stimulus.stop - stimulus.fall_at) - half_load
+    assert fall == pytest.approx(1.2e-15 - 50e-12 * (stimulus.fall_at - stimulus.rise_at))
     assert found.fall_energy[1][2] == pytest.approx(fall, rel=1e-9)
     assert found.rise_energy[1][2] == pytest.approx(rise, rel=1e-9)
     assert found.rise[1][2] == 6e-11 and found.fall[1][2] == 5e-11
     assert found.rise_transition[1][2] == pytest.approx(4e-11 / benches.SWING)
+
+
+@pytest.mark.parametrize("coupled", [0.2e-15, -0.2e-15])
+def test_input_coupling_splits_between_the_edges(coupled):
+    # Charge that the input driver pushes through the gate into VDD on one edge and into VSS on
+    # the other changes each edge by half of it and leaves their sum alone.
+    arc = Arc("A", (), inverting=True)
+    table = tables.ArcTable(arc, SCALE, "", (), ((3, 3),))
+    load = SCALE.loads[3]
+    plain = tables.measured(table, _results(-1e-15, -(load * 1.2 + 1e-15), 1e-15 + load * 1.2, 1e-15)[:1],
+                            {"up": 0.0, "down": 0.0})
+    kicked = tables.measured(table, _results(-1e-15 + coupled, -(load * 1.2 + 1e-15), 1e-15 + load * 1.2,
+                                             1e-15 - coupled)[:1], {"up": 0.0, "down": 0.0})
+    assert kicked.fall_energy[3][3] - plain.fall_energy[3][3] == pytest.approx(-coupled * 1.2 / 2, rel=1e-9)
+    assert kicked.rise_energy[3][3] - plain.rise_energy[3][3] == pytest.approx(-coupled * 1.2 / 2, rel=1e-9)
+    assert plain.fall_energy[3][3] == pytest.approx(1.2e-15) and plain.rise_energy[3][3] == pytest.approx(1.2e-15)
+
+
+# The kit's typical Liberty at its middle index point: 0.3294 ns (20 % to 80 %, derate 1) and
+# 0.0648 pF. The bench runs on the kit's cells as `signoff extract` writes them.
+KIT_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_SLEW, KIT_LOAD = 0.3294e-9, 0.0648e-12
+KIT_ENERGY_MARGIN = 0.20
+
+
+def _liberty_group(text: str, start: int) -> str:
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[start:index + 1]
+    raise liberty.LibertyError("unclosed group in the kit's Liberty")
+
+
+def kit_internal_power(text: str, cell: str, pin: str) -> dict[str, float]:
+    """rise_power and fall_power in pJ at the middle index point of a kit cell's pin."""
+    found = re.search(rf'\bcell\s*\(\s*"?{cell}"?\s*\)', text)
+    if not found:
+        raise liberty.LibertyError(f"no cell {cell} in the kit's Liberty")
+    body = _liberty_group(text, found.start())
+    for group in re.finditer(r"\binternal_power\s*\(", body):
+        inside = _liberty_group(body, group.start())
+        if not re.search(rf'related_pin\s*:\s*"{pin}"', inside):
+            continue
+        values = {}
+        for kind in ("rise_power", "fall_power"):
+            table = _liberty_group(inside, re.search(rf"\b{kind}\s*\(", inside).start())
+            rows = re.findall(r'"([^"]+)"', table.split("values", 1)[1])
+            values[kind] = float(rows[3].split(",")[3])
+        return values
+    raise liberty.LibertyError(f"{cell} has no internal_power of pin {pin}")
+
+
+def test_kit_internal_power_reader_refuses_what_it_cannot_read():
+    text = (kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBERTY).read_text()
+    assert kit_internal_power(text, "sg13g2_inv_1", "A") == {"rise_power": 0.00168889, "fall_power": 0.00172062}
+    with pytest.raises(liberty.LibertyError, match="no cell nokit_inv_1"):
+        kit_internal_power(text, "nokit_inv_1", "A")
+    with pytest.raises(liberty.LibertyError, match="no internal_power of pin C"):
+        kit_internal_power(text, "sg13g2_inv_1", "C")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("short, pin", [("inv_1", "A"), ("nand2_1", "A")])
+def test_internal_energy_against_the_kits_liberty(short, pin, tmp_path, capsys):
+    cell = CELLS[short]
+    path = ROOT / "build" / "extracted" / f"{cell.kit}.spice"
+    assert path.is_file(), f"missing {path}; run `signoff extract signoff/wolt.toml {cell.kit}`"
+    corner = kit.corner("tt_1p20V_25C")
+    expected = kit_internal_power((kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBERTY).read_text(),
+                                  cell.kit, pin)
+    text = path.read_text()
+    leak = benches.leakage(cell, spice.simulate([benches.leakage_bench(cell, text, corner.vdd)], corner.process,
+                                                corner.temp, tmp_path, "leakage")[0])
+    # a unit of 100 ps scales the bench's window only
+    scale = tables.Scale(corner.vdd, KIT_SLEW / benches.SWING, 100e-12, KIT_LOAD / 4)
+    middle = tables.SIZE // 2
+    assert scale.slews[middle] * benches.SWING == pytest.approx(KIT_SLEW)
+    assert scale.loads[middle] == pytest.approx(KIT_LOAD)
+    (arc,) = [arc for arc in benches.arcs(cell) if arc.pin == pin]
+    table = tables.arc_table(cell, text, arc, scale, str(path), only={(middle, middle)})
+    log = spice.run(table.deck(corner.process, corner.temp), tmp_path, "arc")
+    after = {"up": leak[run._state(cell, arc, 1)], "down": leak[run._state(cell, arc, 0)]}
+    found = tables.measured(table, spice.parse(log, 1, tables.NAMES), after)
+    measured = {"rise_power": found.rise_energy[middle][middle] / liberty.ENERGY,
+                "fall_power": found.fall_energy[middle][middle] / liberty.ENERGY}
+    with capsys.disabled():
+        print(f"\n{cell.kit} {pin}: " + ", ".join(f"{kind} {measured[kind]:.6f} pJ against the kit's "
+                                                  f"{expected[kind]:.6f}" for kind in expected))
+    for kind in ("rise_power", "fall_power"):
+        assert measured[kind] == pytest.approx(expected[kind], rel=KIT_ENERGY_MARGIN), kind
 
 
 def test_unsettled_point_fails():
@@ -257,3 +352,36 @@ def test_two_runs_give_equal_liberty(tmp_path):
         texts.append((out / "lib" / "wolt_tt_1p20V_25C.lib").read_text())
     assert texts[0] == texts[1]
     assert "cell (wolt_inv_1)" in texts[0]
+
+
+# SUMMARY AGAINST THE TARGET
+def _corner_rows(missing):
+    """Skews at the four corners and a hot point, over the bound at one corner for each cell in missing."""
+    cells = ("inv_1", "nand2_1", "nor2_1", "aoi21_1")
+    return {cell: {"tt_1p20V_25C": 1.05, "ss_1p20V_125C": 1.21 if cell in missing else 1.08,
+                   "tt_0p45V_25C": 1.04, "ss_0p45V_m40C": 1.1, "tt_0p45V_125C": 1.12} for cell in cells}
+
+
+def test_summary_three_misses_miss_the_target():
+    text = "\n".join(run.summary(_corner_rows(("nand2_1", "nor2_1", "aoi21_1")), (), CELLS))
+    assert "1 of 4 characterised cells with an arc meet it at all four corners; misses: nand2_1, nor2_1, aoi21_1." in text
+    assert "The target is already missed." in text
+
+
+def test_summary_two_misses_keep_the_target():
+    text = "\n".join(run.summary(_corner_rows(("nor2_1", "aoi21_1")), (), CELLS))
+    assert "2 of 4 characterised cells with an arc meet it at all four corners; misses: nor2_1, aoi21_1." in text
+    assert "target is already missed" not in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: rows["nor2_1"].update(ss_1p20V_125C=float("nan")), "nor2_1 at ss_1p20V_125C is nan"),
+    (lambda rows: rows["nor2_1"].update(ss_1p20V_125C=0.95), "nor2_1 at ss_1p20V_125C is 0.95"),
+    (lambda rows: rows["nor2_1"].update(ss_1p20V_125C="1.1"), "not a skew of at least 1"),
+    (lambda rows: rows["aoi21_1"].pop("tt_0p45V_125C"), "balance of aoi21_1 is given at tt_1p20V_25C"),
+])
+def test_summary_refuses_garbled_skews(change, message):
+    rows = _corner_rows(())
+    change(rows)
+    with pytest.raises(run.CharError, match=message):
+        run.summary(rows, (), CELLS)

@@ -1,5 +1,3 @@
-import os
-
 import pytest
 
 from wolt import benches, kit, pool, spice, sweep, template
@@ -35,6 +33,12 @@ def test_crossing_past_the_range_is_an_error():
         sweep.crossing(_curve(3.02), "tt_0p45V_25C")
     with pytest.raises(sweep.SweepError, match="outside the sweep"):
         sweep.crossing(_curve(0.58))
+
+
+@pytest.mark.parametrize("curve", [[], [(1.5, 1.0)]])
+def test_crossing_needs_two_points(curve):
+    with pytest.raises(sweep.SweepError, match="need at least two points"):
+        sweep.crossing(curve, "tt_0p45V_25C")
 
 
 def test_first_crossing_is_taken():
@@ -117,6 +121,132 @@ def test_just_over_the_bound_is_a_miss():
 def test_choice_needs_a_table():
     with pytest.raises(sweep.SweepError, match="no points"):
         sweep.best({})
+
+
+# WORST AND LEAST
+ROWS = [("A", "1", 10e-12, 12e-12), ("B", "1", 11e-12, 10e-12)]  # skews 1.2 and 1.1
+
+
+@pytest.mark.parametrize("slow", [(30e-12, 20e-12), (20e-12, 30e-12)])  # rise slow, fall slow
+@pytest.mark.parametrize("last", [False, True])
+def test_worst_row_first_or_last(slow, last):
+    row = ("A", "0") + slow
+    rows = ROWS + [row] if last else [row] + ROWS
+    assert sweep.worst(rows) == pytest.approx(1.5)
+
+
+def test_worst_of_no_rows_fails():
+    with pytest.raises(spice.SpiceError, match="no arc delays"):
+        sweep.worst([])
+
+
+@pytest.mark.parametrize("last", [False, True])
+def test_least_worst_candidate_first_or_last(last):
+    least = {"nand2_1": {"tt_1p20V_25C": 1.28, "ss_0p45V_m40C": 1.12}}
+    others = [{"nand2_1": {"tt_1p20V_25C": 1.11, "ss_0p45V_m40C": 1.31}},
+              {"nand2_1": {"tt_1p20V_25C": 1.35, "ss_0p45V_m40C": 1.05}}]
+    tables = others + [least] if last else [least] + others
+    keys = [(1.5, 0.145), (1.6, 0.15), (1.7, 0.14)]
+    assert sweep.least_worst(dict(zip(keys, tables)), "nand2_1") == 1.28
+
+
+def test_least_worst_needs_candidates():
+    with pytest.raises(sweep.SweepError, match="no candidates"):
+        sweep.least_worst({}, "nand2_1")
+    with pytest.raises(sweep.SweepError, match=r"candidate \(1.5, 0.145\) has no skews of nor2_1"):
+        sweep.least_worst({(1.5, 0.145): {"nand2_1": {"tt_1p20V_25C": 1.1}}}, "nor2_1")
+
+
+# THRESHOLDS
+@pytest.mark.parametrize("length, current", [(0.13, "7.69231e-07"), (0.145, "6.89655e-07")])
+def test_threshold_criterion_follows_the_length(length, current):
+    assert sweep.criterion(length) == pytest.approx(100e-9 / length)
+    for device, sign in (("nmos", "-"), ("pmos", "")):
+        bench = sweep.threshold_bench(device, length)
+        assert f"w=1u l={length:g}u" in bench.netlist
+        assert bench.measures[0].endswith(f"i(vdrain)={sign}{current}")
+
+
+def test_threshold_bench_refuses_bad_input():
+    with pytest.raises(sweep.SweepError, match="unknown threshold device 'nfet'"):
+        sweep.threshold_bench("nfet")
+    with pytest.raises(template.TemplateError, match="under the kit's minimum"):
+        sweep.threshold_bench("nmos", 0.125)
+
+
+# A plain deck of its own: the PMOS source sits at 1.2 V and its gate is swept
+# from there, and the threshold is read from the written sweep.
+PLAIN_THRESHOLD = """* constant-current threshold, W 1 um, L {length} um
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+vgn gn 0 0
+vdn dn 0 0.05
+xn dn gn 0 0 sg13_lv_nmos w=1u l={length}u ng=1
+vsp sp 0 1.2
+vgp gp 0 1.2
+vdp dp 0 1.15
+xp dp gp sp sp sg13_lv_pmos w=1u l={length}u ng=1
+.control
+dc vgn 0 1.2 0.001
+wrdata nmos.txt i(vdn)
+dc vgp 0 1.2 0.001
+wrdata pmos.txt i(vdp)
+.endc
+.end
+"""
+
+
+def _plain_threshold(path, source, current):
+    """|VGS| at which |ID| first reaches current, interpolated between sweep points."""
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    points = sorted((abs(float(gate) - source), abs(float(drain))) for gate, drain in rows)
+    for (v0, i0), (v1, i1) in zip(points, points[1:]):
+        if i0 < current <= i1:
+            return v0 + (current - i0) * (v1 - v0) / (i1 - i0)
+    raise AssertionError(f"{path}: |ID| never reaches {current:g} A")
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("length", [0.13, 0.145])
+def test_thresholds_against_a_plain_dc_deck(tmp_path, length, capsys):
+    corner = kit.corner("tt_1p20V_25C")
+    with pool.Runner(1, progress=lambda message: None, root=tmp_path / "sweep") as runner:
+        found = sweep.thresholds(runner, [corner], length)[corner.name]
+    spice.run(PLAIN_THRESHOLD.format(length=length), tmp_path / "plain", "plain")
+    current = 100e-9 * 1.0 / length
+    plain = {"nmos": _plain_threshold(tmp_path / "plain" / "nmos.txt", 0.0, current),
+             "pmos": _plain_threshold(tmp_path / "plain" / "pmos.txt", 1.2, current)}
+    with capsys.disabled():
+        print(f"\nVth at L {length:g} um, tt 25 C: nmos {found['nmos']:.4f} V (plain deck {plain['nmos']:.4f} V), "
+              f"pmos {found['pmos']:.4f} V (plain deck {plain['pmos']:.4f} V)")
+    for device in ("nmos", "pmos"):
+        assert found[device] == pytest.approx(plain[device], abs=0.005), device
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("stop, found", [(0.45, None), (0.46, 0.4532)])
+def test_gate_sweep_just_past_the_threshold(tmp_path, stop, found):
+    corner = kit.corner("tt_1p20V_25C")
+    if found is None:
+        with pytest.raises(sweep.SweepError, match="nmos threshold at tt_1p20V_25C, L 0.13 um: the drain current "
+                                                   "never reaches the criterion 7.692e-07 A"):
+            sweep.threshold(corner, "nmos", 0.13, tmp_path, stop=stop)
+    else:
+        assert sweep.threshold(corner, "nmos", 0.13, tmp_path, stop=stop) == pytest.approx(found, abs=0.0005)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_gate_sweep_far_below_the_threshold_is_an_error(tmp_path, device):
+    with pytest.raises(sweep.SweepError, match=f"{device} threshold at ss_0p45V_m40C, L 0.145 um"):
+        sweep.threshold(kit.corner("ss_0p45V_m40C"), device, 0.145, tmp_path, stop=0.2)
+
+
+@pytest.mark.ngspice
+def test_criterion_past_the_device_current_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "VTH_CURRENT", 1.0)  # 7.7 A through a 1 um device
+    with pytest.raises(sweep.SweepError, match="pmos threshold at tt_1p20V_25C, L 0.13 um"):
+        sweep.threshold(kit.corner("tt_1p20V_25C"), "pmos", 0.13, tmp_path)
 
 
 # SEARCH
@@ -223,18 +353,41 @@ def test_s_bal_against_effective_resistances(tmp_path, template, supply, name, c
     assert s_bal == pytest.approx(ramp, rel=0.1), (s_bal, ramp, step)
 
 
-# Listed miss. This asserted a property of the old balance bench, whose driver
+def _balance_curve(chosen, folder):
+    """tpLH/tpHL of the template inverter against s at tt, 0.45 V, 25 C, from the sweep's own benches."""
+    if "curve" not in _MEASURED:
+        _, typical = sweep.supply_corners(1.2, 0.45)
+        corner = typical[0.45]
+        with pool.Runner(2, progress=lambda message: None, root=folder) as runner:
+            guesses = sweep.calibrate(runner, [corner], chosen.wn_um)
+            curves = sweep.Sweep(runner, [corner], chosen.wn_um, guesses).curves(corner, [chosen.ln_um])
+        _MEASURED["curve"] = curves[chosen.ln_um]
+    return _MEASURED["curve"]
+
+
+# Listed misses. Both asserted properties of the old balance bench, whose driver
 # inverters and unloaded load inverter held the near-threshold tpLH/tpHL within
-# a few percent of 1 at any s. On equal ramps into loaded outputs the ratio
-# follows s, as the lecture expects, so the assertion fails and is kept as written.
+# a few percent of 1 at any s. The first runs the ramp-driven RC fit of the
+# template inverter at tt, 0.45 V, and the second the sweep's balance curve of
+# that inverter against s. On equal ramps into loaded outputs the ratio follows
+# s, as the lecture expects, so both fail and are kept as written.
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: a property of the old balance bench, not of the cell")
-def test_near_threshold_balance_is_flat_in_s(tmp_path, template):
-    _, typical = sweep.supply_corners(1.2, 0.45)
-    corner = typical[0.45]
-    ramp, _ = _ratios(0.45, template, tmp_path / "ratios")
-    with pool.Runner(min(8, os.cpu_count() or 1), progress=lambda message: None, root=tmp_path / "sweep") as runner:
-        guesses = sweep.calibrate(runner, [corner], template.wn_um)
-        curve = sweep.Sweep(runner, [corner], template.wn_um, guesses).curves(corner, [template.ln_um])[template.ln_um]
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="listed miss: the ramp RC-fit Rp/Rn of the template inverter at tt, 0.45 V, 25 C is not "
+                          "within 0.15 of 1")
+def test_near_threshold_rc_ratio_is_near_one(tmp_path, template, capsys):
+    ramp, _ = _ratios(0.45, template, tmp_path)
+    with capsys.disabled():
+        print(f"\nramp RC fit Rp/Rn at 0.45 V: {ramp:.3f}")
     assert ramp == pytest.approx(1.0, abs=0.15)
-    assert all(abs(ratio - 1.0) < 0.08 for _, ratio in curve)
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="listed miss: tpLH/tpHL of the template inverter at tt, 0.45 V, 25 C is not within 8 % of "
+                          "1 at every s from 0.6 to 3.0")
+def test_near_threshold_balance_is_flat_in_s(tmp_path, template, capsys):
+    ratios = [ratio for _, ratio in _balance_curve(template, tmp_path)]
+    with capsys.disabled():
+        print(f"\ntpLH/tpHL against s at 0.45 V: {len(ratios)} points, {min(ratios):.3f} to {max(ratios):.3f}")
+    assert all(abs(ratio - 1.0) < 0.08 for ratio in ratios)

@@ -81,3 +81,41 @@ def test_lengths_by_role(tmp_path):
     assert template.length(chosen, "n", "nand2_1", stacked=True) == 0.165
     assert template.length(chosen, "n", "aoi21_1", stacked=True) == 0.15  # no entry: Ln
     assert template.length(chosen, "p", "nor2_1", stacked=True) == 0.135
+
+
+# THRESHOLDS
+VTH = ("vth:\n  tt_1p20V_25C: {nmos: 0.4532, pmos: 0.4507}\n"
+       "vth_ln:\n  length_um: 0.145\n  tt_1p20V_25C: {nmos: 0.4292, pmos: 0.4432}\n")
+
+
+def test_thresholds_at_both_lengths_load(tmp_path):
+    path = tmp_path / "template.yaml"
+    path.write_text(BASE + "ln_um: 0.145\n" + VTH)
+    chosen = template.load(path)
+    assert chosen.vth["tt_1p20V_25C"]["nmos"] == 0.4532
+    assert chosen.vth_ln["length_um"] == 0.145
+    assert chosen.vth_ln["tt_1p20V_25C"] == {"nmos": 0.4292, "pmos": 0.4432}
+    template.save(chosen, path)
+    assert template.load(path) == chosen
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vth_ln: [0.43, 0.44]\n", "vth_ln must be a mapping"),
+    ("vth_ln:\n  tt_1p20V_25C: {nmos: 0.43, pmos: 0.44}\n", "vth_ln lacks length_um"),
+    ("vth_ln:\n  length_um: 0.125\n  tt_1p20V_25C: {nmos: 0.43, pmos: 0.44}\n", "under the kit's minimum"),
+    ("vth_ln:\n  length_um: 0.145\n", "vth_ln has a length but no corner"),
+    ("vth_ln:\n  length_um: 0.145\n  nokit: {nmos: 0.43, pmos: 0.44}\n", "vth_ln has unknown corner 'nokit'"),
+    ("vth_ln:\n  length_um: 0.145\n  tt_1p20V_25C: {nmos: 0.43}\n", "at tt_1p20V_25C must give exactly nmos and pmos"),
+    ("vth_ln:\n  length_um: 0.145\n  tt_1p20V_25C: {nmos: 0.43, pmos: 0.44, nfet: 0.4}\n", "exactly nmos and pmos"),
+    ("vth_ln:\n  length_um: 0.145\n  tt_1p20V_25C: {nmos: low, pmos: 0.44}\n",
+     "vth_ln nmos at tt_1p20V_25C must be a positive number"),
+    ("vth_ln:\n  length_um: 0.145\n  tt_1p20V_25C: {nmos: 0.43, pmos: -0.44}\n", "vth_ln pmos at tt_1p20V_25C"),
+    ("vth:\n  tt_1p20V_25C: 0.45\n", "vth at tt_1p20V_25C must give exactly nmos and pmos"),
+    ("vth:\n  tt_1p20V_25C: {1: 0.45, nmos: 0.45}\n", "vth at tt_1p20V_25C must give exactly nmos and pmos"),
+    ("vth:\n  length_um: 0.13\n", "vth has unknown corner 'length_um'"),
+])
+def test_garbled_thresholds_fail(tmp_path, text, message):
+    path = tmp_path / "template.yaml"
+    path.write_text(BASE + "ln_um: 0.145\n" + text)
+    with pytest.raises(template.TemplateError, match=message):
+        template.load(path)

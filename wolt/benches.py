@@ -174,6 +174,17 @@ def _half(vdd: float) -> str:
 
 
 # BALANCE BENCH
+def worst(delays) -> float:
+    """The worst skew, max(tpLH, tpHL) / min(tpLH, tpHL), over (tpLH, tpHL) pairs in s."""
+    delays = list(delays)
+    if not delays:
+        raise SpiceError("no arc delays to take the worst skew of")
+    for tplh, tphl in delays:
+        if not (tplh > 0 and tphl > 0 and math.isfinite(tplh) and math.isfinite(tphl)):
+            raise SpiceError(f"a skew needs two positive delays, not tpLH {tplh!r} and tpHL {tphl!r}")
+    return max(max(tplh, tphl) / min(tplh, tphl) for tplh, tphl in delays)
+
+
 @dataclass(frozen=True)
 class Balance:
     bench: Bench
@@ -195,11 +206,12 @@ class Balance:
             if max(tplh, tphl) > self.stimulus.longest:
                 raise MeasureError(f"delay on {arc.pin} in state {arc.state} is {max(tplh, tphl):.4g} s, longer than "
                                    f"the bench allows ({self.stimulus.longest:.4g} s); use a longer unit")
-            rows.append((arc, tplh, tphl, max(tplh, tphl) / min(tplh, tphl)))
+            rows.append((arc, tplh, tphl, worst([(tplh, tphl)])))
         return rows
 
     def skew(self, values: dict) -> float:
-        return max(row[3] for row in self.skews(values))
+        """The worst arc's skew."""
+        return worst((tplh, tphl) for _, tplh, tphl, _ in self.skews(values))
 
     def capacitance(self, values: dict) -> dict[str, float]:
         """Each input pin's capacitance in F, charge over swing, mean of both edges and every side state."""

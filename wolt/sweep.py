@@ -50,6 +50,8 @@ MOVES_PER_STEP = 4
 VTH_WIDTH = 1.0  # um
 VTH_CURRENT = 100e-9  # A, times W/L
 VTH_VDS = 0.05
+VTH_STOP = 1.2  # V, end of the gate sweep
+DEVICES = {"nmos": kit.NMOS, "pmos": kit.PMOS}
 
 GUESS_POINT = (1.8, 0.15)  # s and Ln of the inverter that finds each point's FO4 delay first
 
@@ -112,28 +114,51 @@ class Job:
     wn: float = 0.36
     stimulus: benches.Stimulus | None = None
     guess: float = 0.0
+    length: float = kit.L_GATE  # um, of the threshold devices
 
 
 def netlist(cell: str, point: Point, wn: float, name: str | None = None) -> str:
     return schematic.spice(cell, point.template(wn), name=name)
 
 
-def threshold_bench(width: float = VTH_WIDTH) -> spice.Bench:
-    current = VTH_CURRENT * width / kit.L_GATE
+def criterion(length: float, width: float = VTH_WIDTH) -> float:
+    """Drain current in A that defines the threshold of a device of this width and length in um."""
+    return VTH_CURRENT * width / length
+
+
+def threshold_bench(device: str, length: float = kit.L_GATE, width: float = VTH_WIDTH,
+                    stop: float = VTH_STOP) -> spice.Bench:
+    """One device with its source and body grounded, |VDS| fixed and |VGS| swept from 0 to stop.
+
+    The PMOS gate follows the swept node inverted, so that both devices report |VGS| as vth.
+    """
+    if device not in DEVICES:
+        raise SweepError(f"unknown threshold device {device!r}; the sweep measures {', '.join(DEVICES)}")
+    templates.check_length(f"{device} threshold length", length, "threshold bench")
+    current = criterion(length, width)
+    sign = 1 if device == "nmos" else -1
+    gate = "gate" if device == "nmos" else "gate_inverted"
     lines = [
         "vgate gate 0 0",
-        "egate gate_p 0 gate 0 -1",
-        f"vdrain_n drain_n 0 {VTH_VDS}",
-        f"vdrain_p drain_p 0 {-VTH_VDS}",
-        f"xnmos drain_n gate 0 0 {kit.NMOS} w={width}u l={kit.L_GATE}u ng=1",
-        f"xpmos drain_p gate_p 0 0 {kit.PMOS} w={width}u l={kit.L_GATE}u ng=1",
+        "egate gate_inverted 0 gate 0 -1",
+        f"vdrain drain 0 {sign * VTH_VDS:g}",
+        f"xdevice drain {gate} 0 0 {DEVICES[device]} w={width:g}u l={length:g}u ng=1",
         "",
     ]
-    measures = (
-        f"meas dc nmos find v(gate) when i(vdrain_n)={-current:.6g}",
-        f"meas dc pmos find v(gate) when i(vdrain_p)={current:.6g}",
-    )
-    return spice.Bench("\n".join(lines), "dc vgate 0 1.2 0.0005", measures, ("nmos", "pmos"))
+    measures = (f"meas dc vth find v(gate) when i(vdrain)={-sign * current:.6g}",)
+    return spice.Bench("\n".join(lines), f"dc vgate 0 {stop:g} 0.0005", measures, ("vth",))
+
+
+def threshold(corner: kit.Corner, device: str, length: float, folder, stop: float = VTH_STOP) -> float:
+    """Constant-current threshold |VGS| in V of one device at one corner."""
+    bench = threshold_bench(device, length, stop=stop)
+    tag = f"vth_{device}_{corner.name}_l{length * 1000:.0f}"
+    try:
+        return spice.simulate([bench], corner.process, corner.temp, folder, tag)[0]["vth"]
+    except spice.MeasureError:
+        raise SweepError(f"{device} threshold at {corner.name}, L {length:g} um: the drain current never reaches "
+                         f"the criterion {criterion(length):.4g} A at |VDS| {VTH_VDS:g} V while |VGS| runs from 0 "
+                         f"to {stop:g} V") from None
 
 
 def _weight(job: Job) -> int:
@@ -144,7 +169,7 @@ def _work(job: Job):
     folder = pool.folder(RUN / "main")
     corner = job.corner
     if job.kind == "threshold":
-        return spice.simulate([threshold_bench()], corner.process, corner.temp, folder, f"vth_{corner.name}")[0]
+        return {device: threshold(corner, device, job.length, folder) for device in DEVICES}
     if job.kind == "chain":
         point = job.points[0]
         inverter = netlist("inv_1", point, job.wn, name="chain_inv")
@@ -161,9 +186,10 @@ def _work(job: Job):
 
 
 # THRESHOLDS
-def thresholds(runner: pool.Runner, corners) -> dict:
-    found = runner.run(_work, [Job("threshold", corner) for corner in corners])
-    return {corner.name: {"nmos": round(values["nmos"], 4), "pmos": round(values["pmos"], 4)}
+def thresholds(runner: pool.Runner, corners, length: float = kit.L_GATE) -> dict:
+    """{corner: {device: vth}} of both devices at a channel length in um."""
+    found = runner.run(_work, [Job("threshold", corner, length=length) for corner in corners])
+    return {corner.name: {device: round(values[device], 4) for device in DEVICES}
             for corner, values in zip(corners, found)}
 
 
@@ -224,7 +250,20 @@ def best(table: dict):
 
 
 def worst(rows) -> float:
-    return max(max(tplh, tphl) / min(tplh, tphl) for _, _, tplh, tphl in rows)
+    """The worst skew of a cell's (pin, state, tpLH, tpHL) rows."""
+    return benches.worst((tplh, tphl) for _, _, tplh, tphl in rows)
+
+
+def least_worst(tables: dict, cell: str) -> float:
+    """The least, over {candidate: {cell: {label: skew}}}, of the cell's worst skew."""
+    if not tables:
+        raise SweepError(f"no candidates to take the least worst skew of {cell} from")
+    found = []
+    for key, table in tables.items():
+        if not table.get(cell):
+            raise SweepError(f"candidate {key} has no skews of {cell}")
+        found.append(max(table[cell].values()))
+    return min(found)
 
 
 def factor_limits(cell: str, wn: float) -> dict:
@@ -445,10 +484,8 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
         vth = thresholds(runner, corners)
         guesses = calibrate(runner, conditions, wn_um)
         for condition in conditions:
-            text = f"FO4 {guesses[condition.name] * 1e12:.1f} ps at s {GUESS_POINT[0]:g}, Ln {GUESS_POINT[1]:g} um"
-            if condition.name in vth:
-                text += f", Vth n {vth[condition.name]['nmos']:.3f} V p {vth[condition.name]['pmos']:.3f} V"
-            progress(f"sweep-ratio: {condition.name} {text}")
+            progress(f"sweep-ratio: {condition.name} FO4 {guesses[condition.name] * 1e12:.1f} ps at "
+                     f"s {GUESS_POINT[0]:g}, Ln {GUESS_POINT[1]:g} um")
         sweep = Sweep(runner, conditions, wn_um, guesses)
 
         # s_bal against Ln, inverter alone
@@ -495,13 +532,21 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
         s, ln = best(tables)
         points, skews = chosen_points[(s, ln)], tables[(s, ln)]
         in_context = {condition.name: round(sweep.chain(condition, Point(s, ln)).ratio, 4) for condition in conditions}
+
+        # thresholds at the chosen NMOS length, beside those at the kit's minimum
+        vth_ln = thresholds(runner, corners, ln)
+        for corner in corners:
+            short, at_ln = vth[corner.name], vth_ln[corner.name]
+            progress(f"sweep-ratio: {corner.name} Vth n {short['nmos']:.3f} V p {short['pmos']:.3f} V at "
+                     f"{kit.L_GATE * 1000:.0f} nm, n {at_ln['nmos']:.3f} V p {at_ln['pmos']:.3f} V at "
+                     f"Ln {ln * 1000:.0f} nm")
         simulations = runner.done
 
     misses = []
     for cell in SWEPT:
         over = {name: value for name, value in skews[cell].items() if value > BOUND}
         if over:
-            least = min(max(table[cell].values()) for table in tables.values())
+            least = least_worst(tables, cell)
             misses.append({"cell": cell, "skew": {name: round(value, 4) for name, value in over.items()},
                            "least_over_candidates": round(least, 4)})
     elapsed = time.monotonic() - start
@@ -514,6 +559,7 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
         s_bal={label: round(value, 3) for label, value in balancing[ln].items()},
         supplies={"vdd": vdd, "vdd_low": vdd_low},
         vth=vth,
+        vth_ln={"length_um": ln, **vth_ln},
         skew={cell: {name: round(value, 4) for name, value in skews[cell].items()} for cell in SWEPT},
         in_context=in_context, bound=BOUND, misses=misses,
         made_by={"simulations": simulations, "seconds": round(elapsed), "commit": commit},

@@ -3,12 +3,13 @@ from pathlib import Path
 
 import yaml
 
-from .kit import GRID, L_GATE, ROOT
+from .kit import GRID, L_GATE, ROOT, KitError, corners
 
 PATH = ROOT / "spec" / "template.yaml"
 REQUIRED = ("s", "kn2", "kp2", "wn_um", "ln_um", "s_bal", "supplies")
 FACTORS = ("kn2", "kp2")
 LENGTHS = ("ln_um", "ln2_um", "lp2_um")
+DEVICES = ("nmos", "pmos")
 
 
 class TemplateError(Exception):
@@ -26,7 +27,8 @@ class Template:
     lp2_um: float | dict = field(default_factory=dict)  # PMOS 2-stacks; the kit's minimum where a cell has none
     s_bal: dict = field(default_factory=dict)
     supplies: dict = field(default_factory=dict)
-    vth: dict = field(default_factory=dict)
+    vth: dict = field(default_factory=dict)  # {corner: {device: V}} at the kit's minimum length
+    vth_ln: dict = field(default_factory=dict)  # length_um, and the same at Ln
     skew: dict = field(default_factory=dict)
     in_context: dict = field(default_factory=dict)
     bound: float = 1.20
@@ -55,6 +57,32 @@ def check_length(label: str, value, where="template") -> None:
         raise TemplateError(f"{where}: {label} {value:g} um is off the {GRID * 1000:g} nm grid")
 
 
+def check_thresholds(path, key: str, value, with_length: bool) -> None:
+    """{corner: {nmos: V, pmos: V}} at the kit's corners, with length_um beside them where with_length."""
+    if not isinstance(value, dict):
+        raise TemplateError(f"{path}: {key} must be a mapping, not {value!r}")
+    if not value:
+        return
+    entries = dict(value)
+    if with_length:
+        if "length_um" not in entries:
+            raise TemplateError(f"{path}: {key} lacks length_um")
+        check_length(f"{key} length_um", entries.pop("length_um"), path)
+        if not entries:
+            raise TemplateError(f"{path}: {key} has a length but no corner")
+    try:
+        known = [corner.name for corner in corners()]
+    except KitError as error:
+        raise TemplateError(f"{path}: cannot check the corners of {key}: {error}") from None
+    for name, devices in entries.items():
+        if name not in known:
+            raise TemplateError(f"{path}: {key} has unknown corner {name!r}; the library has {', '.join(known)}")
+        if not isinstance(devices, dict) or set(devices) != set(DEVICES):
+            raise TemplateError(f"{path}: {key} at {name} must give exactly {' and '.join(DEVICES)}, not {devices!r}")
+        for device in DEVICES:
+            _positive(path, f"{key} {device} at {name}", devices[device])
+
+
 def load(path: Path = PATH) -> Template:
     path = Path(path)
     if not path.is_file():
@@ -79,6 +107,9 @@ def load(path: Path = PATH) -> Template:
         if key in data:
             for label, value in _entries(data, key):
                 check_length(label, value, path)
+    for key, with_length in (("vth", False), ("vth_ln", True)):
+        if key in data:
+            check_thresholds(path, key, data[key], with_length)
     return Template(**data)
 
 

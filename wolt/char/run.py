@@ -172,7 +172,7 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
         skews[cell.short] = {}
         for point in balance_points:
             rows, _ = done[balance(point, cell)]
-            skews[cell.short][point.name] = max(max(tplh, tphl) / min(tplh, tphl) for _, _, tplh, tphl in rows)
+            skews[cell.short][point.name] = benches.worst((tplh, tphl) for _, _, tplh, tphl in rows)
 
     if TYPICAL in {corner.name for corner in corners}:
         text = (out / f"wolt_{TYPICAL}.lib").read_text()
@@ -191,6 +191,12 @@ def summary(skews: dict, built: tuple[str, ...], planned: dict) -> list[str]:
     if not skews:
         return ["balance: no cell with an arc was characterised"]
     points = list(next(iter(skews.values())))
+    for cell, row in skews.items():
+        if list(row) != points:
+            raise CharError(f"balance of {cell} is given at {', '.join(row) or 'no point'}, not at {', '.join(points)}")
+        for point, value in row.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 1 <= value < float("inf"):
+                raise CharError(f"balance of {cell} at {point} is {value!r}, not a skew of at least 1")
     corners = [point for point in points if point not in {hot.name for hot in HOT}]
     width = max(len(point) for point in points)
     lines = ["balance: max(tpLH, tpHL) / min(tpLH, tpHL) on extracted netlists, bound " + f"{BOUND:.2f}",

@@ -40,7 +40,8 @@ class Scale:
         return Stimulus(self.vdd, slew * benches.SWING, unit)
 
 
-NAMES = ("up", "down", "slew_up", "slew_down", "charge_up", "charge_down", "after_up", "after_down")
+NAMES = ("up", "down", "slew_up", "slew_down", "charge_up", "charge_down", "ground_up", "ground_down", "after_up",
+         "after_down")
 
 
 @dataclass(frozen=True)
@@ -58,23 +59,26 @@ class ArcTable:
                           self.netlist, ".control", *self.control, ".endc", ".end", ""])
 
 
-def arc_table(cell: Cell, dut: str, arc: Arc, scale: Scale, include: str) -> ArcTable:
+def arc_table(cell: Cell, dut: str, arc: Arc, scale: Scale, include: str, only=None) -> ArcTable:
     """Every slew and load of one arc: the pin ramps up and down, the side inputs hold their state.
 
     Each point measures both 50 % delays, both output transitions from 20 % to 80 %, and the
-    charge drawn from the supply after each input edge.
+    charge drawn from VDD and returned to VSS after each input edge. only limits the run to some
+    (slew index, load index) points.
     """
     name, ports = subckt_ports(dut)
     _check_ports(name, ports, cell.ports)
     vdd = scale.vdd
     nets = {output: "out" for output in cell.outputs}
     nets[arc.pin] = "in"
+    nets["VSS"] = "vss"
     for other, level in arc.side:
         nets[other] = "vdd" if level else "0"
     ports_line = _connect(ports, **nets)
     lines = [benches.OPTIONS, f".include {include}",
              ".param t1=1n t2=2n t3=3n t4=4n load=1f",
              f"vsupply vdd 0 {_format(vdd)}",
+             "vground vss 0 0",
              f"vin in 0 pwl(0 0 {{t1}} 0 {{t2}} {_format(vdd)} {{t3}} {_format(vdd)} {{t4}} 0)",
              f"xdut {ports_line} {name}",
              "cload out 0 {load}"]
@@ -89,6 +93,8 @@ def arc_table(cell: Cell, dut: str, arc: Arc, scale: Scale, include: str) -> Arc
     control, points = [], []
     for i, slew_value in enumerate(scale.slews):
         for j, load in enumerate(scale.loads):
+            if only is not None and (i, j) not in only:
+                continue
             stimulus = scale.stimulus(slew_value, load)
             t1, t3 = stimulus.rise_at, stimulus.fall_at
             control += [f"alterparam t1={_format(t1)}", f"alterparam t2={_format(t1 + stimulus.ramp)}",
@@ -99,6 +105,8 @@ def arc_table(cell: Cell, dut: str, arc: Arc, scale: Scale, include: str) -> Arc
                         slew("slew_up", out_up), slew("slew_down", out_down),
                         f"meas tran charge_up integ i(vsupply) from={_format(t1)} to={_format(t3)}",
                         f"meas tran charge_down integ i(vsupply) from={_format(t3)} to={_format(stimulus.stop)}",
+                        f"meas tran ground_up integ i(vground) from={_format(t1)} to={_format(t3)}",
+                        f"meas tran ground_down integ i(vground) from={_format(t3)} to={_format(stimulus.stop)}",
                         f"meas tran after_up find v(out) at={_format(t3)}",
                         f"meas tran after_down find v(out) at={_format(stimulus.stop * 0.9999)}",
                         f'echo "@@ {len(points)} ' + " ".join(f"{key}=$&{key}" for key in NAMES) + '"',
@@ -126,8 +134,10 @@ def measured(table: ArcTable, results: list[dict], leakage: dict[str, float]) ->
     """Tables from the points' results; leakage is {'up': W, 'down': W}, the cell's leakage in its
     state after the pin's rising and falling edge.
 
-    Internal energy is the supply's charge times VDD, less the leakage over the window and less the
-    load's C VDD^2 where the supply charges it.
+    Internal energy of an edge is the mean of the charge drawn from VDD and the charge returned to
+    VSS, times VDD, less the leakage over the window and less half the load's C VDD^2. The mean
+    splits the input driver's charge, which couples through the gate into both rails, evenly
+    between the two edges, as the kit's Liberty does.
     """
     scale, arc = table.scale, table.arc
     vdd = scale.vdd
@@ -147,9 +157,8 @@ def measured(table: ArcTable, results: list[dict], leakage: dict[str, float]) ->
         for edge in ("up", "down"):
             output_rises = (edge == "up") != arc.inverting
             side = "rise" if output_rises else "fall"
-            energy = -values[f"charge_{edge}"] * vdd - leakage[edge] * windows[edge]
-            if output_rises:
-                energy -= load * vdd * vdd
+            charge = (values[f"ground_{edge}"] - values[f"charge_{edge}"]) / 2
+            energy = charge * vdd - leakage[edge] * windows[edge] - load * vdd * vdd / 2
             found[side][i][j] = values[edge]
             found[f"{side}_transition"][i][j] = values[f"slew_{edge}"] / benches.SWING
             found[f"{side}_energy"][i][j] = energy
