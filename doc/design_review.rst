@@ -1,14 +1,15 @@
 Design review
 =============
 
-Three reviewers read the plan before any design work, and a second set of cases
-was raised later from the plan and the specification. This table keeps each finding
+The first findings were raised on the plan before any design work. A second
+set of cases was derived later from the plan and the specification, and a third
+set from the plan as changed in the second round. The tables keep each finding
 with its severity, the fix we adopted and the test or run that covers it. A row
 whose part is not built yet says so, and the part's items stay in
 ``signoff/pending`` until it lands.
 
-First review
-------------
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +21,8 @@ First review
      - Fix
      - Covered by
    * - R1
-     - Stacks sized exactly k times wider miss the 1.20 balance bound
-       (nand2_1 at 1.27 to 1.47, aoi21_1 at 1.3 to 1.48, nor2_1 at 1.23 to
-       1.37 near threshold).
+     - Stacks sized exactly k times wider miss the 1.20 balance bound near
+       threshold (nand2_1, aoi21_1 and nor2_1).
      - high
      - The stack factors kn2 and kp2 are template values, kept per cell with
        one library-wide s. ``wolt sweep-ratio`` chooses s and each cell's
@@ -86,7 +86,8 @@ First review
        ngspice's resident memory to 5 MB. A characterisation process runs the
        49 points of one table, each ending in ``destroy all``, and
        ``wolt char`` prints the largest resident memory of its ngspice
-       processes (47 MB in a run at the two tt corners).
+       processes (48 MB for the seven drawn cells at the four corners, in
+       ``.ci/run`` on a clean clone of commit d715f3d).
    * - R10
      - Gate columns on the site grid cost area.
      - medium
@@ -109,10 +110,10 @@ First review
        where signoff simulates the extracted cell against its Verilog model
        (doc/register.rst).
 
-Second review
--------------
+Cases from the plan and the specification
+------------------------------------------
 
-These cases were raised from the plan and the specification without
+These cases were derived from the plan and the specification without
 simulation.
 
 .. list-table::
@@ -152,11 +153,12 @@ simulation.
        the arc, forms the ratio within each state and reports the largest.
      - Fixed, and kept in the repaired bench (``tests/test_benches.py`` lists
        the side states of aoi21_1 and oai21_1 and takes a state that is not the
-       slowest when its ratio is the worst). On the first bench the case held:
-       the B1 arc of the schematic aoi21_1 at tt_0p45V_25C gave 1.017 in its
-       slowest state (A1 A2 = 10) and 1.110 with both low. On the repaired
-       bench, at the current template and tt_1p20V_25C, the same arc gives
-       1.016 with both low and 1.296 with A1 A2 = 10.
+       slowest when its ratio is the worst). The case holds on the extracted
+       aoi21_1: at tt_0p45V_25C its B1 arc gives 1.1596 with A1 = A2 = 0, its
+       fastest state, against 1.0485 (A1 A2 = 01) and 1.0823 (10), and that
+       state sets the cell's figure there. At tt_1p20V_25C the same arc gives
+       1.0194 with both low and 1.2754 with 10 (signoff's skew_aoi21_1 logs
+       in ``.ci/run`` on a clean clone of commit d715f3d).
    * - C4
      - The flip-flop's Q_N output had no balance check.
      - skew_dfrbp_1 measures CLK to Q and CLK to Q_N with both outputs loaded
@@ -170,7 +172,7 @@ Second round: the balance bench and the NMOS channel length
 
 The balance bench of the first landing drove each pin through template
 inverters and loaded it with an unloaded inverter. R12 is the case that started
-the change, and R13 to R17 were raised by a reviewer of the changed plan.
+the change, and R13 to R17 are findings on the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +185,10 @@ the change, and R13 to R17 were raised by a reviewer of the changed plan.
      - Covered by
    * - R12
      - The bench measured its drivers and a Miller kick, not the cell. The
-       s = 2.4, Wn = 0.36 um inverter at tt_0p45V_25C gave 1.004 on the old
-       bench and 1.61 with equal ramps into loaded fanout, and the sweep put
-       s_bal at 0.45 V above the nominal one (2.525 against 1.579).
+       first template (s = 2.4, Wn = 0.36 um, sweep at commit a65d73e) gives
+       its inverter 1.004 at tt_0p45V_25C on the old bench and puts s_bal at
+       0.45 V above the nominal one (2.525 against 1.579). The repaired bench
+       gives that inverter's extracted cell 1.63 there (``doc/sizing.rst``).
      - high
      - ``wolt/benches.py`` drives each pin with a straight ramp whose 20 % to
        80 % time is the template inverter's FO4 output transition at that
@@ -194,11 +197,13 @@ the change, and R13 to R17 were raised by a reviewer of the changed plan.
        swing, and measures every sensitising side state. The NMOS length Ln
        joins the sweep.
      - ``tests/test_benches.py`` (edges in both orders, a faster side state
-       with the worst ratio, the ramp and the load against hand calculations
-       from the deck's numbers, the bench against a plain transient in
-       ``tests/cases``). The skew_inv_1 and skew_nand2_1 rows run by signoff
-       on extracted netlists. On the old template's extracted cells the new
-       bench gave 1.63 (inv_1) and 1.78 (nand2_1) at tt_0p45V_25C.
+       with the worst ratio, the ramp and the load against values worked out
+       in the test from the deck's numbers, the bench against a plain
+       transient in ``tests/cases``). The skew_inv_1 and skew_nand2_1 rows run
+       by signoff on extracted netlists. On the old template's extracted cells
+       the new bench gives 1.63 (inv_1) and 1.78 (nand2_1) at tt_0p45V_25C
+       (signoff's spec check on a clean clone of commit ffa8639,
+       ``doc/sizing.rst``).
    * - R13
      - The worst near-threshold skew lies at 0.45 V and 125 C, outside the
        four corners.
@@ -211,7 +216,8 @@ the change, and R13 to R17 were raised by a reviewer of the changed plan.
        row of ``signoff/pending``. The balance summary of ``wolt char``
        prints both hot points on extracted netlists.
    * - R14
-     - The near-threshold figure moves by about 0.02 per nm of Ln.
+     - The near-threshold figure moves by about 0.02 per nm of Ln (0.1 for a
+       5 nm step in the sweep's table, ``doc/sizing.rst``).
      - medium
      - The sweep judges every point with all NMOS lengths one 5 nm step
        shorter and longer too (the shorter step is left out at 0.13 um,

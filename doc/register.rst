@@ -150,10 +150,16 @@ while CLK is low and while it is high with Q at 1 and D at 1, reset held
 across a rising edge, and the first capture after a release in either phase.
 A missing, unparsed or non-numeric measurement raises an error.
 
-``python -m wolt.flipflop build/extracted/wolt_dfrbp_1.spice`` at all four
-corners, from a clean clone of commit c8a92ba on the netlist that ``signoff
-extract`` wrote there, passed every expectation. The delays are 50 % to 50 %
-and are not judged.
+The table comes from ``python -m wolt.flipflop
+build/extracted/wolt_dfrbp_1.spice tt_1p20V_25C ss_1p20V_125C tt_0p45V_25C
+ss_0p45V_m40C``, run with ``PDK=ihp-sg13g2`` on a clean clone of commit
+d715f3d after ``.ci/run`` had extracted the cell there. Every expectation
+passed at all four corners. The delays are 50 % to 50 % and are not judged.
+Before the two RESET_B to Q_N rows were added, the table came from the same
+command on a clean clone of commit c8a92ba, and each of its figures is equal in
+the d715f3d run. The netlist that ``signoff extract`` writes for the register
+at c8a92ba is identical to the one at d715f3d, and the template did not change
+between them.
 
 .. list-table::
    :header-rows: 1
@@ -194,19 +200,32 @@ and are not judged.
      - 216.0 ps
      - 12.82 ns
      - 495.2 ns
+   * - RESET_B to Q_N rise, CLK low
+     - 267.4 ps
+     - 345.8 ps
+     - 24.54 ns
+     - 1.166 us
+   * - RESET_B to Q_N rise, CLK high
+     - 218.9 ps
+     - 281.4 ps
+     - 16.70 ns
+     - 638.1 ns
    * - FO4 delay
      - 72.1 ps
      - 91.8 ps
      - 5.29 ns
      - 191.5 ns
 
-The trials' delays were compared once with a second simulation: a deck written
-out in full in ``tests/test_dfrbp_function.py``, with its own input sequence
-and measures, on the same extracted netlist at tt_1p20V_25C. From a clean
-clone of commit cd0d015 it gave 205.2 ps for CLK to Q rise, 179.1 ps for CLK
-to Q fall and 208.2 ps for RESET_B to Q with CLK low, within 0.1 % of the
-trials. The test holds them within 3 %, which the 15 % between the two clock
-edges exceeds.
+The trials' delays are compared with a second simulation: a deck written out
+in full in ``tests/test_dfrbp_function.py``, with its own input sequence and
+measures, on the same extracted netlist at tt_1p20V_25C. The test prints no
+figures, so it was run on a clean clone of commit d715f3d as
+``python -m pytest -q
+tests/test_dfrbp_function.py::test_delays_agree_with_a_second_simulation
+--basetemp DIR``, which keeps its ngspice log. The log gives 205.2 ps for CLK
+to Q rise, 179.1 ps for CLK to Q fall and 208.2 ps for RESET_B to Q with CLK
+low, within 0.1 % of the trials. The test holds them within 3 %, which the
+15 % between the two clock edges exceeds.
 
 Near threshold Q rises about 1.26 times slower than it falls. s1 falls only
 when cp turns on the NMOS of the slave's data gate, one inverter after cn

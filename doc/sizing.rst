@@ -5,12 +5,13 @@ Every WOLT cell is sized from one PMOS/NMOS width ratio s, one unit NMOS width
 Wn, one NMOS channel length Ln, and per cell the 2-stack factors kn2 and kp2
 and the NMOS stack length Ln2. Every PMOS keeps the kit's minimum length of
 0.13 um. ``wolt sweep-ratio`` chooses these values on schematic-level cells
-with the kit's models and writes ``spec/template.yaml``. The figures below come
-from that file, written by
-``wolt sweep-ratio --vdd 1.2 --vdd-low 0.45 --wn 0.36 --jobs 8`` at the commit
-named in its first line (12,502 simulations, 913 s on 8 cores), unless a
-paragraph names another run. An earlier run of the same command, from a clone
-of commit dde0f84, gave the same template figure for figure.
+with the kit's models and writes ``spec/template.yaml``. The committed file was
+written by ``wolt sweep-ratio --vdd 1.2 --vdd-low 0.45 --wn 0.36 --jobs 8`` at
+commit ffa8639, as its first line says (12,502 simulations, 913 s on 8 cores).
+The figures below come from that run, either from the file or from the lines
+the run printed (s_bal at each Ln and the candidates), unless a paragraph names
+another run. An earlier run of the same command, from a clone of commit
+dde0f84, gave the same template figure for figure.
 
 Template
 --------
@@ -47,33 +48,49 @@ lengths 0.145/0.13 um and 0.15/0.13 um. Both cells keep the kit's footprints
 Why the bench changed
 ---------------------
 
-The first template was chosen on a bench that drove each pin through two
-template inverters and loaded it with one inverter whose output was left open.
-For the s = 2.4, Wn = 0.36 um inverter at tt_0p45V_25C the figure depended on
-the bench far more than on the cell:
+The first template (s = 2.4, Ln = 0.13 um, Wn = 0.36 um) was written by
+``wolt sweep-ratio --vdd 1.2 --vdd-low 0.45 --wn 0.36 --jobs 6`` at commit
+a65d73e. It was chosen on a bench that drove each pin through two template
+inverters and loaded it with one inverter whose output was left open, and on
+that bench its cells looked balanced near threshold. The repaired bench
+(``wolt/benches.py``) finds them badly skewed there. Its figures below are the
+skew_inv_1 and skew_nand2_1 items of ``signoff run signoff/wolt.toml --only
+spec`` on a clean clone of commit ffa8639, the last commit with the first
+template, after ``wolt build inv_1 nand2_1`` and ``signoff extract`` of both
+cells. The first bench's figures are those of the first template's skew table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - tpLH/tpHL or skew
-   * - the first landing's balance bench
-     - 1.004
-   * - the same, with the load inverter's output loaded by an FO4 inverter
-     - 1.12
-   * - a uniform FO4 chain of the template inverter
-     - 1.29
-   * - equal straight ramps on both edges, loaded fanout
-     - 1.61
-   * - extracted wolt_inv_1, equal 5 ns ramps into 5 fF
-     - 1.68
+   * - Cell and bench
+     - tt_1p20V_25C
+     - ss_1p20V_125C
+     - tt_0p45V_25C
+     - ss_0p45V_m40C
+   * - inv_1, first bench, schematic
+     - 1.0991
+     - 1.1222
+     - 1.0042
+     - 1.0954
+   * - inv_1, repaired bench, extracted
+     - 1.2045
+     - 1.2572
+     - 1.6275
+     - 1.6053
+   * - nand2_1, first bench, schematic
+     - 1.0950
+     - 1.1035
+     - 1.1918
+     - 1.1948
+   * - nand2_1, repaired bench, extracted
+     - 1.0222
+     - 1.0322
+     - 1.7832
+     - 1.5959
 
-These figures were measured before this change and are kept as the reason for
-it. A timing tool reads a cell's delays from Liberty tables at equal input
-transitions, and at that view the first template was badly skewed near
-threshold. The new bench (``wolt/benches.py``) gave 1.63 for that extracted
-inv_1 at tt_0p45V_25C, and 1.78 for its nand2_1, in a signoff run of the skew
-benches on the cells of the first template.
+The repaired bench drives both edges with equal ramps because a timing tool
+reads a cell's delays from Liberty tables at equal input transitions, and at
+that view the first template was badly skewed near threshold.
 
 The balance bench
 -----------------
@@ -95,9 +112,10 @@ state, and the largest over pins and states is the cell's figure.
 
 A run whose output has not reached its rail before the next edge, or whose
 delay is longer than half the quiet window, fails. The largest time step is a
-tenth of the shorter of the ramp and the FO4 delay. In a study run on aoi21_1
-at three points (with a script that is not kept) this moved the skew by at
-most 0.2 % against a thirtieth.
+tenth of the shorter of the ramp and the FO4 delay. ``tests/test_benches.py``
+holds the bench's delays of the template inverter at 1.2 V, tt and 25 C within
+1 % of a plain transient whose largest step is a fiftieth. No kept run compares
+the two steps near threshold or on the other cells.
 
 How the sweep chooses
 ---------------------
@@ -263,21 +281,22 @@ At the chosen lengths inv_1, nand2_1 and nor2_1 meet the bound at all six
 points. A 5 nm step moves the near-threshold figures by about 0.1, shorter
 towards the hot points and longer towards ss_0p45V_m40C. That spread puts
 nand2_1 and nor2_1 over the bound one step away. aoi21_1 and oai21_1 miss at
-the chosen lengths already. Their B1 arcs change with the side state: in a run
-of the balance bench on the schematic cells of this template at tt_1p20V_25C,
-aoi21_1's B1 arc measured 1.016 with A1 = A2 = 0 and 1.296 with A1 = 1,
-A2 = 0, and oai21_1's 1.060 with A1 = 0, A2 = 1 and 1.350 with both high. The four misses
-are rows of ``signoff/pending`` with their values. The in-context FO4 chain of
-the template inverter, judged by no row, gives tpLH/tpHL of 1.004, 0.987,
-1.024, 1.041, 0.992 and 1.022 at the six points.
+the chosen lengths already. The template keeps only each cell's worst figure
+at a point, not the arc or side state behind it. On the extracted aoi21_1 at
+tt_1p20V_25C the B1 arc measured 1.019 with A1 = A2 = 0, 1.198 with A1 = 0,
+A2 = 1 and 1.275 with A1 = 1, A2 = 0 (signoff's skew_aoi21_1 log in
+``.ci/run`` on a clean clone of commit d715f3d). oai21_1 is not drawn yet. The
+four misses are rows of ``signoff/pending`` with their values. The in-context
+FO4 chain of the template inverter, judged by no row, gives tpLH/tpHL of 1.004,
+0.987, 1.024, 1.041, 0.992 and 1.022 at the six points.
 
 On extracted netlists
 ~~~~~~~~~~~~~~~~~~~~~
 
 signoff runs the same bench as skew_inv_1 and skew_nand2_1 on the netlists
 that it extracts, each at the corner it runs at, with the ramp taken from the
-extracted wolt_inv_1's own FO4 chain. In the CI run of ``.ci/run`` on a clean
-clone of the commit that brought this template:
+extracted wolt_inv_1's own FO4 chain. In ``.ci/run`` on a clean clone of
+commit d715f3d, the logs of skew_inv_1 and skew_nand2_1 give:
 
 .. list-table::
    :header-rows: 1
@@ -343,22 +362,18 @@ Ln 0.140 um.
 Both leave the same cells over the bound and the same worst cell, and the
 sweep's own ranking puts 0.36 um ahead on the next worst cells (nor2_1 by
 0.05). We therefore keep Wn = 0.36 um. The cost is drive: at 0.45 um every
-device is 25 % wider in the same footprint. Both fit single fingers. In a
-balance-bench run of each width's extracted wolt_inv_1 at tt_1p20V_25C, each
-into four times its own pin capacitance, the delay was 73.3 ps at 0.36 um and
-72.7 ps at 0.45 um, so the wider cell buys drive into a fixed load, not a
-faster FO4 stage.
+device is 25 % wider in the same footprint. Both fit single fingers.
 
 Against the kit's cells
 -----------------------
 
 ``doc/characterisation.rst`` compares each drawn cell with the kit's cell of
 the same function at tt_1p20V_25C, at one input transition and one load. At
-Wn = 0.36 um the WOLT cells are slower into the same load than the kit's,
-whose inverter is 0.74/1.12 um against our 0.36/0.56 um, and they draw less
-energy and leakage. The leakage method gives 40.7 pW and 79.5 pW for the kit's
-inverter with A low and high, against 43.5 pW and 82.5 pW in the kit's typical
-Liberty (``tests/test_benches.py``).
+Wn = 0.36 um the WOLT cells other than nor2_1 are slower into the same load
+than the kit's, whose inverter is 0.74/1.12 um against our 0.36/0.56 um, and
+they draw less energy and leakage. ``tests/test_benches.py`` holds the leakage
+method's figures for the kit's inverter within 10 % of the 43.5 pW (A low) and
+82.5 pW (A high) of the kit's typical Liberty.
 
 The effective resistances
 -------------------------
@@ -384,8 +399,10 @@ out of the slope. The lecture's step into one load is printed beside it.
      - 1.452
      - 1.460
 
-The two agree within 1.3 % at both supplies (pytest run on the committed
-template). The near-threshold case, a listed miss in the first landing, now
+The figures are those that
+``tests/test_sweep.py::test_s_bal_against_effective_resistances`` printed in
+``.ci/run`` on a clean clone of commit d715f3d. The two agree within 1.3 % at
+both supplies. The near-threshold case, a listed miss in the first landing, now
 passes.
 
 Thresholds
@@ -395,4 +412,6 @@ The constant-current threshold (100 nA times W/L at abs(VDS) = 50 mV, W = 1 um,
 L = 0.13 um) is 0.453 V for sg13_lv_nmos and 0.451 V for sg13_lv_pmos at tt and
 25 C, 0.448 V for both at ss and 125 C, and 0.550 V and 0.568 V at ss and -40 C.
 The 0.45 V supply is therefore at threshold at tt, and well below it at ss and
--40 C, where the FO4 delay of the template inverter is about 170 ns.
+-40 C, where the FO4 delay of the template inverter is 191.5 ns (its schematic
+FO4 chain in ``python -m wolt.flipflop`` on a clean clone of commit d715f3d,
+``doc/register.rst``).

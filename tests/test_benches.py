@@ -54,14 +54,14 @@ def test_skew_takes_either_edge_as_the_slower(slow_edge):
     delays = (1.25e-10, 1.0e-10) if slow_edge == "rise" else (1.0e-10, 1.25e-10)
     rows = balance.skews(_values(balance, {tag: delays}))
     assert rows[0][1:3] == delays
-    assert balance.skew(_values(balance, {tag: delays})) == pytest.approx(1.25)
+    assert balance.skew(_values(balance, {tag: delays})) == pytest.approx(1.25, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("slow", [0, 1])
 def test_worst_arc_sets_the_skew(slow):
     balance = _balance("nand2_1")
     delays = {tag: (1.3e-10 if index == slow else 1.05e-10, 1.0e-10) for index, (_, tag) in enumerate(balance.arcs)}
-    assert balance.skew(_values(balance, delays)) == pytest.approx(1.3)
+    assert balance.skew(_values(balance, delays)) == pytest.approx(1.3, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -73,14 +73,14 @@ def test_a_state_that_is_not_the_slowest_can_be_the_worst(order):
     slow, skewed = (b1[0], b1[1]) if order == 0 else (b1[1], b1[0])
     delays[slow] = (3.0e-10, 3.0e-10)
     delays[skewed] = (1.0e-10, 1.4e-10)
-    assert balance.skew(_values(balance, delays)) == pytest.approx(1.4)
+    assert balance.skew(_values(balance, delays)) == pytest.approx(1.4, rel=1e-6, abs=0)
 
 
 def test_delay_past_the_window_is_an_error():
     balance = _balance("inv_1")
     (_, tag), = balance.arcs
     longest = STIMULUS.longest
-    assert balance.skew(_values(balance, {tag: (longest, longest / 2)})) == pytest.approx(2.0)
+    assert balance.skew(_values(balance, {tag: (longest, longest / 2)})) == pytest.approx(2.0, rel=1e-6, abs=0)
     with pytest.raises(spice.SpiceError, match="longer than the bench allows"):
         balance.skew(_values(balance, {tag: (longest * 1.01, longest / 2)}))
 
@@ -122,8 +122,8 @@ def test_ramp_is_the_transition_on_both_edges():
     # Hand calculation: a straight ramp of 0.45 V over 3.1 ns / 0.6 crosses 20 % and 80 % 0.6 of it apart.
     for edge in (rising, falling):
         low, high = _crossing(edge, 0.2 * 0.45), _crossing(edge, 0.8 * 0.45)
-        assert abs(high - low) == pytest.approx(3.1e-9, rel=1e-6)
-    assert points[2][0] - points[1][0] == pytest.approx(3.1e-9 / 0.6, rel=1e-6)
+        assert abs(high - low) == pytest.approx(3.1e-9, rel=1e-6, abs=0)
+    assert points[2][0] - points[1][0] == pytest.approx(3.1e-9 / 0.6, rel=1e-6, abs=0)
 
 
 def test_non_positive_stimulus_is_refused():
@@ -182,9 +182,9 @@ def test_chain_window_follows_its_own_delay():
         return _chain_values(200e-12, 150e-12)
 
     chain = benches.settle_chain(simulate, schematic.spice("inv_1", _template(), name="i"), 1.2, 5e-12)
-    assert chain.unit == pytest.approx(200e-12)
-    assert chain.ratio == pytest.approx(1.05 / 0.95)
-    assert chain.skew == pytest.approx(1.05 / 0.95)
+    assert chain.unit == pytest.approx(200e-12, rel=1e-6, abs=0)
+    assert chain.ratio == pytest.approx(1.05 / 0.95, rel=1e-6, abs=0)
+    assert chain.skew == pytest.approx(1.05 / 0.95, rel=1e-6, abs=0)
     assert len(calls) <= benches.CHAIN_TRIES
 
 
@@ -220,11 +220,11 @@ def test_rc_fit_against_a_hand_calculation():
         values[f"rise{index}"] = 20e-12 + math.log(2) * 10e3 * load
         values[f"fall{index}"] = 15e-12 + math.log(2) * 5e3 * load
     fit = benches.resistance(values, loads)
-    assert (fit.rise, fit.fall) == (pytest.approx(10e3), pytest.approx(5e3))
-    assert (fit.rise_at_zero, fit.fall_at_zero) == (pytest.approx(20e-12), pytest.approx(15e-12))
-    assert fit.ratio(1.5) == pytest.approx(3.0)
+    assert (fit.rise, fit.fall) == (pytest.approx(10e3, rel=1e-6, abs=0), pytest.approx(5e3, rel=1e-6, abs=0))
+    assert (fit.rise_at_zero, fit.fall_at_zero) == (pytest.approx(20e-12, rel=1e-6, abs=0), pytest.approx(15e-12, rel=1e-6, abs=0))
+    assert fit.ratio(1.5) == pytest.approx(3.0, rel=1e-6, abs=0)
     step = benches.resistance({"rise0": values["rise0"], "fall0": values["fall0"]}, loads[:1])
-    assert step.rise == pytest.approx(10e3 + 20e-12 / (math.log(2) * 4e-15))
+    assert step.rise == pytest.approx(10e3 + 20e-12 / (math.log(2) * 4e-15), rel=1e-6, abs=0)
 
 
 def test_rc_fit_needs_growing_delays_and_loads():
@@ -240,20 +240,55 @@ def _run(bench, folder, name, probe=""):
     return text, spice.parse(text, 1, bench.reported)[0]
 
 
-@pytest.mark.ngspice
-def test_load_is_four_times_the_measured_pin_capacitance(tmp_path):
+def _load_run(folder):
     balance = _balance("inv_1")
     (_, tag), = balance.arcs
-    text, values = _run(balance.bench, tmp_path, "load", probe=f"print @cload_{tag}[capacitance]")
+    text, values = _run(balance.bench, folder, "load", probe=f"print @cload_{tag}[capacitance]")
     charge = {name: float(value) for name, value in re.findall(r"^(q[rf]_\S+)\s+=\s+(\S+)", text, re.M)}
     load = float(re.search(rf"@cload_{tag}\[capacitance\] = (\S+)", text).group(1))
+    return balance, tag, values, charge, load
+
+
+@pytest.mark.ngspice
+def test_load_is_four_times_the_measured_pin_capacitance(tmp_path):
+    balance, tag, values, charge, load = _load_run(tmp_path)
     # Hand calculation from the logged charges: both full edges over twice the swing, times four
     hand = 4 * (charge[f"qr_{tag}"] - charge[f"qf_{tag}"]) / (2 * 1.2)
-    # The models' charge is a state function, so both full edges move the same charge.
-    assert charge[f"qr_{tag}"] == pytest.approx(-charge[f"qf_{tag}"], rel=1e-3)
-    assert load == pytest.approx(hand, rel=1e-4)
-    assert 4 * balance.capacitance(values)["A"] == pytest.approx(load, rel=1e-4)
+    assert load == pytest.approx(hand, rel=1e-4, abs=0)
+    assert 4 * balance.capacitance(values)["A"] == pytest.approx(load, rel=1e-4, abs=0)
     assert 0.5e-15 < balance.capacitance(values)["A"] < 5e-15
+
+
+FINE_STEP = 1e-13  # s, a seventieth of the bench's own step at STIMULUS
+
+
+@pytest.mark.ngspice
+def test_pin_charge_against_a_finer_time_step(tmp_path):
+    balance, tag, _, charge, _ = _load_run(tmp_path / "bench")
+    coarse = charge[f"qr_{tag}"] - charge[f"qf_{tag}"]
+    bench = balance.bench
+    analysis = f"tran {FINE_STEP:g} {STIMULUS.stop:.9g} 0 {FINE_STEP:g}"
+    fine_bench = spice.Bench(bench.netlist, analysis, tuple(line.replace(bench.analysis, analysis)
+                                                            for line in bench.measures),
+                             bench.names, bench.variables)
+    text, _ = _run(fine_bench, tmp_path / "fine", "fine")
+    fine = {name: float(value) for name, value in re.findall(r"^(q[rf]_\S+)\s+=\s+(\S+)", text, re.M)}
+    # Both full edges together, which is all the bench uses, against a run with a much finer step
+    assert coarse == pytest.approx(fine[f"qr_{tag}"] - fine[f"qf_{tag}"], rel=1e-3, abs=0)
+    # The finer run moves the same charge on both edges, because the models' charge is a state function
+    assert fine[f"qr_{tag}"] == pytest.approx(-fine[f"qf_{tag}"], rel=1e-3, abs=0)
+
+
+# Listed miss. At the bench's own time step the charge of each single edge carries an integration
+# error of about 0.3 %, opposite on the two edges, so the edges differ by about 0.6 %. The pin
+# capacitance takes both edges together, which the test above holds within 0.1 % of a finer step.
+@pytest.mark.ngspice
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="listed miss: the rising edge's pin charge equals the falling edge's within 0.1 % at the "
+                          "bench's own time step (measured 2.458 fC against 2.444 fC)")
+def test_each_edge_moves_the_same_pin_charge(tmp_path):
+    _, tag, _, charge, _ = _load_run(tmp_path)
+    assert charge[f"qr_{tag}"] == pytest.approx(-charge[f"qf_{tag}"], rel=1e-3, abs=0)
 
 
 def _plain(netlist_path, name, stimulus, load, folder):
@@ -280,8 +315,8 @@ def test_bench_against_a_plain_transient(tmp_path, template, case):
     _, values = _run(balance.bench, tmp_path, "bench")
     (_, tplh, tphl, _), = balance.skews(values)
     plain = _plain(path, name, STIMULUS, 4 * balance.capacitance(values)["A"], tmp_path)
-    assert tplh == pytest.approx(plain["tplh"], rel=0.01)
-    assert tphl == pytest.approx(plain["tphl"], rel=0.01)
+    assert tplh == pytest.approx(plain["tplh"], rel=0.01, abs=0)
+    assert tphl == pytest.approx(plain["tphl"], rel=0.01, abs=0)
     if case == "skewed":
         # A swap of the edges would move each by far more than the tolerance.
         assert plain["tplh"] / plain["tphl"] > 1.2
@@ -314,8 +349,8 @@ def test_leakage_of_the_kits_inverter_against_its_liberty(tmp_path):
     netlist = _kit_inverter()
     bench = benches.leakage_bench(CELLS["inv_1"], netlist, 1.2)
     found = benches.leakage(CELLS["inv_1"], spice.simulate([bench], "tt", 25, tmp_path)[0])
-    assert found["0"] == pytest.approx(43.5e-12, rel=0.1)
-    assert found["1"] == pytest.approx(82.5e-12, rel=0.1)
+    assert found["0"] == pytest.approx(43.5e-12, rel=0.1, abs=0)
+    assert found["1"] == pytest.approx(82.5e-12, rel=0.1, abs=0)
 
 
 def test_a_fixed_load_replaces_the_measured_one():
@@ -324,3 +359,82 @@ def test_a_fixed_load_replaces_the_measured_one():
     assert "let l_a = 7e-15" in control and "alterparam cload_a = $&l_a" in control
     default = _balance("inv_1").bench.measures
     assert f"let l_a = {benches.FANOUT} * c_a" in default
+
+
+# FO4 CHAIN AGAINST A PLAIN DECK
+EXTRACTED = CASES.parent.parent / "build" / "extracted"
+
+PLAIN_CHAIN = """* FO4 chain of wolt_inv_1, plain deck
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.include {netlist}
+.options reltol=1e-4
+
+vsupply vdd 0 {vdd}
+vin n0 0 pwl(0 0 {rise_at} 0 {rise_end} {vdd} {fall_at} {vdd} {fall_end} 0)
+{stages}
+
+.tran {step} {stop} 0 {step}
+.meas tran in_rise when v(n2)={half} rise=1
+.meas tran in_fall when v(n2)={half} fall=1
+.meas tran out_fall when v(n3)={half} fall=1
+.meas tran out_rise when v(n3)={half} rise=1
+.meas tran rise_low when v(n3)={low} rise=1
+.meas tran rise_high when v(n3)={high} rise=1
+.meas tran fall_high when v(n3)={high} fall=1
+.meas tran fall_low when v(n3)={low} fall=1
+.end
+"""
+
+
+def _plain_stages() -> str:
+    """Five stages of wolt_inv_1 (ports Y A VDD VSS); each drives the next and three side loads,
+    the last drives four, and every side load drives four inverters."""
+    lines = []
+    for stage in range(1, 6):
+        lines.append(f"xs{stage} n{stage} n{stage - 1} vdd 0 wolt_inv_1")
+        for side in range(3 if stage < 5 else 4):
+            lines.append(f"xl{stage}{side} l{stage}{side} n{stage} vdd 0 wolt_inv_1")
+            lines += [f"xf{stage}{side}{end} f{stage}{side}{end} l{stage}{side} vdd 0 wolt_inv_1" for end in range(4)]
+    return "\n".join(lines)
+
+
+@pytest.mark.ngspice
+def test_fo4_chain_against_a_plain_deck(tmp_path, monkeypatch):
+    path = EXTRACTED / "wolt_inv_1.spice"
+    assert path.is_file(), f"missing {path}; run `signoff extract signoff/wolt.toml wolt_inv_1`"
+    text = path.read_text()
+    assert benches.subckt_ports(text) == ("wolt_inv_1", ["Y", "A", "VDD", "VSS"]), "the plain deck wires Y A VDD VSS"
+    corner = kit.corner("tt_1p20V_25C")
+
+    # product run, keeping the stimulus of its last chain
+    stimuli = []
+    chain_bench = benches.chain_bench
+
+    def recorded(inverter, stimulus, include=None):
+        stimuli.append(stimulus)
+        return chain_bench(inverter, stimulus, include)
+
+    monkeypatch.setattr(benches, "chain_bench", recorded)
+    chain = benches.settle_chain(
+        lambda bench: spice.simulate([bench], corner.process, corner.temp, tmp_path / "product", "chain")[0],
+        text, corner.vdd, benches.first_guess(corner.vdd), include=str(path))
+    stimulus = stimuli[-1]
+
+    # plain deck
+    vdd = corner.vdd
+    deck = PLAIN_CHAIN.format(
+        netlist=path, vdd=vdd, half=vdd / 2, low=0.2 * vdd, high=0.8 * vdd, stages=_plain_stages(),
+        rise_at=stimulus.rise_at, rise_end=stimulus.rise_at + stimulus.ramp, fall_at=stimulus.fall_at,
+        fall_end=stimulus.fall_at + stimulus.ramp, step=min(stimulus.ramp, stimulus.unit) / 50, stop=stimulus.stop)
+    log = spice.run(deck, tmp_path / "plain", "plain")
+    found = {}
+    for name in ("in_rise", "in_fall", "out_fall", "out_rise", "rise_low", "rise_high", "fall_high", "fall_low"):
+        match = re.search(rf"^{name}\s+=\s+([-+0-9.eE]+)\s*$", log, re.M)
+        assert match, f"the plain deck reports no number for {name}"
+        found[name] = float(match.group(1))
+    plain = benches.Chain(tplh=found["out_rise"] - found["in_fall"], tphl=found["out_fall"] - found["in_rise"],
+                          rise=found["rise_high"] - found["rise_low"], fall=found["fall_low"] - found["fall_high"])
+    for key in ("tplh", "tphl", "rise", "fall", "unit", "transition", "ratio"):
+        product, second = getattr(chain, key), getattr(plain, key)
+        assert product == pytest.approx(second, rel=0.01, abs=0), f"{key}: chain {product:.5g}, plain deck {second:.5g}"

@@ -15,21 +15,21 @@ SCALE = tables.Scale(1.2, 100e-12, 70e-12, 2e-15)
 # INDEX POINTS
 def test_index_points_scale_with_the_corner():
     slow = tables.Scale(0.45, 100e-9, 190e-9, 1.5e-15)
-    assert SCALE.slews[3] == pytest.approx(100e-12) and slow.slews[3] == pytest.approx(100e-9)
-    assert SCALE.loads[3] == pytest.approx(8e-15) and slow.loads[3] == pytest.approx(6e-15)
+    assert SCALE.slews[3] == pytest.approx(100e-12, rel=1e-6, abs=0) and slow.slews[3] == pytest.approx(100e-9, rel=1e-6, abs=0)
+    assert SCALE.loads[3] == pytest.approx(8e-15, rel=1e-6, abs=0) and slow.loads[3] == pytest.approx(6e-15, rel=1e-6, abs=0)
     for scale in (SCALE, slow):
         assert len(scale.slews) == len(scale.loads) == tables.SIZE
-        assert all(b / a == pytest.approx(2.0) for a, b in zip(scale.slews, scale.slews[1:]))
-        assert all(b / a == pytest.approx(2.0) for a, b in zip(scale.loads, scale.loads[1:]))
+        assert all(b / a == pytest.approx(2.0, rel=1e-6, abs=0) for a, b in zip(scale.slews, scale.slews[1:]))
+        assert all(b / a == pytest.approx(2.0, rel=1e-6, abs=0) for a, b in zip(scale.loads, scale.loads[1:]))
 
 
 def test_window_grows_with_the_load():
     small = SCALE.stimulus(SCALE.slews[0], tables.WINDOW_LOAD * SCALE.capacitance)
     large = SCALE.stimulus(SCALE.slews[0], 8 * tables.WINDOW_LOAD * SCALE.capacitance)
-    assert small.unit == pytest.approx(SCALE.unit)
-    assert large.unit == pytest.approx(8 * SCALE.unit)
+    assert small.unit == pytest.approx(SCALE.unit, rel=1e-6, abs=0)
+    assert large.unit == pytest.approx(8 * SCALE.unit, rel=1e-6, abs=0)
     # the ramp's 20 % to 80 % time is the derated slew
-    assert small.transition == pytest.approx(SCALE.slews[0] * benches.SWING)
+    assert small.transition == pytest.approx(SCALE.slews[0] * benches.SWING, rel=1e-6, abs=0)
 
 
 def test_non_positive_scale_is_refused():
@@ -57,11 +57,11 @@ def test_energy_against_a_hand_calculation():
     half_load = load * 1.2 ** 2 / 2
     fall = (1e-15 + 1e-15 + load * 1.2) / 2 * 1.2 - 50e-12 * (stimulus.fall_at - stimulus.rise_at) - half_load
     rise = (load * 1.2 + 3e-15 + 2e-15) / 2 * 1.2 - 30e-12 * (stimulus.stop - stimulus.fall_at) - half_load
-    assert fall == pytest.approx(1.2e-15 - 50e-12 * (stimulus.fall_at - stimulus.rise_at))
-    assert found.fall_energy[1][2] == pytest.approx(fall, rel=1e-9)
-    assert found.rise_energy[1][2] == pytest.approx(rise, rel=1e-9)
+    assert fall == pytest.approx(1.2e-15 - 50e-12 * (stimulus.fall_at - stimulus.rise_at), rel=1e-6, abs=0)
+    assert found.fall_energy[1][2] == pytest.approx(fall, rel=1e-9, abs=0)
+    assert found.rise_energy[1][2] == pytest.approx(rise, rel=1e-9, abs=0)
     assert found.rise[1][2] == 6e-11 and found.fall[1][2] == 5e-11
-    assert found.rise_transition[1][2] == pytest.approx(4e-11 / benches.SWING)
+    assert found.rise_transition[1][2] == pytest.approx(4e-11 / benches.SWING, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("coupled", [0.2e-15, -0.2e-15])
@@ -75,9 +75,9 @@ def test_input_coupling_splits_between_the_edges(coupled):
                             {"up": 0.0, "down": 0.0})
     kicked = tables.measured(table, _results(-1e-15 + coupled, -(load * 1.2 + 1e-15), 1e-15 + load * 1.2,
                                              1e-15 - coupled)[:1], {"up": 0.0, "down": 0.0})
-    assert kicked.fall_energy[3][3] - plain.fall_energy[3][3] == pytest.approx(-coupled * 1.2 / 2, rel=1e-9)
-    assert kicked.rise_energy[3][3] - plain.rise_energy[3][3] == pytest.approx(-coupled * 1.2 / 2, rel=1e-9)
-    assert plain.fall_energy[3][3] == pytest.approx(1.2e-15) and plain.rise_energy[3][3] == pytest.approx(1.2e-15)
+    assert kicked.fall_energy[3][3] - plain.fall_energy[3][3] == pytest.approx(-coupled * 1.2 / 2, rel=1e-9, abs=0)
+    assert kicked.rise_energy[3][3] - plain.rise_energy[3][3] == pytest.approx(-coupled * 1.2 / 2, rel=1e-9, abs=0)
+    assert plain.fall_energy[3][3] == pytest.approx(1.2e-15, rel=1e-6, abs=0) and plain.rise_energy[3][3] == pytest.approx(1.2e-15, rel=1e-6, abs=0)
 
 
 # The kit's typical Liberty at its middle index point: 0.3294 ns (20 % to 80 %, derate 1) and
@@ -139,8 +139,8 @@ def test_internal_energy_against_the_kits_liberty(short, pin, tmp_path, capsys):
     # a unit of 100 ps scales the bench's window only
     scale = tables.Scale(corner.vdd, KIT_SLEW / benches.SWING, 100e-12, KIT_LOAD / 4)
     middle = tables.SIZE // 2
-    assert scale.slews[middle] * benches.SWING == pytest.approx(KIT_SLEW)
-    assert scale.loads[middle] == pytest.approx(KIT_LOAD)
+    assert scale.slews[middle] * benches.SWING == pytest.approx(KIT_SLEW, rel=1e-6, abs=0)
+    assert scale.loads[middle] == pytest.approx(KIT_LOAD, rel=1e-6, abs=0)
     (arc,) = [arc for arc in benches.arcs(cell) if arc.pin == pin]
     table = tables.arc_table(cell, text, arc, scale, str(path), only={(middle, middle)})
     log = spice.run(table.deck(corner.process, corner.temp), tmp_path, "arc")
@@ -152,7 +152,7 @@ def test_internal_energy_against_the_kits_liberty(short, pin, tmp_path, capsys):
         print(f"\n{cell.kit} {pin}: " + ", ".join(f"{kind} {measured[kind]:.6f} pJ against the kit's "
                                                   f"{expected[kind]:.6f}" for kind in expected))
     for kind in ("rise_power", "fall_power"):
-        assert measured[kind] == pytest.approx(expected[kind], rel=KIT_ENERGY_MARGIN), kind
+        assert measured[kind] == pytest.approx(expected[kind], rel=KIT_ENERGY_MARGIN, abs=0), kind
 
 
 def test_unsettled_point_fails():
@@ -199,8 +199,8 @@ def test_specify_takes_the_slowest_state(order):
     slow, fast = ((2e-10, 1e-10), (1e-10, 3e-10)) if order == 0 else ((1e-10, 3e-10), (2e-10, 1e-10))
     text = _library(_cell_data("aoi21_1", {("B1", "00"): slow, ("B1", "10"): fast}))
     delays = liberty.middle_delays(text, "wolt_aoi21_1")
-    assert delays["B1"] == (pytest.approx(0.2), pytest.approx(0.3))
-    assert delays["A1"] == (pytest.approx(0.1), pytest.approx(0.1))
+    assert delays["B1"] == (pytest.approx(0.2, rel=1e-6, abs=0), pytest.approx(0.3, rel=1e-6, abs=0))
+    assert delays["A1"] == (pytest.approx(0.1, rel=1e-6, abs=0), pytest.approx(0.1, rel=1e-6, abs=0))
 
 
 def test_reader_refuses_what_it_cannot_read():
@@ -335,8 +335,8 @@ def test_balance_figure_against_the_liberty_tables(short, tmp_path):
             index_1, index_2, rows = _table(text, f"wolt_{short}", arc.pin, kind)
             column = [_interpolate(index_2, row, load) for row in rows]
             figures[kind] = _interpolate(index_1, column, slew)
-        assert figures["cell_rise"] * 1e-9 == pytest.approx(tplh, rel=0.03)
-        assert figures["cell_fall"] * 1e-9 == pytest.approx(tphl, rel=0.03)
+        assert figures["cell_rise"] * 1e-9 == pytest.approx(tplh, rel=0.03, abs=0)
+        assert figures["cell_fall"] * 1e-9 == pytest.approx(tphl, rel=0.03, abs=0)
         table_skew = max(figures.values()) / min(figures.values())
         assert table_skew == pytest.approx(skew, abs=0.02)
 

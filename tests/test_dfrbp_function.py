@@ -11,7 +11,6 @@ from wolt.kit import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "wolt_dfrbp_1.spice"
-CASES = ROOT / "tests" / "cases"
 PATCH = ROOT / "tests" / "faults" / "dfrbp_reset_both.patch"
 PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 CORNERS = ("tt_1p20V_25C", "ss_0p45V_m40C")
@@ -55,17 +54,44 @@ def test_schematic_flipflop_passes(corner, template, tmp_path):
 
 
 # FAULTY NETLISTS
+FAULTS = ROOT / "tests" / "faults"
+NETLIST_OF_COPY = ("import sys\nfrom wolt import schematic, template\n"
+                   "sys.stdout.write(schematic.spice('dfrbp_1', template.load()))\n")
+
+
+def _patched_schematic(name: str, folder: Path) -> str:
+    """wolt_dfrbp_1's schematic netlist from a copy of the package with a fault patch applied."""
+    patch = FAULTS / name
+    assert patch.is_file(), f"missing {patch}"
+    copy = folder / "tree"
+    shutil.copytree(ROOT / "wolt", copy / "wolt", ignore=shutil.ignore_patterns("__pycache__"))
+    # the copy reads the template and the kit limits of the tree it came from
+    for shared in ("spec", "signoff"):
+        (copy / shared).symlink_to(ROOT / shared, target_is_directory=True)
+    _run(["patch", "-p1", "--forward", "--batch", "--fuzz=0", "-i", str(patch)], copy)
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    result = subprocess.run([str(PYTHON), "-c", NETLIST_OF_COPY], cwd=copy, env=env, capture_output=True, text=True)
+    assert result.returncode == 0, f"the patched schematic gave no netlist:\n{result.stderr}"
+    return result.stdout
+
+
 @pytest.mark.ngspice
-def test_reset_that_does_nothing_fails_every_reset_expectation(tt_chain, tmp_path):
-    text = flipflop.read(CASES / "dfrbp_reset_idle.spice")
+def test_reset_that_does_nothing_fails_every_reset_expectation(template, tt_chain, tmp_path):
+    text = _patched_schematic("dfrbp_reset_idle.patch", tmp_path)
+    reset_gates = ("XMN5 ", "XMP5 ", "XMN11 ", "XMP11 ")
+    expected = [line.replace(" RESET_B ", " VDD ") if line.startswith(reset_gates) else line
+                for line in schematic.spice("dfrbp_1", template).splitlines()]
+    assert text.splitlines() == expected, "the patch must tie exactly the four reset gates to VDD"
     outcome = flipflop.trials(text, "tt_1p20V_25C", tmp_path, chain=tt_chain)
     assert set(RESET) <= set(outcome.failed), _explain(outcome)
     assert set(outcome.failed) <= set(RESET_RELATED), _explain(outcome)
 
 
 @pytest.mark.ngspice
-def test_master_without_reset_pull_up_fails_reset_while_clock_high(tt_chain, tmp_path):
-    text = flipflop.read(CASES / "dfrbp_no_mp5.spice")
+def test_master_without_reset_pull_up_fails_reset_while_clock_high(template, tt_chain, tmp_path):
+    text = _patched_schematic("dfrbp_no_mp5.patch", tmp_path)
+    expected = [line for line in schematic.spice("dfrbp_1", template).splitlines() if not line.startswith("XMP5 ")]
+    assert text.splitlines() == expected, "the patch must drop exactly XMP5"
     outcome = flipflop.trials(text, "tt_1p20V_25C", tmp_path, chain=tt_chain)
     assert "reset while CLK high" in outcome.failed, _explain(outcome)
     assert set(outcome.failed) <= set(RESET_RELATED), _explain(outcome)
@@ -133,16 +159,74 @@ def test_expectation_judged_at_ten_and_ninety_percent(template):
     assert not flipflop.outcome(trial, values).checks[index].passed
 
 
+# (Q, Q_N) as shares of the supply, and whether the expectation passes, for Q expected high;
+# the levels of an expected low are the same shares the other way round
+LEVELS = [((0.91, 0.09), True), ((0.89, 0.09), False), ((0.91, 0.11), False), ((0.89, 0.11), False)]
+
+
+@pytest.mark.parametrize("vdd", [1.2, 0.45])
+@pytest.mark.parametrize("q", [1, 0])
+@pytest.mark.parametrize("shares, passes", LEVELS)
+def test_levels_are_shares_of_the_supply(vdd, q, shares, passes):
+    high, low = shares
+    levels = (high, low) if q else (low, high)
+    values = {"e0_q": levels[0] * vdd, "e0_qn": levels[1] * vdd}
+    check, least = flipflop.judge(0, flipflop.Expect("level", q), 0.0, 1e-9, values, vdd)
+    assert check.passed is passes
+    assert least == pytest.approx(min(high - flipflop.HIGH, flipflop.LOW - low) * vdd, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("q", [1, 0])
+@pytest.mark.parametrize("output", ["q", "qn"])
+def test_an_output_exactly_at_its_level_fails(q, output):
+    vdd = 1.2
+    at_level = {"q": flipflop.HIGH * vdd if q else flipflop.LOW * vdd,
+                "qn": flipflop.LOW * vdd if q else flipflop.HIGH * vdd}
+    values = {"e0_q": q * vdd, "e0_qn": (1 - q) * vdd}
+    values[f"e0_{output}"] = at_level[output]
+    check, least = flipflop.judge(0, flipflop.Expect("level", q), 0.0, 1e-9, values, vdd)
+    assert least == 0.0 and not check.passed
+
+
+# Margins in V at a 1.2 V supply: (Q, Q_N) at the sample, then the worst of each over the span
+@pytest.mark.parametrize("steady", [False, True])
+@pytest.mark.parametrize("q, margins, least", [
+    (1, (0.06, 0.07), 0.06),
+    (1, (0.07, 0.06), 0.06),
+    (0, (0.06, 0.07), 0.06),
+    (0, (0.07, 0.06), 0.06),
+    (1, (-0.08, 0.12), -0.08),
+    (1, (0.12, -0.08), -0.08),
+    (0, (-0.08, 0.12), -0.08),
+    (0, (0.12, -0.08), -0.08),
+])
+def test_the_least_margin_decides(steady, q, margins, least):
+    vdd = 1.2
+
+    def level(margin, high):
+        return flipflop.HIGH * vdd + margin if high else flipflop.LOW * vdd - margin
+
+    if steady:
+        # the sample clears both levels widely and the worst values set the least margin
+        values = {"e0_q": q * vdd, "e0_qn": (1 - q) * vdd,
+                  "e0_q_worst": level(margins[0], q), "e0_qn_worst": level(margins[1], not q)}
+    else:
+        values = {"e0_q": level(margins[0], q), "e0_qn": level(margins[1], not q)}
+    check, found = flipflop.judge(0, flipflop.Expect("level", q, steady=steady), 0.0, 1e-9, values, vdd)
+    assert found == pytest.approx(least, rel=1e-6, abs=0)
+    assert check.passed is (least > 0)
+
+
 def test_time_scale_follows_the_fo4_delay(template):
     text = schematic.spice("dfrbp_1", template)
     fast = flipflop.trial(text, 1.2, FAKE_CHAIN)
     slow_chain = benches.Chain(*(1000 * value for value in (FAKE_CHAIN.tplh, FAKE_CHAIN.tphl, FAKE_CHAIN.rise,
                                                            FAKE_CHAIN.fall)))
     slow = flipflop.trial(text, 0.45, slow_chain)
-    assert slow.windows[-1][2] == pytest.approx(1000 * fast.windows[-1][2])
+    assert slow.windows[-1][2] == pytest.approx(1000 * fast.windows[-1][2], rel=1e-6, abs=0)
     steps = len(flipflop.SEQUENCE)
     assert fast.windows[-1][2] == pytest.approx(steps * flipflop.HALF_PERIOD_UNITS * FAKE_CHAIN.unit
-                                                - flipflop.GUARD_UNITS * FAKE_CHAIN.unit)
+                                                - flipflop.GUARD_UNITS * FAKE_CHAIN.unit, rel=1e-6, abs=0)
 
 
 # FAULT PATCH ON A COPY OF THE TREE
@@ -251,6 +335,6 @@ def test_delays_agree_with_a_second_simulation(tt_chain, tmp_path):
     second = spice.parse(text, 1, ("rise", "fall", "clear"))[0]
 
     trials = flipflop.trials(flipflop.read(EXTRACTED), "tt_1p20V_25C", tmp_path / "trials", chain=tt_chain).delays
-    assert second["rise"] == pytest.approx(trials["CLK to Q rise"], rel=0.03)
-    assert second["fall"] == pytest.approx(trials["CLK to Q fall"], rel=0.03)
-    assert second["clear"] == pytest.approx(trials["RESET_B to Q fall, CLK low"], rel=0.03)
+    assert second["rise"] == pytest.approx(trials["CLK to Q rise"], rel=0.03, abs=0)
+    assert second["fall"] == pytest.approx(trials["CLK to Q fall"], rel=0.03, abs=0)
+    assert second["clear"] == pytest.approx(trials["RESET_B to Q fall, CLK low"], rel=0.03, abs=0)

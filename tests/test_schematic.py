@@ -61,8 +61,8 @@ def test_lengths_follow_the_template(template):
     text = schematic.cdl("aoi21_1", template)
     lengths = {device[0]: float(device[8].removeprefix("l=").removesuffix("u")) for device in _devices(text)}
     stack = template.ln2_um["aoi21_1"] if isinstance(template.ln2_um, dict) else template.ln2_um
-    assert lengths["MN0"] == lengths["MN1"] == pytest.approx(stack)
-    assert lengths["MN2"] == pytest.approx(template.ln_um)
+    assert lengths["MN0"] == lengths["MN1"] == pytest.approx(stack, rel=1e-6, abs=0)
+    assert lengths["MN2"] == pytest.approx(template.ln_um, rel=1e-6, abs=0)
     assert {lengths[name] for name in ("MP0", "MP1", "MP2")} == {0.13}
 
 
@@ -92,8 +92,8 @@ def test_register_sizes_follow_the_template_and_the_feedback_width(template):
     assert (widths["nF"].total, widths["pF"].total) == (sizing.FEEDBACK_WIDTH["n"], sizing.FEEDBACK_WIDTH["p"])
     assert widths["nFA"].total == pytest.approx(kn2 * sizing.FEEDBACK_WIDTH["n"], abs=0.006)
     stack = template.ln2_um["nand2_1"] if isinstance(template.ln2_um, dict) else template.ln2_um
-    assert widths["nA"].length == widths["nFA"].length == pytest.approx(stack)
-    assert widths["n"].length == widths["nF"].length == pytest.approx(template.ln_um)
+    assert widths["nA"].length == widths["nFA"].length == pytest.approx(stack, rel=1e-6, abs=0)
+    assert widths["n"].length == widths["nF"].length == pytest.approx(template.ln_um, rel=1e-6, abs=0)
 
 
 def test_register_has_28_devices_each_a_template_role(template):

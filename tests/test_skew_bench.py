@@ -68,10 +68,10 @@ def _balance(delays):
 def test_worst_arc_first_or_last(slow, last):
     other = (11e-12, 10e-12)
     delays = [other, slow] if last else [slow, other]
-    assert benches.worst(delays) == pytest.approx(1.5)
+    assert benches.worst(delays) == pytest.approx(1.5, rel=1e-6, abs=0)
     balance, values = _balance(delays)
-    assert balance.skew(values) == pytest.approx(1.5)
-    assert [row[3] for row in balance.skews(values)] == pytest.approx([1.1, 1.5] if last else [1.5, 1.1])
+    assert balance.skew(values) == pytest.approx(1.5, rel=1e-6, abs=0)
+    assert [row[3] for row in balance.skews(values)] == pytest.approx([1.1, 1.5] if last else [1.5, 1.1], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("delays, message", [

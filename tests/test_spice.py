@@ -48,9 +48,9 @@ def test_empty_output_is_an_error():
 
 
 def test_numbers_with_suffixes():
-    assert spice.number("0.450u") == pytest.approx(0.45e-6)
-    assert spice.number("1meg") == pytest.approx(1e6)
-    assert spice.number("2.516e-13") == pytest.approx(2.516e-13)
+    assert spice.number("0.450u") == pytest.approx(0.45e-6, rel=1e-6, abs=0)
+    assert spice.number("1meg") == pytest.approx(1e6, rel=1e-6, abs=0)
+    assert spice.number("2.516e-13") == pytest.approx(2.516e-13, rel=1e-6, abs=0)
     with pytest.raises(spice.SpiceError):
         spice.number("1.2x")
 
@@ -66,7 +66,7 @@ def test_sizes_become_parameters():
     texts = [schematic.spice("inv_1", _template(s), name="dut") for s in (1.5, 2.0)]
     skeleton, values = spice.parameterise(texts)
     assert "w={p0}" in skeleton and "w=4.5e-07" in skeleton
-    assert values[0][0] == pytest.approx(0.675e-6) and values[1][0] == pytest.approx(0.9e-6)
+    assert values[0][0] == pytest.approx(0.675e-6, rel=1e-6, abs=0) and values[1][0] == pytest.approx(0.9e-6, rel=1e-6, abs=0)
 
 
 def test_batch_with_different_fingers_is_refused():

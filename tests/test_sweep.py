@@ -19,13 +19,13 @@ def test_s_grid():
 
 
 def test_crossing_inside_the_range():
-    assert sweep.crossing(_curve(1.73)) == pytest.approx(1.73)
-    assert sweep.crossing(_curve(2.95)) == pytest.approx(2.95)
-    assert sweep.crossing(_curve(2.95, slope=0.1)) == pytest.approx(2.95)
+    assert sweep.crossing(_curve(1.73)) == pytest.approx(1.73, rel=1e-6, abs=0)
+    assert sweep.crossing(_curve(2.95)) == pytest.approx(2.95, rel=1e-6, abs=0)
+    assert sweep.crossing(_curve(2.95, slope=0.1)) == pytest.approx(2.95, rel=1e-6, abs=0)
 
 
 def test_crossing_on_the_last_point():
-    assert sweep.crossing(_curve(3.0)) == pytest.approx(3.0)
+    assert sweep.crossing(_curve(3.0)) == pytest.approx(3.0, rel=1e-6, abs=0)
 
 
 def test_crossing_past_the_range_is_an_error():
@@ -43,7 +43,7 @@ def test_crossing_needs_two_points(curve):
 
 def test_first_crossing_is_taken():
     curve = [(1.0, 1.02), (1.1, 0.99), (1.2, 1.01), (1.3, 0.98)]
-    assert sweep.crossing(curve) == pytest.approx(1.0 + 0.1 * 2 / 3)
+    assert sweep.crossing(curve) == pytest.approx(1.0 + 0.1 * 2 / 3, rel=1e-6, abs=0)
 
 
 # JUDGED POINTS
@@ -132,7 +132,7 @@ ROWS = [("A", "1", 10e-12, 12e-12), ("B", "1", 11e-12, 10e-12)]  # skews 1.2 and
 def test_worst_row_first_or_last(slow, last):
     row = ("A", "0") + slow
     rows = ROWS + [row] if last else [row] + ROWS
-    assert sweep.worst(rows) == pytest.approx(1.5)
+    assert sweep.worst(rows) == pytest.approx(1.5, rel=1e-6, abs=0)
 
 
 def test_worst_of_no_rows_fails():
@@ -160,7 +160,7 @@ def test_least_worst_needs_candidates():
 # THRESHOLDS
 @pytest.mark.parametrize("length, current", [(0.13, "7.69231e-07"), (0.145, "6.89655e-07")])
 def test_threshold_criterion_follows_the_length(length, current):
-    assert sweep.criterion(length) == pytest.approx(100e-9 / length)
+    assert sweep.criterion(length) == pytest.approx(100e-9 / length, rel=1e-6, abs=0)
     for device, sign in (("nmos", "-"), ("pmos", "")):
         bench = sweep.threshold_bench(device, length)
         assert f"w=1u l={length:g}u" in bench.netlist
@@ -350,7 +350,7 @@ def test_s_bal_against_effective_resistances(tmp_path, template, supply, name, c
     with capsys.disabled():
         print(f"\ns_bal at {supply:g} V: {s_bal:.3f}; ramp RC fit Rp/Rn {ramp:.3f}; "
               f"step into one load (study) {step:.3f}")
-    assert s_bal == pytest.approx(ramp, rel=0.1), (s_bal, ramp, step)
+    assert s_bal == pytest.approx(ramp, rel=0.1, abs=0), (s_bal, ramp, step)
 
 
 def _balance_curve(chosen, folder):

@@ -92,7 +92,7 @@ def test_metal2_is_an_obstruction(tmp_path):
     rects = [line for line in upper.splitlines() if "RECT" in line]
     area = sum((float(x2) - float(x1)) * (float(y2) - float(y1))
                for x1, y1, x2, y2 in (line.split()[1:5] for line in rects))
-    assert area == pytest.approx(0.2 * 1.5 + 0.5 * 0.2)
+    assert area == pytest.approx(0.2 * 1.5 + 0.5 * 0.2, rel=1e-6, abs=0)
     assert "LAYER Metal1 ;" in obstruction.split("LAYER Metal2")[0]
     assert text.rstrip().endswith("END wolt_inv_1")
 

@@ -42,8 +42,8 @@ With no cell names, `wolt build` takes every drawn cell: today inv_1, nand2_1, n
 | doc/sizing.rst | how s, Ln, Wn and the stack factors were chosen, with the sweep's figures |
 | doc/characterisation.rst | how the Liberty is made, the balance summary, and the cells against the kit's |
 | doc/register.rst | the register wolt_dfrbp_1: circuit, sizing, layout and its function trials |
-| doc/design_review.rst | findings of the plan's design review and what covers each |
-| tests/ | pytest suite; tests/cases holds inputs we wrote, tests/fixtures files from elsewhere |
+| doc/design_review.rst | findings raised on the plan and what covers each |
+| tests/ | pytest suite; tests/cases holds inputs we wrote |
 
 ## Balance figure
 
