@@ -50,17 +50,18 @@ writes the same file (``tests/test_char.py``).
 Time
 ----
 
-One run of ``wolt char`` for the seven drawn cells at a single corner, on
-8 cores, took 13 s at tt_1p20V_25C, 15 s at ss_1p20V_125C, 20 s at
-tt_0p45V_25C and 21 s at ss_0p45V_m40C. The two 0.45 V runs include the
-balance figures at the hot points. All four corners in one run took 36 to 46 s.
+In ``.ci/run`` on a clean clone of commit d715f3d, ``wolt char`` took 90 s for
+the seven drawn cells at the four corners and the two hot points, on 8 cores
+(the line it prints). Another build ran on the machine at the same time.
 
 Balance summary
 ---------------
 
 ``wolt char`` prints each timed cell's balance figure at the four corners and
-at the two hot near-threshold points, on extracted netlists. In the run of
-``make`` that wrote the committed Liberty:
+at the two hot near-threshold points, on extracted netlists. These figures are
+from ``wolt char inv_1 nand2_1 nor2_1 aoi21_1 buf_2 tiehi tielo`` as ``make``
+runs it in ``.ci/run`` on a clean clone of commit d715f3d. The run that wrote
+the Liberty committed at commit 04fb64a printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +110,7 @@ at the two hot near-threshold points, on extracted netlists. In the run of
      - 1.060
 
 aoi21_1 misses the 1.20 bound at tt_1p20V_25C, through its B1 arc with A1 = 1
-and A2 = 0 (signoff's skew_aoi21_1 log), and at both hot points. It is the only
+and A2 = 0 (signoff's skew_aoi21_1 log in the same CI run), and at both hot points. It is the only
 miss among the five timed
 cells drawn so far. The tie cells have no arc, so the first-release target of
 8 of the 10 logic cells allows at most two misses among the eight with an arc.
@@ -118,7 +119,7 @@ oai21_1 to miss.
 
 ``tests/test_char.py`` reads the committed typical Liberty at the bench's own
 ramp and load for inv_1 and nand2_1. The tables agree with a fresh run of the
-bench within 3 % on each delay and 0.02 on the ratio.
+bench: the test holds each delay within 3 % and the ratio within 0.02.
 
 Against the kit's cells
 -----------------------
@@ -126,7 +127,10 @@ Against the kit's cells
 ``benches/kit_compare.py`` runs the same table bench on both libraries'
 extracted cells at tt_1p20V_25C, at WOLT's middle index point (99.5 ps input
 transition, 6.92 fF load). Internal energy is the mean of the output's rise and
-fall on the worst arc.
+fall on the worst arc. The table is the output of ``make extract`` and then
+``build/venv/bin/python benches/kit_compare.py inv_1 nand2_1 nor2_1 aoi21_1
+buf_2`` on a clean clone of commit bc56972, with the energy of each edge taken
+from both rails.
 
 .. list-table::
    :header-rows: 1
@@ -142,14 +146,14 @@ fall on the worst arc.
      - 73.2
      - 53.6
      - 0.88
-     - 1.65
+     - 1.66
      - 31.0
      - 58.0
    * - nand2_1
      - 83.8
      - 71.9
-     - 2.03
-     - 2.89
+     - 2.05
+     - 2.93
      - 58.1
      - 73.7
    * - nor2_1
@@ -162,15 +166,15 @@ fall on the worst arc.
    * - aoi21_1
      - 99.3
      - 96.9
-     - 3.12
-     - 3.97
+     - 3.15
+     - 4.01
      - 90.9
      - 104.7
    * - buf_2
      - 93.9
      - 84.7
-     - 5.28
-     - 9.46
+     - 5.29
+     - 9.47
      - 95.3
      - 166.8
 

@@ -6,12 +6,14 @@ Wn, one NMOS channel length Ln, and per cell the 2-stack factors kn2 and kp2
 and the NMOS stack length Ln2. Every PMOS keeps the kit's minimum length of
 0.13 um. ``wolt sweep-ratio`` chooses these values on schematic-level cells
 with the kit's models and writes ``spec/template.yaml``. The committed file was
-written by ``wolt sweep-ratio --vdd 1.2 --vdd-low 0.45 --wn 0.36 --jobs 8`` at
-commit ffa8639, as its first line says (12,502 simulations, 913 s on 8 cores).
-The figures below come from that run, either from the file or from the lines
-the run printed (s_bal at each Ln and the candidates), unless a paragraph names
-another run. An earlier run of the same command, from a clone of commit
-dde0f84, gave the same template figure for figure.
+written by ``wolt sweep-ratio --vdd 1.2 --vdd-low 0.45 --wn 0.36 --jobs 6`` on a
+clean clone of commit 04fb64a, as its first line says (12,506 simulations,
+1,882 s on 6 workers of an 8-core machine that other runs shared). The figures
+below come from that run, either from the file or from the lines the run
+printed (s_bal at each Ln, the candidates and the thresholds), unless a
+paragraph names another run. The run before it, at commit ffa8639, chose the
+same template and gave every skew, s_bal and candidate figure equal to these;
+the later run added the thresholds at the chosen Ln.
 
 Template
 --------
@@ -408,10 +410,41 @@ passes.
 Thresholds
 ----------
 
-The constant-current threshold (100 nA times W/L at abs(VDS) = 50 mV, W = 1 um,
-L = 0.13 um) is 0.453 V for sg13_lv_nmos and 0.451 V for sg13_lv_pmos at tt and
-25 C, 0.448 V for both at ss and 125 C, and 0.550 V and 0.568 V at ss and -40 C.
-The 0.45 V supply is therefore at threshold at tt, and well below it at ss and
+The constant-current threshold is taken at 100 nA times W/L with abs(VDS) =
+50 mV and W = 1 um, at the kit's minimum length and at the chosen Ln. The
+criterion current scales with 1/L, so the two lengths are judged alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NMOS, 0.13 um
+     - NMOS, 0.145 um
+     - PMOS, 0.13 um
+     - PMOS, 0.145 um
+   * - tt_1p20V_25C, tt_0p45V_25C
+     - 0.453 V
+     - 0.429 V
+     - 0.451 V
+     - 0.443 V
+   * - ss_1p20V_125C
+     - 0.448 V
+     - 0.420 V
+     - 0.448 V
+     - 0.433 V
+   * - ss_0p45V_m40C
+     - 0.550 V
+     - 0.530 V
+     - 0.568 V
+     - 0.550 V
+
+The NMOS at Ln = 0.145 um has a threshold 20 to 28 mV lower than at 0.13 um,
+which is the reverse short-channel effect that the sizing relies on. The
+PMOS moves less (8 to 18 mV), and every PMOS outside a stack is drawn at
+0.13 um. ``tests/test_sweep.py`` compares the sweep's threshold at tt and
+25 C with a plain ``.dc`` deck at both lengths within 5 mV.
+
+The 0.45 V supply is therefore at threshold at tt, and below it at ss and
 -40 C, where the FO4 delay of the template inverter is 191.5 ns (its schematic
 FO4 chain in ``python -m wolt.flipflop`` on a clean clone of commit d715f3d,
 ``doc/register.rst``).

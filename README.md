@@ -1,6 +1,6 @@
 # WOLT
 
-WOLT is a standard-cell library for IHP SG13G2 whose rise and fall delays stay matched at the nominal 1.2 V supply and at a near-threshold 0.45 V supply. Every cell is sized from one PMOS/NMOS width ratio s, one NMOS channel length Ln and the stack factors, chosen by a ratio sweep over both supplies. A longer sg13_lv_nmos has a lower threshold, which strengthens it more near threshold than at 1.2 V, so Ln closes the gap between the ratios that balance the two supplies. The cells are drawn by our own KLayout PCells, signed off with the kit's DRC and LVS, and characterised from ngspice runs on extracted netlists.
+WOLT is a standard-cell library for IHP SG13G2 whose rise and fall delays stay matched at the nominal 1.2 V supply and at a near-threshold 0.45 V supply. Every cell is sized from one PMOS/NMOS width ratio s, one NMOS channel length Ln and the stack factors, chosen by a ratio sweep over both supplies. A longer sg13_lv_nmos has a lower threshold (0.429 V at the chosen 0.145 um against 0.453 V at 0.13 um, tt and 25 C, in the sweep that wrote the template), which strengthens it more near threshold than at 1.2 V, so Ln closes the gap between the ratios that balance the two supplies. The cells are drawn by our own KLayout PCells, signed off with the kit's DRC and LVS, and characterised from ngspice runs on extracted netlists.
 
 ## Set-up
 
@@ -23,7 +23,7 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 
 | Command | Writes |
 |---|---|
-| `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, Ln, stack factors and lengths, Wn, s_bal, thresholds, schematic-level skews) |
+| `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, Ln, stack factors and lengths, Wn, s_bal, thresholds at 0.13 um and at Ln, schematic-level skews) |
 | `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog (`--views gds,cdl` for some) |
 | `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
 | `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
