@@ -5,8 +5,6 @@ VENV := build/venv
 WOLT := $(VENV)/bin/wolt
 CELLS := inv_1 nand2_1 nor2_1 aoi21_1 buf_2 tiehi tielo dfrbp_1
 NAMES := $(addprefix wolt_,$(CELLS))
-# The register's characterisation is not built yet, so char leaves it out; signoff/pending lists it.
-CHARACTERISED := $(filter-out dfrbp_1,$(CELLS))
 TIMED := scripts/timed
 # Kit cells of the same functions, extracted for the energy test and benches/kit_compare.py
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_buf_2
@@ -48,7 +46,7 @@ extract: cells
 # CHARACTERISATION
 # Liberty at every corner, and specify blocks in the Verilog models from the typical one.
 char: extract
-	$(TIMED) char $(WOLT) char $(CHARACTERISED)
+	$(TIMED) char $(WOLT) char $(CELLS)
 
 # COMMITTED VIEWS
 views: cells

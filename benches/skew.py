@@ -2,7 +2,7 @@ import os
 import sys
 from pathlib import Path
 
-from wolt import benches, spice
+from wolt import benches, flipflop, spice
 from wolt.kit import KitError
 from wolt.library import CellError, lookup
 
@@ -33,10 +33,14 @@ def main(argv) -> int:
     def simulate(bench, name):
         return spice.simulate([bench], process, temp, folder, name, header=header)[0]
 
+    if cell.short == "dfrbp_1":
+        flipflop.ports(netlist.read_text())
     chain = benches.settle_chain(lambda bench: simulate(bench, "chain"), inverter.read_text(), vdd,
                                  benches.first_guess(vdd),
                                  include=str(inverter.resolve()))
     stimulus = chain.stimulus(vdd)
+    if cell.short == "dfrbp_1":
+        return register(netlist, inverter, chain, simulate, vdd, os.environ["SIGNOFF_CORNER"])
     balance = benches.balance_bench(cell, netlist.read_text(), stimulus, include=str(netlist.resolve()))
     values = simulate(balance.bench, "balance")
     rows = balance.skews(values)
@@ -51,6 +55,26 @@ def main(argv) -> int:
               f"skew {skew:.4f}")
     print(f"in-context FO4 chain of wolt_inv_1: tpLH/tpHL {chain.ratio:.4f}, not judged")
     print(f"ratio = {balance.skew(values):.4f}")
+    return 0
+
+
+def register(netlist: Path, inverter: Path, chain: benches.Chain, simulate, vdd: float, corner: str) -> int:
+    stimulus = chain.stimulus(vdd)
+    load = flipflop.balance_load(lambda bench: simulate(bench, "load"), inverter.read_text(), stimulus,
+                                 include=str(inverter.resolve()))
+    balance = flipflop.balance_bench(netlist.read_text(), vdd, chain, load, include=str(netlist.resolve()))
+    found = flipflop.figure(balance, simulate(balance.trial.bench, "balance"))
+
+    print(f"{flipflop.NAME} at {corner}: CLK ramp {flipflop.time_text(stimulus.transition)} (20 % to 80 %), "
+          f"FO4 delay {flipflop.time_text(chain.unit)}")
+    print(f"pin A of wolt_inv_1: {load / benches.FANOUT * 1e15:.4g} fF, load {load * 1e15:.4g} fF on Q and on Q_N")
+    for labels in flipflop.PAIRS.values():
+        for label in labels:
+            print(f"{label}: {flipflop.time_text(found.delays[label])}")
+    for output in flipflop.PAIRS:
+        rising, falling = found.pair(output)
+        print(f"{output}: rise over fall {rising / falling:.4f}, skew {found.skew(output):.4f}")
+    print(f"ratio = {found.ratio:.4f}")
     return 0
 
 

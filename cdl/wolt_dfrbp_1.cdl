@@ -14,7 +14,7 @@ MP4 m2 m1 VDD VDD sg13_lv_pmos m=1 w=0.560u l=0.130u ng=1
 MP5 m2 RESET_B VDD VDD sg13_lv_pmos m=1 w=0.560u l=0.130u ng=1
 MN6 mf m2 VSS VSS sg13_lv_nmos m=1 w=0.325u l=0.145u ng=1
 MP6 mf m2 VDD VDD sg13_lv_pmos m=1 w=0.300u l=0.130u ng=1
-MN7 s1 cp m2 VSS sg13_lv_nmos m=1 w=0.360u l=0.145u ng=1
+MN7 s1 cp m2 VSS sg13_lv_nmos m=1 w=0.730u l=0.145u ng=1
 MP7 s1 cn m2 VDD sg13_lv_pmos m=1 w=0.560u l=0.130u ng=1
 MN8 s1 cn sf VSS sg13_lv_nmos m=1 w=0.325u l=0.145u ng=1
 MP8 s1 cp sf VDD sg13_lv_pmos m=1 w=0.300u l=0.130u ng=1
@@ -25,7 +25,7 @@ MN11 n1 RESET_B VSS VSS sg13_lv_nmos m=1 w=0.570u l=0.150u ng=1
 MP10 sf s2 VDD VDD sg13_lv_pmos m=1 w=0.300u l=0.130u ng=1
 MP11 sf RESET_B VDD VDD sg13_lv_pmos m=1 w=0.300u l=0.130u ng=1
 MN12 Q s1 VSS VSS sg13_lv_nmos m=1 w=0.360u l=0.145u ng=1
-MP12 Q s1 VDD VDD sg13_lv_pmos m=1 w=0.560u l=0.130u ng=1
-MN13 Q_N s2 VSS VSS sg13_lv_nmos m=1 w=0.360u l=0.145u ng=1
+MP12 Q s1 VDD VDD sg13_lv_pmos m=1 w=0.835u l=0.130u ng=1
+MN13 Q_N s2 VSS VSS sg13_lv_nmos m=1 w=0.600u l=0.145u ng=1
 MP13 Q_N s2 VDD VDD sg13_lv_pmos m=1 w=0.560u l=0.130u ng=1
 .ENDS

@@ -15,8 +15,8 @@ MACRO wolt_dfrbp_1
     PORT
       LAYER Metal1 ;
         RECT 12.310 1.115 12.585 1.375 ;
-        RECT 12.375 1.375 12.585 2.210 ;
-        RECT 12.310 2.210 12.585 2.470 ;
+        RECT 12.375 1.375 12.585 2.175 ;
+        RECT 12.310 2.175 12.585 2.775 ;
     END
   END Q
   PIN Q_N
@@ -24,7 +24,7 @@ MACRO wolt_dfrbp_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.335 1.115 13.545 2.470 ;
+        RECT 13.335 0.995 13.545 2.470 ;
     END
   END Q_N
   PIN CLK
@@ -90,9 +90,9 @@ MACRO wolt_dfrbp_1
       RECT 11.735 0.400 12.025 0.715 ;
       RECT 0.230 0.715 0.390 1.375 ;
       RECT 11.800 0.715 11.960 1.115 ;
+      RECT 7.060 0.760 7.220 2.470 ;
       RECT 5.510 0.980 5.670 1.600 ;
       RECT 1.265 1.115 1.440 2.380 ;
-      RECT 7.060 1.115 7.220 2.470 ;
       RECT 11.785 1.115 11.960 2.470 ;
       RECT 2.860 1.135 3.020 3.220 ;
       RECT 4.475 1.135 4.635 2.340 ;

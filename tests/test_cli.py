@@ -59,16 +59,20 @@ def test_unknown_view_writes_nothing(tmp_path, capsys):
     assert not any(tmp_path.iterdir())
 
 
-def test_char_without_names_leaves_the_register_out(monkeypatch, capsys):
+def test_char_without_names_takes_every_built_cell(monkeypatch):
     from wolt.char import run
 
     taken = []
     monkeypatch.setattr(run, "characterise", lambda cells, corners, jobs: taken.extend(cells) or {})
     assert cli.main(["char", "--corner", "tt_1p20V_25C"]) == 0
-    assert [cell.short for cell in taken] == [short for short in library.BUILT if short != "dfrbp_1"]
-    assert "wolt_dfrbp_1: not characterised" in capsys.readouterr().out
+    assert [cell.short for cell in taken] == list(library.BUILT)
+    assert "dfrbp_1" in library.BUILT
 
 
-def test_char_of_the_register_by_name_is_refused(capsys):
-    assert cli.main(["char", "dfrbp_1", "--corner", "tt_1p20V_25C"]) == 2
-    assert "sequential" in capsys.readouterr().err
+def test_char_of_the_register_by_name(monkeypatch):
+    from wolt.char import run
+
+    taken = []
+    monkeypatch.setattr(run, "characterise", lambda cells, corners, jobs: taken.extend(cells) or {})
+    assert cli.main(["char", "dfrbp_1", "--corner", "tt_1p20V_25C"]) == 0
+    assert [cell.name for cell in taken] == ["wolt_dfrbp_1"]

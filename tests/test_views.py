@@ -111,9 +111,20 @@ def test_register_model():
     assert "assign Q = state;" in text and "assign Q_N = ~state;" in text
 
 
-def test_register_takes_no_specify_block_yet():
-    with pytest.raises(ValueError, match="no specify block"):
-        verilog.functional("dfrbp_1", {"CLK": (0.1, 0.1)})
+def test_register_specify_block_carries_its_timing():
+    timing = {key: 0.01 * (index + 1) for index, key in enumerate(verilog.REGISTER_TIMING)}
+    text = verilog.functional("dfrbp_1", timing)
+    assert "(posedge CLK => (Q : D)) = (0.01, 0.02);" in text
+    assert "(posedge CLK => (Q_N : D)) = (0.03, 0.04);" in text
+    assert "(negedge RESET_B => (Q : 1'b0)) = (0.05, 0.05);" in text
+    assert "$setuphold (posedge CLK, posedge D, 0.07, 0.09);" in text
+    assert "$setuphold (posedge CLK, negedge D, 0.08, 0.1);" in text
+    assert "$recrem (posedge RESET_B, posedge CLK, 0.11, 0.12);" in text
+    assert "$width (negedge RESET_B, 0.15);" in text
+    assert "specify" not in verilog.functional("dfrbp_1")
+    del timing["removal"]
+    with pytest.raises(ValueError, match="no removal"):
+        verilog.functional("dfrbp_1", timing)
 
 
 def test_only_a_register_gets_a_register_model():

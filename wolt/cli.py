@@ -87,13 +87,6 @@ def char(args):
     corners = select_corners(args.corner, args.vdd, args.vdd_low)
     from .char import run
 
-    if not args.cells:
-        for cell in cells:
-            if cell.sequential:
-                print(f"{cell.name}: not characterised, the register's characterisation is not built yet "
-                      "(signoff/pending lists it)")
-        cells = [cell for cell in cells if not cell.sequential]
-
     skews = run.characterise(cells, corners, args.jobs)
     for line in run.summary(skews, library.BUILT, library.CELLS):
         print(line)

@@ -5,7 +5,8 @@ from typing import NamedTuple
 
 from . import benches, kit, schematic, spice
 from . import template as templates
-from .spice import Bench, SpiceError, _format
+from .library import CELLS
+from .spice import Bench, MeasureError, SpiceError, _format
 
 NAME = "wolt_dfrbp_1"
 PORTS = ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS")
@@ -210,17 +211,22 @@ def trial(netlist: str, vdd: float, chain: benches.Chain, hold: int = 0, largest
     largest overrides the largest time step, which a hold of many half periods needs to keep
     the run's memory in bounds; ngspice still stops at every input ramp.
     """
-    order = ports(netlist)
     steps = SEQUENCE + (LONG_HOLDS if hold else ())
+    return _transient(netlist, steps, vdd, chain, hold, largest or STEP_UNITS * chain.unit, LOAD)
+
+
+def _transient(netlist: str, steps, vdd: float, chain: benches.Chain, hold: int, largest: float, load: float,
+               include: str | None = None) -> Trial:
+    order = ports(netlist)
     half = HALF_PERIOD_UNITS * chain.unit
     ramp = chain.transition / benches.SWING
     starts = _schedule(steps, hold, half)
 
     nets = {"Q": "q", "Q_N": "q_n", "CLK": "clk", "D": "d", "RESET_B": "reset_b"}
-    lines = [benches.OPTIONS, netlist.strip(), "", f"vsupply vdd 0 {_format(vdd)}"]
+    lines = [benches.OPTIONS, benches._source(netlist, include), "", f"vsupply vdd 0 {_format(vdd)}"]
     lines += _sources(steps, starts, vdd, ramp)
-    lines += [f"xdut {benches._connect(order, **nets)} {NAME}", f"cq q 0 {_format(LOAD)}",
-              f"cqn q_n 0 {_format(LOAD)}"]
+    lines += [f"xdut {benches._connect(order, **nets)} {NAME}", f"cq q 0 {_format(load)}",
+              f"cqn q_n 0 {_format(load)}"]
 
     windows, measures, delays = [], [], []
     for position, step in enumerate(steps):
@@ -237,7 +243,6 @@ def trial(netlist: str, vdd: float, chain: benches.Chain, hold: int = 0, largest
         measures += _checks(len(windows) - 1, step.expect, starts[position], sample)
 
     names = tuple(line.split()[2] for line in measures if line.startswith("meas "))
-    largest = largest or STEP_UNITS * chain.unit
     analysis = f"tran {_format(largest)} {_format(starts[-1])} 0 {_format(largest)}"
     bench = Bench("\n".join(lines) + "\n", analysis, tuple(measures), names)
     return Trial(bench, vdd, chain.unit, tuple(windows), tuple(delays))
@@ -307,6 +312,84 @@ def trials(netlist: str, corner, folder, hold: int = 0, chain: benches.Chain | N
     built = trial(netlist, corner.vdd, chain, hold)
     values = spice.simulate([built.bench], corner.process, corner.temp, folder, "dfrbp")[0]
     return outcome(built, values)
+
+
+# BALANCE BENCH
+# D and RESET_B settle a half period ahead of each rising CLK edge, and each capture starts from
+# the other output level, so both timed edges of Q and Q_N are full swings.
+BALANCE_SEQUENCE = (
+    Step({"CLK": 0, "D": 0, "RESET_B": 0}, Expect("reset at start", 0)),
+    Step({"RESET_B": 1}, Expect("release keeps 0", 0)),
+    Step({"D": 1}, Expect("D rises ahead of the edge", 0)),
+    Step({"CLK": 1}, Expect("capture 1", 1), timed="rise"),
+    Step({"CLK": 0}, Expect("falling edge keeps 1", 1)),
+    Step({"D": 0}, Expect("D falls ahead of the edge", 1)),
+    Step({"CLK": 1}, Expect("capture 0", 0), timed="fall"),
+)
+# Output edges of each ratio, as (rising, falling) labels of DELAYS
+PAIRS = {"Q": ("CLK to Q rise", "CLK to Q fall"), "Q_N": ("CLK to Q_N rise", "CLK to Q_N fall")}
+WINDOW_SHARE = 0.5  # share of the half period that a clock-to-output delay may take
+
+
+@dataclass(frozen=True)
+class Balance:
+    trial: Trial
+    load: float  # F on each of Q and Q_N
+
+    @property
+    def longest(self) -> float:
+        return WINDOW_SHARE * HALF_PERIOD_UNITS * self.trial.unit
+
+
+@dataclass(frozen=True)
+class Figure:
+    delays: dict[str, float]  # s, by DELAYS label
+
+    def pair(self, output: str) -> tuple[float, float]:
+        """(rising, falling) delay of the output."""
+        rising, falling = PAIRS[output]
+        return self.delays[rising], self.delays[falling]
+
+    def skew(self, output: str) -> float:
+        return benches.worst([self.pair(output)])
+
+    @property
+    def ratio(self) -> float:
+        return benches.worst(self.pair(output) for output in PAIRS)
+
+
+def balance_load(simulate, inverter: str, stimulus: benches.Stimulus, include: str | None = None) -> float:
+    """FANOUT times the template inverter's input capacitance, charge over swing, in F."""
+    bench = benches.balance_bench(CELLS["inv_1"], inverter, stimulus, include=include)
+    return benches.FANOUT * bench.capacitance(simulate(bench.bench))["A"]
+
+
+def balance_bench(netlist: str, vdd: float, chain: benches.Chain, load: float,
+                  include: str | None = None) -> Balance:
+    """Both captures of the register at the chain's FO4 transition, with load on Q and on Q_N.
+
+    netlist is the register's subcircuit, whose ports are checked; with include, the deck reads
+    it from that file instead of holding its text.
+    """
+    if not load > 0:
+        raise SpiceError(f"the output load must be positive, not {load!r} F")
+    stimulus = chain.stimulus(vdd)
+    largest = min(stimulus.ramp, stimulus.unit) / benches.STEPS
+    trial = _transient(netlist, BALANCE_SEQUENCE, vdd, chain, 0, largest, load, include)
+    return Balance(trial, load)
+
+
+def figure(balance: Balance, values: dict) -> Figure:
+    """The four clock-to-output delays; an output off its rail or a delay out of its window raises."""
+    found = outcome(balance.trial, values)
+    if not found.passed:
+        details = "; ".join(f"{check.name}: {check.detail}" for check in found.checks if not check.passed)
+        raise MeasureError(f"{NAME} balance bench: output not at its rail ({details})")
+    for label, delay in found.delays.items():
+        if delay > balance.longest:
+            raise MeasureError(f"{label} is {time_text(delay)}, longer than the bench allows "
+                               f"({time_text(balance.longest)})")
+    return Figure(dict(found.delays))
 
 
 def report(found: Outcome) -> list[str]:

@@ -103,7 +103,7 @@ NETLISTS["dfrbp_1"] = (
     Transistor("MN6", "mf", "m2", "VSS", "VSS", "nF"),
     Transistor("MP6", "mf", "m2", "VDD", "VDD", "pF"),
     # slave: data gate (on while CLK is high) and feedback gate (on while CLK is low)
-    Transistor("MN7", "s1", "cp", "m2", "VSS", "n"),
+    Transistor("MN7", "s1", "cp", "m2", "VSS", "nS"),
     Transistor("MP7", "s1", "cn", "m2", "VDD", "p"),
     Transistor("MN8", "s1", "cn", "sf", "VSS", "nF"),
     Transistor("MP8", "s1", "cp", "sf", "VDD", "pF"),
@@ -117,8 +117,8 @@ NETLISTS["dfrbp_1"] = (
     Transistor("MP11", "sf", "RESET_B", "VDD", "VDD", "pF"),
     # output inverters
     Transistor("MN12", "Q", "s1", "VSS", "VSS", "n"),
-    Transistor("MP12", "Q", "s1", "VDD", "VDD", "p"),
-    Transistor("MN13", "Q_N", "s2", "VSS", "VSS", "n"),
+    Transistor("MP12", "Q", "s1", "VDD", "VDD", "pQ"),
+    Transistor("MN13", "Q_N", "s2", "VSS", "VSS", "nQN"),
     Transistor("MP13", "Q_N", "s2", "VDD", "VDD", "p"),
 )
 NETLISTS["inv_4"] = NETLISTS["inv_1"]

@@ -17,6 +17,15 @@ BUFFER_RATIO = 2  # buf_2's output stage over its input stage, which is the temp
 # NMOS least is wider because its contacts stop short of the channel pins.
 FEEDBACK_WIDTH = {"n": 0.325, "p": 0.30}
 
+# The flip-flop's balance stages. Capturing a 1 pulls s1 down through the slave data gate's NMOS,
+# whose gate cp comes one inverter after cn, so Q rises and Q_N falls late. A wider NMOS in that gate,
+# a wider PMOS in the Q inverter and a wider NMOS in the Q_N inverter bring the two edges together
+# (benches/dfrbp_balance.py, doc/register.rst). The slave gate's NMOS is the widest that leaves room
+# for the poly run of band A under it in the register's row.
+SLAVE_GATE_N = 0.73  # um
+Q_PULL_UP = 1.5  # times s Wn
+Q_N_PULL_DOWN = 5 / 3  # times Wn
+
 
 # Cells whose sizing uses each stack factor
 STACKS = {
@@ -89,9 +98,11 @@ def widths(cell: str, template: Template, s: float | None = None, kn2: float | N
         "buf_2": lambda: {"n1": wn, "p1": wp, "n2": BUFFER_RATIO * wn, "p2": BUFFER_RATIO * wp},
         "tiehi": lambda: {"n": wn, "p": wp},
         "tielo": lambda: {"n": wn, "p": wp},
-        # n, p: the template inverter (clock, forward, output inverters and data transmission gates);
-        # nA: the master's forward NAND2 stack; nF, pF: feedback devices; nFA: the slave's feedback NAND2 stack
-        "dfrbp_1": lambda: {"n": wn, "p": wp, "nA": kn2 * wn, "nF": wfn, "pF": wfp, "nFA": kn2 * wfn},
+        # n, p: the template inverter (clock and slave inverters, data transmission gates, the other half
+        # of each output inverter); nA: the master's forward NAND2 stack; nF, pF: feedback devices; nFA: the
+        # slave's feedback NAND2 stack; nS, pQ, nQN: the balance stages
+        "dfrbp_1": lambda: {"n": wn, "p": wp, "nA": kn2 * wn, "nF": wfn, "pF": wfp, "nFA": kn2 * wfn,
+                            "nS": SLAVE_GATE_N, "pQ": Q_PULL_UP * wp, "nQN": Q_N_PULL_DOWN * wn},
     }
     if cell not in rules:
         raise KeyError(f"no sizing rule for {cell}")

@@ -26,6 +26,7 @@ class CellData:
     leakage: dict = field(default_factory=dict)  # input state, first input highest -> W
     arcs: list = field(default_factory=list)  # Measured, with their side states
     when: dict = field(default_factory=dict)  # Arc -> Liberty condition, where a pin has several states
+    register: object = None  # register.RegisterData of a sequential cell
 
 
 def condition(arc) -> str:
@@ -112,8 +113,10 @@ def library(name: str, corner, scale: Scale, cells: list[CellData]) -> str:
              f'    index_1 ("{_row(scale.slews, TIME)}");',
              f'    index_2 ("{_row(scale.loads, CAPACITANCE)}");',
              "  }"]
+    if any(data.register for data in cells):
+        lines += _register_templates(scale)
     for data in cells:
-        lines += _indent(_cell(data, scale), 1)
+        lines += _indent(_register(data, scale) if data.register else _cell(data, scale), 1)
     lines += ["}", ""]
     return "\n".join(lines)
 
@@ -163,6 +166,130 @@ def _timing(table: Measured, when: str | None, scale: Scale) -> list[str]:
     lines += ["}", "internal_power () {", *("  " + line for line in head)]
     for kind, values in (("rise_power", table.rise_energy), ("fall_power", table.fall_energy)):
         lines += _indent(_table(kind, "energy_7x7", scale, values, ENERGY, _energy), 1)
+    lines.append("}")
+    return lines
+
+
+# REGISTER
+CONSTRAINT_INDEX = (1, 3, 5)  # slews of the 3 by 3 constraint tables, as register.CONSTRAINT_SLEWS
+
+
+def _register_templates(scale: Scale) -> list[str]:
+    slews = [scale.slews[index] for index in CONSTRAINT_INDEX]
+    return ["  lu_table_template (constraint_3x3) {",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{_row(slews, TIME)}");',
+            f'    index_2 ("{_row(slews, TIME)}");',
+            "  }",
+            "  lu_table_template (width_3) {",
+            "    variable_1 : constrained_pin_transition;",
+            f'    index_1 ("{_row(slews, TIME)}");',
+            "  }",
+            "  power_lut_template (passive_7) {",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{_row(scale.slews, TIME)}");',
+            "  }"]
+
+
+def _values(kind: str, template: str, rows, unit: float, writer=None) -> list[str]:
+    write = writer or (lambda value: _number(value / unit))
+    lines = [f"{kind} ({template}) {{", "  values ( \\"]
+    lines += [f'    "{", ".join(write(value) for value in row)}"' + (", \\" if index < len(rows) - 1 else " \\")
+              for index, row in enumerate(rows)]
+    return lines + ["  );", "}"]
+
+
+def _timing_group(related: str, kind: str, tables_of, sense: str | None = None, template: str = "delay_7x7",
+                  scale: Scale | None = None) -> list[str]:
+    lines = ["timing () {", f'  related_pin : "{related}";', f"  timing_type : {kind};"]
+    if sense:
+        lines.append(f"  timing_sense : {sense};")
+    for name, values in tables_of:
+        if template == "delay_7x7":
+            lines += _indent(_table(name, template, scale, values, TIME), 1)
+        else:
+            lines += _indent(_values(name, template, values, TIME), 1)
+    return lines + ["}"]
+
+
+def _register(data: CellData, scale: Scale) -> list[str]:
+    """A rising-edge register with an active-low clear: CLK, D, RESET_B in, Q and Q_N out."""
+    cell, found = data.cell, data.register
+    states = found.leakage
+    lines = [f"cell ({cell.name}) {{", f"  area : {_number(data.area)};",
+             f"  cell_leakage_power : {_number(sum(states.values()) / len(states) / POWER)};"]
+    for state, value in states.items():
+        clk, d, reset, q = (level == "1" for level in state)
+        when = "&".join([("" if clk else "!") + "CLK", ("" if d else "!") + "D", ("" if reset else "!") + "RESET_B",
+                         ("" if q else "!") + "Q", ("!" if q else "") + "Q_N"])
+        lines += ["  leakage_power () {", f'    when : "{when}";', f"    value : {_number(value / POWER)};", "  }"]
+    lines += ["  ff (IQ, IQN) {", '    clocked_on : "CLK";', '    next_state : "D";', '    clear : "!RESET_B";', "  }"]
+
+    def capacitance(pin):
+        rise, fall = found.capacitance[pin]
+        return [f"    capacitance : {_number((rise + fall) / 2 / CAPACITANCE)};",
+                f"    rise_capacitance : {_number(rise / CAPACITANCE)};",
+                f"    fall_capacitance : {_number(fall / CAPACITANCE)};"]
+
+    pulses = found.pulses
+    width_clk = _timing_group("CLK", "min_pulse_width", [("rise_constraint", [pulses["clk_high"]]),
+                                                         ("fall_constraint", [pulses["clk_low"]])], template="width_3")
+    passive = []
+    for when, level in (("D&Q", "1"), ("!D&!Q", "0")):
+        passive += ["internal_power () {", f'  when : "{when}";']
+        for kind, key in (("rise_power", f"clk_rise_{level}"), ("fall_power", f"clk_fall_{level}")):
+            passive += _indent(_values(kind, "passive_7", [found.passive[key]], ENERGY, _energy), 1)
+        passive.append("}")
+    lines += ["  pin (CLK) {", "    direction : input;", "    clock : true;", *capacitance("CLK"),
+              *_indent(width_clk, 2), *_indent(passive, 2), "  }"]
+
+    constraints = found.constraints
+    setup = _timing_group("CLK", "setup_rising", [("rise_constraint", constraints["setup_rise"]),
+                                                  ("fall_constraint", constraints["setup_fall"])],
+                          template="constraint_3x3")
+    hold = _timing_group("CLK", "hold_rising", [("rise_constraint", constraints["hold_rise"]),
+                                                ("fall_constraint", constraints["hold_fall"])],
+                         template="constraint_3x3")
+    lines += ["  pin (D) {", "    direction : input;", "    nextstate_type : data;", *capacitance("D"),
+              *_indent(setup, 2), *_indent(hold, 2), "  }"]
+
+    reset_width = [max(low, high) for low, high in zip(pulses["reset_low"], pulses["reset_low_clk_high"])]
+    recovery = _timing_group("CLK", "recovery_rising", [("rise_constraint", constraints["recovery"])],
+                             template="constraint_3x3")
+    removal = _timing_group("CLK", "removal_rising", [("rise_constraint", constraints["removal"])],
+                            template="constraint_3x3")
+    width_reset = _timing_group("RESET_B", "min_pulse_width", [("fall_constraint", [reset_width])],
+                                template="width_3")
+    lines += ["  pin (RESET_B) {", "    direction : input;", *capacitance("RESET_B"), *_indent(recovery, 2),
+              *_indent(removal, 2), *_indent(width_reset, 2), "  }"]
+
+    clock, reset = found.clock, found.reset
+    for pin, function, prefix, clear_kind, clear_sense, clear_edge in (
+            ("Q", "IQ", "q", "clear", "positive_unate", "fall"), ("Q_N", "IQN", "qn", "preset", "negative_unate", "rise")):
+        arcs = _timing_group("CLK", "rising_edge", [("cell_rise", clock[f"{prefix}_rise"]),
+                                                    ("rise_transition", clock[f"{prefix}_rise_slew"]),
+                                                    ("cell_fall", clock[f"{prefix}_fall"]),
+                                                    ("fall_transition", clock[f"{prefix}_fall_slew"])],
+                             sense="non_unate", scale=scale)
+        key = f"{prefix}_{clear_edge}"
+        clear = _timing_group("RESET_B", clear_kind, [(f"cell_{clear_edge}", reset[key]),
+                                                      (f"{clear_edge}_transition", reset[f"{key}_slew"])],
+                              sense=clear_sense, scale=scale)
+        lines += [f"  pin ({pin}) {{", "    direction : output;", f'    function : "{function}";',
+                  f"    max_capacitance : {_number(scale.loads[-1] / CAPACITANCE)};", *_indent(arcs, 2),
+                  *_indent(clear, 2)]
+        if pin == "Q":
+            # The whole cell's energy of each event goes on Q, so that a tool that adds up the
+            # output pins' internal power counts it once.
+            power = ["internal_power () {", '  related_pin : "CLK";']
+            power += _indent(_table("rise_power", "energy_7x7", scale, clock["q_rise_energy"], ENERGY, _energy), 1)
+            power += _indent(_table("fall_power", "energy_7x7", scale, clock["q_fall_energy"], ENERGY, _energy), 1)
+            power += ["}", "internal_power () {", '  related_pin : "RESET_B";']
+            power += _indent(_table("fall_power", "energy_7x7", scale, reset["energy"], ENERGY, _energy), 1)
+            power.append("}")
+            lines += _indent(power, 2)
+        lines.append("  }")
     lines.append("}")
     return lines
 

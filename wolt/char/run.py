@@ -8,7 +8,7 @@ from .. import benches, kit, pool, spice
 from ..library import CELLS, Cell
 from ..sweep import BOUND, HOT
 from ..views import verilog
-from . import liberty, tables
+from . import liberty, register, tables
 
 EXTRACTED = Path("build/extracted")
 LEF = Path("build/lef")
@@ -25,15 +25,18 @@ class CharError(Exception):
 
 @dataclass(frozen=True)
 class Job:
-    kind: str  # "scale", "balance", "leakage" or "table"
+    kind: str  # "scale", "balance", "leakage", "table" or "register"
     corner: kit.Corner
     cell: str = ""
     arc: benches.Arc | None = None
     scale: tables.Scale | None = None
     stimulus: benches.Stimulus | None = None
+    part: str = ""  # the register's job, one of register.KINDS
 
     @property
     def weight(self) -> int:
+        if self.kind == "register":
+            return register.weight(self.part)
         return tables.SIZE * tables.SIZE if self.kind == "table" else 1
 
 
@@ -92,6 +95,8 @@ def _measure(job: Job):
         values = _simulate(job, folder, balance.bench, tag)
         rows = [(arc.pin, arc.state, tplh, tphl) for arc, tplh, tphl, _ in balance.skews(values)]
         return rows, balance.capacitance(values)
+    if job.kind == "register":
+        return register.measure(job.part, cell, str(path), corner, job.scale, folder, f"{tag}_{job.part}")
     if job.kind == "leakage":
         return benches.leakage(cell, _simulate(job, folder, benches.leakage_bench(cell, text, corner.vdd,
                                                                                    include=str(path)), tag))
@@ -118,12 +123,10 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
     """
     start = time.monotonic()
     for cell in cells:
-        if cell.sequential:
-            raise CharError(f"{cell.name} is sequential; its characterisation is not built yet")
         extracted(cell.name)
         area(cell)
     extracted(CELLS["inv_1"].name)
-    timed = [cell for cell in cells if cell.inputs]
+    timed = [cell for cell in cells if cell.inputs and not cell.sequential]
     balance_points = tuple(corners) + tuple(point for point in HOT if any(c.vdd == point.vdd for c in corners))
 
     with pool.Runner(jobs, progress, Path(runs) / "workers", "char") as runner:
@@ -136,6 +139,10 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
         work = [balance(point, cell) for cell in timed for point in balance_points]
         for cell in cells:
             for corner in corners:
+                if cell.sequential:
+                    work += [Job("register", corner, cell.short, scale=scales[corner.name], part=part)
+                             for part in register.KINDS]
+                    continue
                 work.append(Job("leakage", corner, cell.short))
                 work += [Job("table", corner, cell.short, arc, scales[corner.name]) for arc in benches.arcs(cell)]
         # the longest jobs first, so that they do not end the run alone
@@ -149,9 +156,17 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
     done = dict(zip(work, results))
 
     skews: dict = {}
+    registers: dict = {}
     for corner in corners:
         data = []
         for cell in cells:
+            if cell.sequential:
+                found = register.assemble(scales[corner.name], {
+                    part: done[Job("register", corner, cell.short, scale=scales[corner.name], part=part)]
+                    for part in register.KINDS})
+                registers[(cell.short, corner.name)] = found
+                data.append(liberty.CellData(cell, area(cell), register=found))
+                continue
             leak = done[Job("leakage", corner, cell.short)]
             entry = liberty.CellData(cell, area(cell), leakage=leak)
             if cell.inputs:
@@ -177,7 +192,10 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
     if TYPICAL in {corner.name for corner in corners}:
         text = (out / f"wolt_{TYPICAL}.lib").read_text()
         for cell in cells:
-            verilog.write(cell.short, views, liberty.middle_delays(text, cell.name) if cell.inputs else {})
+            if cell.sequential:
+                verilog.write(cell.short, views, register.specify(registers[(cell.short, TYPICAL)]))
+            else:
+                verilog.write(cell.short, views, liberty.middle_delays(text, cell.name) if cell.inputs else {})
     else:
         progress(f"char: no {TYPICAL} in this run, so the Verilog models keep their specify blocks as they are")
     progress(f"char: {len(cells)} cells at {len(corners)} corner{'s' if len(corners) > 1 else ''} in "

@@ -461,11 +461,11 @@ def dfrbp_1(layout: db.Layout, cell: db.Cell, template: Template) -> None:
 
     brk = columns.Break
     n_gates = [g("CLK", "n"), g("cn", "n"), g("cn", "n"), g("cp", "nF"), g("m2", "nF"), g("m1", "nA"),
-               g("RESET_B", "nA"), g("cp", "n"), g("cn", "nF"), g("s2", "nFA"), g("RESET_B", "nFA"), g("s1", "n"),
-               g("s1", "n"), g("s2", "n")]
+               g("RESET_B", "nA"), g("cp", "nS"), g("cn", "nF"), g("s2", "nFA"), g("RESET_B", "nFA"), g("s1", "n"),
+               g("s1", "n"), g("s2", "nQN")]
     p_gates = [g("CLK", "p"), g("cn", "p"), g("cp", "p"), g("cn", "pF"), g("m2", "pF"), g("m1", "p"),
                g("RESET_B", "p"), g("cn", "p"), g("cp", "pF"), g("s2", "pF"), g("RESET_B", "pF"), g("s1", "p"),
-               g("s1", "p"), g("s2", "p")]
+               g("s1", "pQ"), g("s2", "p")]
     n_terms = ["cn", "VSS", brk("cp", "D"), "m1", "mf", brk("VSS", "m2"), SHARED, brk("VSS", "m2"), "s1", "sf",
                SHARED, "VSS", brk("s2", "Q"), "VSS", "Q_N"]
     p_terms = ["cn", "VDD", brk("cp", "D"), "m1", "mf", brk("VDD", "m2"), "VDD", "m2", "s1", "sf", "VDD",

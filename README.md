@@ -28,7 +28,7 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 | `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
 | `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
 
-With no cell names, `wolt build` takes every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi, tielo and the register dfrbp_1. `wolt char` with no names leaves the register out and says so, because its characterisation is not built yet. A cell that the library does not have is an error that names the valid ones, and nothing is written.
+With no cell names, `wolt build` and `wolt char` take every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi, tielo and the register dfrbp_1. A cell that the library does not have is an error that names the valid ones, and nothing is written.
 
 ## Layout of the repository
 
