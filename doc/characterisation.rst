@@ -10,6 +10,10 @@ its own folder with one thread per ngspice process.
 Tables
 ------
 
+The register wolt_dfrbp_1 has benches of its own, for its clock and reset arcs,
+its constraints and its balance, described in ``doc/register.rst``. The rest of
+this note covers the combinational cells.
+
 Every arc has 7 by 7 tables of input transition and output load for delay,
 output transition and internal energy. An arc with several sensitising side
 states (aoi21_1's B1) is written once per state, with its ``when``, so each

@@ -77,7 +77,12 @@ Findings on the plan
      - high
      - 3 by 3 constraint tables, bracketed bisection with an absolute floor,
        one job per table.
-     - Not built yet. CI prints each step's time and the total.
+     - ``wolt/char/register.py``: each constraint table is one job in one
+       ngspice process, its bisection stops at 0.5 % of the value or 1/200 of
+       the FO4 delay and at 40 simulations an entry.
+       ``tests/test_register.py`` ends a boundary at 0 ps within its count and
+       refuses one out of reach. CI prints the char step's time
+       (``doc/register.rst``).
    * - R9
      - A shared ngspice process kept every transient in memory.
      - medium
@@ -130,9 +135,11 @@ simulation.
      - A flip-flop constraint trial passes only if Q is right and clock-to-Q
        is within 10 % of its value with ample setup and hold. Recovery follows
        the same rule.
-     - Not built yet. The flip-flop is drawn, and the rule is part of its
-       characterisation, which is not built. The row ``plan:case:C1`` is in
-       ``signoff/pending``.
+     - Built. ``register.passed`` is the rule for setup, hold, recovery and the
+       pulse widths, and removal passes while Q stays low.
+       ``tests/test_register.py`` passes 9 % late and fails 11 % late, a wrong
+       level and a missing measure. signoff's arcs check finds the register
+       working at each table value and disturbed 30 % short of it.
    * - C2
      - aoi21_1 and oai21_1 may not be balanceable at both supplies, because a
        PMOS 2-stack is relatively slower at 1.2 V and an NMOS 2-stack at
@@ -163,9 +170,10 @@ simulation.
      - The flip-flop's Q_N output had no balance check.
      - skew_dfrbp_1 measures CLK to Q and CLK to Q_N with both outputs loaded
        and prints the larger ratio.
-     - Not built yet. The flip-flop is drawn, and the rule is part of its
-       clock-to-Q bench, which comes with its characterisation. The row
-       ``plan:case:C4`` is in ``signoff/pending``.
+     - Built. ``skew_dfrbp_1`` (``benches/skew.py``) loads Q and Q_N with four
+       times wolt_inv_1's pin capacitance and prints the larger ratio;
+       ``tests/test_skew_bench.py`` picks it with either output worse. The
+       register's balance stages were sized against it (``doc/register.rst``).
 
 Second round: the balance bench and the NMOS channel length
 -----------------------------------------------------------
@@ -237,8 +245,9 @@ the change, and R13 to R17 are findings on the changed plan.
      - The flip-flop has no side state with both output edges.
      - medium
      - Its figure is clock-to-Q with Q rising over Q falling, for Q and Q_N.
-     - Not built yet. The flip-flop is drawn, and its bench comes with its
-       characterisation.
+     - ``skew_dfrbp_1`` at every corner in signoff's spec check, and its
+       tests in ``tests/test_skew_bench.py`` (a second simulation against the
+       function trials' delays at 2 fF).
    * - R17
      - The contacted gate pitch grows with the gate length, and a length step
        on Activ fails Gat.f.

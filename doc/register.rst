@@ -68,7 +68,8 @@ wolt_nand2_1's stack factor kn2 and stack length Ln2.
      - NMOS
      - PMOS
    * - n, p
-     - clock inverters, data gates, slave inverter, output inverters
+     - clock inverters, data gates (but MN7), slave inverter, the other half of
+       each output inverter
      - Wn, Ln
      - s Wn, 0.13 um
    * - nA, p
@@ -83,6 +84,21 @@ wolt_nand2_1's stack factor kn2 and stack length Ln2.
      - slave feedback NAND2 (MN10, MN11 in series; MP10, MP11)
      - kn2 x 0.325 um, Ln2
      - 0.30 um, 0.13 um
+   * - nS
+     - slave data gate's NMOS (MN7)
+     - 0.73 um, Ln
+     -
+   * - pQ
+     - Q inverter's PMOS (MP12)
+     -
+     - 1.5 s Wn = 0.835 um, 0.13 um
+   * - nQN
+     - Q_N inverter's NMOS (MN13)
+     - 5/3 Wn = 0.60 um, Ln
+     -
+
+The last three roles balance the register's clock-to-Q edges (see Balance).
+MN7 is the widest NMOS that leaves room for band A's poly under it.
 
 The feedback devices are the narrowest that the row can contact: an NMOS needs
 0.325 um because its contacts stop short of the channel pins, and a PMOS
@@ -227,12 +243,8 @@ to Q rise, 179.1 ps for CLK to Q fall and 208.2 ps for RESET_B to Q with CLK
 low, within 0.1 % of the trials. The test holds them within 3 %, which the
 15 % between the two clock edges exceeds.
 
-Near threshold Q rises about 1.26 times slower than it falls. s1 falls only
-when cp turns on the NMOS of the slave's data gate, one inverter after cn
-turns on its PMOS, and the NMOS passes the low level. This is a first figure
-under 2 fF loads. The balance figure of the register is measured by
-``skew_dfrbp_1`` with its characterisation, and its row in ``signoff/pending``
-gives these ratios.
+The trials above ran before the balance stages were widened (see Balance), so
+their clock-to-Q figures are those of the first drawing.
 
 While CLK is low the slave clears through its feedback devices, so RESET_B to
 Q is slower then than while CLK is high: 4.9 FO4 delays at ss_0p45V_m40C
@@ -242,19 +254,216 @@ against 2.6.
 tt_1p20V_25C and ss_0p45V_m40C, and on a copy of the tree with
 ``tests/faults/dfrbp_reset_both.patch`` applied, built and extracted, where
 reset while CLK is high and reset held across a rising edge must fail. Two
-netlists in tests/cases, one whose RESET_B gates are tied high and one without
-MP5, fail the reset expectations as well.
+schematic patches in tests/faults, one that ties the RESET_B gates high and one
+that drops MP5, fail the reset expectations as well.
+
+Balance
+-------
+
+The register's balance figure (``skew_dfrbp_1``) is clock-to-Q with Q rising
+(D = 1 captured over Q = 0) over clock-to-Q with Q falling (D = 0 captured over
+Q = 1), and the same for Q_N, at one CLK ramp whose 20 % to 80 % time is the
+template inverter's FO4 output transition at that corner. Q and Q_N each drive
+four times wolt_inv_1's pin capacitance. The larger of the two ratios is the
+figure, and the specification bounds it at 1.20 at every corner.
+``benches/skew.py wolt_dfrbp_1`` runs it on the netlist that signoff extracts.
+
+As first drawn, the register missed at both near-threshold corners. Capturing
+a 1 pulls s1 down through the NMOS of the slave's data gate, whose gate cp comes
+one inverter after cn, while a 0 passes through the PMOS on cn. So Q rises and
+Q_N falls late. Most of the gap comes from cp's wiring (2.38 fF in the
+extraction): the schematic alone measured 1.027 at tt_0p45V_25C where the
+extracted cell measured 1.226, and the extracted cell without cp's wiring
+capacitors measured 1.095.
+
+``benches/dfrbp_balance.py`` resizes the extracted netlist of the first drawing
+device by device and runs the bench at the four corners. These are its figures
+(the worst of Q and Q_N):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Option
+     - tt_1p20V_25C
+     - ss_1p20V_125C
+     - tt_0p45V_25C
+     - ss_0p45V_m40C
+   * - first drawing
+     - 1.119
+     - 1.114
+     - 1.226
+     - 1.233
+   * - MN7 0.60 um
+     - 1.093
+     - 1.083
+     - 1.167
+     - 1.137
+   * - MP12 0.84 um
+     - 1.077
+     - 1.088
+     - 1.198
+     - 1.175
+   * - MP1 1.24 um (clock inverter)
+     - 1.014
+     - 1.013
+     - 1.097
+     - 1.053
+   * - MP12 0.84 um, MN13 0.60 um
+     - 1.017
+     - 1.014
+     - 1.140
+     - 1.141
+   * - MN7 0.96 um, MP12 0.84 um, MN13 0.60 um
+     - 1.024
+     - 1.025
+     - 1.059
+     - 1.015
+   * - MN7 0.73 um, MP12 0.835 um, MN13 0.60 um
+     - 1.026
+     - 1.025
+     - 1.070
+     - 1.029
+
+A wider clock inverter also balances the edges, but it moves setup and hold
+as well, and MN7 cannot reach 0.96 um under band A. The last row was drawn.
+On the redrawn cell's own extraction the bench gives 1.024, 1.022, 1.072 and
+1.032 at the four corners (``benches/skew.py`` run as signoff runs it, on the
+extraction of commit f719550).
+
+The target allows setup plus clock-to-Q to grow by at most 10 % at any corner.
+Taking, for each captured level, the setup at the tables' middle entry plus the
+clock-to-Q of the edge it makes, and the worse of the two levels, the Liberty
+of commit f719550 gives 232.1 ps, 304.0 ps, 18.38 ns and 679.3 ns at the four
+corners, against 222.3 ps, 292.0 ps, 17.72 ns and 653.1 ns from the first
+drawing's Liberty written by the same ``wolt char``: 3.8 % to 4.4 % more. The
+worst clock-to-output delay falls at every corner. Setup with D rising grows
+a little, because its 10 % allowance is taken of a shorter clock-to-Q.
+
+Characterisation
+----------------
+
+``wolt char`` writes the register into the same Liberty files as the other
+cells, from the netlist that ``signoff extract`` writes. It has an ``ff``
+group with ``clear`` on RESET_B, CLK to Q and Q_N as ``rising_edge`` arcs,
+RESET_B to Q as ``clear`` and to Q_N as ``preset``, and setup, hold, recovery,
+removal and pulse-width constraints.
+
+- CLK to Q and Q_N: 7 by 7 tables of clock transition and load, both outputs
+  loaded alike, indexed as the combinational cells are. The same transient
+  gives the internal energy of each Q edge (both rails, less leakage and half
+  the C VDD^2 of each switching output) and the clock's own energy when Q does
+  not change, which CLK carries with ``when`` D equal to Q.
+- RESET_B to Q and Q_N: 7 by 7 of reset transition and load, measured with CLK
+  low and with CLK high, and each output's slower phase written.
+- Setup and hold of D (rising and falling) and recovery and removal of RESET_B:
+  3 by 3 tables of the constrained pin's transition by the clock's, at 1/4, 1
+  and 4 times the FO4 transition.
+- Minimum pulse widths of CLK high, CLK low and RESET_B low, at the same three
+  transitions. A pulse narrower than its ramps is cut to a triangle, so that
+  its 50 % width is the one written.
+- Pin capacitance of CLK, D (while the master is open, where it loads its
+  driver most) and RESET_B, and leakage in each of the 12 states the register
+  can hold, each copy set by ``.nodeset`` and checked to have kept its state.
+
+A constraint is found as the lecture does it (Digital Integrated Circuits for
+Communication, lecture 3: Designing Sequential Logic, Set-up time simulation):
+D is skewed against the rising clock until capture fails, and the value written
+is the last passing skew. A trial passes only if Q settles right and its delay
+is at most 10 % over its delay with an ample skew. Recovery, pulse widths and
+the RESET_B pulse use the same rule, and removal passes while Q stays under
+10 % of the supply. The bisection starts from the bracket around the
+neighbouring entry's value, moves an end out by the bracket's width where it
+does not hold (eight times at most), and stops once the bracket is narrower
+than 0.5 % of the value or 1/200 of the FO4 delay, whichever is larger, with
+at most 40 simulations an entry. Each table runs in one ngspice process in
+pipe mode, fed one point at a time, with ``destroy all`` after each point and a
+fresh process after 200. A measure that finds no crossing leaves the trial
+failed, and any other ngspice error stops the run.
+
+The tables of commit f719550 at their middle entries (D, RESET_B and CLK
+transitions 99.5 ps at tt_1p20V_25C and 193 ns at ss_0p45V_m40C, load
+6.92 fF and 6.00 fF):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - tt_1p20V_25C
+     - ss_0p45V_m40C
+   * - CLK to Q rise, fall
+     - 199.4 ps, 201.2 ps
+     - 525.8 ns, 508.1 ns
+   * - CLK to Q_N rise, fall
+     - 249.2 ps, 242.9 ps
+     - 640.2 ns, 642.0 ns
+   * - setup, D rising, falling
+     - -10.2 ps, 30.9 ps
+     - 1.1 ns, 171.2 ns
+   * - hold, D rising, falling
+     - 60.8 ps, 1.7 ps
+     - 185.0 ns, 18.6 ns
+   * - hold, D rising, at CLK transitions 1/4, 1 and 4 FO4 transitions
+     - 43.2, 60.8, 121.5 ps
+     - 122.0, 185.0, 427.8 ns
+   * - recovery, removal
+     - -35.8 ps, 64.8 ps
+     - -70.1 ns, 187.3 ns
+   * - RESET_B low pulse
+     - 220.1 ps
+     - 1.068 us
+   * - CLK high, low pulse
+     - 121.4 ps, 128.4 ps
+     - 358.9 ns, 373.1 ns
+   * - RESET_B to Q fall
+     - 250.8 ps
+     - 1.071 us
+
+Hold grows with the clock transition, because cp lags cn by an inverter and
+the master's PMOS data gate, on cp, stays open in between. With D falling the
+hold is near zero. Setup with D rising is negative or near zero, because the
+master closes an inverter or two after the clock's 50 % point.
+
+``tests/test_register.py`` tests the pass rule (9 % late passes, 11 % late
+fails, a wrong level or a missing measure fails), the bisection (a boundary at
+0 ps ends within its count, a boundary out of reach is an error), the slower
+phase and the wider reset pulse picked in either order, and the pulse's 50 %
+width. It compares the measured setup and clock-to-Q with the lecture's
+estimates, tsu = 3 tpd_inv + tpd_tx and tc-q = tpd_tx + tpd_inv, adapted to
+this circuit with delays from its own inner nodes: clock-to-Q adds the clock
+inverters (CLK to cn, and cn to cp for Q rising) before the slave's gate and
+the output inverter, and setup is the master's path (data gate, NAND2,
+feedback inverter) less the delay until the clock turns off the device that
+passes D. On the first drawing at tt_1p20V_25C, the lecture's formulas
+without the clock inverters were 48 % and 28 % short of clock-to-Q (rising and
+falling), and 155 ps and 84 ps over the setup (D rising and falling), in the
+test's printout from the working tree before commit f719550.
+A deck written out in the test, with its own bisection, gives the D rising
+setup and both clock-to-Q edges at the middle entry within 2 % or 1 ps and
+1 %.
+
+Against the kit's sg13g2_dfrbp_1 in its typical Liberty (tt, 1.2 V, 25 C),
+whose index points are 0.0186, 0.516, 1.263 and 2.507 ns of transition:
+setup with D rising is 40.2 ps at 0.0186 ns of D and 0.516 ns of clock
+transition and 185.9 ps at 0.516 ns of both, and hold with D rising at
+0.516 ns of D is -189.4, -137.5, -103.9 and -65.4 ps at its four clock
+transitions. CLK to Q at its middle point (0.329 ns, 64.8 fF) is 465.2 ps
+rising and 415.4 ps falling, and its RESET_B pulse is 852 ps at 0.516 ns of
+transition. Its tables describe a larger load and slower edges than WOLT's
+middle point, so the two are not compared entry for entry.
 
 Sign-off
 --------
 
-In the sign-off of ``.ci/run`` on a clean clone of commit 5769cee, drc, lvs (28
-devices), pex (11.09 fF of wiring), lef, abutment, original and rebuilt pass
-for wolt_dfrbp_1. Its logic items pass at all four corners
-against its Verilog model. signoff takes the step between input vectors from
-Liberty, and the register has none yet, so ``[[cell]]`` sets it to 2 us, which
-covers the slowest delay above. Both reset faults are caught: the RESET_B
-PMOS MP5 dropped from the layout fails lvs, and dropped from the schematic and
-the layout fails logic at tt_1p20V_25C, where Q stays at 1.2 V under reset.
-The register's Liberty, arcs and balance bench come with its
-characterisation, which is not built, and wait in ``signoff/pending``.
+In ``.ci/run`` on a clean clone of commit f719550 (882 s in all), signoff's
+drc, lvs, pex, lef, abutment, original and rebuilt items pass for
+wolt_dfrbp_1, and so do its 16 logic, 21 liberty and 120 arcs items at the
+four corners. The arcs check re-simulates each setup, hold, recovery, removal
+and pulse width at one grid point and finds the cell working at the table's
+value and disturbed 30 % short of it. ``skew_dfrbp_1`` passes at every corner
+(1.022 to 1.072). signoff takes the step between input vectors from the
+Liberty. Both reset faults are caught: the RESET_B PMOS MP5 dropped from the
+layout fails lvs, and dropped from the schematic and the layout fails logic at
+tt_1p20V_25C, where Q stays at 1.2 V under reset. The char step of that run
+took 373 s for the eight drawn cells at the four corners on 8 cores.
