@@ -461,47 +461,41 @@ def _settled(label: str, values: dict, checks, vdd: float) -> None:
                                f"the stimulus is too short for this point")
 
 
-def clock_point(session: Session, setting: Setting) -> dict:
-    """One point of the CLK to Q tables: both output edges of both pins, and the charges of each event."""
-    spacing = setting.spacing
+def _table_point(session: Session, setting: Setting, scenario: Scenario, label: str, trigger: tuple, edges,
+                 marks, checks, extra=()) -> dict:
+    """One point of a delay table: the edges' delays and transitions after the trigger pin's edge,
+    the charges of the marked events, and Q's level at each check."""
     lines, names = [], []
-    for label, trigger_at, node, edge in (("q_rise", 2, "q", "rise"), ("qn_fall", 2, "q_n", "fall"),
-                                          ("q_fall", 6, "q", "fall"), ("qn_rise", 6, "q_n", "rise")):
-        more, labels = edge_measures(label, "clk", "rise", trigger_at * spacing, node, edge, setting)
+    pin, trigger_edge = trigger
+    for name, at, node, edge in edges:
+        more, labels = edge_measures(name, pin, trigger_edge, at * setting.spacing, node, edge, setting)
         lines += more
         names += labels
-    more, labels = charge_measures(CLOCK, setting, CLOCK_WINDOWS)
-    lines += more
-    names += labels
-    more, labels = charge_measures(CLOCK, setting, [w for w in CLOCK_WINDOWS if w[0].startswith("clk_")], ("vclk",))
-    lines += more
-    names += labels
-    checks = ((2 - 0.05, 0), (3 - 0.05, 1), (5.5 - 0.05, 1), (7 - 0.05, 0), (9 - 0.05, 0))
-    more, labels = _levels(CLOCK, setting, checks)
-    values = _require(session.point(setting.params(), setting.analysis(CLOCK.end * spacing), lines + more,
-                                    names + labels), "CLK to Q point")
-    _settled("CLK to Q point", values, checks, setting.vdd)
+    for more, labels in (charge_measures(scenario, setting, marks), *extra, _levels(scenario, setting, checks)):
+        lines += more
+        names += labels
+    values = _require(session.point(setting.params(), setting.analysis(scenario.end * setting.spacing), lines,
+                                    names), label)
+    _settled(label, values, checks, setting.vdd)
     return values
+
+
+def clock_point(session: Session, setting: Setting) -> dict:
+    """One point of the CLK to Q tables: both output edges of both pins, and the charges of each event."""
+    clock_charges = charge_measures(CLOCK, setting, [w for w in CLOCK_WINDOWS if w[0].startswith("clk_")], ("vclk",))
+    return _table_point(session, setting, CLOCK, "CLK to Q point", ("clk", "rise"),
+                        (("q_rise", 2, "q", "rise"), ("qn_fall", 2, "q_n", "fall"), ("q_fall", 6, "q", "fall"),
+                         ("qn_rise", 6, "q_n", "rise")), CLOCK_WINDOWS,
+                        ((2 - 0.05, 0), (3 - 0.05, 1), (5.5 - 0.05, 1), (7 - 0.05, 0), (9 - 0.05, 0)),
+                        (clock_charges,))
 
 
 def reset_point(session: Session, setting: Setting) -> dict:
     """One point of the RESET_B tables: Q falling and Q_N rising, with CLK low and with CLK high."""
-    spacing = setting.spacing
-    lines, names = [], []
-    for label, at, node, edge in (("q_fall_clk_low", 3, "q", "fall"), ("qn_rise_clk_low", 3, "q_n", "rise"),
-                                  ("q_fall_clk_high", 6, "q", "fall"), ("qn_rise_clk_high", 6, "q_n", "rise")):
-        more, labels = edge_measures(label, "reset_b", "fall", at * spacing, node, edge, setting)
-        lines += more
-        names += labels
-    more, labels = charge_measures(RESET, setting, RESET_WINDOWS)
-    lines += more
-    names += labels
-    checks = ((3 - 0.05, 1), (4 - 0.05, 0), (6 - 0.05, 1), (7 - 0.05, 0))
-    more, labels = _levels(RESET, setting, checks)
-    values = _require(session.point(setting.params(), setting.analysis(RESET.end * spacing), lines + more,
-                                    names + labels), "RESET_B to Q point")
-    _settled("RESET_B to Q point", values, checks, setting.vdd)
-    return values
+    return _table_point(session, setting, RESET, "RESET_B to Q point", ("reset_b", "fall"),
+                        (("q_fall_clk_low", 3, "q", "fall"), ("qn_rise_clk_low", 3, "q_n", "rise"),
+                         ("q_fall_clk_high", 6, "q", "fall"), ("qn_rise_clk_high", 6, "q_n", "rise")), RESET_WINDOWS,
+                        ((3 - 0.05, 1), (4 - 0.05, 0), (6 - 0.05, 1), (7 - 0.05, 0)))
 
 
 def pins_point(session: Session, setting: Setting) -> dict:

@@ -71,7 +71,9 @@ def peak_memory() -> int:
 
 
 def _work(job: Job):
-    return _measure(job), peak_memory()
+    start = time.monotonic()
+    value = _measure(job)
+    return value, (peak_memory(), time.monotonic() - start)
 
 
 def _measure(job: Job):
@@ -152,7 +154,14 @@ def characterise(cells: list[Cell], corners, jobs: int, progress=print, out: Pat
         for index, value in zip(order, values):
             results[index] = value
         peaks += more
-    progress(f"char: largest ngspice resident memory {max(peaks) / 1024:.0f} MB")
+    progress(f"char: largest ngspice resident memory {max(peak for peak, _ in peaks) / 1024:.0f} MB")
+    spent: dict = {}
+    for job, (_, seconds) in zip([work[index] for index in order], more):
+        if job.kind == "register":
+            spent.setdefault((job.cell, job.corner.name), []).append(seconds)
+    for (short, corner), times in spent.items():
+        progress(f"char: {CELLS[short].name} at {corner}: {len(times)} jobs, {sum(times):.0f} s of worker time, "
+                 f"longest job {max(times):.0f} s")
     done = dict(zip(work, results))
 
     skews: dict = {}
