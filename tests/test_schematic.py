@@ -4,6 +4,7 @@ import pytest
 
 from wolt import schematic, sizing
 from wolt.library import CELLS
+from wolt.template import Template
 
 
 def _devices(text):
@@ -57,13 +58,97 @@ def test_cell_without_netlist_fails(template):
 
 
 
-def test_lengths_follow_the_template(template):
+# A template of its own with the group start point, so that the group cells can be sized before the
+# committed template carries groups
+START = {
+    "aoi21_1": {"nA": (1.2778, 0.175), "nB": (0.9028, 0.16), "pA": (2.2222, 0.16), "pB": (1.7652, 0.13)},
+    "oai21_1": {"nA": (2.4722, 0.165), "nB": (1.0, 0.165), "pA": (1.8638, 0.145), "pB": (0.9498, 0.15)},
+}
+START_WIDTHS = {"aoi21_1": {"nA": 0.46, "nB": 0.325, "pA": 1.24, "pB": 0.985},
+                "oai21_1": {"nA": 0.89, "nB": 0.36, "pA": 1.04, "pB": 0.53}}
+ROLES = {
+    "aoi21_1": {"MN0": "nA", "MN1": "nA", "MN2": "nB", "MP0": "pB", "MP1": "pA", "MP2": "pA"},
+    "oai21_1": {"MN0": "nB", "MN1": "nA", "MN2": "nA", "MP0": "pA", "MP1": "pA", "MP2": "pB"},
+}
+
+
+def _grouped(**changes) -> Template:
+    groups = {cell: {role: {"factor": factor, "length_um": length} for role, (factor, length) in roles.items()}
+              for cell, roles in START.items()}
+    for cell, roles in changes.items():
+        for role, entry in roles.items():
+            groups[cell][role].update(entry)
+    return Template(s=1.55, kn2={"nand2_1": 1.75}, kp2={"nor2_1": 1.95}, wn_um=0.36, ln_um=0.145,
+                    ln2_um={"nand2_1": 0.15}, groups=groups)
+
+
+@pytest.mark.parametrize("short", ["aoi21_1", "oai21_1"])
+def test_groups_give_the_start_widths(short):
+    widths = sizing.widths(short, _grouped())
+    assert {role: width.total for role, width in widths.items()} == START_WIDTHS[short]
+    assert {role: width.fingers for role, width in widths.items()} == dict.fromkeys(START_WIDTHS[short], 1)
+    assert {role: width.length for role, width in widths.items()} == {
+        role: length for role, (_, length) in START[short].items()}
+
+
+@pytest.mark.parametrize("short", ["aoi21_1", "oai21_1"])
+def test_group_netlists_take_their_roles(short):
+    assert {transistor.name: transistor.role for transistor in schematic.NETLISTS[short]} == ROLES[short]
+    devices = {device[0]: device for device in _devices(schematic.cdl(short, _grouped()))}
+    for name, role in ROLES[short].items():
+        width, length = (float(devices[name][index].split("=")[1].removesuffix("u")) for index in (7, 8))
+        assert (width, length) == (START_WIDTHS[short][role], START[short][role][1]), name
+
+
+@pytest.mark.parametrize("role, factor, fingers, finger", [
+    ("pA", 2.2222, 1, 1.24),  # 1.24 um, the single-finger limit
+    ("pA", 2.2312, 2, None),  # 1.245 um, one grid step past it
+    ("pA", 2.2401, 2, 0.625),  # 1.25 um
+    ("nA", 2.6667, 1, 0.96),
+    ("nA", 2.6806, 2, None),  # 0.965 um
+    ("nA", 2.7778, 2, 0.5),  # 1.0 um
+])
+def test_a_group_past_one_finger_splits_into_equal_fingers(role, factor, fingers, finger):
+    template = _grouped(aoi21_1={role: {"factor": factor}})
+    width = sizing.widths("aoi21_1", template)[role]
+    assert width.fingers == fingers
+    assert finger is None or width.finger == finger
+    names = [name for name, group in ROLES["aoi21_1"].items() if group == role]
+    devices = _devices(schematic.cdl("aoi21_1", template))
+    for name in names:
+        found = [device for device in devices if re.fullmatch(name + r"(_\d+)?", device[0])]
+        assert [device[7] for device in found] == [f"w={width.finger:.3f}u"] * fingers
+
+
+def test_group_cells_take_no_stack_factor():
+    assert "aoi21_1" not in sizing.STACKS["kn2"] + sizing.STACKS["kp2"]
+    assert "oai21_1" not in sizing.STACKED
+    widths = sizing.widths("aoi21_1", _grouped(), kn2=9.0, kp2=9.0)
+    assert {role: width.total for role, width in widths.items()} == START_WIDTHS["aoi21_1"]
+
+
+def test_group_lengths_follow_the_template():
+    template = _grouped(aoi21_1={"nA": {"length_um": 0.17}, "nB": {"length_um": 0.155},
+                                 "pA": {"length_um": 0.145}, "pB": {"length_um": 0.135}})
     text = schematic.cdl("aoi21_1", template)
     lengths = {device[0]: float(device[8].removeprefix("l=").removesuffix("u")) for device in _devices(text)}
-    stack = template.ln2_um["aoi21_1"] if isinstance(template.ln2_um, dict) else template.ln2_um
-    assert lengths["MN0"] == lengths["MN1"] == pytest.approx(stack, rel=1e-6, abs=0)
-    assert lengths["MN2"] == pytest.approx(template.ln_um, rel=1e-6, abs=0)
-    assert {lengths[name] for name in ("MP0", "MP1", "MP2")} == {0.13}
+    assert lengths == {"MN0": 0.17, "MN1": 0.17, "MN2": 0.155, "MP0": 0.135, "MP1": 0.145, "MP2": 0.145}
+
+
+@pytest.mark.parametrize("shift, lengths", [
+    (-1, {"nA": 0.17, "nB": 0.155, "pA": 0.155, "pB": 0.13}),
+    (1, {"nA": 0.18, "nB": 0.165, "pA": 0.165, "pB": 0.135}),
+])
+def test_a_length_shift_moves_every_group(shift, lengths):
+    widths = sizing.widths("aoi21_1", _grouped(), shift=shift)
+    assert {role: width.length for role, width in widths.items()} == lengths
+    assert {role: width.total for role, width in widths.items()} == START_WIDTHS["aoi21_1"]
+
+
+@pytest.mark.parametrize("shift, nmos, pmos", [(-1, 0.14, 0.13), (1, 0.15, 0.135), (-2, 0.135, 0.13)])
+def test_a_length_shift_moves_the_inverter_both_kinds(shift, nmos, pmos):
+    widths = sizing.widths("inv_1", _grouped(), shift=shift)
+    assert (widths["n"].length, widths["p"].length) == (nmos, pmos)
 
 
 def test_buffer_output_stage_is_twice_the_input_stage(template):

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from wolt import benches, kit, pool, spice, sweep, template
+from wolt import benches, kit, pool, sizing, spice, sweep, template
 from wolt.library import CELLS
 from wolt.sweep import Point
 
@@ -52,15 +54,92 @@ def test_labels_and_shifts():
     assert sweep.label(corner) == "ss_0p45V_m40C"
     assert sweep.label(corner, -1) == "ss_0p45V_m40C-5nm"
     assert sweep.label(corner, 1) == "ss_0p45V_m40C+5nm"
-    assert sweep.shifts(Point(1.8, 0.15)) == [0, -1, 1]
-    # one step under the kit's minimum is not a device the models have
-    assert sweep.shifts(Point(1.8, 0.13)) == [0, 1]
-    assert sweep.shifts(Point(1.8, 0.135)) == [0, -1, 1]
 
 
-def test_shift_moves_both_nmos_lengths():
-    moved = Point(1.8, 0.15, dl2=0.01).shifted(1).template(0.36)
-    assert moved.ln_um == 0.155 and moved.ln2_um == 0.165
+@pytest.mark.parametrize("cell, point, judged", [
+    ("inv_1", Point(1.8, 0.15), [0, -1, 1]),
+    ("inv_1", Point(1.8, 0.135), [0, -1, 1]),
+    # every length at the kit's minimum, so no length can move down
+    ("inv_1", Point(1.8, 0.13), [0, 1]),
+    ("nor2_1", Point(1.8, 0.13, kp2=1.8), [0, 1]),
+    ("nand2_1", Point(1.8, 0.13, kn2=1.8), [0, 1]),
+    ("nand2_1", Point(1.8, 0.13, kn2=1.8, dl2=0.005), [0, -1, 1]),
+])
+def test_the_shorter_step_needs_a_length_that_can_move_down(cell, point, judged):
+    assert sweep.shifts(cell, point, 0.36) == judged
+
+
+def _lengths(cell, point):
+    """Drawn length in um of every device of the netlist that the sweep simulates at a point."""
+    text = sweep.netlist(cell, point, 0.36)
+    return {fields[0][1:]: float(re.search(r" l=(\S+)u ", line).group(1))
+            for line in text.splitlines() if (fields := line.split()) and line.startswith("X")}
+
+
+@pytest.mark.parametrize("steps, nmos, stack, pmos", [(-1, 0.145, 0.155, 0.13), (1, 0.155, 0.165, 0.135)])
+def test_a_step_moves_every_length(steps, nmos, stack, pmos):
+    point = Point(1.8, 0.15, kn2=1.8, kp2=1.8, dl2=0.01)
+    assert _lengths("nand2_1", point) == {"MN0": 0.16, "MN1": 0.16, "MP0": 0.13, "MP1": 0.13}
+    assert _lengths("nand2_1", point.shifted(steps)) == {"MN0": stack, "MN1": stack, "MP0": pmos, "MP1": pmos}
+    assert _lengths("nor2_1", point.shifted(steps)) == {"MN0": nmos, "MN1": nmos, "MP0": pmos, "MP1": pmos}
+
+
+@pytest.mark.parametrize("steps", [-1, 0, 1])
+def test_a_step_keeps_the_least_length_at_the_kit_minimum(steps):
+    lengths = _lengths("inv_1", Point(1.8, 0.13).shifted(steps))
+    assert lengths == {name: 0.135 if steps == 1 else 0.13 for name in ("MN0", "MP0")}
+
+
+@pytest.mark.parametrize("steps, groups", [
+    (-1, {"nA": 0.17, "nB": 0.155, "pA": 0.155, "pB": 0.13}),
+    (0, {"nA": 0.175, "nB": 0.16, "pA": 0.16, "pB": 0.13}),
+    (1, {"nA": 0.18, "nB": 0.165, "pA": 0.165, "pB": 0.135}),
+])
+def test_a_step_moves_every_group_length(steps, groups):
+    point = sweep.start_point("aoi21_1", 1.55, 0.145, 0.36)
+    assert sweep.shifts("aoi21_1", point, 0.36) == [0, -1, 1]
+    lengths = _lengths("aoi21_1", point.shifted(steps))
+    roles = {"MN0": "nA", "MN1": "nA", "MN2": "nB", "MP0": "pB", "MP1": "pA", "MP2": "pA"}
+    assert lengths == {name: groups[role] for name, role in roles.items()}
+
+
+def test_a_group_cell_at_the_kit_minimum_has_no_shorter_step():
+    point = sweep.start_point("aoi21_1", 1.55, 0.145, 0.36)
+    least = Point(point.s, point.ln, groups=tuple((role, factor, 0.13) for role, factor, _ in point.groups))
+    assert sweep.shifts("aoi21_1", least, 0.36) == [0, 1]
+    assert sweep.shifts("aoi21_1", least.with_group("pB", length=0.135), 0.36) == [0, -1, 1]
+
+
+class _FakeChain:
+    def stimulus(self, vdd):
+        return benches.Stimulus(vdd, 1e-10, 1e-10)
+
+
+class _FakeRunner:
+    """Records the jobs and answers every chain and every balance point without ngspice."""
+
+    def __init__(self):
+        self.jobs = []
+
+    def run(self, function, jobs, weight=None):
+        self.jobs += jobs
+        return [_FakeChain() if job.kind == "chain" else [[("A", "", 1.1e-10, 1e-10)] for _ in job.points]
+                for job in jobs]
+
+
+def test_each_step_has_its_own_chain_and_jobs():
+    runner = _FakeRunner()
+    corner = kit.corner("tt_1p20V_25C")
+    runs = sweep.Sweep(runner, [corner], 0.36, {corner.name: 1e-10})
+    points = [Point(1.8, 0.15, kn2=kn2) for kn2 in (1.6, 1.7)]
+    found = runs.run("nand2_1", points)
+    assert all(set(skews) == {"tt_1p20V_25C", "tt_1p20V_25C-5nm", "tt_1p20V_25C+5nm"} for skews in found.values())
+    chains = [job for job in runner.jobs if job.kind == "chain"]
+    assert sorted(job.points[0].shift for job in chains) == [-1, 0, 1]
+    assert all((job.points[0].s, job.points[0].ln) == (1.8, 0.15) for job in chains)
+    balances = [job for job in runner.jobs if job.kind == "balance"]
+    assert sorted(len(job.points) for job in balances) == [2, 2, 2]
+    assert all(len({point.shift for point in job.points}) == 1 for job in balances)
 
 
 def test_hot_points_are_balance_only():
@@ -253,13 +332,14 @@ def test_criterion_past_the_device_current_is_an_error(tmp_path, monkeypatch):
 def test_neighbours_move_one_factor_inside_its_limits():
     limits = {"kn2": (1.0, 2.65), "kp2": sweep.K_LIMITS, "dl2": (0.0, sweep.DL2_LAST)}
     centre = Point(1.8, 0.15, kn2=2.65, kp2=2.0, dl2=0.0)
-    around = sweep.neighbours("aoi21_1", centre, 0.1, limits)
+    around = sweep.neighbours("nand2_1", centre, 0.1, limits)
     assert centre in around
     assert all(sum(getattr(point, name) != getattr(centre, name) for name in ("kn2", "kp2", "dl2")) <= 1
                for point in around)
     assert max(point.kn2 for point in around) == 2.65
     assert min(point.dl2 for point in around) == 0.0
     assert {point.dl2 for point in around} == {0.0, 0.005}
+    assert {point.kp2 for point in sweep.neighbours("nor2_1", centre, 0.1, limits)} == {1.9, 2.0, 2.1}
     assert sweep.neighbours("inv_1", centre, 0.1, limits) == [centre]
 
 
@@ -267,7 +347,7 @@ def test_single_finger_cells_narrow_the_stack_factors():
     limits = sweep.factor_limits("nand2_1", 0.36)
     assert limits["kn2"] == (sweep.K_LIMITS[0], 2.65)
     assert limits["kp2"] == sweep.K_LIMITS
-    assert sweep.factor_limits("aoi21_1", 0.36)["kn2"] == sweep.K_LIMITS
+    assert sweep.factor_limits("nor2_1", 0.36)["kn2"] == sweep.K_LIMITS
 
 
 def test_ratio_limit_keeps_the_inverter_single_finger():
@@ -275,7 +355,7 @@ def test_ratio_limit_keeps_the_inverter_single_finger():
 
 
 def test_cell_search_ends_after_a_fixed_count():
-    search = sweep.CellSearch("aoi21_1", 1.8, 0.15, 0.36)
+    search = sweep.CellSearch("nand2_1", 1.8, 0.15, 0.36)
     asked, rounds = search.first(), 0
     while asked:
         # every point alike, so each move keeps the centre
@@ -299,6 +379,215 @@ def test_cell_search_follows_a_better_point():
     assert (point.kn2, point.dl2) == (2.05, 0.005)
 
 
+# GROUP SEARCH
+START_WIDTHS = {"aoi21_1": {"nA": 0.46, "nB": 0.325, "pA": 1.24, "pB": 0.985},
+                "oai21_1": {"nA": 0.89, "nB": 0.36, "pA": 1.04, "pB": 0.53}}
+
+
+def _group_widths(cell, point, wn=0.36):
+    return {role: width.total for role, width in sizing.widths(cell, point.template(wn)).items()}
+
+
+@pytest.mark.parametrize("cell", template.GROUP_CELLS)
+def test_start_point_gives_its_widths(cell):
+    point = sweep.start_point(cell, 1.55, 0.145, 0.36)
+    assert [role for role, _, _ in point.groups] == list(template.GROUP_ROLES)
+    assert _group_widths(cell, point) == START_WIDTHS[cell]
+    assert {role: length for role, _, length in point.groups} == {
+        role: length for role, (_, length) in sweep.START[cell].items()}
+
+
+def test_start_point_keeps_its_factors_at_another_ratio():
+    at_start, wider = sweep.start_point("aoi21_1", 1.55, 0.145, 0.36), sweep.start_point("aoi21_1", 1.65, 0.15, 0.36)
+    factors = {role: factor for role, factor, _ in wider.groups}
+    assert {role: factor for role, factor in factors.items() if role != "pA"} == {
+        role: factor for role, factor, _ in at_start.groups if role != "pA"}
+    # pA scaled by 1.65 / 1.55 would need two fingers, so it stops at the single-finger limit
+    assert factors["pA"] == sweep.group_limits(1.65, 0.36)["pA"][1]
+    widths = _group_widths("aoi21_1", wider)
+    assert widths["pA"] == sizing.MAX_FINGER["p"]
+    assert widths["pB"] == kit.snap(0.985 * 1.65 / 1.55)
+    assert (widths["nA"], widths["nB"]) == (0.46, 0.325)
+
+
+@pytest.mark.parametrize("s", [1.25, 1.55, 2.05])
+def test_group_limits_are_the_row_widths(s):
+    limits = sweep.group_limits(s, 0.36)
+    for role, (low, high) in limits.items():
+        kind = role[0]
+        base = sizing.group_base(kind, s, 0.36)
+        assert kit.snap(low * base) == sizing.CONTACTED_WIDTH[kind]
+        assert kit.snap(high * base) == sizing.MAX_FINGER[kind]
+
+
+def test_group_moves_change_one_group_inside_the_limits():
+    centre = sweep.start_point("aoi21_1", 1.55, 0.145, 0.36)  # pA at one finger, nB at the least width, pB at 0.13 um
+    limits = sweep.group_limits(1.55, 0.36)
+    moves = sweep.group_moves(centre, 0.2, limits)
+    assert moves[0] == centre and len(moves) == len(set(moves))
+    # pA cannot widen, nB cannot narrow and pB cannot shorten, so three of the sixteen moves drop out
+    assert len(moves) == 1 + 16 - 3
+    for point in moves[1:]:
+        changed = [(old, new) for old, new in zip(centre.groups, point.groups) if old != new]
+        assert len(changed) == 1
+        (role, factor, length), (_, moved_factor, moved_length) = changed[0]
+        assert (factor == moved_factor) != (length == moved_length)
+        assert moved_factor in (factor, round(factor - 0.2, 4), round(factor + 0.2, 4), *limits[role])
+        assert moved_length == length or round(abs(moved_length - length), 4) == 0.005
+        width = _group_widths("aoi21_1", point)[role]
+        assert sizing.CONTACTED_WIDTH[role[0]] <= width <= sizing.MAX_FINGER[role[0]]
+        assert sweep.LN_FIRST <= moved_length <= sweep.LN_LAST
+
+
+def test_group_moves_stop_at_the_row_widths():
+    limits = sweep.group_limits(1.55, 0.36)
+    centre = sweep.start_point("aoi21_1", 1.55, 0.145, 0.36)
+    centre = centre.with_group("pA", factor=round(limits["pA"][1] - 0.05, 4))
+    centre = centre.with_group("nB", factor=round(limits["nB"][0] + 0.05, 4))
+    moves = sweep.group_moves(centre, 0.2, limits)
+    factors = {role: {dict((name, factor) for name, factor, _ in point.groups)[role] for point in moves}
+               for role in ("pA", "nB")}
+    assert factors["pA"] == {round(limits["pA"][1] - 0.25, 4), round(limits["pA"][1] - 0.05, 4), limits["pA"][1]}
+    assert factors["nB"] == {limits["nB"][0], round(limits["nB"][0] + 0.05, 4), round(limits["nB"][0] + 0.25, 4)}
+    widths = [_group_widths("aoi21_1", point) for point in moves]
+    assert max(width["pA"] for width in widths) == sizing.MAX_FINGER["p"]
+    assert min(width["nB"] for width in widths) == sizing.CONTACTED_WIDTH["n"]
+
+
+def test_group_moves_stop_at_the_longest_length():
+    centre = sweep.start_point("oai21_1", 1.55, 0.145, 0.36).with_group("nA", length=sweep.LN_LAST)
+    lengths = {dict((role, length) for role, _, length in point.groups)["nA"]
+               for point in sweep.group_moves(centre, 0.1, sweep.group_limits(1.55, 0.36))}
+    assert lengths == {0.175, 0.18}
+
+
+def _labels(value):
+    return {f"{name}{shift}": value for name in CORNERS + HOT for shift in ("", "-5nm", "+5nm")}
+
+
+def _started(cell="aoi21_1"):
+    search = sweep.GroupSearch(cell, 1.55, 0.145, 0.36)
+    asked = search.first()
+    assert asked == [search.centre]
+    return search, search.next({asked[0]: _labels(1.15)})
+
+
+@pytest.mark.parametrize("better_last", [False, True])
+def test_group_search_takes_the_better_of_two_moves(better_last):
+    search, moves = _started()
+    centre, good, better = moves[0], moves[3], moves[10]
+    found = {point: _labels(1.15) for point in moves}
+    found[good], found[better] = _labels(1.13), _labels(1.11)
+    order = [good, better] if better_last else [better, good]
+    found = {point: found[point] for point in order + [point for point in moves if point not in order]}
+    asked = search.next(found)
+    assert search.centre == better and asked[0] == better
+    assert search.result() == (better, _labels(1.11))
+
+
+@pytest.mark.parametrize("value", [1.15, 1.15 + sweep.TIE / 4, 1.17])
+def test_group_search_keeps_its_centre_unless_a_move_is_better(value):
+    search, moves = _started()
+    steps = list(search.steps)
+    found = {point: _labels(1.15 if point == moves[0] else value) for point in moves}
+    asked = search.next(found)
+    assert search.centre == moves[0]
+    assert search.steps == steps[1:]  # no move, so the next factor step is finer
+    assert asked[0] == moves[0] and asked != moves
+
+
+def test_group_search_moves_just_past_a_tie():
+    search, moves = _started()
+    found = {point: _labels(1.15) for point in moves}
+    found[moves[5]] = _labels(1.15 - 1.5 * sweep.TIE)
+    search.next(found)
+    assert search.centre == moves[5]
+
+
+def test_group_search_stops_at_its_count():
+    search, asked = _started("oai21_1")
+    value, rounds = 1.15, 1
+    while asked:
+        # every round offers a better move, so only the count ends the search
+        value -= 0.01
+        found = {point: search.table.get(point, _labels(1.19)) for point in asked}
+        found[asked[-1]] = _labels(value)
+        asked = search.next(found)
+        rounds += 1
+    assert search.rounds == sweep.GROUP_ROUNDS and rounds == sweep.GROUP_ROUNDS + 1
+    assert len(search.table) <= 1 + sweep.GROUP_ROUNDS * 16
+    assert max(search.result()[1].values()) == pytest.approx(1.15 - 0.01 * sweep.GROUP_ROUNDS, rel=1e-9, abs=0)
+
+
+def test_group_search_ends_at_the_finest_step_without_a_move():
+    search, asked = _started()
+    rounds = 0
+    while asked:
+        asked = search.next({point: _labels(1.15) for point in asked})
+        rounds += 1
+    assert rounds == len(sweep.SEARCH_STEPS) and search.rounds == len(sweep.SEARCH_STEPS)
+    assert search.result()[0] == sweep.start_point("aoi21_1", 1.55, 0.145, 0.36)
+
+
+@pytest.mark.ngspice
+def test_one_group_search_round_on_aoi21(tmp_path, capsys):
+    corner = kit.corner("tt_1p20V_25C")
+    labels = {"tt_1p20V_25C", "tt_1p20V_25C-5nm", "tt_1p20V_25C+5nm"}
+    with pool.Runner(2, progress=lambda message: None, root=tmp_path / "sweep") as runner:
+        guesses = sweep.calibrate(runner, [corner], 0.36)
+        runs = sweep.Sweep(runner, [corner], 0.36, guesses)
+        search = sweep.GroupSearch("aoi21_1", 1.55, 0.145, 0.36)
+        first = search.first()
+        moves = search.next(runs.run("aoi21_1", first))
+        search.next(runs.run("aoi21_1", moves))
+        simulations = runner.done
+    centre = search.centre
+    start = search.table[first[0]]
+    chosen = search.table[centre]
+    with capsys.disabled():
+        print(f"\naoi21_1 start at tt_1p20V_25C: " + ", ".join(f"{name} {value:.3f}" for name, value in start.items())
+              + f"; {len(moves) - 1} moves, {simulations} simulations; centre {centre}, worst "
+              f"{max(chosen.values()):.3f}")
+    assert set(search.table) == set(moves) and all(set(skews) == labels for skews in search.table.values())
+    assert all(1.0 <= value < 2.0 for skews in search.table.values() for value in skews.values())
+    assert centre == first[0] or sweep.score({"aoi21_1": chosen}) < sweep.score({"aoi21_1": start})
+    assert start["tt_1p20V_25C"] <= sweep.BOUND
+
+
+class _FakeSweep:
+    """Skews from a formula in place of simulations, with the sweep's conditions and shifts."""
+
+    wn, conditions = 0.36, tuple(kit.corners()) + sweep.HOT
+
+    def __init__(self):
+        self.asked = {}
+
+    def run_many(self, wanted):
+        for cell, points in wanted.items():
+            self.asked.setdefault(cell, set()).update(points)
+        return {cell: {point: _labels(1.1 + 0.1 * abs(point.kn2 - 2.0) + sum(abs(factor - 1.5) / 10
+                                                                                for _, factor, _ in point.groups))
+                       for point in points}
+                for cell, points in wanted.items()}
+
+
+def test_search_cells_searches_the_group_cells_by_group():
+    messages, fake = [], _FakeSweep()
+    found = sweep.search_cells(fake, [(1.55, 0.145)], messages.append)[(1.55, 0.145)]
+    assert set(found) == set(sweep.SWEPT)
+    for cell in sweep.SWEPT:
+        point, _ = found[cell]
+        assert bool(point.groups) == (cell in template.GROUP_CELLS)
+    assert messages[0] == (f"sweep-ratio: the group searches of aoi21_1 and oai21_1 take at most "
+                           f"{sweep.group_bound(1, 18)} simulations")
+    assert any("aoi21_1 at s 1.55, Ln 145 nm" in message and "rounds of moves" in message for message in messages)
+    assert len(fake.asked["aoi21_1"]) <= 1 + sweep.GROUP_ROUNDS * 16
+
+
+def test_group_search_bound():
+    assert sweep.group_bound(3, 18) == (1 + sweep.GROUP_ROUNDS * 16) * 18 * 3 * 2
+
+
 def test_supplies_must_match_the_corners():
     with pytest.raises(sweep.SweepError, match="do not match"):
         sweep.supply_corners(1.2, 0.5)
@@ -312,6 +601,19 @@ def test_template_file_names_command_and_commit(tmp_path):
     first = path.read_text().splitlines()[0]
     assert first.startswith("# Written by `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` at commit ")
     assert template.load(path).ln_um == 0.15
+
+
+def test_template_file_holds_the_groups(tmp_path):
+    points = {cell: sweep.start_point(cell, 1.55, 0.145, 0.36) for cell in template.GROUP_CELLS}
+    groups = {cell: point.template(0.36).groups[cell] for cell, point in points.items()}
+    chosen = template.Template(s=1.55, kn2={"nand2_1": 1.75}, kp2={"nor2_1": 1.95}, wn_um=0.36, ln_um=0.145,
+                               groups=groups)
+    path = tmp_path / "template.yaml"
+    sweep.write(chosen, path, "wolt sweep-ratio")
+    loaded = template.load(path)
+    assert loaded.groups == groups
+    for cell, point in points.items():
+        assert _group_widths(cell, point) == {role: width.total for role, width in sizing.widths(cell, loaded).items()}
 
 
 # SECOND METHOD

@@ -1,6 +1,10 @@
-import pytest
+import copy
+import re
 
-from wolt import template
+import pytest
+import yaml
+
+from wolt import sizing, template
 
 
 def test_committed_template_loads():
@@ -119,3 +123,87 @@ def test_garbled_thresholds_fail(tmp_path, text, message):
     path.write_text(BASE + "ln_um: 0.145\n" + text)
     with pytest.raises(template.TemplateError, match=message):
         template.load(path)
+
+
+# DEVICE GROUPS
+GROUPS = {
+    "aoi21_1": {"nA": {"factor": 1.2778, "length_um": 0.175}, "nB": {"factor": 0.9028, "length_um": 0.16},
+                "pA": {"factor": 2.2222, "length_um": 0.16}, "pB": {"factor": 1.7652, "length_um": 0.13}},
+    "oai21_1": {"nA": {"factor": 2.4722, "length_um": 0.165}, "nB": {"factor": 1.0, "length_um": 0.165},
+                "pA": {"factor": 1.8638, "length_um": 0.145}, "pB": {"factor": 0.9498, "length_um": 0.15}},
+}
+
+
+def _with_groups(tmp_path, groups):
+    path = tmp_path / "template.yaml"
+    path.write_text(BASE + "ln_um: 0.145\n" + yaml.safe_dump({"groups": groups}, sort_keys=False))
+    return path
+
+
+def _changed(cell, role=None, **entry):
+    groups = copy.deepcopy(GROUPS)
+    if role is None:
+        del groups[cell]
+    elif not entry:
+        del groups[cell][role]
+    else:
+        groups[cell][role].update(entry)
+    return groups
+
+
+def test_groups_load(tmp_path):
+    chosen = template.load(_with_groups(tmp_path, GROUPS))
+    assert chosen.groups == GROUPS
+    assert template.group(chosen, "oai21_1", "pB") == {"factor": 0.9498, "length_um": 0.15}
+
+
+@pytest.mark.parametrize("groups, message", [
+    (_changed("aoi21_1"), "groups lacks aoi21_1"),
+    (_changed("oai21_1"), "groups lacks oai21_1"),
+    ({}, "groups lacks aoi21_1"),
+    (_changed("aoi21_1", "pB"), "groups of aoi21_1 lacks group pB"),
+    (_changed("oai21_1", "nA"), "groups of oai21_1 lacks group nA"),
+    (_changed("aoi21_1", "nB", length_um=0.1625), "length_um of group nB of aoi21_1 0.1625 um is off the 5 nm grid"),
+    (_changed("oai21_1", "pA", length_um=0.147), "length_um of group pA of oai21_1 0.147 um is off the 5 nm grid"),
+    (_changed("aoi21_1", "pB", length_um=0.125), "length_um of group pB of aoi21_1 0.125 um is under the kit's minimum"),
+    (_changed("oai21_1", "nB", length_um=0.0), "length_um of group nB of oai21_1 must be a positive number"),
+    (_changed("oai21_1", "nA", factor=0), "factor of group nA of oai21_1 must be a positive number, not 0"),
+    (_changed("aoi21_1", "pA", factor=-2.2), "factor of group pA of aoi21_1 must be a positive number"),
+    (_changed("aoi21_1", "nA", factor="wide"), "factor of group nA of aoi21_1 must be a positive number"),
+    (_changed("aoi21_1", "nA", factor=True), "factor of group nA of aoi21_1 must be a positive number"),
+    (_changed("aoi21_1", "nA", width_um=0.46), "group nA of aoi21_1 must give exactly factor and length_um"),
+    ({**GROUPS, "aoi21_1": {**GROUPS["aoi21_1"], "pA": 2.2}}, "group pA of aoi21_1 must give exactly"),
+    ({**GROUPS, "aoi21_1": {**GROUPS["aoi21_1"], "pC": GROUPS["aoi21_1"]["pA"]}}, "aoi21_1 has unknown groups pC"),
+    ({**GROUPS, "aoi21_1": [1.28, 0.9]}, "groups of aoi21_1 must be a mapping"),
+    ({**GROUPS, "nand2_1": GROUPS["aoi21_1"]}, "groups has unknown cells nand2_1"),
+    ([GROUPS["aoi21_1"]], "groups must be a mapping"),
+])
+def test_garbled_groups_fail(tmp_path, groups, message):
+    with pytest.raises(template.TemplateError, match=re.escape(message)):
+        template.load(_with_groups(tmp_path, groups))
+
+
+@pytest.mark.parametrize("length", [0.13, 0.135, 0.18])
+def test_group_lengths_on_the_grid_from_the_kit_minimum_load(tmp_path, length):
+    chosen = template.load(_with_groups(tmp_path, _changed("aoi21_1", "pB", length_um=length)))
+    assert chosen.groups["aoi21_1"]["pB"]["length_um"] == length
+
+
+def test_groups_round_trip(tmp_path):
+    chosen = template.Template(s=1.55, kn2={"nand2_1": 1.75}, kp2={"nor2_1": 1.95}, wn_um=0.36, ln_um=0.145,
+                               groups=GROUPS)
+    path = tmp_path / "template.yaml"
+    template.save(chosen, path)
+    assert template.load(path) == chosen
+
+
+def test_a_template_without_groups_cannot_size_a_group_cell(tmp_path):
+    path = tmp_path / "template.yaml"
+    template.save(template.Template(s=1.55, kn2=1.75, kp2=1.95, wn_um=0.36, ln_um=0.145), path)
+    assert "groups" not in path.read_text()
+    chosen = template.load(path)
+    assert chosen.groups == {}
+    with pytest.raises(template.TemplateError, match="the template has no groups for oai21_1"):
+        template.group(chosen, "oai21_1", "nA")
+    with pytest.raises(template.TemplateError, match="the template has no groups for aoi21_1"):
+        sizing.widths("aoi21_1", chosen)

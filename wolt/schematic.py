@@ -41,16 +41,17 @@ NETLISTS = {
         Transistor("MP0", "Y", "B", "p0", "VDD", "p"),
         Transistor("MP1", "p0", "A", "VDD", "VDD", "p"),
     ),
+    # roles by device group: nA and pA take A1 and A2, nB and pB take B1
     "aoi21_1": (
         Transistor("MN0", "Y", "A1", "n0", "VSS", "nA"),
         Transistor("MN1", "n0", "A2", "VSS", "VSS", "nA"),
         Transistor("MN2", "Y", "B1", "VSS", "VSS", "nB"),
-        Transistor("MP0", "Y", "B1", "p0", "VDD", "p"),
-        Transistor("MP1", "p0", "A1", "VDD", "VDD", "p"),
-        Transistor("MP2", "p0", "A2", "VDD", "VDD", "p"),
+        Transistor("MP0", "Y", "B1", "p0", "VDD", "pB"),
+        Transistor("MP1", "p0", "A1", "VDD", "VDD", "pA"),
+        Transistor("MP2", "p0", "A2", "VDD", "VDD", "pA"),
     ),
     "oai21_1": (
-        Transistor("MN0", "Y", "B1", "n0", "VSS", "nA"),
+        Transistor("MN0", "Y", "B1", "n0", "VSS", "nB"),
         Transistor("MN1", "n0", "A1", "VSS", "VSS", "nA"),
         Transistor("MN2", "n0", "A2", "VSS", "VSS", "nA"),
         Transistor("MP0", "Y", "A1", "p0", "VDD", "pA"),

@@ -8,15 +8,13 @@ from pathlib import Path
 from . import benches, kit, pool, schematic, sizing, spice
 from . import template as templates
 from .library import CELLS
-from .template import Template
+from .template import GROUP_CELLS, GROUP_ROLES, Template
 
 SWEPT = ("inv_1", "nand2_1", "nor2_1", "aoi21_1", "oai21_1")
-FACTORS = {  # sizing values that each cell's search moves, beside s and Ln
+FACTORS = {  # sizing values that each cell's search moves, beside s and Ln; GROUP_CELLS move their groups
     "inv_1": (),
     "nand2_1": ("kn2", "dl2"),
     "nor2_1": ("kp2",),
-    "aoi21_1": ("kn2", "kp2", "dl2"),
-    "oai21_1": ("kn2", "kp2", "dl2"),
 }
 BOUND = 1.20
 RESOLUTION = 0.05  # grid of s, kn2 and kp2
@@ -32,7 +30,7 @@ HOT = (kit.Corner("tt_0p45V_125C", "tt", 0.45, 125.0), kit.Corner("ss_0p45V_125C
 LENGTH_STEP = 0.005
 LN_FIRST, LN_LAST = 0.13, 0.18
 DL2_LAST = 0.03
-SHIFTS = (-1, 1)  # the chosen NMOS lengths are judged this many grid steps away too
+SHIFTS = (-1, 1)  # every drawn length is judged this many grid steps away too
 
 # Template inverter sweep for s_bal
 S_FIRST, S_LAST, S_STEP = 0.6, 3.0, 0.1
@@ -45,6 +43,16 @@ K_LIMITS = (1.0, 3.2)
 SINGLE_FINGER = ("inv_1", "nand2_1")  # first cells, kept to one finger per device
 SEARCH_STEPS = (0.2, 0.1, 0.05)
 MOVES_PER_STEP = 4
+
+# Group search of aoi21_1 and oai21_1. Its start point came from a schematic-level search at
+# s 1.55, Wn 0.36 um and Ln 0.145 um, and is given there as (width um, length um) by group. Its
+# factors hold at every candidate, so the widths follow the candidate's s and Wn.
+START_S, START_WN = 1.55, 0.36
+START = {
+    "aoi21_1": {"nA": (0.46, 0.175), "nB": (0.325, 0.16), "pA": (1.24, 0.16), "pB": (0.985, 0.13)},
+    "oai21_1": {"nA": (0.89, 0.165), "nB": (0.36, 0.165), "pA": (1.04, 0.145), "pB": (0.53, 0.15)},
+}
+GROUP_ROUNDS = 8  # rounds of trial moves; each round tries every single-group move from the centre
 
 # Threshold device and criterion
 VTH_WIDTH = 1.0  # um
@@ -75,19 +83,38 @@ class Point:
     kn2: float = 2.0
     kp2: float = 2.0
     dl2: float = 0.0
+    groups: tuple = ()  # ((role, factor, length um), ...) of a group cell
+    shift: int = 0  # grid steps that every drawn length is moved by
 
     def key(self, cell: str) -> tuple:
         """The sizing values that the cell depends on, so that points share results."""
-        return (self.s, self.ln) + tuple(getattr(self, factor) for factor in FACTORS[cell])
+        if cell in GROUP_CELLS:
+            return (self.s, self.ln, self.shift, self.groups)
+        return (self.s, self.ln, self.shift) + tuple(getattr(self, factor) for factor in FACTORS[cell])
 
     def shifted(self, steps: int) -> "Point":
-        return replace(self, ln=_snap(self.ln + steps * LENGTH_STEP, LENGTH_STEP))
+        return replace(self, shift=steps)
 
     def template(self, wn: float) -> Template:
+        """The point as a template; its groups size either group cell."""
+        groups = {}
+        if self.groups:
+            entries = {role: {"factor": factor, "length_um": length} for role, factor, length in self.groups}
+            groups = {cell: entries for cell in GROUP_CELLS}
         return Template(s=self.s, kn2=self.kn2, kp2=self.kp2, wn_um=wn, ln_um=self.ln,
-                        ln2_um=_snap(self.ln + self.dl2, LENGTH_STEP))
+                        ln2_um=_snap(self.ln + self.dl2, LENGTH_STEP), groups=groups)
+
+    def with_group(self, role: str, factor: float | None = None, length: float | None = None) -> "Point":
+        """The point with one group's factor or length changed."""
+        groups = tuple((name, factor if name == role and factor is not None else old_factor,
+                        length if name == role and length is not None else old_length)
+                       for name, old_factor, old_length in self.groups)
+        return replace(self, groups=groups)
 
     def __str__(self):
+        if self.groups:
+            return f"s {self.s:.2f} Ln {self.ln * 1000:.0f} nm " + " ".join(
+                f"{role} {factor:.4f} at {length * 1000:.0f} nm" for role, factor, length in self.groups)
         return (f"s {self.s:.2f} Ln {self.ln * 1000:.0f} nm kn2 {self.kn2:.2f} kp2 {self.kp2:.2f} "
                 f"Ln2 +{self.dl2 * 1000:.0f} nm")
 
@@ -99,9 +126,11 @@ def label(condition: kit.Corner, steps: int = 0) -> str:
     return f"{condition.name}{steps * LENGTH_STEP * 1000:+.0f}nm"
 
 
-def shifts(point: Point) -> list[int]:
-    """The length shifts judged at a point; a shift under the kit's minimum length is left out."""
-    return [0] + [steps for steps in SHIFTS if point.shifted(steps).ln >= kit.L_GATE - 1e-9]
+def shifts(cell: str, point: Point, wn: float) -> list[int]:
+    """The length shifts judged at a point of a cell; the shorter one only where some length can move down."""
+    drawn = [width.length for width in sizing.widths(cell, point.template(wn)).values()]
+    shorter = max(drawn) > kit.L_GATE + 1e-9
+    return [0] + [steps for steps in SHIFTS if steps > 0 or shorter]
 
 
 # JOBS
@@ -118,7 +147,7 @@ class Job:
 
 
 def netlist(cell: str, point: Point, wn: float, name: str | None = None) -> str:
-    return schematic.spice(cell, point.template(wn), name=name)
+    return schematic.spice(cell, point.template(wn), name=name, shift=point.shift)
 
 
 def criterion(length: float, width: float = VTH_WIDTH) -> float:
@@ -173,13 +202,13 @@ def _work(job: Job):
     if job.kind == "chain":
         point = job.points[0]
         inverter = netlist("inv_1", point, job.wn, name="chain_inv")
-        tag = f"chain_{corner.name}_s{point.s:.2f}_l{point.ln * 1000:.0f}"
+        tag = f"chain_{corner.name}_s{point.s:.2f}_l{point.ln * 1000:.0f}_{point.shift:+d}"
         return benches.settle_chain(lambda bench: spice.simulate([bench], corner.process, corner.temp, folder, tag)[0],
                                     inverter, corner.vdd, job.guess)
     cell = CELLS[job.cell]
     balances = [benches.balance_bench(cell, netlist(job.cell, point, job.wn), job.stimulus) for point in job.points]
     first = job.points[0]
-    tag = f"{job.cell}_{corner.name}_s{first.s:.2f}_l{first.ln * 1000:.0f}"
+    tag = f"{job.cell}_{corner.name}_s{first.s:.2f}_l{first.ln * 1000:.0f}_{first.shift:+d}"
     results = spice.simulate([b.bench for b in balances], corner.process, corner.temp, folder, tag)
     return [[(arc.pin, arc.state, tplh, tphl) for arc, tplh, tphl, _ in b.skews(values)]
             for b, values in zip(balances, results)]
@@ -286,20 +315,20 @@ class Sweep:
 
     def __init__(self, runner: pool.Runner, conditions, wn: float, guesses: dict):
         self.runner, self.conditions, self.wn, self.guesses = runner, tuple(conditions), wn, guesses
-        self.chains: dict = {}  # (condition, s, ln) -> benches.Chain
+        self.chains: dict = {}  # (condition, s, ln, shift) -> benches.Chain
         self.rows: dict = {}  # (cell, condition, key) -> [(pin, state, tplh, tphl)]
 
     def chain(self, condition: kit.Corner, point: Point) -> benches.Chain:
-        return self.chains[(condition.name, point.s, point.ln)]
+        return self.chains[(condition.name, point.s, point.ln, point.shift)]
 
     def ensure_chains(self, wanted) -> None:
         """Chains of the template inverter for (condition, point) pairs, where not yet run."""
         missing = {}
         for condition, point in wanted:
-            key = (condition.name, point.s, point.ln)
+            key = (condition.name, point.s, point.ln, point.shift)
             if key not in self.chains:
-                missing.setdefault(key, Job("chain", condition, "inv_1", (Point(point.s, point.ln),), self.wn,
-                                            guess=self.guesses[condition.name]))
+                missing.setdefault(key, Job("chain", condition, "inv_1", (Point(point.s, point.ln, shift=point.shift),),
+                                            self.wn, guess=self.guesses[condition.name]))
         jobs = list(missing.values())
         for key, chain in zip(missing, self.runner.run(_work, jobs, _weight)):
             self.chains[key] = chain
@@ -312,7 +341,7 @@ class Sweep:
         """{cell: {point: {label: skew}}} for {cell: points}, in one batch of jobs."""
         conditions = self.conditions if conditions is None else tuple(conditions)
         judged = {cell: {point: [(condition, steps, point.shifted(steps)) for condition in conditions
-                                 for steps in (shifts(point) if with_shifts else [0])]
+                                 for steps in (shifts(cell, point, self.wn) if with_shifts else [0])]
                          for point in dict.fromkeys(points)}
                   for cell, points in wanted.items()}
         self.ensure_chains({(condition, moved) for table in judged.values() for entries in table.values()
@@ -324,9 +353,10 @@ class Sweep:
                 for condition, _, moved in entries:
                     key = (cell, condition.name, moved.key(cell))
                     if key not in self.rows:
-                        groups.setdefault((cell, condition.name, moved.s, moved.ln), {})[key] = (condition, moved)
+                        groups.setdefault((cell, condition.name, moved.s, moved.ln, moved.shift), {})[key] = \
+                            (condition, moved)
         jobs, keys = [], []
-        for (cell, _, _, _), members in groups.items():
+        for (cell, *_), members in groups.items():
             batch = list(members.items())
             for start in range(0, len(batch), POINTS_PER_JOB):
                 part = batch[start:start + POINTS_PER_JOB]
@@ -418,9 +448,105 @@ class CellSearch:
         return chosen, self.table[chosen]
 
 
+def group_limits(s: float, wn: float) -> dict:
+    """Factor range of each group at s and wn: one finger at most, and no narrower than the row can contact."""
+    limits = {}
+    for role in GROUP_ROLES:
+        kind = role[0]
+        base = sizing.group_base(kind, s, wn)
+        limits[role] = (round(sizing.CONTACTED_WIDTH[kind] / base, 4), round(sizing.MAX_FINGER[kind] / base, 4))
+    return limits
+
+
+def start_point(cell: str, s: float, ln: float, wn: float) -> Point:
+    """The start point of a group cell's search at a candidate, its factors kept inside the limits there."""
+    limits = group_limits(s, wn)
+    groups = []
+    for role in GROUP_ROLES:
+        width, length = START[cell][role]
+        low, high = limits[role]
+        factor = round(width / sizing.group_base(role[0], START_S, START_WN), 4)
+        groups.append((role, min(max(factor, low), high), length))
+    return Point(s, ln, groups=tuple(groups))
+
+
+def group_moves(centre: Point, step: float, limits: dict) -> list[Point]:
+    """The centre and one move of each group's factor by step and of its length by a grid step, inside the limits."""
+    found = [centre]
+    for role, factor, length in centre.groups:
+        low, high = limits[role]
+        for sign in (-1, 1):
+            found.append(centre.with_group(role, factor=min(max(round(factor + sign * step, 4), low), high)))
+        for sign in (-1, 1):
+            moved = _snap(length + sign * LENGTH_STEP, LENGTH_STEP)
+            found.append(centre.with_group(role, length=min(max(moved, LN_FIRST), LN_LAST)))
+    return list(dict.fromkeys(found))
+
+
+class GroupSearch:
+    """Search of a group cell at one s and Ln: moves of one group's factor or length at a time from the start point.
+
+    Each round tries every single move from the centre and takes the best only where it scores better. The
+    factor step goes from coarse to fine as in CellSearch, and the search ends after GROUP_ROUNDS rounds.
+    """
+
+    def __init__(self, cell: str, s: float, ln: float, wn: float):
+        self.cell, self.base = cell, Point(s, ln)
+        self.limits = group_limits(s, wn)
+        self.centre = start_point(cell, s, ln, wn)
+        self.table: dict = {}
+        self.steps = list(SEARCH_STEPS)
+        self.moves = 0
+        self.rounds = 0
+        self.done = False
+
+    def first(self) -> list[Point]:
+        return [self.centre]
+
+    def scored(self, point: Point) -> tuple:
+        return score({self.cell: self.table[point]})
+
+    def next(self, found: dict) -> list[Point]:
+        """Take the results of the last points and return the next ones; none once the search ends."""
+        self.table.update(found)
+        if self.done:
+            return []
+        if self.rounds:
+            chosen = best({point: {self.cell: self.table[point]} for point in found})
+            better = self.scored(chosen) < self.scored(self.centre)
+            self.moves += 1
+            if not better or self.moves >= MOVES_PER_STEP:
+                self.steps.pop(0)
+                self.moves = 0
+            if better:
+                self.centre = chosen
+        if not self.steps or self.rounds >= GROUP_ROUNDS:
+            self.done = True
+            return []
+        self.rounds += 1
+        return group_moves(self.centre, self.steps[0], self.limits)
+
+    def result(self) -> tuple[Point, dict]:
+        return self.centre, self.table[self.centre]
+
+
+def searches_of(candidates, wn: float) -> list:
+    """Every cell's search at every candidate (s, ln)."""
+    return [(GroupSearch if cell in GROUP_CELLS else CellSearch)(cell, s, ln, wn)
+            for s, ln in candidates for cell in SWEPT]
+
+
+def group_bound(candidates: int, labels: int) -> int:
+    """Most balance simulations that the group searches can take over the candidates."""
+    points = 1 + GROUP_ROUNDS * len(GROUP_ROLES) * 4
+    return points * labels * candidates * len(GROUP_CELLS)
+
+
 def search_cells(sweep: Sweep, candidates, progress=print) -> dict:
     """{(s, ln): {cell: (point, skews)}}, every cell's search at every candidate advanced together."""
-    searches = [CellSearch(cell, s, ln, sweep.wn) for s, ln in candidates for cell in SWEPT]
+    searches = searches_of(candidates, sweep.wn)
+    progress(f"sweep-ratio: the group searches of {' and '.join(GROUP_CELLS)} take at most "
+             f"{group_bound(len(candidates), len(sweep.conditions) * (1 + len(SHIFTS)))} simulations")
     asked = {index: search.first() for index, search in enumerate(searches)}
     while asked:
         wanted: dict = {}
@@ -439,8 +565,9 @@ def search_cells(sweep: Sweep, candidates, progress=print) -> dict:
     for search in searches:
         point, skews = search.result()
         results.setdefault((search.base.s, search.base.ln), {})[search.cell] = (point, skews)
+        rounds = f", {search.rounds} rounds of moves" if search.cell in GROUP_CELLS else ""
         progress(f"sweep-ratio: {search.cell} at s {search.base.s:.2f}, Ln {search.base.ln * 1000:.0f} nm: "
-                 f"{point}, worst {max(skews.values()):.3f}")
+                 f"{point}, worst {max(skews.values()):.3f}, {len(search.table)} points{rounds}")
     return results
 
 
@@ -551,11 +678,13 @@ def run(vdd: float, vdd_low: float, wn_um: float, jobs: int, progress=print) -> 
                            "least_over_candidates": round(least, 4)})
     elapsed = time.monotonic() - start
     progress(f"sweep-ratio: chose s {s:.2f}, Ln {ln:g} um, Wn {wn_um:g} um, {simulations} simulations in {elapsed:.0f} s")
-    kn2 = {cell: points[cell].kn2 for cell in SWEPT if "kn2" in FACTORS[cell]}
-    kp2 = {cell: points[cell].kp2 for cell in SWEPT if "kp2" in FACTORS[cell]}
-    ln2 = {cell: _snap(ln + points[cell].dl2, LENGTH_STEP) for cell in SWEPT if "dl2" in FACTORS[cell]}
+    kn2 = {cell: points[cell].kn2 for cell in FACTORS if "kn2" in FACTORS[cell]}
+    kp2 = {cell: points[cell].kp2 for cell in FACTORS if "kp2" in FACTORS[cell]}
+    ln2 = {cell: _snap(ln + points[cell].dl2, LENGTH_STEP) for cell in FACTORS if "dl2" in FACTORS[cell]}
+    groups = {cell: {role: {"factor": factor, "length_um": length} for role, factor, length in points[cell].groups}
+              for cell in GROUP_CELLS}
     return Template(
-        s=s, kn2=kn2, kp2=kp2, wn_um=wn_um, ln_um=ln, ln2_um=ln2,
+        s=s, kn2=kn2, kp2=kp2, wn_um=wn_um, ln_um=ln, ln2_um=ln2, groups=groups,
         s_bal={label: round(value, 3) for label, value in balancing[ln].items()},
         supplies={"vdd": vdd, "vdd_low": vdd_low},
         vth=vth,

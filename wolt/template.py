@@ -11,6 +11,11 @@ FACTORS = ("kn2", "kp2")
 LENGTHS = ("ln_um", "ln2_um", "lp2_um")
 DEVICES = ("nmos", "pmos")
 
+# Cells sized per device group, and their groups: the A pair and the lone B1 device in each network
+GROUP_CELLS = ("aoi21_1", "oai21_1")
+GROUP_ROLES = ("nA", "nB", "pA", "pB")
+GROUP_KEYS = ("factor", "length_um")
+
 
 class TemplateError(Exception):
     pass
@@ -25,6 +30,7 @@ class Template:
     ln_um: float = L_GATE  # NMOS outside a stack
     ln2_um: float | dict = field(default_factory=dict)  # NMOS 2-stacks; Ln where a cell has none
     lp2_um: float | dict = field(default_factory=dict)  # PMOS 2-stacks; the kit's minimum where a cell has none
+    groups: dict = field(default_factory=dict)  # {cell: {role: {factor, length_um}}} of the group cells
     s_bal: dict = field(default_factory=dict)
     supplies: dict = field(default_factory=dict)
     vth: dict = field(default_factory=dict)  # {corner: {device: V}} at the kit's minimum length
@@ -83,6 +89,35 @@ def check_thresholds(path, key: str, value, with_length: bool) -> None:
             _positive(path, f"{key} {device} at {name}", devices[device])
 
 
+def check_groups(path, value) -> None:
+    """{cell: {role: {factor: F, length_um: L}}} with every group of every group cell."""
+    if not isinstance(value, dict):
+        raise TemplateError(f"{path}: groups must be a mapping, not {value!r}")
+    unknown = [str(cell) for cell in value if cell not in GROUP_CELLS]
+    if unknown:
+        raise TemplateError(f"{path}: groups has unknown cells {', '.join(unknown)}; "
+                            f"only {' and '.join(GROUP_CELLS)} are sized by group")
+    for cell in GROUP_CELLS:
+        if cell not in value:
+            raise TemplateError(f"{path}: groups lacks {cell}")
+        roles = value[cell]
+        if not isinstance(roles, dict):
+            raise TemplateError(f"{path}: groups of {cell} must be a mapping, not {roles!r}")
+        for role in GROUP_ROLES:
+            if role not in roles:
+                raise TemplateError(f"{path}: groups of {cell} lacks group {role}")
+        extra = [str(role) for role in roles if role not in GROUP_ROLES]
+        if extra:
+            raise TemplateError(f"{path}: groups of {cell} has unknown groups {', '.join(extra)}")
+        for role in GROUP_ROLES:
+            entry = roles[role]
+            if not isinstance(entry, dict) or set(entry) != set(GROUP_KEYS):
+                raise TemplateError(f"{path}: group {role} of {cell} must give exactly "
+                                    f"{' and '.join(GROUP_KEYS)}, not {entry!r}")
+            _positive(path, f"factor of group {role} of {cell}", entry["factor"])
+            check_length(f"length_um of group {role} of {cell}", entry["length_um"], path)
+
+
 def load(path: Path = PATH) -> Template:
     path = Path(path)
     if not path.is_file():
@@ -110,6 +145,8 @@ def load(path: Path = PATH) -> Template:
     for key, with_length in (("vth", False), ("vth_ln", True)):
         if key in data:
             check_thresholds(path, key, data[key], with_length)
+    if "groups" in data:
+        check_groups(path, data["groups"])
     return Template(**data)
 
 
@@ -121,6 +158,16 @@ def factor(template: Template, name: str, cell: str) -> float:
     if cell not in value:
         raise TemplateError(f"the template has no {name} for {cell}; it has {', '.join(value) or 'none'}")
     return value[cell]
+
+
+def group(template: Template, cell: str, role: str) -> dict:
+    """{factor, length_um} of one device group of a group cell."""
+    if cell not in template.groups:
+        raise TemplateError(f"the template has no groups for {cell}; run `wolt sweep-ratio` to size it by group")
+    roles = template.groups[cell]
+    if role not in roles:
+        raise TemplateError(f"the template has no group {role} for {cell}; it has {', '.join(roles) or 'none'}")
+    return roles[role]
 
 
 def length(template: Template, kind: str, cell: str, stacked: bool) -> float:
@@ -136,5 +183,8 @@ def length(template: Template, kind: str, cell: str, stacked: bool) -> float:
 
 def save(template: Template, path: Path = PATH, header: str = "") -> None:
     data = {key: getattr(template, key) for key in Template.__dataclass_fields__}
+    # a template without groups leaves the key out, because an empty mapping does not load
+    if not data["groups"]:
+        del data["groups"]
     text = yaml.safe_dump(data, sort_keys=False, default_flow_style=False)
     Path(path).write_text(header + text)
