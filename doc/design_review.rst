@@ -259,3 +259,55 @@ the change, and R13 to R17 are findings on the changed plan.
      - The kit's DRC on every drawn cell and on abutted rows, and
        ``tests/test_layout.py`` (step off Activ, pitch L + 0.38 um, lengths
        drawn equal to the schematic's).
+
+Third round: device groups and length steps
+-------------------------------------------
+
+These findings were raised on the plan as changed after the first
+characterisation, the register and a probe of the routed block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The target of 8 of 10 has no room left at the length steps: nand2_1,
+       nor2_1, aoi21_1 and oai21_1 all miss at some 5 nm step.
+     - medium
+     - The target is judged at the chosen lengths. Each miss at a length
+       step is a plan row of ``signoff/pending`` with its value.
+     - The template's ``-5nm`` and ``+5nm`` columns, the ``plan:skew:*``
+       rows, and ``doc/sizing.rst``.
+   * - R19
+     - The length steps moved the NMOS only, while a real gate-length bias
+       moves every gate, and a 5 nm longer PMOS at 0.13 um loses 5.6 % of its
+       current at 1.2 V.
+     - medium
+     - A step moves every drawn length together, NMOS and PMOS, and a length
+       at 0.13 um moves only upward. Each step gets its own template-inverter
+       chain, so the bench's ramp is biased too.
+     - ``tests/test_sweep.py`` (a PMOS group at 0.16 um shifts both ways, a
+       device at 0.13 um only up) and the sweep rerun with this definition
+       (``doc/sizing.rst``).
+   * - R20
+     - A full grid over aoi21_1's and oai21_1's eight group axes would take
+       days of simulation.
+     - medium
+     - The groups are searched by moves of one group's factor or length at a
+       time from a start point, at most eight rounds, and the sweep prints its
+       run count and time.
+     - ``tests/test_sweep.py`` (a move only to a better score, with the
+       better move first and last, and the stop at the count), and the
+       sweep's printed count and time in ``doc/sizing.rst``.
+   * - R21
+     - The changed build order put oai21_1 before the routed block.
+     - medium
+     - aoi21_1, a central cell, is resized before the block. oai21_1 is sized
+       at schematic level by the sweep and drawn after the block.
+     - The order of the issues. oai21_1's schematic-level figures are in
+       ``doc/sizing.rst``, and its cell rows stay in ``signoff/pending``.

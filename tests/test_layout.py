@@ -6,10 +6,11 @@ import pytest
 from wolt import kit, schematic, sizing
 from wolt.layout import cells, columns, row
 from wolt.layout.row import RowError, nm, rule
-from wolt.template import Template, TemplateError, load
+from wolt.template import GROUP_ROLES, Template, TemplateError, load
 from wolt.views import gds
 
 DRAWN = tuple(cells.RECIPES)
+AOI21_GATES = ("B1", "A1", "A2")  # gate columns of aoi21_1, left to right
 
 
 def _read(path):
@@ -22,10 +23,25 @@ def _region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(name))))
 
 
+class _Built(dict):
+    def __init__(self, folder):
+        super().__init__()
+        self.folder = folder
+
+    # a cell that cannot be drawn fails its own tests only
+    def __missing__(self, short):
+        self[short] = _read(gds.write(short, load(), self.folder))
+        return self[short]
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    return {short: _read(gds.write(short, load(), folder)) for short in DRAWN}
+    return _Built(tmp_path_factory.mktemp("gds"))
+
+
+def _groups(**roles):
+    """Groups of aoi21_1 from (factor, length_um) by role."""
+    return {"aoi21_1": {role: {"factor": factor, "length_um": length} for role, (factor, length) in roles.items()}}
 
 
 # WRITER
@@ -136,11 +152,21 @@ def test_no_inner_wire_reaches_a_side(built, short):
 
 
 # DEVICES
-def _gate_width(layout, cell, kind):
+def _gates(layout, cell, kind):
     gates = _region(layout, cell, "GatPoly") & _region(layout, cell, "Activ")
     psd = _region(layout, cell, "pSD")
-    gates = gates & psd if kind == "p" else gates - psd
-    return sum(polygon.bbox().height() for polygon in gates.each())
+    return gates & psd if kind == "p" else gates - psd
+
+
+def _gate_width(layout, cell, kind):
+    return sum(polygon.bbox().height() for polygon in _gates(layout, cell, kind).each())
+
+
+def _columns(layout, kind):
+    """Width and length in nm of each drawn gate of one kind, left to right."""
+    boxes = sorted((polygon.bbox() for polygon in _gates(layout, layout.top_cell(), kind).each()),
+                   key=lambda box: box.left)
+    return [(box.height(), box.width()) for box in boxes]
 
 
 @pytest.mark.parametrize("short, template", [
@@ -154,6 +180,26 @@ def test_fingers_add_up_to_the_sized_width(tmp_path, short, template):
     for kind in ("n", "p"):
         devices = 2 if short == "nand2_1" else 1
         assert _gate_width(layout, layout.top_cell(), kind) == devices * nm(size[kind].total)
+
+
+# aoi21_1 with every group at its own width and length: B1 is narrower than A1 and A2 in both rows
+UNEQUAL_GROUPS = Template(s=1.3, kn2=2.1, kp2=2.0, wn_um=0.45, ln_um=0.155,
+                          groups=_groups(nA=(2.1, 0.175), nB=(1.0, 0.16), pA=(2.0, 0.16), pB=(1.5, 0.13)))
+
+
+def test_writer_draws_each_group_of_aoi21_at_its_own_size(tmp_path):
+    layout = _read(gds.write("aoi21_1", UNEQUAL_GROUPS, tmp_path))
+    assert _columns(layout, "n") == [(nm(0.45), nm(0.16))] + [(nm(0.945), nm(0.175))] * 2
+    assert _columns(layout, "p") == [(nm(0.88), nm(0.13))] + [(nm(1.17), nm(0.16))] * 2
+
+
+def test_writer_needs_every_group_of_aoi21(tmp_path):
+    with pytest.raises(TemplateError, match="no groups for aoi21_1"):
+        gds.write("aoi21_1", dataclasses.replace(UNEQUAL_GROUPS, groups={}), tmp_path)
+    partial = {"aoi21_1": {role: entry for role, entry in UNEQUAL_GROUPS.groups["aoi21_1"].items() if role != "pB"}}
+    with pytest.raises(TemplateError, match="no group pB for aoi21_1"):
+        gds.write("aoi21_1", dataclasses.replace(UNEQUAL_GROUPS, groups=partial), tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 def test_stack_folds_mirrored():
@@ -250,50 +296,71 @@ def test_length_under_the_minimum_or_off_the_grid_is_refused(tmp_path, length, m
     for short, lengths in cases:
         with pytest.raises(TemplateError, match=message):
             gds.write(short, Template(s=2.0, kn2=2.0, kp2=2.0, wn_um=0.4, **lengths), tmp_path)
+    for role in GROUP_ROLES:
+        roles = UNEQUAL_GROUPS.groups["aoi21_1"]
+        groups = {"aoi21_1": dict(roles, **{role: dict(roles[role], length_um=length)})}
+        with pytest.raises(TemplateError, match=f"group {role} {length:g} um is {message}"):
+            gds.write("aoi21_1", dataclasses.replace(UNEQUAL_GROUPS, groups=groups), tmp_path)
     assert not list(tmp_path.iterdir())
 
 
-def _schematic_lengths(short, template):
-    lengths = {"n": [], "p": []}
+def _schematic_devices(short, template):
+    """Kind, gate net, width and length in nm of each transistor of the schematic."""
+    devices = []
     for line in schematic.cdl(short, template).splitlines():
         if line.startswith("M"):
             fields = dict(field.split("=") for field in line.split() if "=" in field)
             kind = "n" if kit.NMOS in line else "p"
-            lengths[kind].append(nm(float(fields["l"].rstrip("u"))))
-    return lengths
+            devices.append((kind, line.split()[2], nm(float(fields["w"].rstrip("u"))),
+                            nm(float(fields["l"].rstrip("u")))))
+    return devices
 
 
-# Every PMOS stays a single finger, which nor2_1, aoi21_1 and buf_2 need. The register's NAND2
-# stack at kn2 = 2.1 and wn = 0.45 um is too wide for the poly under it, so it takes only the second.
+# Every PMOS stays a single finger, which nor2_1 and buf_2 need. The register's NAND2 stack at
+# kn2 = 2.1 and wn = 0.45 um is too wide for the poly under it, so it takes only the second.
 OWN_STACK_LENGTH = Template(s=1.3, kn2=2.1, kp2=2.0, wn_um=0.45, ln_um=0.155,
-                            ln2_um={"nand2_1": 0.17, "aoi21_1": 0.17}, lp2_um={"nor2_1": 0.145, "aoi21_1": 0.14})
-FALLS_BACK = Template(s=1.7, kn2=1.5, kp2=2.0, wn_um=0.36, ln_um=0.18, ln2_um={"aoi21_1": 0.2})
+                            ln2_um={"nand2_1": 0.17}, lp2_um={"nor2_1": 0.145})
+FALLS_BACK = Template(s=1.7, kn2=1.5, kp2=2.0, wn_um=0.36, ln_um=0.18)
+LONG_GROUPS = dataclasses.replace(FALLS_BACK, groups=_groups(nA=(1.5, 0.2), nB=(1.0, 0.2), pA=(2.0, 0.2),
+                                                             pB=(2.0, 0.2)))
+UNGROUPED = [short for short in DRAWN if short != "aoi21_1"]
 
 
 @pytest.mark.parametrize("short, template",
-                         [(short, OWN_STACK_LENGTH) for short in DRAWN if short != "dfrbp_1"]
-                         + [(short, FALLS_BACK) for short in DRAWN],
-                         ids=[f"{short}-own_stack_length" for short in DRAWN if short != "dfrbp_1"]
-                         + [f"{short}-stack_length_falls_back" for short in DRAWN])
+                         [(short, OWN_STACK_LENGTH) for short in UNGROUPED if short != "dfrbp_1"]
+                         + [(short, FALLS_BACK) for short in UNGROUPED]
+                         + [("aoi21_1", UNEQUAL_GROUPS), ("aoi21_1", LONG_GROUPS)],
+                         ids=[f"{short}-own_stack_length" for short in UNGROUPED if short != "dfrbp_1"]
+                         + [f"{short}-stack_length_falls_back" for short in UNGROUPED]
+                         + ["aoi21_1-unequal_group_lengths", "aoi21_1-long_group_lengths"])
 def test_drawn_lengths_match_the_schematic(tmp_path, short, template):
     layout = _read(gds.write(short, template, tmp_path))
-    top = layout.top_cell()
-    gates = _region(layout, top, "GatPoly") & _region(layout, top, "Activ")
-    psd = _region(layout, top, "pSD")
-    drawn = {kind: sorted(polygon.bbox().width() for polygon in region.each())
-             for kind, region in (("n", gates - psd), ("p", gates & psd))}
-    expected = {kind: sorted(values) for kind, values in _schematic_lengths(short, template).items()}
+    devices = _schematic_devices(short, template)
+    drawn = {kind: sorted(length for _, length in _columns(layout, kind)) for kind in "np"}
+    expected = {kind: sorted(length for device, _, _, length in devices if device == kind) for kind in "np"}
     assert drawn == expected
+
+    # aoi21_1 draws one device per gate column, so each column matches its own transistor
+    if short == "aoi21_1":
+        for kind in "np":
+            by_gate = {gate: (width, length) for device, gate, width, length in devices if device == kind}
+            assert _columns(layout, kind) == [by_gate[gate] for gate in AOI21_GATES], kind
 
 
 def test_declaration_takes_the_stack_lengths_of_its_cell():
     layout = cells.library().layout()
     names = {short: {parameter.name for parameter in layout.pcell_declaration(f"wolt_{short}").get_parameters()}
              for short in DRAWN}
-    assert {"ln_um", "ln2_um"} <= names["nand2_1"] and "lp2_um" not in names["nand2_1"]
+    group_names = {f"{role}_{key}" for role in GROUP_ROLES for key in ("factor", "length_um")}
+    assert names["nand2_1"] == {"s", "kn2", "wn_um", "ln_um", "ln2_um"}
     assert "ln_um" in names["inv_1"] and not names["inv_1"] & {"ln2_um", "lp2_um", "l_um"}
     assert cells.stack_lengths("nor2_1") == {"lp2_um": "p"}
-    assert cells.stack_lengths("aoi21_1") == {"ln2_um": "n", "lp2_um": "p"}
+
+    # aoi21_1 is sized by its groups alone
+    assert len(group_names) == 8
+    assert names["aoi21_1"] == {"s", "wn_um", "ln_um"} | group_names
+    assert cells.stack_lengths("aoi21_1") == {}
+    assert all(not names[short] & group_names for short in DRAWN if short != "aoi21_1")
 
 
 # DIFFUSION STEPS
@@ -394,25 +461,54 @@ def _draw(short, template):
     return top.bbox_per_layer(layout.layer(*kit.layer("prBoundary.boundary"))).width()
 
 
-@pytest.mark.parametrize("short", ["nor2_1", "aoi21_1", "buf_2"])
-def test_single_finger_cells_refuse_a_second_finger(short):
-    # s = 1.55 and Wn = 0.4 um put each cell's widest PMOS at the widest finger
+def _widest_aoi21(template, grown=None):
+    """Groups of aoi21_1 with every device at the widest single finger, and one group a grid step wider."""
+    roles = {}
+    for role in GROUP_ROLES:
+        width = sizing.MAX_FINGER[role[0]] + (kit.GRID if role == grown else 0)
+        roles[role] = (width / sizing.group_base(role[0], template.s, template.wn_um), kit.L_GATE)
+    return dataclasses.replace(template, groups=_groups(**roles))
+
+
+@pytest.mark.parametrize("short, role", [("nor2_1", None), ("buf_2", None)]
+                         + [("aoi21_1", role) for role in GROUP_ROLES],
+                         ids=["nor2_1", "buf_2"] + [f"aoi21_1-{role}" for role in GROUP_ROLES])
+def test_single_finger_cells_refuse_a_second_finger(short, role):
+    # s = 1.55 and Wn = 0.4 um put the widest PMOS of nor2_1 and buf_2 at the widest finger
     widest = Template(s=1.55, kn2=1.45, kp2=2.0, wn_um=0.4)
+    message = "single fingers only"
+    if short == "aoi21_1":
+        widest, wider = _widest_aoi21(widest), _widest_aoi21(widest, role)
+        assert {name: (width.fingers, width.total) for name, width in sizing.widths(short, widest).items()} == {
+            name: (1, sizing.MAX_FINGER[name[0]]) for name in GROUP_ROLES}
+        assert sizing.widths(short, wider)[role].fingers == 2
+        message = f"the {'B1' if role.endswith('B') else 'A1'} {role[0].upper()}MOS needs 2 fingers .* {message}"
+    else:
+        wider = dataclasses.replace(widest, **({"s": 1.55625} if short == "buf_2" else {"kp2": 2.0081}))
     _draw(short, widest)
-    wider = dataclasses.replace(widest, **({"s": 1.55625} if short == "buf_2" else {"kp2": 2.0081}))
-    with pytest.raises(RowError, match="single fingers only"):
+    with pytest.raises(RowError, match=message):
         _draw(short, wider)
 
 
 def test_aoi21_needs_room_for_y_p0_and_vdd_in_its_pmos():
     plan = row.plan()
-    # a low pin, the Y and p0 bands, and one VDD contact over them
-    least = (plan.channel + row.via_room()[1] + 2 * (rule("M1.b") + rule("M1.a")) + rule("M1.b") + rule("M1.c1")
-             + rule("Cnt.a") + rule("Cnt.c") - plan.p_low)
+    band = rule("M1.b") + rule("M1.a")
+    # pB holds the p0 contact over a low pin and the Y band, and pA the VDD contact over the p0 band too
+    p0 = plan.channel + row.via_room()[1] + band + rule("M1.b") + rule("M1.c1") + rule("Cnt.a") + rule("Cnt.c")
+    least = {"pB": p0 - plan.p_low, "pA": p0 + band - plan.p_low}
     unit = 1.55 * 0.36
-    _draw("aoi21_1", Template(s=1.55, kn2=1.45, kp2=least / 1000 / unit, wn_um=0.36))
-    with pytest.raises(RowError, match="no contact fits the VDD"):
-        _draw("aoi21_1", Template(s=1.55, kn2=1.45, kp2=(least - nm(kit.GRID)) / 1000 / unit, wn_um=0.36))
+
+    def template(widths):
+        roles = {role: (width / 1000 / unit, 0.13) for role, width in widths.items()}
+        return Template(s=1.55, kn2=1.45, kp2=1.75, wn_um=0.36,
+                        groups=_groups(nA=(1.45, 0.145), nB=(1.0, 0.145), **roles))
+
+    assert {role: nm(width.total) for role, width in sizing.widths("aoi21_1", template(least)).items()
+            if role in least} == least
+    _draw("aoi21_1", template(least))
+    for role, net in (("pB", "p0"), ("pA", "VDD")):
+        with pytest.raises(RowError, match=f"no contact fits the {net} "):
+            _draw("aoi21_1", template(dict(least, **{role: least[role] - nm(kit.GRID)})))
 
 
 def test_buffer_input_nmos_leaves_room_for_a_n_over_its_vss_contact():
@@ -421,10 +517,11 @@ def test_buffer_input_nmos_leaves_room_for_a_n_over_its_vss_contact():
         _draw("buf_2", Template(s=1.55, kn2=1.75, kp2=1.95, wn_um=0.33))
 
 
-@pytest.mark.parametrize("ln_um, ln2_um, width", [(0.145, 0.155, 2.4), (0.13, 0.13, 2.4), (0.145, 0.2, 2.88)],
-                         ids=["today", "short_columns_slide", "long_stack_grows"])
-def test_aoi21_slides_and_grows_until_its_wiring_fits(ln_um, ln2_um, width):
-    template = Template(s=1.55, kn2=1.45, kp2=1.75, wn_um=0.36, ln_um=ln_um, ln2_um={"aoi21_1": ln2_um})
+@pytest.mark.parametrize("lone, pair, width", [(0.145, 0.155, 2.4), (0.13, 0.13, 2.4), (0.145, 0.2, 2.88)],
+                         ids=["least_width", "short_columns_slide", "long_pair_grows"])
+def test_aoi21_slides_and_grows_until_its_wiring_fits(lone, pair, width):
+    groups = _groups(nA=(1.45, pair), nB=(1.0, lone), pA=(1.75, 0.13), pB=(1.75, 0.13))
+    template = Template(s=1.55, kn2=1.45, kp2=1.75, wn_um=0.36, groups=groups)
     assert _draw("aoi21_1", template) == nm(width)
 
 

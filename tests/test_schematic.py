@@ -4,7 +4,7 @@ import pytest
 
 from wolt import schematic, sizing
 from wolt.library import CELLS
-from wolt.template import Template
+from wolt.template import Template, TemplateError
 
 
 def _devices(text):
@@ -208,3 +208,14 @@ def test_register_outputs_come_from_their_own_inverters(template):
 def test_a_feedback_width_may_be_given_for_the_hold_study(template):
     widths = sizing.widths("dfrbp_1", template, wf=0.2)
     assert (widths["nF"].total, widths["pF"].total) == (0.2, 0.2)
+
+
+@pytest.mark.parametrize("factor, message", [(0.41, None), (0.40, "group nB of aoi21_1: .* under the model's 0.15 um")])
+def test_group_narrower_than_the_models_is_refused_by_name(factor, message):
+    # 0.41 Wn is 0.1476 um, which snaps to 0.15 um; 0.40 Wn snaps to 0.145 um
+    template = _grouped(aoi21_1={"nB": {"factor": factor}})
+    if message is None:
+        assert sizing.widths("aoi21_1", template)["nB"].total == 0.15
+    else:
+        with pytest.raises(TemplateError, match=message):
+            sizing.widths("aoi21_1", template)

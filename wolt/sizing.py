@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import kit
-from .template import GROUP_CELLS, GROUP_ROLES, Template, factor, group, length
+from .template import GROUP_CELLS, GROUP_ROLES, Template, TemplateError, factor, group, length
 
 # Widest single finger that the row template holds between the taps and the
 # gate-contact channel. The layout and the schematic both split wider devices.
@@ -104,7 +104,10 @@ def widths(cell: str, template: Template, s: float | None = None, kn2: float | N
         for role in GROUP_ROLES:
             entry = group(template, cell, role)
             width = kit.snap(entry["factor"] * group_base(role[0], s, wn))
-            found[role] = device(role[0], width, shifted(entry["length_um"], shift))
+            try:
+                found[role] = device(role[0], width, shifted(entry["length_um"], shift))
+            except ValueError as error:
+                raise TemplateError(f"group {role} of {cell}: {error}") from None
         return found
     names = stack_names(cell)
     if kn2 is None and "kn2" in names:

@@ -2,7 +2,7 @@ import klayout.db as db
 
 from .. import kit, sizing
 from ..library import CELLS, PREFIX
-from ..template import Template, check_length, factor, length, load
+from ..template import GROUP_CELLS, GROUP_ROLES, Template, check_length, factor, group, length, load
 from . import columns, row
 from .columns import SHARED, Contacts, Placement
 from .row import RowError, area, layer, rule
@@ -229,6 +229,10 @@ def _sizes(short: str, template: Template) -> dict[str, sizing.Width]:
     size = sizing.widths(short, template)
     stacked = sizing.STACKED.get(short, ())
     check_length("ln_um", template.ln_um, PREFIX + short)
+    if short in GROUP_CELLS:
+        for role in GROUP_ROLES:
+            check_length(f"length of group {role}", group(template, short, role)["length_um"], PREFIX + short)
+        return size
     for role in size:
         kind, in_stack = role[0], role in stacked
         name = f"l{kind}2_um" if in_stack else f"l{kind}_um"
@@ -311,7 +315,7 @@ def aoi21_1(layout: db.Layout, cell: db.Cell, template: Template) -> None:
     size = _sizes("aoi21_1", template)
     nets = ["B1", "A1", "A2"]  # gate columns, left to right
     n = columns.devices(["VSS", "Y", SHARED, "VSS"], nets, [size["nB"], size["nA"], size["nA"]])
-    p = columns.devices(["Y", "p0", "VDD", "p0"], nets, [size["p"]] * 3)
+    p = columns.devices(["Y", "p0", "VDD", "p0"], nets, [size["pB"], size["pA"], size["pA"]])
 
     def placer(sites: int, offset: int | None) -> Placement:
         return columns.place(*n, *p, on_track=(("gate", 1), ("gate", 2)), sites=sites, offset=offset)
@@ -676,6 +680,12 @@ class CellDeclaration(db.PCellDeclarationHelper):
         for name, kind in self.lengths.items():
             self.param(name, self.TypeDouble, f"{kind.upper()}MOS 2-stack length (um)",
                        default=length(defaults, kind, sizing.source(short), True))
+        self.groups = GROUP_ROLES if short in GROUP_CELLS else ()
+        for role in self.groups:
+            # the writers pass every group's values, so a template without groups only leaves the defaults at zero
+            entry = group(defaults, short, role) if short in defaults.groups else {"factor": 0.0, "length_um": 0.0}
+            self.param(f"{role}_factor", self.TypeDouble, f"group {role} width factor", default=entry["factor"])
+            self.param(f"{role}_length_um", self.TypeDouble, f"group {role} length (um)", default=entry["length_um"])
 
     def display_text_impl(self):
         return f"{PREFIX}{self.short}(s={self.s:g}, wn={self.wn_um:g}, ln={self.ln_um:g})"
@@ -683,7 +693,10 @@ class CellDeclaration(db.PCellDeclarationHelper):
     def produce_impl(self):
         stacks = {name: getattr(self, name) if name in self.stacks else {} for name in ("kn2", "kp2")}
         lengths = {name: getattr(self, name) if name in self.lengths else {} for name in ("ln2_um", "lp2_um")}
-        template = Template(s=self.s, wn_um=self.wn_um, ln_um=self.ln_um, **stacks, **lengths)
+        groups = {self.short: {role: {"factor": getattr(self, f"{role}_factor"),
+                                      "length_um": getattr(self, f"{role}_length_um")} for role in self.groups}}
+        template = Template(s=self.s, wn_um=self.wn_um, ln_um=self.ln_um, **stacks, **lengths,
+                            groups=groups if self.groups else {})
         RECIPES[self.short](self.layout, self.cell, template)
 
 

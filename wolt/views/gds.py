@@ -5,7 +5,7 @@ import klayout.db as db
 from ..layout import cells
 from .. import sizing
 from ..library import PREFIX
-from ..template import Template, factor, length
+from ..template import GROUP_CELLS, GROUP_ROLES, Template, factor, group, length
 
 
 class GdsError(Exception):
@@ -32,6 +32,10 @@ def write(short: str, template: Template, folder: Path) -> Path:
     parameters.update({name: factor(template, name, sizing.source(short)) for name in sizing.stack_names(short)})
     parameters.update({name: length(template, kind, sizing.source(short), True)
                        for name, kind in cells.stack_lengths(short).items()})
+    if short in GROUP_CELLS:
+        for role in GROUP_ROLES:
+            entry = group(template, short, role)
+            parameters.update({f"{role}_factor": entry["factor"], f"{role}_length_um": entry["length_um"]})
     proxy = layout.create_cell(name, cells.NAME, parameters)
     static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
     layout.delete_cell(proxy.cell_index())
