@@ -14,10 +14,10 @@ MACRO wolt_aoi21_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.855 1.115 1.180 1.375 ;
-        RECT 0.855 1.375 1.065 1.965 ;
-        RECT 0.495 1.965 1.065 2.125 ;
-        RECT 0.495 2.125 0.655 2.845 ;
+        RECT 0.855 1.135 1.130 1.395 ;
+        RECT 0.855 1.395 1.065 1.965 ;
+        RECT 0.430 1.965 0.590 3.020 ;
+        RECT 0.590 1.965 1.065 2.125 ;
     END
   END Y
   PIN A1
@@ -50,7 +50,7 @@ MACRO wolt_aoi21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.530 2.700 1.690 3.560 ;
+        RECT 1.510 2.660 1.670 3.560 ;
         RECT 0.000 3.560 2.400 4.000 ;
     END
   END VDD
@@ -61,15 +61,15 @@ MACRO wolt_aoi21_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 2.400 0.220 ;
-        RECT 0.495 0.220 0.655 1.375 ;
-        RECT 2.065 0.220 2.225 1.295 ;
+        RECT 0.430 0.220 0.590 1.395 ;
+        RECT 2.065 0.220 2.225 1.325 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.040 2.245 2.200 2.845 ;
-      RECT 1.010 2.305 2.040 2.465 ;
-      RECT 1.010 2.465 1.170 2.960 ;
+      RECT 2.050 2.210 2.210 3.150 ;
+      RECT 0.955 2.305 2.050 2.465 ;
+      RECT 0.955 2.465 1.115 2.960 ;
   END
 END wolt_aoi21_1
 END LIBRARY

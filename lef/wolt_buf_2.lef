@@ -14,7 +14,7 @@ MACRO wolt_buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.335 0.765 1.545 3.085 ;
+        RECT 1.335 0.765 1.545 3.070 ;
     END
   END X
   PIN A
@@ -31,7 +31,7 @@ MACRO wolt_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.840 2.765 1.000 3.560 ;
+        RECT 0.840 2.740 1.000 3.560 ;
         RECT 0.000 3.560 1.920 4.000 ;
     END
   END VDD
@@ -51,7 +51,7 @@ MACRO wolt_buf_2
       RECT 0.485 1.235 0.990 1.395 ;
       RECT 0.990 1.235 1.150 2.070 ;
       RECT 0.325 2.070 1.150 2.230 ;
-      RECT 0.325 2.230 0.485 3.025 ;
+      RECT 0.325 2.230 0.485 3.000 ;
   END
 END wolt_buf_2
 END LIBRARY

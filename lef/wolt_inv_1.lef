@@ -14,7 +14,7 @@ MACRO wolt_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.855 1.115 1.065 2.470 ;
+        RECT 0.855 1.115 1.065 2.460 ;
     END
   END Y
   PIN A
@@ -31,7 +31,7 @@ MACRO wolt_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.370 2.210 0.530 3.560 ;
+        RECT 0.370 2.200 0.530 3.560 ;
         RECT 0.000 3.560 1.440 4.000 ;
     END
   END VDD

@@ -14,9 +14,9 @@ MACRO wolt_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.410 0.980 1.570 1.395 ;
-        RECT 0.855 1.235 1.410 1.395 ;
-        RECT 0.855 1.395 1.065 2.470 ;
+        RECT 1.420 1.035 1.580 1.395 ;
+        RECT 0.855 1.235 1.420 1.395 ;
+        RECT 0.855 1.395 1.065 2.460 ;
     END
   END Y
   PIN A
@@ -41,8 +41,8 @@ MACRO wolt_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.370 2.210 0.530 3.560 ;
-        RECT 1.390 2.210 1.550 3.560 ;
+        RECT 0.370 2.200 0.530 3.560 ;
+        RECT 1.390 2.200 1.550 3.560 ;
         RECT 0.000 3.560 1.920 4.000 ;
     END
   END VDD
@@ -53,7 +53,7 @@ MACRO wolt_nand2_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 1.920 0.220 ;
-        RECT 0.370 0.220 0.530 1.240 ;
+        RECT 0.370 0.220 0.530 1.295 ;
     END
   END VSS
 END wolt_nand2_1

@@ -16,7 +16,7 @@ MACRO wolt_nor2_1
       LAYER Metal1 ;
         RECT 0.855 1.115 1.065 2.230 ;
         RECT 1.065 2.070 1.550 2.230 ;
-        RECT 1.390 2.230 1.550 3.075 ;
+        RECT 1.390 2.230 1.550 3.055 ;
     END
   END Y
   PIN A
@@ -41,7 +41,7 @@ MACRO wolt_nor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.355 2.135 0.515 3.560 ;
+        RECT 0.355 2.115 0.515 3.560 ;
         RECT 0.000 3.560 1.920 4.000 ;
     END
   END VDD

@@ -16,7 +16,7 @@ MACRO wolt_tiehi
       LAYER Metal1 ;
         RECT 0.815 1.575 1.105 1.785 ;
         RECT 1.105 1.580 1.230 1.740 ;
-        RECT 0.880 1.785 1.040 2.470 ;
+        RECT 0.880 1.785 1.040 2.460 ;
     END
   END L_HI
   PIN VDD
@@ -25,7 +25,7 @@ MACRO wolt_tiehi
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.370 2.220 0.530 3.560 ;
+        RECT 0.370 2.210 0.530 3.560 ;
         RECT 0.000 3.560 1.440 4.000 ;
     END
   END VDD

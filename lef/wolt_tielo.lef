@@ -26,7 +26,7 @@ MACRO wolt_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.400 2.220 0.560 3.560 ;
+        RECT 0.400 2.210 0.560 3.560 ;
         RECT 0.000 3.560 1.440 4.000 ;
     END
   END VDD
@@ -43,7 +43,7 @@ MACRO wolt_tielo
   OBS
     LAYER Metal1 ;
       RECT 0.910 1.580 1.260 1.740 ;
-      RECT 0.910 1.740 1.070 2.470 ;
+      RECT 0.910 1.740 1.070 2.460 ;
   END
 END wolt_tielo
 END LIBRARY

@@ -7,7 +7,7 @@ module wolt_buf_2 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.0914001, 0.0939251);
+    (A => X) = (0.0916552, 0.0946499);
   endspecify
 endmodule
 `endcelldefine

@@ -19,16 +19,16 @@ module wolt_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   assign Q_N = ~state;
 
   specify
-    (posedge CLK => (Q : D)) = (0.218705, 0.220551);
-    (posedge CLK => (Q_N : D)) = (0.268448, 0.262216);
-    (negedge RESET_B => (Q : 1'b0)) = (0.270169, 0.270169);
-    (negedge RESET_B => (Q_N : 1'b0)) = (0.311192, 0.311192);
-    $setuphold (posedge CLK, posedge D, -0.0101587, 0.0607663);
-    $setuphold (posedge CLK, negedge D, 0.0308657, 0.00171867);
-    $recrem (posedge RESET_B, posedge CLK, -0.035781, 0.0648404);
-    $width (posedge CLK, 0.12136);
-    $width (negedge CLK, 0.128436);
-    $width (negedge RESET_B, 0.220055);
+    (posedge CLK => (Q : D)) = (0.227226, 0.221582);
+    (posedge CLK => (Q_N : D)) = (0.269702, 0.269869);
+    (negedge RESET_B => (Q : 1'b0)) = (0.264509, 0.264509);
+    (negedge RESET_B => (Q_N : 1'b0)) = (0.305974, 0.305974);
+    $setuphold (posedge CLK, posedge D, -0.00189704, 0.0610608);
+    $setuphold (posedge CLK, negedge D, 0.0297088, 0.00252408);
+    $recrem (posedge RESET_B, posedge CLK, -0.0265958, 0.0566361);
+    $width (posedge CLK, 0.122671);
+    $width (negedge CLK, 0.133034);
+    $width (negedge RESET_B, 0.214665);
   endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ module wolt_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.0732118, 0.0670898);
+    (A => Y) = (0.0744487, 0.0667096);
   endspecify
 endmodule
 `endcelldefine

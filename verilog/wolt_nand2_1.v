@@ -8,8 +8,8 @@ module wolt_nand2_1 (Y, A, B);
   assign Y = ~(A&B);
 
   specify
-    (A => Y) = (0.0785571, 0.0699824);
-    (B => Y) = (0.0837851, 0.0727411);
+    (A => Y) = (0.0792515, 0.0788029);
+    (B => Y) = (0.0837966, 0.0816028);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ module wolt_nor2_1 (Y, A, B);
   assign Y = ~(A|B);
 
   specify
-    (A => Y) = (0.0822262, 0.0777584);
-    (B => Y) = (0.079608, 0.0729773);
+    (A => Y) = (0.0834081, 0.0771007);
+    (B => Y) = (0.0808, 0.0725286);
   endspecify
 endmodule
 `endcelldefine
