@@ -63,9 +63,9 @@ Balance summary
 
 ``wolt char`` prints each timed cell's balance figure at the four corners and
 at the two hot near-threshold points, on extracted netlists. These figures are
-from ``wolt char inv_1 nand2_1 nor2_1 aoi21_1 buf_2 tiehi tielo`` as ``make``
-runs it in ``.ci/run`` on a clean clone of commit d715f3d. The run that wrote
-the Liberty committed at commit 04fb64a printed the same figures.
+from ``wolt char inv_1 nand2_1 nor2_1 aoi21_1 buf_2 tiehi tielo dfrbp_1`` as
+``make`` runs it on a clean clone of commit f459ad6, the template of s 1.50
+with aoi21_1 sized per device group.
 
 .. list-table::
    :header-rows: 1
@@ -78,48 +78,50 @@ the Liberty committed at commit 04fb64a printed the same figures.
      - tt_0p45V_125C
      - ss_0p45V_125C
    * - inv_1
-     - 1.091
-     - 1.040
-     - 1.038
-     - 1.062
-     - 1.095
-     - 1.071
+     - 1.117
+     - 1.064
+     - 1.013
+     - 1.090
+     - 1.070
+     - 1.045
    * - nand2_1
-     - 1.150
-     - 1.110
-     - 1.138
-     - 1.105
-     - 1.179
-     - 1.111
-   * - nor2_1
-     - 1.116
-     - 1.047
-     - 1.026
-     - 1.081
-     - 1.123
-     - 1.104
-   * - aoi21_1
-     - 1.275
-     - 1.196
-     - 1.160
-     - 1.184
-     - 1.252
-     - 1.230
-   * - buf_2
-     - 1.022
-     - 1.012
      - 1.021
-     - 1.035
+     - 1.049
+     - 1.091
+     - 1.196
+     - 1.183
+     - 1.093
+   * - nor2_1
+     - 1.143
+     - 1.071
+     - 1.008
+     - 1.106
+     - 1.098
+     - 1.078
+   * - aoi21_1
+     - 1.183
+     - 1.191
+     - 1.142
+     - 1.115
+     - 1.170
+     - 1.155
+   * - buf_2
      - 1.026
-     - 1.060
+     - 1.016
+     - 1.011
+     - 1.018
+     - 1.018
+     - 1.048
 
-aoi21_1 misses the 1.20 bound at tt_1p20V_25C, through its B1 arc with A1 = 1
-and A2 = 0 (signoff's skew_aoi21_1 log in the same CI run), and at both hot points. It is the only
-miss among the five timed
-cells drawn so far. The tie cells have no arc, so the first-release target of
+Every timed cell drawn so far meets the 1.20 bound at the four corners and at
+both hot points. nand2_1 comes closest, at ss_0p45V_m40C. Before the device
+groups, aoi21_1 missed at tt_1p20V_25C with 1.275, through its B1 arc with
+A1 = 1 and A2 = 0 (signoff's skew_aoi21_1 log in ``.ci/run`` on a clean clone
+of commit d715f3d). The tie cells have no arc, so the first-release target of
 8 of the 10 logic cells allows at most two misses among the eight with an arc.
-inv_4, oai21_1 and mux2_1 are not drawn yet, and the sweep already expects
-oai21_1 to miss.
+inv_4, oai21_1 and mux2_1 are not drawn yet. The sweep's schematic-level worst
+for oai21_1 at the chosen lengths is 1.162 (``doc/sizing.rst``). The register's
+balance figure has its own bench (``doc/register.rst``).
 
 ``tests/test_char.py`` reads the committed typical Liberty at the bench's own
 ramp and load for inv_1 and nand2_1. The tables agree with a fresh run of the

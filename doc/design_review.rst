@@ -29,11 +29,12 @@ Findings on the plan
        factors against the worst skew over the four corners. A cell that no
        choice brings under the bound is listed as pending before its layout is
        drawn. After the second round the sweep also chooses Ln and the NMOS
-       stack lengths, and four cells miss (see R12 to R14).
+       stack lengths, and after the third aoi21_1 and oai21_1 are sized per
+       device group (R18 to R21).
      - The per-cell, per-corner skew table in ``spec/template.yaml`` and
        ``doc/sizing.rst`` (sweep run named in the template's first line), and
        ``tests/test_sweep.py``. The skew rows on extracted netlists run for
-       inv_1 and nand2_1, and come with each further cell.
+       every drawn cell with an arc.
    * - R2
      - The tie cells were counted as misses, so "8 of 10" left no room.
      - medium
@@ -147,12 +148,12 @@ simulation.
      - Both cells are part of the sweep's objective, so their misses show in
        the template before any layout. Stack factors and NMOS stack lengths
        are kept per cell.
-     - Still open and listed. On the repaired bench the case holds for both:
-       their worst schematic-level skews over the 18 judged points are 1.356
-       (aoi21_1) and 1.395 (oai21_1), and 1.295 and 1.350 at
-       tt_1p20V_25C at the chosen lengths (``doc/sizing.rst``). The two-miss
-       allowance of the first-release target is kept, and a release still
-       waits for an empty pending list.
+     - Met at the chosen lengths since the groups (R18 to R21). In the sweep
+       at commit d046c5d the worst schematic-level skews at the chosen lengths
+       are 1.199 (aoi21_1) and 1.162 (oai21_1), and the extracted aoi21_1 is
+       under 1.20 at every corner and hot point (``doc/sizing.rst``). aoi21_1
+       still misses at both length steps, which are plan rows of
+       ``signoff/pending``.
    * - C3
      - The balance bench tested only the slowest side state, so the B1 arc of
        aoi21_1 with A1 = A2 = 0 was never measured.
@@ -227,9 +228,9 @@ the change, and R13 to R17 are findings on the changed plan.
      - The near-threshold figure moves by about 0.02 per nm of Ln (0.1 for a
        5 nm step in the sweep's table, ``doc/sizing.rst``).
      - medium
-     - The sweep judges every point with all NMOS lengths one 5 nm step
-       shorter and longer too (the shorter step is left out at 0.13 um,
-       where no shorter device exists).
+     - The sweep judges every point with every drawn length one 5 nm step
+       shorter and longer too (R19 made the steps move the PMOS as well; a
+       length at 0.13 um moves only up).
      - Labels ending in ``-5nm`` and ``+5nm`` in the template's skew table,
        and ``tests/test_sweep.py``.
    * - R15

@@ -329,7 +329,10 @@ A wider clock inverter also balances the edges, but it moves setup and hold
 as well, and MN7 cannot reach 0.96 um under band A. The last row was drawn.
 On the redrawn cell's own extraction the bench gives 1.024, 1.022, 1.072 and
 1.032 at the four corners (``benches/skew.py`` run as signoff runs it, on the
-extraction of commit f719550).
+extraction of commit f719550). The sweep later moved s from 1.55 to 1.50
+(``doc/sizing.rst``), which narrows every PMOS that scales with s, MP12
+included. On the extraction of commit f459ad6 the same bench gives 1.025,
+1.019, 1.071 and 1.016.
 
 The target allows setup plus clock-to-Q to grow by at most 10 % at any corner.
 Taking, for each captured level, the setup at the tables' middle entry plus the

@@ -1,0 +1,324 @@
+The demonstration block
+=======================
+
+The block is a 4-bit counter with an asynchronous active-low reset and a 2-to-1
+multiplexer that puts either the count or the input word shifted left by one
+on the outputs (``rtl/counter_mux.v``). The shift drops word[3], so that input
+drives nothing. The top level ``counter_mux_top`` (``rtl/counter_mux_top.v``)
+adds the row cells that synthesis would not choose by itself: wolt_buf_2 on
+every output and wolt_tiehi and wolt_tielo on two constant outputs. They carry
+``keep`` for Yosys and are set dont_touch before the floorplan's repair steps.
+OpenROAD's global_connect skips a dont_touch instance, so the same hook connects
+their VDD and VSS pins first. wolt_inv_4 is not drawn yet, so the wrapper does
+not use it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the counter counts on its rising edge
+   * - reset_n
+     - input
+     - asynchronous clear of the count, active low
+   * - select
+     - input
+     - 0 puts the count on out, 1 puts {word[2:0], 0}
+   * - word[3:0]
+     - input
+     - data word
+   * - out[3:0]
+     - output
+     - through wolt_buf_2
+   * - tie_high, tie_low
+     - output
+     - constant 1 and 0 from wolt_tiehi and wolt_tielo
+
+``wolt block`` builds it with OpenROAD-flow-scripts from synthesis to the final
+GDS and leaves ``6_final.odb``, ``6_final.gds``, ``6_final.v``, the SPEF and the
+SDC in ``build/block``, where signoff's routed check reads them. The flow's own
+folders are under ``build/block/flow`` and its output is in
+``build/block/flow.log``. The command prints each flow step as it finishes, and
+a line every minute while one runs. It then prints the library cells that the
+block uses, those that are built but unused, those not built yet, the flow's
+detailed-route violation count, the count of OpenROAD's ``check_antennas`` on
+the routed block, and the timing below.
+
+Platform copy
+-------------
+
+``wolt block`` first writes a copy of the flow's ihp-sg13g2 platform under
+``build/platform`` from the committed views and the layouts in ``build/gds``.
+Nothing of it is committed. Synthesis sees WOLT's Liberty only, and the only
+kit cells in the copy are the fill cells sg13g2_fill_1, _2, _4 and _8, which
+come with the kit's CoreSite definition from the kit's cell LEF. The kit's
+decap cells are left out because they break rule M1.b. Every LEF must carry
+the antenna data of its pins, and a missing view, a LEF without a complete
+macro or a missing corner's Liberty stops the command with the file's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Key
+     - Value
+     - Why
+   * - TECH_LEF
+     - the flow's ``sg13g2_tech.lef``
+     - unchanged
+   * - SC_LEF
+     - ``wolt_stdcell.lef``
+     - SITE CoreSite and the four fill cells from the kit's cell LEF, then
+       every built WOLT macro. The WOLT LEFs name CoreSite but define no
+       site, so OpenROAD refuses them alone (ODB-0186).
+   * - TYP_LIB_FILES, LIB_FILES
+     - ``wolt_tt_1p20V_25C.lib``
+     - the flow runs at 1.2 V
+   * - SLOW_LIB_FILES
+     - ``wolt_ss_1p20V_125C.lib``
+     - the slowest corner at 1.2 V, where hot is slow. WOLT has no fast
+       corner. All four Liberty files are copied for the timing study.
+   * - GDS_FILES
+     - every built cell's GDS and ``sg13g2_fill.gds``
+     - the fill cells copied out of the kit's GDS, so no other kit cell
+       can reach the final GDS
+   * - CDL_FILE
+     - the committed CDL of every built cell and the empty fill cells
+     -
+   * - DONT_USE_CELLS
+     - empty
+     - no kit logic cell is in the copy
+   * - FILL_CELLS
+     - sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+     - fill cells alone
+   * - TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT
+     - wolt_tiehi L_HI, wolt_tielo L_LO
+     -
+   * - MIN_BUF_CELL_AND_PORTS, ABC_DRIVER_CELL, CTS_BUF_LIST
+     - wolt_buf_2 (A, X)
+     - the library's only buffer
+   * - ABC_LOAD_IN_FF
+     - 6.0
+     - as in the stock platform
+   * - MATCH_CELL_FOOTPRINT
+     - 0
+     - WOLT's Liberty has no cell footprints
+   * - ``make_tracks.tcl``
+     - Metal1 to Metal5 at 0.48 um in x and 0.42 um in y from the die's
+       origin, TopMetal1 and TopMetal2 as in the stock platform
+     - the crossings that the cells' pins cover
+   * - PLACE_SITE, IO_PLACER_V, IO_PLACER_H, PDN_TCL, TAPCELL_TCL,
+       FASTROUTE_TCL, ``setRC.tcl``, RCX_RULES, KLAYOUT_TECH_FILE,
+       FILL_CONFIG, KLAYOUT_DRC_FILE, PWR_NETS_VOLTAGES,
+       GND_NETS_VOLTAGES, IR_DROP_LAYER, MIN_ROUTING_LAYER,
+       MAX_ROUTING_LAYER, PLACE_DENSITY
+     - the stock platform's values and files
+     -
+
+The stock platform's latch and clock-gate maps name kit cells, and the copy
+leaves them out because WOLT has neither and the RTL infers neither. The pad
+ring settings are left out too, since the block has no pad ring.
+
+The design's own settings are in ``build/block/config.mk``. The die is 140.64
+by 147.42 um and the core runs from (20.16, 22.68) to (120.48, 124.74), 100.32
+um wide and 27 rows high. The power ring needs a core of about 100 um, and a
+core of 34.56 um stops the flow with PDN-0185 because the TopMetal1 straps do
+not fit. The core's corner lies on a whole number of sites and rows, and a row
+is nine horizontal tracks high, so every cell's pin crossings land on the
+tracks and the floorplan does not move the rows. Placement density is the
+flow's default 0.65. The clock period is 25 FO4 delays at tt_1p20V_25C (below),
+inputs and outputs have external delays of 0.2 periods, every input has the
+FO4 transition of that corner, and OR_SEED is 1.
+
+Antenna data
+------------
+
+The LEF writer gives every input pin ANTENNAGATEAREA and every output pin
+ANTENNADIFFAREA, computed from the layout. It follows the pin's net from its
+Metal1 label through Metal1, Via1, Metal2 and the contacts. The gate area is
+GatPoly over Activ on that net, and the diffusion area is the Activ outside
+the gates that the net's contacts touch. wolt_dfrbp_1's D pin enters a
+transmission gate, so it has a gate area of 0 and a diffusion area of
+0.3128 um², and an output that also drives a gate inside its cell gets both
+figures. The writer refuses a cell whose input reaches neither a gate nor a
+diffusion, or whose output reaches no diffusion. wolt_inv_1's A pin gives
+0.1250 um², the sum of W L of its two gates (0.36 um by 0.145 um and 0.56 um
+by 0.13 um), which ``tests/test_block.py`` compares with the widths and
+lengths from ``wolt.sizing``.
+
+Results
+-------
+
+The figures of this section are from ``wolt block --threads 2`` and
+``wolt block --kit --threads 2`` on a clone of commit d046c5d with local
+changes: the block's files (``wolt/block.py``, ``wolt/cli.py``,
+``wolt/views/lef.py``, ``rtl/``, the Makefile and the tests), ``lef/`` rewritten
+by the new LEF writer, and wolt_aoi21_1's layout as built at commit e42ee27,
+which is the one the committed views at d046c5d describe. Eight ngspice
+workers of another job were running on the same 8-core machine.
+
+The flow took 64 s on 2 threads (synthesis 6 s, floorplan 10 s, placement
+12 s, clock tree 5 s, routing 15 s, finishing 16 s), and the whole command
+83 s with the FO4 chains and the timing. The detailed router reported 0
+violations, and ``check_antennas`` found 0 net and 0 pin violations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Cell
+     - Instances
+     - Role
+   * - wolt_inv_1
+     - 9
+     - logic
+   * - wolt_nand2_1
+     - 10
+     - logic
+   * - wolt_nor2_1
+     - 6
+     - logic
+   * - wolt_aoi21_1
+     - 3
+     - logic
+   * - wolt_dfrbp_1
+     - 4
+     - the count
+   * - wolt_buf_2
+     - 12
+     - 4 output drivers, 5 input buffers, 3 clock-tree buffers
+   * - wolt_tiehi, wolt_tielo
+     - 1 each
+     - constant outputs
+   * - sg13g2_fill_1, _2, _4, _8
+     - 33, 21, 15, 654
+     - fill
+
+``signoff run signoff/wolt.toml --only routed`` on that result passed DRC in
+the kit's KLayout deck with no violation, LVS with 264 devices matched, and the
+use of all eight drawn cells. It failed only for wolt_inv_4, wolt_oai21_1 and
+wolt_mux2_1, which have no layout yet.
+
+Timing study
+------------
+
+The routed netlist is timed by OpenSTA with the flow's SPEF and WOLT's Liberty
+at each of the four corners. The SPEF comes from OpenRCX with the platform's
+one rules file, so the wires are the same at every corner. At each corner the
+clock period is 25 FO4 delays of wolt_inv_1 at that corner, and the inputs
+have that corner's FO4 output transition. The FO4 delay and transition are
+those of ``wolt char``'s scale job: ``wolt block`` reruns the same settled FO4
+chain on ``build/extracted/wolt_inv_1.spice`` in ngspice at each corner,
+because the Liberty's index scaling holds the FO4 transition but not the delay.
+The worst path is the one with the least slack over every path group, with its
+count of rising and falling cell outputs. The rise over fall ratio is the
+latest data arrival of any path that ends in a rising edge over the latest of
+any that ends in a falling edge, with register data and reset pins and the
+outputs as endpoints. Arrivals include the clock's latency and the external
+input delay. Power is OpenSTA's total with every input and every net but the
+clock at an activity of 0.1 per clock period. The study is judged by no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 22 10 10 10
+
+   * - Corner
+     - FO4 delay
+     - Period
+     - Worst path, slack
+     - Stages rising, falling
+     - Rise over fall
+     - Power
+   * - tt_1p20V_25C
+     - 67.69 ps
+     - 1.692 ns
+     - count[2] to out[2], 0.6587 ns
+     - 2, 4
+     - 1.049
+     - 75.9 uW
+   * - ss_1p20V_125C
+     - 87.28 ps
+     - 2.182 ns
+     - count[2] to out[2], 0.8388 ns
+     - 2, 4
+     - 1.044
+     - 58.33 uW
+   * - tt_0p45V_25C
+     - 5.228 ns
+     - 130.7 ns
+     - select to out[1], 54.69 ns
+     - 3, 2
+     - 0.968
+     - 0.1347 uW
+   * - ss_0p45V_m40C
+     - 190.7 ns
+     - 4.768 us
+     - select to out[1], 2059 ns
+     - 2, 3
+     - 1.000
+     - 3.667 nW
+
+At 1.2 V the worst path runs from a register's clock through its Q (falling),
+an inverter, wolt_nor2_1, wolt_aoi21_1, an inverter and the output buffer, and
+the slowest rising end is 4 to 5 % later than the slowest falling end. Near
+threshold the worst path is the select input through the multiplexer logic,
+and the two edges end within 3.2 % of each other.
+
+Against the kit
+---------------
+
+``wolt block --kit`` runs the same RTL on the flow's stock ihp-sg13g2
+platform, outside CI, with the wrapper's cells renamed to the kit's cells of
+the same functions (their pins have the same names). It uses the same die,
+core, density, constraints and clock period (25 FO4 delays of wolt_inv_1 at
+tt_1p20V_25C) and is timed with the kit's typical Liberty at 1.2 V and 25 °C.
+The kit's tables are not scaled to the full swing (slew_derate_from_library 1),
+so its input transition is given as the 20 % to 80 % time itself and both runs
+see the same ramp. Its results are in ``build/block-kit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - tt_1p20V_25C
+     - WOLT
+     - kit
+   * - cell area, fill and decap excluded
+     - 500.8 um²
+     - 455.4 um²
+   * - core utilisation
+     - 4.89 %
+     - 4.45 %
+   * - worst path, arrival and slack
+     - count[2] to out[2], 0.695 ns, 0.6587 ns
+     - select to out[1], 0.7769 ns, 0.5769 ns
+   * - latest arrival, rise over fall
+     - 0.7291 ns, 1.049
+     - 0.7769 ns, 0.921
+   * - total power at activity 0.1
+     - 75.9 uW
+     - 234.6 uW
+   * - detailed-route violations, antenna violations
+     - 0, 0
+     - 0, 0
+
+The kit's synthesis maps the multiplexer onto sg13g2_mux2 cells and the
+increment onto XOR and XNOR cells, which WOLT does not have, so WOLT spends
+10 % more cell area on the same function. The kit's stock platform places
+decap cells as fill, which are left out of its cell area.
+
+The power gap comes mostly from the registers and the clock tree. A kit
+register draws 32.4 uW of internal power against 6.66 uW for wolt_dfrbp_1, and
+the kit's clock tree is built of sg13g2_buf_4 where WOLT's is built of
+wolt_buf_2. Part of WOLT's figure is missing
+rather than saved: wolt_dfrbp_1's CLK pin carries internal energy only in the
+states D = Q (``when : "D&Q"`` and ``"!D&!Q"``), so OpenSTA counts no clock-pin
+energy while D differs from Q, and the falling clock edge in those states is
+in no table. With activity propagated from the inputs alone, count[0], whose D
+is its own Q_N, showed no internal power at all. The two power figures are
+therefore not a like-for-like comparison until the register's Liberty covers
+every state.
