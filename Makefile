@@ -12,13 +12,13 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_buf
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all library install sweep cells extract char views lib-views test signoff check clean
+.PHONY: all library install sweep cells extract char views lib-views block test signoff check clean
 
 # The views are copied before extraction, which compares the layout with the
 # committed schematic. The checks never copy views, so that a stale committed
 # view fails [[rebuilt]].
 all: views
-	$(MAKE) lib-views
+	$(MAKE) lib-views block
 
 library: cells extract char
 
@@ -67,11 +67,17 @@ fault-%:
 	PYTHONPATH=. $(VENV)/bin/python -m wolt.cli build $* --views gds,cdl
 	cp build/cdl/wolt_$*.cdl cdl/
 
+# BLOCK
+# The block is placed and routed from the committed views, the ones that signoff judges,
+# and its clock period comes from the extracted wolt_inv_1.
+block: extract
+	$(TIMED) block $(WOLT) block
+
 # CHECKS
 test: install
 	$(TIMED) pytest $(VENV)/bin/python -m pytest -q tests
 
-signoff: library
+signoff: library block
 	$(TIMED) signoff signoff run signoff/wolt.toml
 
 check: library test signoff

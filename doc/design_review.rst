@@ -47,9 +47,14 @@ Findings on the plan
      - high
      - buf_2, tiehi and tielo are drawn before the block, and the platform copy
        names WOLT cells for ties, buffers and the clock tree.
-     - buf_2, tiehi and tielo are drawn and pass the drawn checks. The block
-       and its platform copy are not built yet, and the routed check is
-       pending.
+     - ``wolt block`` (``wolt/block.py``) writes the platform copy with WOLT's
+       tie, buffer, ABC driver and clock-tree cells and the kit's fill cells
+       alone, and places and routes rtl/counter_mux_top.v in ``make`` and in
+       CI before ``signoff run``. signoff's routed check passes DRC and LVS on
+       it and finds every drawn row cell placed; it stays open only for the
+       three cells not drawn yet (``doc/block.rst``).
+       ``tests/test_block.py`` holds the generated config to WOLT cells and
+       the kit's fill cells.
    * - R4
      - The two effort fits measured different things.
      - high

@@ -12,6 +12,7 @@ MACRO wolt_aoi21_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4878 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.855 1.135 1.130 1.395 ;
@@ -23,6 +24,8 @@ MACRO wolt_aoi21_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2789 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.295 1.575 1.585 1.890 ;
@@ -31,6 +34,8 @@ MACRO wolt_aoi21_1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2789 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.775 1.575 2.065 1.890 ;
@@ -39,6 +44,8 @@ MACRO wolt_aoi21_1
   PIN B1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1794 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.195 1.575 0.625 1.785 ;

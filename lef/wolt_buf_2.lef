@@ -12,6 +12,7 @@ MACRO wolt_buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6120 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.335 0.765 1.545 3.070 ;
@@ -20,6 +21,8 @@ MACRO wolt_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1224 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.335 1.575 0.625 1.890 ;

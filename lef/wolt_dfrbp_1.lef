@@ -12,6 +12,7 @@ MACRO wolt_dfrbp_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3978 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 12.310 1.115 12.585 1.375 ;
@@ -22,6 +23,7 @@ MACRO wolt_dfrbp_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3876 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 13.335 0.995 13.545 2.460 ;
@@ -30,6 +32,8 @@ MACRO wolt_dfrbp_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1224 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.335 1.575 0.625 1.890 ;
@@ -38,6 +42,9 @@ MACRO wolt_dfrbp_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3060 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0000 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.780 1.115 2.025 1.375 ;
@@ -48,6 +55,8 @@ MACRO wolt_dfrbp_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2676 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 7.055 2.835 7.345 3.380 ;

@@ -12,6 +12,7 @@ MACRO wolt_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3060 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.855 1.115 1.065 2.460 ;
@@ -20,6 +21,8 @@ MACRO wolt_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1224 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.335 1.575 0.625 1.890 ;

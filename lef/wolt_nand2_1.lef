@@ -12,6 +12,7 @@ MACRO wolt_nand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3820 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.420 1.035 1.580 1.395 ;
@@ -22,6 +23,8 @@ MACRO wolt_nand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1534 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.295 1.575 1.585 1.890 ;
@@ -30,6 +33,8 @@ MACRO wolt_nand2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1534 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.335 1.575 0.625 1.890 ;

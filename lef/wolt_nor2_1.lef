@@ -12,6 +12,7 @@ MACRO wolt_nor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.4955 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.855 1.115 1.065 2.230 ;
@@ -22,6 +23,8 @@ MACRO wolt_nor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1893 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.335 1.575 0.625 1.890 ;
@@ -30,6 +33,8 @@ MACRO wolt_nor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1893 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.295 1.575 1.585 1.890 ;

@@ -12,6 +12,9 @@ MACRO wolt_tiehi
   PIN L_HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1836 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0522 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.815 1.575 1.105 1.785 ;

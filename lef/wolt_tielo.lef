@@ -12,6 +12,9 @@ MACRO wolt_tielo
   PIN L_LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.1224 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0702 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.400 1.115 0.560 1.575 ;

@@ -1,8 +1,10 @@
+import re
+
 import klayout.db as db
 import pytest
 
-from wolt import kit
-from wolt.views import lef, verilog
+from wolt import kit, sizing
+from wolt.views import gds, lef, verilog
 
 
 def _box(x1, y1, x2, y2):
@@ -130,3 +132,48 @@ def test_register_specify_block_carries_its_timing():
 def test_only_a_register_gets_a_register_model():
     with pytest.raises(ValueError, match="not a register"):
         verilog.register("nand2_1")
+
+
+# ANTENNA DATA
+def _area(text, pin, key):
+    block = text[text.index(f"PIN {pin}\n"):text.index(f"END {pin}\n")]
+    found = re.search(rf"{key} ([0-9.]+) LAYER Metal1 ;", block)
+    return float(found.group(1)) if found else None
+
+
+def test_pins_carry_antenna_areas(tmp_path):
+    text = lef.abstract(_cell(tmp_path))
+    assert _area(text, "A", "ANTENNAGATEAREA") == 0
+    assert _area(text, "Y", "ANTENNADIFFAREA") == 0
+    assert "ANTENNAMODEL OXIDE1" in text[text.index("PIN A"):text.index("END A")]
+
+
+def test_writer_refuses_pins_that_reach_no_device(tmp_path):
+    _cell(tmp_path)
+    with pytest.raises(lef.ViewError, match="no gate or drain area under input A, output Y"):
+        lef.write("inv_1", tmp_path, tmp_path / "lef")
+    assert not (tmp_path / "lef" / "wolt_inv_1.lef").exists()
+
+
+def test_missing_antenna_lines_are_named():
+    text = "  PIN Y\n    ANTENNADIFFAREA 0.3 LAYER Metal1 ;\n  END Y\n  PIN A\n  END A\n"
+    assert lef.missing_antenna(text, "inv_1") == ["input A"]
+    text = "  PIN Y\n  END Y\n  PIN A\n    ANTENNAGATEAREA 0.1 LAYER Metal1 ;\n  END A\n"
+    assert lef.missing_antenna(text, "inv_1") == ["output Y"]
+
+
+def test_nand2_input_counts_its_own_gates_only(tmp_path, template):
+    text = lef.abstract(gds.write("nand2_1", template, tmp_path))
+    devices = sizing.widths("nand2_1", template)
+    hand = sum(device.total * device.length for device in devices.values())
+    assert _area(text, "A", "ANTENNAGATEAREA") == pytest.approx(hand, abs=1e-4)
+    assert _area(text, "B", "ANTENNAGATEAREA") == pytest.approx(hand, abs=1e-4)
+    assert _area(text, "A", "ANTENNADIFFAREA") is None
+
+
+def test_register_data_pin_reaches_diffusion_only(tmp_path, template):
+    text = lef.abstract(gds.write("dfrbp_1", template, tmp_path))
+    assert _area(text, "D", "ANTENNAGATEAREA") == 0
+    assert _area(text, "D", "ANTENNADIFFAREA") > 0
+    assert _area(text, "CLK", "ANTENNAGATEAREA") > 0
+    assert lef.missing_antenna(text, "dfrbp_1") == []

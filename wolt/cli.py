@@ -93,6 +93,19 @@ def char(args):
     return 0
 
 
+# BLOCK
+def block(args):
+    from . import block as module
+
+    start = time.monotonic()
+    if args.kit:
+        module.run_kit(args.threads)
+    else:
+        module.run(args.threads)
+    print(f"block: finished in {time.monotonic() - start:.0f} s")
+    return 0
+
+
 def not_yet(args):
     print(f"wolt {args.command}: not built yet; signoff/pending lists it", file=sys.stderr)
     return 2
@@ -102,7 +115,8 @@ def parser():
     top = argparse.ArgumentParser(prog="wolt", description="WOLT cell library for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
 
-    sweep = commands.add_parser("sweep-ratio", help="choose s, Ln and the stack factors and write spec/template.yaml")
+    sweep = commands.add_parser("sweep-ratio",
+                                help="choose s, Ln, the stack factors and the device groups; write spec/template.yaml")
     sweep.add_argument("--vdd", type=float, default=1.2, help="nominal supply (V)")
     sweep.add_argument("--vdd-low", type=float, default=0.45, help="near-threshold supply (V)")
     sweep.add_argument("--wn", type=float, default=0.36, help="unit NMOS width (um)")
@@ -125,8 +139,13 @@ def parser():
     characterise.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
     characterise.set_defaults(run=char)
 
-    for name, text in (("effort", "logical effort of cells"),
-                       ("chain", "size an inverter chain"), ("block", "place and route the demonstration block")):
+    place = commands.add_parser("block", help="place and route the demonstration block, check and time it")
+    place.add_argument("--kit", action="store_true",
+                       help="the same RTL on the flow's stock platform with the kit's cells, into build/block-kit")
+    place.add_argument("--threads", type=int, default=os.cpu_count() or 1, help="the flow's NUM_CORES")
+    place.set_defaults(run=block)
+
+    for name, text in (("effort", "logical effort of cells"), ("chain", "size an inverter chain")):
         later = commands.add_parser(name, help=f"{text} (not built yet)")
         later.add_argument("rest", nargs=argparse.REMAINDER)
         later.set_defaults(run=not_yet)
@@ -141,12 +160,13 @@ def main(argv=None):
     from .sweep import SweepError
     from .views.gds import GdsError
     from .views.lef import ViewError
+    from .block import BlockError
 
     args = parser().parse_args(argv)
     try:
         return args.run(args)
     except (KitError, CellError, TemplateError, SpiceError, SweepError, PoolError, GdsError, ViewError,
-            CharError, LibertyError) as error:
+            CharError, LibertyError, BlockError) as error:
         print(f"wolt: {error}", file=sys.stderr)
         return 2
 

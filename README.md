@@ -8,14 +8,14 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the `wolt` package into build/venv, builds every drawn cell, extracts and characterises it, and copies the small views into cdl/, lef/, verilog/ and lib/ |
-| `make check` | builds the library, runs the tests (pytest) and then `signoff run signoff/wolt.toml` |
+| `make` | installs the `wolt` package into build/venv, builds every drawn cell, extracts and characterises it, copies the small views into cdl/, lef/, verilog/ and lib/, and places and routes the block |
+| `make check` | builds the library, runs the tests (pytest), places and routes the block and then runs `signoff run signoff/wolt.toml` |
 
 `make check` never copies views, so a committed view that differs from a fresh build fails sign-off's rebuilt check. After a change to a cell, run `make` and commit the views.
 
 ## Tools
 
-The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen, and `signoff`, the project's sign-off command. The kit must be at `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk). ngspice is run with the kit's .spiceinit and `PDK=ihp-sg13g2`, one thread per run.
+The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen, Yosys, OpenROAD and OpenSTA (`sta`), and `signoff`, the project's sign-off command. The block needs OpenROAD-flow-scripts at `$FLOW_HOME` (its flow folder). The kit must be at `$PDK_ROOT/ihp-sg13g2` (default /opt/pdk). ngspice is run with the kit's .spiceinit and `PDK=ihp-sg13g2`, one thread per run.
 
 `signoff run signoff/wolt.toml` judges the library. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and the library is not signed off while that list holds a row.
 
@@ -26,7 +26,8 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 | `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, Ln, stack factors and lengths, Wn, s_bal, thresholds at 0.13 um and at Ln, schematic-level skews) |
 | `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog (`--views gds,cdl` for some) |
 | `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
-| `wolt effort`, `wolt chain`, `wolt block` | not built yet; signoff/pending lists them |
+| `wolt block` | build/platform (a copy of the flow's ihp-sg13g2 platform with WOLT's views) and build/block (the counter-and-multiplexer block from rtl/, placed and routed to 6_final.gds), and prints the cells used, the route and antenna counts and the block's timing at the four corners; `--kit` runs the same RTL on the stock platform into build/block-kit |
+| `wolt effort`, `wolt chain` | not built yet; signoff/pending lists them |
 
 With no cell names, `wolt build` and `wolt char` take every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi, tielo and the register dfrbp_1. A cell that the library does not have is an error that names the valid ones, and nothing is written.
 
@@ -41,7 +42,9 @@ With no cell names, `wolt build` and `wolt char` take every drawn cell: today in
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/sizing.rst | how s, Ln, Wn and the stack factors were chosen, with the sweep's figures |
 | doc/characterisation.rst | how the Liberty is made, the balance summary, and the cells against the kit's |
-| doc/register.rst | the register wolt_dfrbp_1: circuit, sizing, layout and its function trials |
+| doc/register.rst | the register wolt_dfrbp_1: circuit, sizing, layout, function trials, balance and characterisation |
+| doc/block.rst | the routed block: platform copy, cells used, route and antenna counts, timing at four corners, and the same RTL on the kit's cells |
+| rtl/ | the demonstration block and its wrapper |
 | doc/design_review.rst | findings raised on the plan and what covers each |
 | tests/ | pytest suite; tests/cases holds inputs we wrote |
 
