@@ -11,8 +11,16 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 STIMULUS = benches.Stimulus(1.2, 60e-12, 70e-12)
 
 
+# The groups that one stack factor of 2 per network gave the group cells before they were sized by
+# group: every device of a 2-stack at 2, the others at 1, all at one length
+STACKED_GROUPS = {"aoi21_1": {"nA": 2.0, "nB": 1.0, "pA": 2.0, "pB": 2.0},
+                  "oai21_1": {"nA": 2.0, "nB": 2.0, "pA": 2.0, "pB": 1.0}}
+GROUPS = {cell: {role: {"factor": factor, "length_um": 0.15} for role, factor in roles.items()}
+          for cell, roles in STACKED_GROUPS.items()}
+
+
 def _template(s=1.75, ln=0.15):
-    return Template(s=s, kn2=2.0, kp2=2.0, wn_um=0.36, ln_um=ln)
+    return Template(s=s, kn2=2.0, kp2=2.0, wn_um=0.36, ln_um=ln, groups=GROUPS)
 
 
 def _balance(cell, stimulus=STIMULUS):
