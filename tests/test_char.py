@@ -385,3 +385,31 @@ def test_summary_refuses_garbled_skews(change, message):
     change(rows)
     with pytest.raises(run.CharError, match=message):
         run.summary(rows, (), CELLS)
+
+
+# TIME STEP AT SMALL LOADS
+@pytest.mark.parametrize("pins, share", [(0.5, 0.25), (1.0, 0.25), (1.2, 0.3), (2.0, 0.5), (3.96, 0.99), (4.0, 1.0),
+                                         (8.0, 1.0)])
+def test_step_follows_the_load_under_a_fanout_of_four(pins, share):
+    load = pins * SCALE.capacitance
+    stimulus = SCALE.stimulus(SCALE.slews[6], load)
+    assert stimulus.resolution == pytest.approx(share * stimulus.unit, rel=1e-9, abs=0)
+    step = float(stimulus.analysis().split()[1])
+    assert step == pytest.approx(min(stimulus.ramp, stimulus.resolution) / benches.STEPS, rel=1e-6, abs=0)
+
+
+def test_resolution_past_the_unit_or_not_positive_is_refused():
+    for value in (0.0, -1e-12, 2 * SCALE.unit):
+        with pytest.raises(spice.SpiceError, match="resolution must be positive and at most the unit"):
+            benches.Stimulus(1.2, 1e-10, SCALE.unit, value)
+
+
+def test_register_points_take_the_same_step():
+    from wolt.char import register
+
+    small = register.setting(SCALE, load=0)
+    middle = register.setting(SCALE, load=3)
+    assert small.resolution == pytest.approx(tables.FINEST * small.unit, rel=1e-9, abs=0)
+    assert middle.resolution == pytest.approx(middle.unit, rel=1e-9, abs=0)
+    step = float(small.analysis(1e-9).split()[1])
+    assert step == pytest.approx(register.STEP_UNITS * tables.FINEST * small.unit, rel=1e-6, abs=0)

@@ -119,12 +119,15 @@ class Stimulus:
     vdd: float
     transition: float  # s, 20 % to 80 % of the ramp, equal for both edges
     unit: float  # s, the delay that the window is scaled from
+    resolution: float | None = None  # s, the time that the step is scaled from, where shorter than the unit
 
     def __post_init__(self):
         for name in ("vdd", "transition", "unit"):
             value = getattr(self, name)
             if not value > 0:
                 raise SpiceError(f"stimulus {name} must be positive, not {value!r}")
+        if self.resolution is not None and not 0 < self.resolution <= self.unit:
+            raise SpiceError(f"stimulus resolution must be positive and at most the unit, not {self.resolution!r}")
 
     @property
     def ramp(self) -> float:
@@ -157,7 +160,7 @@ class Stimulus:
         return f"{name} {node} 0 {_pwl(points)}"
 
     def analysis(self) -> str:
-        step = min(self.ramp, self.unit) / STEPS
+        step = min(self.ramp, self.resolution or self.unit) / STEPS
         return f"tran {_format(step)} {_format(self.stop)} 0 {_format(step)}"
 
     def settled(self, label: str, after_rise: float, after_fall: float, high_after_rise: bool) -> None:

@@ -151,6 +151,7 @@ class Setting:
     data: float
     reset: float
     load: float
+    resolution: float = 0.0  # s, the time the step is scaled from; the unit where zero
 
     @property
     def spacing(self) -> float:
@@ -161,7 +162,7 @@ class Setting:
                 "cl": self.load}
 
     def analysis(self, end: float) -> str:
-        step = STEP_UNITS * self.unit
+        step = STEP_UNITS * (self.resolution or self.unit)
         return f"tran {_format(step)} {_format(end)} 0 {_format(step)}"
 
     def floor(self) -> float:
@@ -588,7 +589,8 @@ def setting(scale: tables.Scale, clock: int = 3, data: int = 3, reset: int = 3, 
     """The Setting at index points of a corner's scale; the spacing grows with the load as the tables' window does."""
     value = scale.loads[load]
     unit = scale.unit * max(1.0, value / (tables.WINDOW_LOAD * scale.capacitance))
-    return Setting(scale.vdd, unit, scale.slews[clock], scale.slews[data], scale.slews[reset], value)
+    return Setting(scale.vdd, unit, scale.slews[clock], scale.slews[data], scale.slews[reset], value,
+                   tables.resolution(unit, value, scale.capacitance))
 
 
 def _constrained(kind: str, scale: tables.Scale, own: int, clock: int) -> Setting:

@@ -10,6 +10,17 @@ SLEW_STEPS = tuple(2.0 ** (index - 3) for index in range(SIZE))  # times the FO4
 LOAD_STEPS = tuple(2.0 ** (index - 1) for index in range(SIZE))  # times wolt_inv_1's pin capacitance
 WINDOW_LOAD = 2  # the window's unit grows with the load past this many inverter pins
 
+# Under a fanout of four the output edge is faster than the FO4 delay that the step is scaled from,
+# so the step shrinks with the load, to a quarter at one inverter pin or less. At ss_0p45V_m40C a
+# step from the FO4 delay alone put output transitions at small loads 6 % high.
+FINE_LOAD = 4  # inverter pins at and past which the step follows the FO4 delay
+FINEST = 0.25  # of that step, at the smallest loads
+
+
+def resolution(unit: float, load: float, capacitance: float) -> float:
+    """The time that a point's largest step is scaled from: the unit, less under FINE_LOAD pins of load."""
+    return unit * max(FINEST, min(1.0, load / (FINE_LOAD * capacitance)))
+
 
 @dataclass(frozen=True)
 class Scale:
@@ -37,7 +48,7 @@ class Scale:
     def stimulus(self, slew: float, load: float) -> Stimulus:
         """The point's ramp, whose 20 % to 80 % time is the derated slew, with a window for its load."""
         unit = self.unit * max(1.0, load / (WINDOW_LOAD * self.capacitance))
-        return Stimulus(self.vdd, slew * benches.SWING, unit)
+        return Stimulus(self.vdd, slew * benches.SWING, unit, resolution(unit, load, self.capacitance))
 
 
 NAMES = ("up", "down", "slew_up", "slew_down", "charge_up", "charge_down", "ground_up", "ground_down", "after_up",
