@@ -59,12 +59,22 @@ Findings on the plan
      - The two effort fits measured different things.
      - high
      - Both fits use the balance bench's drive and one delay unit tau.
-     - Not built yet. The effort rows are pending.
+     - The effort_CELL benches (``benches/effort.py``) of inv_1, nand2_1,
+       nor2_1, aoi21_1 and buf_2 at four corners run both fits on the balance
+       bench's ramp with one tau. Every p is within 25 %, and every g within
+       10 % but aoi21_1's at 1.2 V, which is pending with its cause
+       (``doc/effort.rst``). ``tests/test_effort.py`` fails the agreement on a
+       doubled R, holds tau (4 g + p) to a ramp-driven FO4 stage, and holds
+       nand2_1's falling g to a plain transient.
    * - R5
      - Effort kept per supply but judged per corner.
      - high
      - Effort, tau and the slower edge are keyed by corner.
-     - Not built yet. The effort and chain rows are pending.
+     - Every effort_CELL bench measures the chain, ramp and tau at the corner
+       signoff runs it at, and the ss_0p45V_m40C effort rows pass. There the
+       inverter's g_rise/g_fall is 1.205, against 0.982 at tt_0p45V_25C.
+       ``tests/test_effort.py`` refuses efforts measured at one corner with
+       the delay unit of another. The chain rows are pending.
    * - R6
      - The chain fault was caught only by luck.
      - high

@@ -106,6 +106,32 @@ def block(args):
     return 0
 
 
+# EFFORT
+def effort(args):
+    from . import effort as module
+
+    start = time.monotonic()
+    cells = library.lookup(args.cells)
+    if not args.cells:
+        cells = [cell for cell in cells if cell.inputs and not cell.sequential]
+    corners = select_corners(args.corner, None, False)
+    results = module.run(cells, corners, args.jobs, template.load(Path(args.template)))
+    for cell in cells:
+        for corner in corners:
+            unit, rows = results[(cell.short, corner.name)]
+            print()
+            print(module.heading(cell, unit))
+            for line in module.table(rows):
+                print(line)
+            g_gap, p_gap = module.gaps(rows)
+            print(f"largest gap of the fanout fit from the RC fit: g {g_gap:.1f} %, p {p_gap:.1f} %")
+    print()
+    print("g and p are in units of tau, the template inverter's change of 50 % delay per unit of its own C_in; "
+          "gaps are in percent of the RC fit; the step and estimate columns are for study and not judged")
+    print(f"effort: finished in {time.monotonic() - start:.0f} s")
+    return 0
+
+
 def not_yet(args):
     print(f"wolt {args.command}: not built yet; signoff/pending lists it", file=sys.stderr)
     return 2
@@ -145,7 +171,15 @@ def parser():
     place.add_argument("--threads", type=int, default=os.cpu_count() or 1, help="the flow's NUM_CORES")
     place.set_defaults(run=block)
 
-    for name, text in (("effort", "logical effort of cells"), ("chain", "size an inverter chain")):
+    logical = commands.add_parser("effort", help="rise and fall logical effort and parasitic delay, RC fit against "
+                                                 "fanout fit, at the library's corners")
+    logical.add_argument("cells", nargs="*", help="cells (default: every timed cell)")
+    logical.add_argument("--corner", help="processes or corner names, comma-separated (default: all)")
+    logical.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    logical.add_argument("--template", default=str(template.PATH), help="template that gives s and s_bal")
+    logical.set_defaults(run=effort)
+
+    for name, text in (("chain", "size an inverter chain"),):
         later = commands.add_parser(name, help=f"{text} (not built yet)")
         later.add_argument("rest", nargs=argparse.REMAINDER)
         later.set_defaults(run=not_yet)

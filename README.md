@@ -27,7 +27,8 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 | `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog (`--views gds,cdl` for some) |
 | `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
 | `wolt block` | build/platform (a copy of the flow's ihp-sg13g2 platform with WOLT's views) and build/block (the counter-and-multiplexer block from rtl/, placed and routed to 6_final.gds), and prints the cells used, the route and antenna counts and the block's timing at the four corners; `--kit` runs the same RTL on the stock platform into build/block-kit |
-| `wolt effort`, `wolt chain` | not built yet; signoff/pending lists them |
+| `wolt effort [CELL ...] [--corner ...]` | prints g and p, rise and fall, from the RC fit and the fanout fit with their differences and the fanout fit's residual, per pin and corner, beside the lecture's step and estimate (run folders under build/effort) |
+| `wolt chain` | not built yet; signoff/pending lists it |
 
 With no cell names, `wolt build` and `wolt char` take every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi, tielo and the register dfrbp_1. A cell that the library does not have is an error that names the valid ones, and nothing is written.
 
@@ -36,13 +37,14 @@ With no cell names, `wolt build` and `wolt char` take every drawn cell: today in
 | Path | Contents |
 |---|---|
 | wolt/ | the package: sizing, schematics, PCells, view writers, benches, ratio sweep |
-| benches/ | bench commands that signoff runs (`skew.py`), and the comparison with the kit's cells (`kit_compare.py`) |
+| benches/ | bench commands that signoff runs (`skew.py`, `effort.py`), the register's studies, and the comparison with the kit's cells (`kit_compare.py`) |
 | spec/template.yaml | the sizing template, written by the sweep |
 | cdl/, lef/, verilog/, lib/ | committed views, copied from build/ by `make` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/sizing.rst | how s, Ln, Wn and the stack factors were chosen, with the sweep's figures |
 | doc/characterisation.rst | how the Liberty is made, the balance summary, and the cells against the kit's |
 | doc/register.rst | the register wolt_dfrbp_1: circuit, sizing, layout, function trials, balance and characterisation |
+| doc/effort.rst | rise and fall logical effort and parasitic delay of every timed cell at four corners, both fits |
 | doc/block.rst | the routed block: platform copy, cells used, route and antenna counts, timing at four corners, and the same RTL on the kit's cells |
 | rtl/ | the demonstration block and its wrapper |
 | doc/design_review.rst | findings raised on the plan and what covers each |
