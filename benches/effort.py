@@ -1,36 +1,31 @@
-import os
 import sys
 import time
 from pathlib import Path
 
-from wolt import effort, kit, spice, template
+from wolt import effort, spice, template
 from wolt.kit import KitError
 from wolt.library import CELLS, CellError, lookup
 from wolt.template import TemplateError
 
 # The template inverter for the delay unit and the ramp, as `signoff extract` writes it
 INVERTER = Path("build/extracted/wolt_inv_1.spice")
-NEEDED = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_TEMP",
-          "SIGNOFF_CORNER")
 
 
 def main(argv) -> int:
     if len(argv) != 2:
         print("usage: effort.py CELL", file=sys.stderr)
         return 2
-    missing = [name for name in NEEDED if not os.environ.get(name)]
-    if missing:
-        print(f"effort: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
+    try:
+        given = spice.signoff_run()
+    except spice.BenchEnvironmentError as error:
+        print(f"effort: {error}", file=sys.stderr)
         return 2
     start = time.monotonic()
     cell = lookup([argv[1]])[0]
     if not cell.inputs or cell.sequential:
         print(f"effort: {cell.name} is not a timed combinational cell", file=sys.stderr)
         return 2
-    netlist, header = Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_HEADER"]
-    corner = kit.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
-                        float(os.environ["SIGNOFF_TEMP"]))
-    folder = Path(os.environ["SIGNOFF_DIR"]) / "ngspice"
+    netlist, corner = given.netlist, given.corner
     inverter = netlist if cell.short == effort.TEMPLATE_CELL else INVERTER
     for path in (netlist, inverter):
         if not path.is_file():
@@ -38,9 +33,7 @@ def main(argv) -> int:
             return 2
     effort.check_netlist(cell, netlist)
     effort.check_netlist(CELLS[effort.TEMPLATE_CELL], inverter)
-
-    def simulate(bench, name):
-        return spice.simulate([bench], corner.process, corner.temp, folder, name, header=header)[0]
+    simulate = given.simulate
 
     unit, rows = effort.cell_rows(cell, netlist.resolve(), inverter.resolve(), corner, template.load(), simulate)
     print(effort.heading(cell, unit))

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -8,30 +7,25 @@ from wolt.library import CellError, lookup
 
 # The template inverter for the other cells' ramps, as `signoff extract` writes it
 INVERTER = Path("build/extracted/wolt_inv_1.spice")
-NEEDED = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_TEMP",
-          "SIGNOFF_CORNER")
 
 
 def main(argv) -> int:
     if len(argv) != 2:
         print("usage: skew.py CELL", file=sys.stderr)
         return 2
-    missing = [name for name in NEEDED if not os.environ.get(name)]
-    if missing:
-        print(f"skew: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
+    try:
+        given = spice.signoff_run()
+    except spice.BenchEnvironmentError as error:
+        print(f"skew: {error}", file=sys.stderr)
         return 2
     cell = lookup([argv[1]])[0]
-    netlist, header = Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_HEADER"]
-    vdd, process, temp = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"])
-    folder = Path(os.environ["SIGNOFF_DIR"]) / "ngspice"
+    netlist, vdd = given.netlist, given.corner.vdd
     inverter = netlist if cell.short == "inv_1" else INVERTER
     for path in (netlist, inverter):
         if not path.is_file():
             print(f"skew: missing netlist {path}", file=sys.stderr)
             return 2
-
-    def simulate(bench, name):
-        return spice.simulate([bench], process, temp, folder, name, header=header)[0]
+    simulate = given.simulate
 
     if cell.short == "dfrbp_1":
         flipflop.ports(netlist.read_text())
@@ -40,12 +34,12 @@ def main(argv) -> int:
                                  include=str(inverter.resolve()))
     stimulus = chain.stimulus(vdd)
     if cell.short == "dfrbp_1":
-        return register(netlist, inverter, chain, simulate, vdd, os.environ["SIGNOFF_CORNER"])
+        return register(netlist, inverter, chain, simulate, vdd, given.corner.name)
     balance = benches.balance_bench(cell, netlist.read_text(), stimulus, include=str(netlist.resolve()))
     values = simulate(balance.bench, "balance")
     rows = balance.skews(values)
 
-    corner = os.environ["SIGNOFF_CORNER"]
+    corner = given.corner.name
     print(f"{cell.name} at {corner}: ramp {stimulus.transition * 1e12:.4g} ps (20 % to 80 %), "
           f"FO4 delay {chain.unit * 1e12:.4g} ps")
     for pin, capacitance in balance.capacitance(values).items():

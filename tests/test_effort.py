@@ -1,12 +1,10 @@
 import math
-import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import run_bench
 
 from wolt import benches, cli, effort, kit, spice
 from wolt.library import CELLS
@@ -393,17 +391,7 @@ def test_command_prints_the_inverters_mean_g_of_one(tmp_path, monkeypatch, capsy
 
 # SIGNOFF BENCH
 def _run(tmp_path, netlist: str | None, cell="wolt_nand2_1", drop=()):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    path = tmp_path / "cells.spice"
-    if netlist is not None:
-        path.write_text(netlist)
-    header = tmp_path / "header.spice"
-    header.write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n")
-    env.update(SIGNOFF_NETLIST=str(path), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
-               SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="25", SIGNOFF_CORNER="tt_1p20V_25C")
-    for name in drop:
-        env.pop(name)
-    return subprocess.run([sys.executable, str(BENCH), cell], cwd=ROOT, env=env, capture_output=True, text=True)
+    return run_bench(BENCH, tmp_path, netlist, cell, drop)
 
 
 def test_bench_outside_signoff_is_refused(tmp_path):
@@ -603,7 +591,7 @@ def test_nand2_falling_g_against_a_plain_transient(tmp_path, capsys):
         assert match, f"the plain deck reports no number for {name}"
         found[name] = float(match.group(1))
 
-    # by hand: delay slope per farad, C_in as charge to the 50 % point over half the swing
+    # worked out here: delay slope per farad, C_in as charge to the 50 % point over half the swing
     nand_slope = (found["nand_fall2"] - found["nand_fall1"]) / (nand.loads[1] - nand.loads[0])
     inverter_span = inverter_pin.loads[1] - inverter_pin.loads[0]
     inverter_slope = ((found["inv_fall2"] - found["inv_fall1"]) + (found["inv_rise2"] - found["inv_rise1"])) \

@@ -1,11 +1,9 @@
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from conftest import run_bench
 
 from wolt import benches, flipflop, kit, schematic, spice
 from wolt.library import CELLS
@@ -15,17 +13,7 @@ BENCH = ROOT / "benches" / "skew.py"
 
 
 def _run(tmp_path, netlist: str | None, cell="wolt_inv_1", drop=()):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    path = tmp_path / "cells.spice"
-    if netlist is not None:
-        path.write_text(netlist)
-    header = tmp_path / "header.spice"
-    header.write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n")
-    env.update(SIGNOFF_NETLIST=str(path), SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path),
-               SIGNOFF_VDD="1.2", SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="25", SIGNOFF_CORNER="tt_1p20V_25C")
-    for name in drop:
-        env.pop(name)
-    return subprocess.run([sys.executable, str(BENCH), cell], cwd=ROOT, env=env, capture_output=True, text=True)
+    return run_bench(BENCH, tmp_path, netlist, cell, drop)
 
 
 def test_outside_signoff_is_refused(tmp_path):

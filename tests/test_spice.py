@@ -1,9 +1,10 @@
 import re
+from pathlib import Path
 
 import pytest
 
 from wolt import benches as bench_module
-from wolt import schematic, spice
+from wolt import kit, schematic, spice
 from wolt.library import CELLS
 from wolt.template import Template
 
@@ -144,3 +145,22 @@ def test_header_replaces_the_model_lines():
     text = spice.deck([bench], "tt", 25, header="/some/header.spice")
     assert ".include /some/header.spice" in text
     assert ".lib" not in text and ".temp" not in text
+
+
+# SIGNOFF COMMAND BENCHES
+SIGNOFF_ENV = {"SIGNOFF_NETLIST": "build/extracted/wolt_inv_1.spice", "SIGNOFF_HEADER": "header.spice",
+               "SIGNOFF_DIR": "run", "SIGNOFF_VDD": "0.45", "SIGNOFF_PROCESS": "ss", "SIGNOFF_TEMP": "-40",
+               "SIGNOFF_CORNER": "ss_0p45V_m40C"}
+
+
+def test_signoff_run_reads_the_corner_and_folders():
+    given = spice.signoff_run(SIGNOFF_ENV)
+    assert given.corner == kit.Corner("ss_0p45V_m40C", "ss", 0.45, -40.0)
+    assert given.folder == Path("run") / "ngspice" and given.header == "header.spice"
+
+
+@pytest.mark.parametrize("missing", [("SIGNOFF_CORNER",), ("SIGNOFF_VDD", "SIGNOFF_DIR")])
+def test_signoff_run_names_what_is_missing(missing):
+    environ = {key: value for key, value in SIGNOFF_ENV.items() if key not in missing}
+    with pytest.raises(spice.BenchEnvironmentError, match=", ".join(sorted(missing, key=spice.SIGNOFF_NEEDED.index))):
+        spice.signoff_run(environ)

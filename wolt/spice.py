@@ -23,6 +23,10 @@ class SpiceError(Exception):
     """An ngspice run that failed, or output that does not hold the expected results."""
 
 
+class BenchEnvironmentError(SpiceError):
+    """A command bench started without the variables that signoff sets."""
+
+
 class MeasureError(SpiceError):
     """A run that ended but whose measures failed or fell outside the stimulus, which a longer window may mend."""
 
@@ -222,3 +226,32 @@ def simulate(benches, process: str, temp: float, folder, name: str = "batch", he
                 results[index] = values
             part += 1
     return results
+
+
+# SIGNOFF COMMAND BENCHES
+SIGNOFF_NEEDED = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_PROCESS", "SIGNOFF_TEMP",
+                  "SIGNOFF_CORNER")
+
+
+@dataclass(frozen=True)
+class SignoffRun:
+    """What signoff gives a command bench: the extracted netlist, its model header, a run folder and the corner."""
+
+    netlist: Path
+    header: str
+    folder: Path
+    corner: kit.Corner
+
+    def simulate(self, bench: "Bench", name: str) -> dict:
+        return simulate([bench], self.corner.process, self.corner.temp, self.folder, name, header=self.header)[0]
+
+
+def signoff_run(environ=None) -> SignoffRun:
+    environ = os.environ if environ is None else environ
+    missing = [name for name in SIGNOFF_NEEDED if not environ.get(name)]
+    if missing:
+        raise BenchEnvironmentError(f"{', '.join(missing)} not set; signoff runs this bench")
+    corner = kit.Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"], float(environ["SIGNOFF_VDD"]),
+                        float(environ["SIGNOFF_TEMP"]))
+    return SignoffRun(Path(environ["SIGNOFF_NETLIST"]), environ["SIGNOFF_HEADER"],
+                      Path(environ["SIGNOFF_DIR"]) / "ngspice", corner)
