@@ -397,6 +397,17 @@ def neighbours(cell: str, centre: Point, step: float, limits: dict) -> list[Poin
     return list(dict.fromkeys(found))
 
 
+def _move(search, chosen, better: bool) -> None:
+    """Take a better point as the search's centre; after a move that is no better, or after
+    MOVES_PER_STEP moves at one step, go on with the next finer step."""
+    search.moves += 1
+    if not better or search.moves >= MOVES_PER_STEP:
+        search.steps.pop(0)
+        search.moves = 0
+    if better:
+        search.centre = chosen
+
+
 class CellSearch:
     """Search of one cell's stack factors at one s and Ln: a coarse grid, then moves of one factor at a time."""
 
@@ -431,13 +442,7 @@ class CellSearch:
         else:
             # a move needs a better score; a tie keeps the centre
             chosen = self.best(found)
-            better = score({self.cell: self.table[chosen]}) < score({self.cell: self.table[self.centre]})
-            self.moves += 1
-            if not better or self.moves >= MOVES_PER_STEP:
-                self.steps.pop(0)
-                self.moves = 0
-            if better:
-                self.centre = chosen
+            _move(self, chosen, score({self.cell: self.table[chosen]}) < score({self.cell: self.table[self.centre]}))
         if not self.steps:
             self.done = True
             return []
@@ -513,13 +518,7 @@ class GroupSearch:
             return []
         if self.rounds:
             chosen = best({point: {self.cell: self.table[point]} for point in found})
-            better = self.scored(chosen) < self.scored(self.centre)
-            self.moves += 1
-            if not better or self.moves >= MOVES_PER_STEP:
-                self.steps.pop(0)
-                self.moves = 0
-            if better:
-                self.centre = chosen
+            _move(self, chosen, self.scored(chosen) < self.scored(self.centre))
         if not self.steps or self.rounds >= GROUP_ROUNDS:
             self.done = True
             return []
