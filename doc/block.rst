@@ -153,17 +153,14 @@ lengths from ``wolt.sizing``.
 Results
 -------
 
-The figures of this section are from ``wolt block --threads 2`` and
-``wolt block --kit --threads 2`` on a clone of commit d046c5d with local
-changes: the block's files (``wolt/block.py``, ``wolt/cli.py``,
-``wolt/views/lef.py``, ``rtl/``, the Makefile and the tests), ``lef/`` rewritten
-by the new LEF writer, and wolt_aoi21_1's layout as built at commit e42ee27,
-which is the one the committed views at d046c5d describe. Eight ngspice
-workers of another job were running on the same 8-core machine.
+The figures of this section are from the block step of ``.ci/run`` on a clean
+clone of commit a8973a3 (``wolt block`` on 8 threads, the template of s 1.50),
+and the comparison with the kit below from ``wolt block --kit --threads 2`` on
+the working tree at commit 75eb2de, whose block files equal a8973a3's.
 
-The flow took 64 s on 2 threads (synthesis 6 s, floorplan 10 s, placement
-12 s, clock tree 5 s, routing 15 s, finishing 16 s), and the whole command
-83 s with the FO4 chains and the timing. The detailed router reported 0
+The flow took 59 s on 8 threads (synthesis 6 s, floorplan 9 s, placement
+11 s, clock tree 5 s, routing 13 s, finishing 15 s), and the whole step 78 s
+with the FO4 chains and the timing. The detailed router reported 0
 violations, and ``check_antennas`` found 0 net and 0 pin violations.
 
 .. list-table::
@@ -195,12 +192,12 @@ violations, and ``check_antennas`` found 0 net and 0 pin violations.
      - 1 each
      - constant outputs
    * - sg13g2_fill_1, _2, _4, _8
-     - 33, 21, 15, 654
+     - 45, 15, 15, 654
      - fill
 
-``signoff run signoff/wolt.toml --only routed`` on that result passed DRC in
-the kit's KLayout deck with no violation, LVS with 264 devices matched, and the
-use of all eight drawn cells. It failed only for wolt_inv_4, wolt_oai21_1 and
+signoff's routed check in the same CI run passed DRC in the kit's KLayout deck
+with no violation, LVS with 264 devices matched, and the use of all eight drawn
+cells as now drawn. It is open only for wolt_inv_4, wolt_oai21_1 and
 wolt_mux2_1, which have no layout yet.
 
 Timing study
@@ -234,39 +231,38 @@ clock at an activity of 0.1 per clock period. The study is judged by no row.
      - Rise over fall
      - Power
    * - tt_1p20V_25C
-     - 67.69 ps
-     - 1.692 ns
-     - count[2] to out[2], 0.6587 ns
-     - 2, 4
-     - 1.049
-     - 75.9 uW
-   * - ss_1p20V_125C
-     - 87.28 ps
-     - 2.182 ns
-     - count[2] to out[2], 0.8388 ns
-     - 2, 4
-     - 1.044
-     - 58.33 uW
-   * - tt_0p45V_25C
-     - 5.228 ns
-     - 130.7 ns
-     - select to out[1], 54.69 ns
-     - 3, 2
-     - 0.968
-     - 0.1347 uW
-   * - ss_0p45V_m40C
-     - 190.7 ns
-     - 4.768 us
-     - select to out[1], 2059 ns
+     - 68.02 ps
+     - 1.700 ns
+     - select to out[3], 0.6394 ns
      - 2, 3
-     - 1.000
-     - 3.667 nW
+     - 0.997
+     - 70.83 uW
+   * - ss_1p20V_125C
+     - 87.69 ps
+     - 2.192 ns
+     - select to out[3], 0.8240 ns
+     - 2, 3
+     - 0.987
+     - 54.41 uW
+   * - tt_0p45V_25C
+     - 5.264 ns
+     - 131.6 ns
+     - select to out[3], 54.49 ns
+     - 2, 3
+     - 0.983
+     - 0.1253 uW
+   * - ss_0p45V_m40C
+     - 193.1 ns
+     - 4.829 us
+     - select to out[1], 2099 ns
+     - 2, 3
+     - 0.986
+     - 3.389 nW
 
-At 1.2 V the worst path runs from a register's clock through its Q (falling),
-an inverter, wolt_nor2_1, wolt_aoi21_1, an inverter and the output buffer, and
-the slowest rising end is 4 to 5 % later than the slowest falling end. Near
-threshold the worst path is the select input through the multiplexer logic,
-and the two edges end within 3.2 % of each other.
+At At every corner the worst path runs from the select input through the
+multiplexer logic and an output buffer to an output, with two rising and three
+falling stages, and the slowest rising end and the slowest falling end lie
+within 1.7 % of each other.
 
 Against the kit
 ---------------
@@ -294,14 +290,14 @@ see the same ramp. Its results are in ``build/block-kit``.
      - 4.89 %
      - 4.45 %
    * - worst path, arrival and slack
-     - count[2] to out[2], 0.695 ns, 0.6587 ns
-     - select to out[1], 0.7769 ns, 0.5769 ns
+     - select to out[3], 0.7209 ns, 0.6394 ns
+     - select to out[1], 0.7786 ns, 0.5817 ns
    * - latest arrival, rise over fall
-     - 0.7291 ns, 1.049
-     - 0.7769 ns, 0.921
+     - 0.726 ns, 0.997
+     - 0.7786 ns, 0.921
    * - total power at activity 0.1
-     - 75.9 uW
-     - 234.6 uW
+     - 70.83 uW
+     - 233.4 uW
    * - detailed-route violations, antenna violations
      - 0, 0
      - 0, 0
@@ -311,14 +307,14 @@ increment onto XOR and XNOR cells, which WOLT does not have, so WOLT spends
 10 % more cell area on the same function. The kit's stock platform places
 decap cells as fill, which are left out of its cell area.
 
-The power gap comes mostly from the registers and the clock tree. A kit
-register draws 32.4 uW of internal power against 6.66 uW for wolt_dfrbp_1, and
-the kit's clock tree is built of sg13g2_buf_4 where WOLT's is built of
-wolt_buf_2. Part of WOLT's figure is missing
-rather than saved: wolt_dfrbp_1's CLK pin carries internal energy only in the
+The power gap comes mostly from the registers and the clock tree, whose
+buffers are sg13g2_buf_4 in the kit's block and wolt_buf_2 in WOLT's. In the
+earlier run of this block on the template of s 1.55 (a clone of commit d046c5d
+with local changes), a kit register drew 32.4 uW of internal power against
+6.66 uW for wolt_dfrbp_1. Part of WOLT's figure is missing rather than saved: wolt_dfrbp_1's CLK pin carries internal energy only in the
 states D = Q (``when : "D&Q"`` and ``"!D&!Q"``), so OpenSTA counts no clock-pin
 energy while D differs from Q, and the falling clock edge in those states is
 in no table. With activity propagated from the inputs alone, count[0], whose D
 is its own Q_N, showed no internal power at all. The two power figures are
 therefore not a like-for-like comparison until the register's Liberty covers
-every state.
+every state, which ``signoff/pending`` lists as ``plan:power:dfrbp_1_clock``.
