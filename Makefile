@@ -6,7 +6,7 @@ WOLT := $(VENV)/bin/wolt
 CELLS := inv_1 nand2_1 nor2_1 aoi21_1 buf_2 tiehi tielo dfrbp_1
 NAMES := $(addprefix wolt_,$(CELLS))
 TIMED := scripts/timed
-# Kit cells of the same functions, extracted for the energy test and benches/kit_compare.py
+# Kit cells of the same functions, extracted for the energy test and studies/kit_compare.py
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_buf_2
 
 export PDK_ROOT ?= /opt/pdk

@@ -130,11 +130,11 @@ bench: the test holds each delay within 3 % and the ratio within 0.02.
 Against the kit's cells
 -----------------------
 
-``benches/kit_compare.py`` runs the same table bench on both libraries'
+``studies/kit_compare.py`` runs the same table bench on both libraries'
 extracted cells at tt_1p20V_25C, at WOLT's middle index point (99.5 ps input
 transition, 6.92 fF load). Internal energy is the mean of the output's rise and
 fall on the worst arc. The table is the output of ``make extract`` and then
-``build/venv/bin/python benches/kit_compare.py inv_1 nand2_1 nor2_1 aoi21_1
+``build/venv/bin/python studies/kit_compare.py inv_1 nand2_1 nor2_1 aoi21_1
 buf_2`` on a clean clone of commit bc56972, with the energy of each edge taken
 from both rails.
 

@@ -74,15 +74,14 @@ Results
 -------
 
 The tables come from ``wolt effort inv_1 nand2_1 nor2_1 aoi21_1 buf_2 --jobs
-2`` on commit 2c47d37 with uncommitted changes in the tree, which took 112 s on
-two workers. The changes were this note's own files (``wolt/effort.py``,
-``benches/effort.py`` and the command in ``wolt/cli.py``) and other work in
-progress that leaves these benches unchanged. FO is the fanout fit. The command
-also prints C_in, the residual and the two study columns for every row. The effort_CELL benches of signoff's spec check in ``.ci/run`` on a
-clean clone of commit a8973a3, where these files are committed, printed the
-same largest gaps to the last digit: g 7.22, 9.34, 4.64, 12.04 and 8.63 % and
-p 4.93, 3.56, 3.53, 5.42 and 1.70 % for inv_1, nand2_1, nor2_1, aoi21_1 and
-buf_2.
+2`` on a clean clone of commit b6ceeee after ``make install cells extract``,
+which took 126 s on two workers. FO is the fanout fit. The command also prints
+C_in, the residual and the two study columns for every row.
+
+The effort_CELL benches of signoff's spec check in ``.ci/run`` on a clean clone
+of commit a8973a3 printed the same largest gaps to the last digit: g 7.22,
+9.34, 4.64, 12.04 and 8.63 % and p 4.93, 3.56, 3.53, 5.42 and 1.70 % for inv_1,
+nand2_1, nor2_1, aoi21_1 and buf_2.
 
 =============  =========  ==============  =============
 Corner         tau        FO4 delay       ramp 20-80 %

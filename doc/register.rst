@@ -102,7 +102,7 @@ MN7 is the widest NMOS that leaves room for band A's poly under it.
 
 The feedback devices are the narrowest that the row can contact: an NMOS needs
 0.325 um because its contacts stop short of the channel pins, and a PMOS
-0.30 um. A narrower device would still hold the state. ``benches/dfrbp_hold.py``
+0.30 um. A narrower device would still hold the state. ``studies/dfrbp_hold.py``
 at commit c8a92ba ran the schematic through the function trials below at
 ss_0p45V_m40C (FO4 delay 191.5 ns, half period 7.66 us) with four long holds
 of 100 half periods appended, in each of which one latch keeps a level while
@@ -276,7 +276,7 @@ extraction): the schematic alone measured 1.027 at tt_0p45V_25C where the
 extracted cell measured 1.226, and the extracted cell without cp's wiring
 capacitors measured 1.095.
 
-``benches/dfrbp_balance.py`` resizes the extracted netlist of the first drawing
+``studies/dfrbp_balance.py`` resizes the extracted netlist of the first drawing
 device by device and runs the bench at the four corners. These are its figures
 (the worst of Q and Q_N):
 
@@ -438,10 +438,12 @@ this circuit with delays from its own inner nodes: clock-to-Q adds the clock
 inverters (CLK to cn, and cn to cp for Q rising) before the slave's gate and
 the output inverter, and setup is the master's path (data gate, NAND2,
 feedback inverter) less the delay until the clock turns off the device that
-passes D. On the first drawing at tt_1p20V_25C, the lecture's formulas
-without the clock inverters were 48 % and 28 % short of clock-to-Q (rising and
-falling), and 155 ps and 84 ps over the setup (D rising and falling), in the
-test's printout from the working tree before commit f719550.
+passes D. At tt_1p20V_25C the lecture's formulas without the clock inverters
+are 52 % and 27 % short of clock-to-Q (109.5 against 227.2 ps rising, 160.9
+against 221.6 ps falling), and 152 ps and 86 ps over the setup (150.6 against
+-1.9 ps with D rising, 115.5 against 29.6 ps with D falling). These figures are
+the test's printout from ``pytest -s tests/test_register.py -k lecture`` on a
+clean clone of commit b6ceeee after ``make install cells extract``.
 A deck written out in the test, with its own bisection, gives the D rising
 setup and both clock-to-Q edges at the middle entry within 2 % or 1 ps and
 1 %.

@@ -193,6 +193,11 @@ def test_a_kit_logic_cell_in_the_block_fails():
 
 
 # TIMING READER
+HOLD_SLACK = 0.20481
+HOLD_PATH = ("core.count[0]$_DFF_PN0_", "core.count[0]$_DFF_PN0_", "hold")
+HOLD_LINE = "   0.04972    0.21104   library hold time"
+
+
 @pytest.fixture
 def report():
     return TIMING.read_text()
@@ -200,13 +205,15 @@ def report():
 
 def test_timing_figures(report):
     found = block.read_timing(report)
-    assert found.slack == pytest.approx(0.65873)
+    assert found.slack == pytest.approx(0.65873, abs=0)
     assert (found.startpoint, found.endpoint) == ("core.count[2]$_DFF_PN0_", "out[2]")
     assert (found.rising, found.falling) == (2, 4)
-    assert found.slowest_rise == pytest.approx(0.72911)
-    assert found.slowest_fall == pytest.approx(0.69503)
+    assert found.slowest_rise == pytest.approx(0.72911, abs=0)
+    assert found.slowest_fall == pytest.approx(0.69503, abs=0)
     assert found.ratio == pytest.approx(0.72911 / 0.69503)
     assert found.power == pytest.approx(7.590401e-05)
+    assert found.hold_slack == pytest.approx(HOLD_SLACK, abs=0)
+    assert (found.hold_startpoint, found.hold_endpoint, found.hold_check) == HOLD_PATH
 
 
 def _section(text, name):
@@ -221,11 +228,29 @@ def test_rise_fall_ratio_with_the_slower_edge_on_either_side(report):
     assert block.read_timing(swapped).ratio == pytest.approx(1 / block.read_timing(report).ratio)
 
 
+def test_a_register_input_sets_the_rise_over_fall_ratio(report):
+    line = "core.count[3]$_DFF_PN0_/D (wolt_dfrbp_1)    1.86359    0.72911    1.13448 (MET)\n"
+    assert _section(report, "rising ends").count(line) == 1
+    assert block.read_timing(report).ratio == pytest.approx(0.72911 / 0.69503)
+    outputs_only = block.read_timing(report.replace(line, ""))
+    assert outputs_only.slowest_rise == pytest.approx(0.67357, abs=0)
+    assert outputs_only.ratio == pytest.approx(0.67357 / 0.69503)
+
+
 def test_worst_path_is_the_least_slack_in_either_order(report):
     worst = _section(report, "worst path")
     paths = re.split(r"^(?=Startpoint: )", worst, flags=re.M)
     reordered = report.replace(worst, paths[0] + paths[2] + paths[1])
-    assert block.read_timing(report).slack == block.read_timing(reordered).slack == pytest.approx(0.65873)
+    assert block.read_timing(report).slack == block.read_timing(reordered).slack == pytest.approx(0.65873, abs=0)
+
+
+def test_worst_hold_is_the_least_slack_in_either_order(report):
+    hold = _section(report, "worst hold")
+    head, first, second = re.split(r"^(?=Startpoint: )", hold, flags=re.M)
+    slacks = [float(re.search(r"^\s+(\S+)\s+slack", path, re.M).group(1)) for path in (first, second)]
+    assert slacks[0] != slacks[1]
+    for order in (first + second, second + first):
+        assert block.read_timing(report.replace(hold, head + order)).hold_slack == pytest.approx(min(slacks), abs=0)
 
 
 def test_slowest_arrival_in_either_order(report):
@@ -233,7 +258,7 @@ def test_slowest_arrival_in_either_order(report):
     lines = rising.splitlines(keepends=True)
     reordered = report.replace(rising, "".join(lines[:5] + lines[5:][::-1]))
     assert block.read_timing(reordered).slowest_rise == block.read_timing(report).slowest_rise
-    assert block.read_timing(report).slowest_rise == pytest.approx(0.72911)
+    assert block.read_timing(report).slowest_rise == pytest.approx(0.72911, abs=0)
 
 
 def test_report_without_the_path_section_fails(report):
@@ -241,6 +266,13 @@ def test_report_without_the_path_section_fails(report):
         block.read_timing(report.replace("== worst path\n", ""))
     with pytest.raises(BlockError, match="the worst path section has no path"):
         block.read_timing(report.replace(_section(report, "worst path"), "\n"))
+
+
+def test_report_without_hold_fails(report):
+    with pytest.raises(BlockError, match="no worst hold section"):
+        block.read_timing(report.replace("== worst hold\n", ""))
+    with pytest.raises(BlockError, match="the worst hold section has no path"):
+        block.read_timing(report.replace(_section(report, "worst hold"), "No paths found.\n\n"))
 
 
 def test_report_without_an_edge_listing_fails(report):
@@ -256,6 +288,25 @@ def test_report_with_a_nan_slack_fails(report):
 def test_report_without_power_fails(report):
     with pytest.raises(BlockError, match="no Total line"):
         block.read_timing(re.sub(r"^Total .*\n", "", report, flags=re.M))
+    with pytest.raises(BlockError, match="2 Total lines"):
+        block.read_timing(re.sub(r"^(Total .*\n)", r"\1\1", report, flags=re.M))
+
+
+@pytest.mark.parametrize("line, garbled", [
+    ("core.count[3]$_DFF_PN0_/D (wolt_dfrbp_1)    1.86359    0.72911    1.13448 (MET)",
+     "core.count[3]$_DFF_PN0_/D (wolt_dfrbp_1)    1.86359    0.72911    1.13448"),
+    ("out[2] (output)                         1.35376    0.69503    0.65873 (MET)",
+     "out[2] (output)                         1.35376    0.69503"),
+    ("   0.08182    0.48869 ^ _35_/Y (wolt_inv_1)", "   0.08182    0.48869 ^ _35_/Y"),
+    ("   0.01836    1.88644   library recovery time", "   0.01836    1.88644   library recovery"),
+    (HOLD_LINE, HOLD_LINE.replace("time", "tim")),
+    ("Combinational        5.260454e-06 7.084955e-06 2.388759e-09 1.234780e-05  16.3%",
+     "Combinational        5.260454e-06 7.084955e-06 2.388759e-09 1.234780e-05"),
+])
+def test_unrecognised_line_fails(report, line, garbled):
+    assert report.count(line + "\n") == 1
+    with pytest.raises(BlockError, match=re.escape(repr(garbled))):
+        block.read_timing(report.replace(line + "\n", garbled + "\n"))
 
 
 def test_path_without_a_stage_fails():
@@ -269,6 +320,20 @@ Endpoint: out[1] (output port clocked by clk)
 """
     with pytest.raises(BlockError, match="no stage"):
         block.path_edges(path)
+    with pytest.raises(BlockError, match=re.escape(repr("   0.00018    0.33862 ^ out[1]"))):
+        block.path_edges(path.replace("out[1] (out)", "out[1]"))
+
+
+def test_timing_script_without_parasitics(tmp_path):
+    block_script = block.timing_script(Path("a.lib"), tmp_path, 2.0, 0.1)
+    assert f"read_verilog {tmp_path.resolve() / '6_final.v'}\n" in block_script
+    assert f"read_spef {tmp_path.resolve() / '6_final.spef'}\n" in block_script
+    assert f"link_design {block.TOP}\n" in block_script
+    script = block.timing_script(Path("a.lib"), tmp_path, 2.0, 0.1, Path("two.v"), "two", None, "set_load 1 y\n")
+    assert "read_spef" not in script and "link_design two\n" in script
+    assert script.index("set_load 1 y\n") < script.index("set_propagated_clock")
+    assert script.index("== falling ends") < script.index("== worst hold") < script.index("== power")
+    assert "report_checks -path_delay min -group_path_count 1 -digits 5\n" in script
 
 
 def test_liberty_slew_follows_the_derate(tmp_path):
@@ -281,6 +346,114 @@ def test_liberty_slew_follows_the_derate(tmp_path):
     path.write_text("  slew_lower_threshold_pct_rise : 10;\n  slew_upper_threshold_pct_rise : 90;\n")
     with pytest.raises(BlockError, match="20 % to 80 %"):
         block.library_slew(path, 60e-12)
+
+
+def test_timing_without_sta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BlockError, match="missing tool sta"):
+        block.time_corner(tmp_path, Path("a.lib"), "tt", 2.0, 60e-12)
+
+
+# HAND-CALCULATED ARRIVAL
+TWO_GATES = """\
+module two_gates (clk, a, b, y);
+  input clk;
+  input a;
+  input b;
+  output y;
+  wire inverted;
+
+  wolt_inv_1 first (.A(a), .Y(inverted));
+  wolt_nand2_1 second (.A(inverted), .B(b), .Y(y));
+endmodule
+"""
+LIBERTY = ROOT / "lib" / "wolt_tt_1p20V_25C.lib"
+# A slow input ramp and a large load on y part the two edges by about 5 %, so that a swapped edge
+# or a min in place of the max lands well outside the 1 % tolerance.
+RAMP = 240e-12  # s, 20 % to 80 %, which is 0.4 ns on the Liberty's slew axis
+LOAD = 0.04  # pF on y
+PERIOD = 2.0  # ns
+OTHER = {"rise": "fall", "fall": "rise"}
+
+
+def _cell(text, cell):
+    found = re.search(rf"^  cell \({cell}\) {{\n(.*?)^  }}\n", text, re.M | re.S)
+    assert found, f"no cell {cell} in {LIBERTY}"
+    return found.group(1)
+
+
+def _capacitance(text, cell, pin, edge):
+    found = re.search(rf"pin \({pin}\) {{[^}}]*?{edge}_capacitance : ([0-9.eE+-]+);", _cell(text, cell))
+    return float(found.group(1))
+
+
+def _table(text, cell, related, name):
+    arc = re.search(rf'related_pin : "{related}";\s*timing_sense.*?(?=internal_power|timing \(\))', _cell(text, cell),
+                    re.S).group(0)
+    found = re.search(rf'\b{name} \(\w+\) {{\s*index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);',
+                      arc, re.S)
+    slews = [float(value) for value in found.group(1).split(",")]
+    loads = [float(value) for value in found.group(2).split(",")]
+    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', found.group(3))]
+    assert len(slews) == len(loads) == len(rows) == 7 and all(len(row) == 7 for row in rows)
+    return slews, loads, rows
+
+
+def _segment(axis, value):
+    assert axis[0] <= value <= axis[-1], f"{value} is outside the table"
+    return max(index for index in range(len(axis) - 1) if axis[index] <= value)
+
+
+def _lookup(table, slew, load):
+    slews, loads, rows = table
+    i, j = _segment(slews, slew), _segment(loads, load)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def _hand_delay(text, output, slew):
+    """Delay in ns from a to y for y's edge output: the inverter drives nand2's pin A and its output
+    slew feeds the nand2's lookup."""
+    inverted = OTHER[output]
+    load = _capacitance(text, "wolt_nand2_1", "A", inverted)
+    first = _lookup(_table(text, "wolt_inv_1", "A", f"cell_{inverted}"), slew, load)
+    ramp = _lookup(_table(text, "wolt_inv_1", "A", f"{inverted}_transition"), slew, load)
+    second = _lookup(_table(text, "wolt_nand2_1", "A", f"cell_{output}"), ramp, LOAD)
+    return first + second
+
+
+@pytest.mark.sta
+def test_two_gate_arrival_against_the_liberty_tables(tmp_path):
+    (tmp_path / "two_gates.v").write_text(TWO_GATES)
+    # b arrives at the clock edge, so the latest arrivals at y come from a.
+    extra = f"set_load {LOAD} [get_ports y]\nset_input_delay 0 -clock clk [get_ports b]\n"
+    found = block.time_corner(tmp_path, LIBERTY, "two_gates", PERIOD, RAMP, netlist=Path("two_gates.v"),
+                              top="two_gates", spef=None, extra=extra)
+    assert (found.startpoint, found.endpoint, found.rising, found.falling) == ("a", "y", 1, 1)
+    assert (found.hold_startpoint, found.hold_endpoint, found.hold_check) == ("b", "y", "output")
+    assert "read_spef" not in (tmp_path / "timing_two_gates.tcl").read_text()
+
+    text = LIBERTY.read_text()
+    slew = block.library_slew(LIBERTY, RAMP)
+    assert slew == pytest.approx(0.4, abs=0)
+    hand = {edge: _hand_delay(text, edge, slew) for edge in ("rise", "fall")}
+    delay = block.IO_SHARE * PERIOD
+    reported = {"rise": found.slowest_rise - delay, "fall": found.slowest_fall - delay}
+    worst = found.arrival - delay
+
+    assert worst == pytest.approx(max(hand.values()), rel=0.01, abs=0)
+    for edge in ("rise", "fall"):
+        assert reported[edge] == pytest.approx(hand[edge], rel=0.01, abs=0)
+
+    # wrong hand sums
+    assert abs(min(hand.values()) - worst) > 0.01 * worst
+    # A swap of every rise and fall table exchanges the two edges' sums and leaves their max as it
+    # is, so a swap is caught edge by edge.
+    for edge in ("rise", "fall"):
+        swapped = _hand_delay(text, OTHER[edge], slew)
+        assert abs(swapped - reported[edge]) > 0.01 * reported[edge]
 
 
 # PHYSICAL READER

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from wolt import cli, library
@@ -76,3 +79,19 @@ def test_char_of_the_register_by_name(monkeypatch):
     monkeypatch.setattr(run, "characterise", lambda cells, corners, jobs: taken.extend(cells) or {})
     assert cli.main(["char", "dfrbp_1", "--corner", "tt_1p20V_25C"]) == 0
     assert [cell.name for cell in taken] == ["wolt_dfrbp_1"]
+
+
+# WORKER COUNT
+WORKERS = """\
+import os, sys
+os.sched_setaffinity(0, {0, 1})
+from wolt import cli
+parser = cli.parser()
+print(*(getattr(parser.parse_args(argv), name) for argv, name in (
+    (["sweep-ratio"], "jobs"), (["char"], "jobs"), (["effort"], "jobs"), (["block"], "threads"))))
+"""
+
+
+def test_worker_defaults_follow_a_mask_of_two_cores():
+    found = subprocess.run([sys.executable, "-c", WORKERS], capture_output=True, text=True, check=True)
+    assert found.stdout.split() == ["2", "2", "2", "2"]

@@ -6,7 +6,7 @@ import pytest
 from wolt import flipflop, kit, schematic, sizing, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("dfrbp_balance", ROOT / "benches" / "dfrbp_balance.py")
+SPEC = importlib.util.spec_from_file_location("dfrbp_balance", ROOT / "studies" / "dfrbp_balance.py")
 study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(study)
 

@@ -6,7 +6,7 @@ import pytest
 from wolt import flipflop, schematic, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("dfrbp_hold", ROOT / "benches" / "dfrbp_hold.py")
+SPEC = importlib.util.spec_from_file_location("dfrbp_hold", ROOT / "studies" / "dfrbp_hold.py")
 hold = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(hold)
 

@@ -118,7 +118,7 @@ def test_efforts_of_one_corner_refuse_the_unit_of_another():
 def test_p_just_above_zero_passes_and_below_fails(edge):
     other = "fall" if edge == "rise" else "rise"
     row, = _rows([_pin({"rise": 1.5, "fall": 1.5}, {edge: 0.001, other: 6.0})])
-    assert row.edges[edge].p_rc == pytest.approx(0.001, rel=1e-6)
+    assert row.edges[edge].p_rc == pytest.approx(0.001, rel=1e-6, abs=0)
     with pytest.raises(effort.EffortError, match=f"output {edge}: the delay at zero load extrapolates to -"):
         _rows([_pin({"rise": 1.5, "fall": 1.5}, {edge: -0.001, other: 6.0})])
 
@@ -201,11 +201,11 @@ def test_charge_is_read_at_the_ramps_50_percent_points():
     ramp, _ = _stimulus()
     built = effort.effort_bench(CELLS["nand2_1"], NAND, ramp, {"A": (NAND_ARC, 2e-15)})
     times = dict(re.findall(r"meas tran (q[rf][01])_a find v\(q_a\) at=(\S+)", "\n".join(built.bench.measures)))
-    assert float(times["qr0"]) == pytest.approx(ramp.rise_at, rel=1e-9)
-    assert float(times["qr1"]) == pytest.approx(ramp.rise_at + ramp.ramp / 2, rel=1e-9)
-    assert float(times["qf0"]) == pytest.approx(ramp.fall_at, rel=1e-9)
-    assert float(times["qf1"]) == pytest.approx(ramp.fall_at + ramp.ramp / 2, rel=1e-9)
-    assert ramp.transition == pytest.approx(55e-12 / 2 + 50e-12 / 2, rel=1e-9)
+    assert float(times["qr0"]) == pytest.approx(ramp.rise_at, rel=1e-9, abs=0)
+    assert float(times["qr1"]) == pytest.approx(ramp.rise_at + ramp.ramp / 2, rel=1e-9, abs=0)
+    assert float(times["qf0"]) == pytest.approx(ramp.fall_at, rel=1e-9, abs=0)
+    assert float(times["qf1"]) == pytest.approx(ramp.fall_at + ramp.ramp / 2, rel=1e-9, abs=0)
+    assert ramp.transition == pytest.approx(55e-12 / 2 + 50e-12 / 2, rel=1e-9, abs=0)
 
 
 def _values(built, up: float, down: float, after_rise: float, vdd=1.2) -> dict:

@@ -8,7 +8,7 @@ from wolt.char import run, tables
 from wolt.library import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("kit_compare", ROOT / "benches" / "kit_compare.py")
+SPEC = importlib.util.spec_from_file_location("kit_compare", ROOT / "studies" / "kit_compare.py")
 kit_compare = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(kit_compare)
 

@@ -672,7 +672,9 @@ def _balance_curve(chosen, folder):
 # a few percent of 1 at any s. The first runs the ramp-driven RC fit of the
 # template inverter at tt, 0.45 V, and the second the sweep's balance curve of
 # that inverter against s. On equal ramps into loaded outputs the ratio follows
-# s, as the lecture expects, so both fail and are kept as written.
+# s, as the lecture's resistance model of an asymmetric inverter gives it
+# (Transistor sizing for asymmetric combinational circuits, logical effort of
+# asymmetric gates), so both fail and are kept as written.
 @pytest.mark.ngspice
 @pytest.mark.xfail(raises=AssertionError, strict=True,
                    reason="listed miss: the ramp RC-fit Rp/Rn of the template inverter at tt, 0.45 V, 25 C is not "

@@ -494,14 +494,17 @@ def physical(out: Path) -> Physical:
 
 
 # TIMING
-def timing_script(liberty: Path, out: Path, period_ns: float, transition_ns: float) -> str:
+def timing_script(liberty: Path, out: Path, period_ns: float, transition_ns: float, netlist: Path = Path("6_final.v"),
+                  top: str = TOP, spef: Path | None = Path("6_final.spef"), extra: str = "") -> str:
+    """OpenSTA's script for one corner. netlist and spef are taken in out unless absolute, and with no
+    spef the nets have no parasitics. extra holds constraint lines added after the block's own."""
     out = Path(out).resolve()
+    parasitics = f"read_spef {out / spef}\n" if spef is not None else ""
     return f"""\
 read_liberty {Path(liberty).resolve()}
-read_verilog {out / '6_final.v'}
-link_design {TOP}
-read_spef {out / '6_final.spef'}
-{constraints(period_ns, transition_ns)}set_propagated_clock [all_clocks]
+read_verilog {out / netlist}
+link_design {top}
+{parasitics}{constraints(period_ns, transition_ns)}{extra}set_propagated_clock [all_clocks]
 set ends [concat [all_outputs] [all_registers -data_pins] [all_registers -async_pins]]
 puts "== worst path"
 report_checks -path_delay max -group_path_count 1 -digits 5
@@ -509,6 +512,8 @@ puts "== rising ends"
 report_checks -path_delay max -rise_to $ends -group_path_count 1000 -endpoint_path_count 1 -format end -digits 5
 puts "== falling ends"
 report_checks -path_delay max -fall_to $ends -group_path_count 1000 -endpoint_path_count 1 -format end -digits 5
+puts "== worst hold"
+report_checks -path_delay min -group_path_count 1 -digits 5
 puts "== power"
 set_power_activity -global -activity {ACTIVITY}
 set_power_activity -input -activity {ACTIVITY}
@@ -528,6 +533,10 @@ class Timing:
     slowest_rise: float  # ns, latest arrival of a path ending in a rising edge
     slowest_fall: float
     power: float  # W
+    hold_slack: float  # ns, worst hold or removal path
+    hold_startpoint: str
+    hold_endpoint: str
+    hold_check: str  # hold, removal or output
 
     @property
     def ratio(self) -> float:
@@ -551,9 +560,63 @@ def _number(value: str, what: str, source: str) -> float:
     return number
 
 
-PATH_LINE = re.compile(r"^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+([\^v])\s+(\S+)\s+\((\w+)\)\s*$")
+# LINES OF THE REPORT
+NUMBER = r"-?\d+\.\d+(?:e[-+]\d+)?"
+DASHES = ("dashes", re.compile(r"^-+$"))
+PIN_LINE = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+([\^v])\s+(\S+)\s+\((\w+)\)$")
+PATH_LINES = [
+    ("startpoint", re.compile(r"^Startpoint: \S+(?: \(.+\))?$")),
+    ("endpoint", re.compile(r"^Endpoint: \S+(?: \(.+\))?$")),
+    ("wrapped", re.compile(r"^\s+\(.+\)$")),
+    ("group", re.compile(r"^Path Group: \S+$")),
+    ("type", re.compile(r"^Path Type: (?:max|min)$")),
+    ("header", re.compile(r"^\s+Delay\s+Time\s+Description$")),
+    DASHES,
+    ("pin", PIN_LINE),
+    ("clock pin", re.compile(rf"^\s+{NUMBER}\s+[\^v]\s+\S+\s+\(\w+\)$")),
+    ("event", re.compile(rf"^\s*{NUMBER}\s+{NUMBER}(?: [\^v])?\s+(?:clock \S+ \((?:rise|fall) edge\)"
+                         r"|clock network delay \((?:propagated|ideal)\)|clock reconvergence pessimism"
+                         r"|(?:input|output) external delay|library (?:setup|hold|recovery|removal) time)$")),
+    ("total", re.compile(rf"^\s+{NUMBER}\s+data (?:arrival|required) time$")),
+    ("slack", re.compile(r"^\s+\S+\s+slack \((?:MET|VIOLATED)\)$")),
+    ("none", re.compile(r"^No paths found\.$")),
+]
+END_LINE = re.compile(r"^(\S+)(?: \(\S+\))?\s+(\S+)\s+(\S+)\s+(\S+) \((?:MET|VIOLATED)\)$")
+END_LINES = [
+    ("group", re.compile(r"^(?:max|min)_delay/(?:setup|hold|recovery|removal) group \S+$")),
+    ("header", re.compile(r"^\s+Required\s+Actual$")),
+    ("header", re.compile(r"^Endpoint\s+Delay\s+Delay\s+Slack$")),
+    DASHES,
+    ("end", END_LINE),
+    ("none", re.compile(r"^No paths found\.$")),
+]
+POWER_LINES = [
+    ("header", re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$")),
+    ("header", re.compile(r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)$")),
+    DASHES,
+    ("group", re.compile(rf"^(?:Sequential|Combinational|Clock|Macro|Pad)(?:\s+{NUMBER}){{4}}\s+{NUMBER}%$")),
+    ("total", re.compile(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+({NUMBER})\s+{NUMBER}%$")),
+    ("shares", re.compile(rf"^(?:\s+{NUMBER}%){{3}}$")),
+]
 
 
+def _lines(text: str, accepted, name: str, source: str) -> list[tuple[str, re.Match]]:
+    """Every line of a section but the blank ones, with the kind of the first pattern it matches."""
+    found = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        for kind, pattern in accepted:
+            match = pattern.match(line)
+            if match:
+                found.append((kind, match))
+                break
+        else:
+            raise BlockError(f"{source}: unrecognised line in the {name} section: {line!r}")
+    return found
+
+
+# PATHS
 def path_edges(path: str, source: str = "timing report") -> tuple[int, int]:
     """Rising and falling cell output edges along one path of report_checks.
 
@@ -564,7 +627,7 @@ def path_edges(path: str, source: str = "timing report") -> tuple[int, int]:
     body = re.search(r"^-+\n(.*?)^\s+\S+\s+data arrival time", path, re.M | re.S)
     if not body:
         raise BlockError(f"{source}: a path has no data arrival time")
-    pins = [found for found in map(PATH_LINE.match, body.group(1).splitlines()) if found]
+    pins = [match for kind, match in _lines(body.group(1), PATH_LINES, "path", source) if kind == "pin"]
     if len(pins) < 3:
         raise BlockError(f"{source}: a path with no stage between its startpoint and endpoint")
     rising = falling = 0
@@ -582,48 +645,58 @@ class TimingPath:
     arrival: float
     startpoint: str
     endpoint: str
+    check: str  # setup, hold, recovery, removal, or output for an output port
     text: str
 
 
-def paths(section: str, source: str) -> list[TimingPath]:
+def paths(section: str, source: str, name: str = "worst path") -> list[TimingPath]:
+    _lines(section, PATH_LINES, name, source)
     found = []
     for text in re.split(r"^(?=Startpoint: )", section, flags=re.M)[1:]:
         start = re.search(r"^Startpoint: (\S+)", text, re.M)
         end = re.search(r"^Endpoint: (\S+)", text, re.M)
         slack = re.search(r"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)", text, re.M)
         arrival = re.search(r"^\s*(\S+)\s+data arrival time", text, re.M)
-        if not (start and end and slack and arrival):
+        library = re.search(r"library (\w+) time$", text, re.M)
+        check = library.group(1) if library else "output" if re.search(r"output external delay$", text, re.M) else None
+        if not (start and end and slack and arrival and check):
             raise BlockError(f"{source}: unreadable path {text.splitlines()[0]!r}")
         found.append(TimingPath(_number(slack.group(1), "slack", source), _number(arrival.group(1), "arrival", source),
-                           start.group(1), end.group(1), text))
+                                start.group(1), end.group(1), check, text))
     if not found:
-        raise BlockError(f"{source}: the worst path section has no path")
+        raise BlockError(f"{source}: the {name} section has no path")
     return found
-
-
-END_LINE = re.compile(r"^(\S+)(?: \(\S+\))?\s+(\S+)\s+(\S+)\s+(\S+) \((?:MET|VIOLATED)\)\s*$")
 
 
 def _slowest(section: str, name: str, source: str) -> float:
     """The latest data arrival among the endpoints of a report_checks -format end listing."""
-    arrivals = [_number(found.group(3), f"arrival at {found.group(1)}", source)
-                for found in map(END_LINE.match, section.splitlines()) if found]
+    arrivals = [_number(match.group(3), f"arrival at {match.group(1)}", source)
+                for kind, match in _lines(section, END_LINES, name, source) if kind == "end"]
     if not arrivals:
         raise BlockError(f"{source}: the {name} section lists no path")
     return max(arrivals)
 
 
+def _power(section: str, source: str) -> float:
+    totals = [match for kind, match in _lines(section, POWER_LINES, "power", source) if kind == "total"]
+    if not totals:
+        raise BlockError(f"{source}: the power section has no Total line")
+    if len(totals) > 1:
+        raise BlockError(f"{source}: the power section has {len(totals)} Total lines")
+    return _number(totals[0].group(1), "total power", source)
+
+
 def read_timing(text: str, source: str = "timing report") -> Timing:
-    """The figures of one corner's OpenSTA run; the worst path is the least slack over every path group."""
+    """The figures of one corner's OpenSTA run; the worst setup and hold paths each have the least
+    slack over every path group."""
     worst = min(paths(_section(text, "worst path", source), source), key=lambda path: path.slack)
     rising, falling = path_edges(worst.text, source)
-    power = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", _section(text, "power", source), re.M)
-    if not power:
-        raise BlockError(f"{source}: the power section has no Total line")
+    hold = min(paths(_section(text, "worst hold", source), source, "worst hold"), key=lambda path: path.slack)
     return Timing(worst.slack, worst.arrival, worst.startpoint, worst.endpoint, rising, falling,
                   _slowest(_section(text, "rising ends", source), "rising ends", source),
                   _slowest(_section(text, "falling ends", source), "falling ends", source),
-                  _number(power.group(4), "total power", source))
+                  _power(_section(text, "power", source), source),
+                  hold.slack, hold.startpoint, hold.endpoint, hold.check)
 
 
 def library_slew(liberty: Path, transition: float) -> float:
@@ -644,10 +717,15 @@ def library_slew(liberty: Path, transition: float) -> float:
     return transition / factor * 1e9
 
 
-def time_corner(out: Path, liberty: Path, name: str, period_ns: float, transition: float) -> Timing:
+def time_corner(out: Path, liberty: Path, name: str, period_ns: float, transition: float, *,
+                netlist: Path = Path("6_final.v"), top: str = TOP, spef: Path | None = Path("6_final.spef"),
+                extra: str = "") -> Timing:
+    """One corner's timing; transition is the inputs' 20 % to 80 % time in s."""
+    require_tools(("sta",))
     script = Path(out) / f"timing_{name}.tcl"
     text = _tool(["sta", "-no_init", "-no_splash", "-exit"],
-                 timing_script(liberty, out, period_ns, library_slew(liberty, transition)), script)
+                 timing_script(liberty, out, period_ns, library_slew(liberty, transition), netlist, top, spef, extra),
+                 script)
     return read_timing(text, str(script.with_suffix(".log")))
 
 
@@ -673,7 +751,9 @@ def _timing_lines(name: str, period: float, found: Timing) -> list[str]:
             f"({found.startpoint} to {found.endpoint}, arrival {found.arrival:.4g} ns, "
             f"{found.rising} rising and {found.falling} falling stages), slowest rise {found.slowest_rise:.4g} ns "
             f"over slowest fall {found.slowest_fall:.4g} ns = {found.ratio:.3f}, "
-            f"power {found.power * 1e6:.4g} uW at activity {ACTIVITY}"]
+            f"power {found.power * 1e6:.4g} uW at activity {ACTIVITY}",
+            f"block: {name} worst hold slack {found.hold_slack:.4g} ns ({found.hold_check} check, "
+            f"{found.hold_startpoint} to {found.hold_endpoint})"]
 
 
 def _prepare(out: Path, verilog: list[Path], platform: Path | None, period: float, transition: float) -> Path:

@@ -1,10 +1,9 @@
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
 
-from . import kit, library, template
+from . import kit, library, pool, template
 from .kit import KitError
 from .library import CellError
 from .template import TemplateError
@@ -146,7 +145,7 @@ def parser():
     sweep.add_argument("--vdd", type=float, default=1.2, help="nominal supply (V)")
     sweep.add_argument("--vdd-low", type=float, default=0.45, help="near-threshold supply (V)")
     sweep.add_argument("--wn", type=float, default=0.36, help="unit NMOS width (um)")
-    sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    sweep.add_argument("--jobs", type=int, default=pool.cores(), help="ngspice workers")
     sweep.add_argument("--out", default=str(template.PATH), help="template to write")
     sweep.set_defaults(run=sweep_ratio)
 
@@ -162,20 +161,20 @@ def parser():
     characterise.add_argument("--corner", help="processes or corner names, comma-separated (default: all)")
     characterise.add_argument("--vdd", type=float, help="only the corners at this supply (V)")
     characterise.add_argument("--vdd-low", action="store_true", help="only the near-threshold corners")
-    characterise.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    characterise.add_argument("--jobs", type=int, default=pool.cores(), help="ngspice workers")
     characterise.set_defaults(run=char)
 
     place = commands.add_parser("block", help="place and route the demonstration block, check and time it")
     place.add_argument("--kit", action="store_true",
                        help="the same RTL on the flow's stock platform with the kit's cells, into build/block-kit")
-    place.add_argument("--threads", type=int, default=os.cpu_count() or 1, help="the flow's NUM_CORES")
+    place.add_argument("--threads", type=int, default=pool.cores(), help="the flow's NUM_CORES")
     place.set_defaults(run=block)
 
     logical = commands.add_parser("effort", help="rise and fall logical effort and parasitic delay, RC fit against "
                                                  "fanout fit, at the library's corners")
     logical.add_argument("cells", nargs="*", help="cells (default: every timed cell)")
     logical.add_argument("--corner", help="processes or corner names, comma-separated (default: all)")
-    logical.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers")
+    logical.add_argument("--jobs", type=int, default=pool.cores(), help="ngspice workers")
     logical.add_argument("--template", default=str(template.PATH), help="template that gives s and s_bal")
     logical.set_defaults(run=effort)
 

@@ -1,4 +1,5 @@
 import multiprocessing
+import os
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -19,6 +20,14 @@ def folder(default: Path) -> Path:
 
 class PoolError(Exception):
     pass
+
+
+def cores() -> int:
+    """Cores this process may run on. An affinity mask (taskset, a CI runner's cgroup) can leave
+    fewer than os.cpu_count() reports."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
 
 
 class Runner:

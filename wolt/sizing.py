@@ -15,7 +15,7 @@ BUFFER_RATIO = 2  # buf_2's output stage over its input stage, which is the temp
 CONTACTED_WIDTH = {"n": 0.325, "p": 0.30}
 
 # Width of the flip-flop's feedback devices (the master's feedback inverter, the slave's
-# feedback NAND2 and both feedback transmission gates), by kind. benches/dfrbp_hold.py holds the
+# feedback NAND2 and both feedback transmission gates), by kind. studies/dfrbp_hold.py holds the
 # schematic at ss_0p45V_m40C with narrower feedback, and it keeps its state down to the models'
 # least width, so the drawn width is the least that the row can contact.
 FEEDBACK_WIDTH = dict(CONTACTED_WIDTH)
@@ -23,7 +23,7 @@ FEEDBACK_WIDTH = dict(CONTACTED_WIDTH)
 # The flip-flop's balance stages. Capturing a 1 pulls s1 down through the slave data gate's NMOS,
 # whose gate cp comes one inverter after cn, so Q rises and Q_N falls late. A wider NMOS in that gate,
 # a wider PMOS in the Q inverter and a wider NMOS in the Q_N inverter bring the two edges together
-# (benches/dfrbp_balance.py, doc/register.rst). The slave gate's NMOS is the widest that leaves room
+# (studies/dfrbp_balance.py, doc/register.rst). The slave gate's NMOS is the widest that leaves room
 # for the poly run of band A under it in the register's row.
 SLAVE_GATE_N = 0.73  # um
 Q_PULL_UP = 1.5  # times s Wn

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from wolt import benches, flipflop, kit, schematic, sizing, spice
+from wolt import benches, flipflop, kit, pool, schematic, sizing, spice
 from wolt import template as templates
 from wolt.kit import KitError
 from wolt.template import TemplateError
@@ -12,7 +12,7 @@ from wolt.template import TemplateError
 CORNERS = ("tt_1p20V_25C", "ss_1p20V_125C", "tt_0p45V_25C", "ss_0p45V_m40C")
 FOLDER = Path("build/dfrbp_balance")
 EXTRACTED = Path("build/extracted")
-JOBS = 2  # ngspice processes at once
+JOBS = min(2, pool.cores())  # ngspice processes at once
 BOUND = 1.20  # skew_dfrbp_1
 # Largest rise of any clock-to-output delay over the same edge of the drawn cell. Each edge is
 # judged on its own because setup differs between the two captures, so a faster slow edge does
@@ -256,8 +256,8 @@ def main(argv=None) -> int:
     for register, _ in views.values():
         names(register)
     jobs = [(view, corner) for view in views for corner in corners]
-    with ThreadPoolExecutor(JOBS) as pool:
-        runs = list(pool.map(lambda job: study(job[0], *views[job[0]], job[1], options,
+    with ThreadPoolExecutor(JOBS) as executor:
+        runs = list(executor.map(lambda job: study(job[0], *views[job[0]], job[1], options,
                                                FOLDER / job[0] / job[1].name), jobs))
 
     print(f"wolt_dfrbp_1 balance bench, each view on its own wolt_inv_1's FO4 ramp and {benches.FANOUT} times its "

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from wolt import flipflop, kit, schematic, sizing, spice
+from wolt import flipflop, kit, pool, schematic, sizing, spice
 from wolt import template as templates
 from wolt.kit import KitError
 from wolt.template import TemplateError
@@ -13,7 +13,7 @@ from wolt.template import TemplateError
 WIDTHS = (0.15, 0.20, 0.25, 0.30, None)  # um, candidate feedback widths; None for the drawn ones
 CORNER = "ss_0p45V_m40C"
 FOLDER = Path("build/dfrbp_hold")
-JOBS = 4  # ngspice processes at once
+JOBS = min(4, pool.cores())  # ngspice processes at once
 
 # CONTROL
 # Near threshold and cold, leakage is too small to upset even a latch with no feedback, so the
@@ -114,8 +114,8 @@ def control(template) -> list[tuple[str, flipflop.Outcome]]:
     hold = math.ceil(CONTROL_HOLD / half)
     drawn = schematic.spice("dfrbp_1", template)
     runs = {"with feedback": drawn, "without feedback": without_feedback(drawn)}
-    with ThreadPoolExecutor(JOBS) as pool:
-        found = pool.map(lambda item: study(None, corner, chain, hold, template, FOLDER / item[0].replace(" ", "_"),
+    with ThreadPoolExecutor(JOBS) as executor:
+        found = executor.map(lambda item: study(None, corner, chain, hold, template, FOLDER / item[0].replace(" ", "_"),
                                             item[1], CONTROL_HOLD / CONTROL_STEPS), runs.items())
         return [(name, outcome) for name, (outcome, _) in zip(runs, found)]
 
@@ -131,8 +131,8 @@ def main(argv=None) -> int:
     template = templates.load()
 
     chain = flipflop.fo4(corner, FOLDER / "fo4")
-    with ThreadPoolExecutor(JOBS) as pool:
-        results = list(pool.map(lambda width: study(width, corner, chain, args.hold, template,
+    with ThreadPoolExecutor(JOBS) as executor:
+        results = list(executor.map(lambda width: study(width, corner, chain, args.hold, template,
                                                     FOLDER / label(width).replace(" ", "_").replace("/", "_")),
                                 WIDTHS))
 

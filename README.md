@@ -37,7 +37,8 @@ With no cell names, `wolt build` and `wolt char` take every drawn cell: today in
 | Path | Contents |
 |---|---|
 | wolt/ | the package: sizing, schematics, PCells, view writers, benches, ratio sweep |
-| benches/ | bench commands that signoff runs (`skew.py`, `effort.py`), the register's studies, and the comparison with the kit's cells (`kit_compare.py`) |
+| benches/ | bench commands that signoff runs (`skew.py`, `effort.py`) |
+| studies/ | studies that signoff does not run: the register's balance and hold studies (`dfrbp_balance.py`, `dfrbp_hold.py`) and the comparison with the kit's cells (`kit_compare.py`) |
 | spec/template.yaml | the sizing template, written by the sweep |
 | cdl/, lef/, verilog/, lib/ | committed views, copied from build/ by `make` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
