@@ -291,7 +291,8 @@ def _results(slower="clk_low", pulses=None, constraints=None) -> dict:
     leakage.update({PHASE_STATE["clk_low"]: 2e-11, PHASE_STATE["clk_high"]: 3e-11})
     results = {"leakage": leakage, "clock": _grid(_clock_values()), "reset": _grid(_reset_values(slower)),
                "pins": {"d_d_rise_clk_low": -2e-15, "d_d_fall_clk_low": 2e-15, "reset_b_reset_rise": -1e-15,
-                        "reset_b_reset_fall": 1e-15}}
+                        "reset_b_reset_fall": 1e-15},
+               "events": _events_results({})}
     for kind in register.TABLES:
         values = (constraints or {}).get(kind, [[10e-12] * 3 for _ in range(3)])
         results[kind] = register.Constraint(kind, values, [[200e-12] * 3 for _ in range(3)])
@@ -327,6 +328,35 @@ def test_reset_arc_takes_every_figure_from_the_slower_clock_phase(slower):
             energy = data.reset["energy"][i][j]
             assert energy == pytest.approx(_clear_energy(values, slower, i, j, results["leakage"]), rel=1e-9, abs=0)
             assert energy != pytest.approx(_clear_energy(values, faster, i, j, results["leakage"]), rel=1e-3, abs=0)
+
+
+def _events_results(windows: dict) -> list[dict]:
+    values = {}
+    for name, _ in register.EVENT_WINDOWS:
+        supply, ground = windows.get(name, (-1e-15, 1e-15))
+        values[f"supply_{name}"], values[f"ground_{name}"] = supply, ground
+    return [dict(values) for _ in range(tables.SIZE)]
+
+
+# The CLK fall with D = 1 and Q = 0 leaves the register in state 0110 and starts from 1110; their
+# leakages differ, so a window charged to the wrong state misses.
+@pytest.mark.parametrize("after, before", [(3e-6, 1e-6), (1e-6, 3e-6)], ids=["after higher", "before higher"])
+def test_event_energy_is_the_mean_charge_less_the_leakage_of_the_state_after_it(after, before):
+    results = _results()
+    results["leakage"].update({"0110": after, "1110": before})
+    results["events"] = _events_results({"clk_fall_d1_q0": (-5e-15, 3e-15)})
+    data = register.assemble(SCALE, results)
+    for i in (0, tables.SIZE - 1):
+        point = register.setting(SCALE, clock=i, data=i, reset=i, load=0)
+        assert register.event_setting(SCALE, i).spacing == point.spacing
+        spacing, ramp = point.spacing, SCALE.slews[i]
+        start, end = 20 * spacing - ramp / 2, 21 * spacing - ramp / 2
+        expected = 4e-15 * SCALE.vdd - after * (end - start)
+        assert data.passive["clk_fall_d1_q0"][i] == pytest.approx(expected, rel=1e-9, abs=0)
+        assert data.passive["clk_fall_d1_q0"][i] != pytest.approx(4e-15 * SCALE.vdd - before * (end - start),
+                                                                 rel=1e-6, abs=0)
+    assert sorted(data.passive) == sorted(key for groups in liberty.REGISTER_POWER.values()
+                                          for _, *keys in groups for key in keys if key)
 
 
 def _liberty_widths(text: str, pin: str, kind: str) -> list[float]:

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -172,6 +173,27 @@ def _timing(table: Measured, when: str | None, scale: Scale) -> list[str]:
 
 # REGISTER
 CONSTRAINT_INDEX = (1, 3, 5)  # slews of the 3 by 3 constraint tables, as register.CONSTRAINT_SLEWS
+# Internal energy of the register's inputs, in groups whose `when` is the state before the edge: the
+# condition, then the keys of the rising and the falling edge's energy. None stands where an output
+# arc holds the event, and the group then writes a zero, because a timing tool adds the input pin's
+# internal power to that of any arc the same edge fires.
+REGISTER_POWER = {
+    "CLK": (({"D": 1, "RESET_B": 1, "Q": 1}, "clk_rise_d1_q1", "clk_fall_d1_q1"),
+            ({"D": 1, "RESET_B": 1, "Q": 0}, None, "clk_fall_d1_q0"),
+            ({"D": 0, "RESET_B": 1, "Q": 1}, None, "clk_fall_d0_q1"),
+            ({"D": 0, "RESET_B": 1, "Q": 0}, "clk_rise_d0_q0", "clk_fall_d0_q0"),
+            ({"D": 1, "RESET_B": 0, "Q": 0}, "clk_rise_reset_d1", "clk_fall_reset_d1"),
+            ({"D": 0, "RESET_B": 0, "Q": 0}, "clk_rise_reset_d0", "clk_fall_reset_d0")),
+    "D": (({"CLK": 1}, "d_rise_clk_high", "d_fall_clk_high"),
+          ({"CLK": 0, "RESET_B": 1}, "d_rise_clk_low", "d_fall_clk_low"),
+          ({"CLK": 0, "RESET_B": 0}, "d_rise_clk_low_reset", "d_fall_clk_low_reset")),
+    # RESET_B never rises with Q high, and its fall from there is the clear arc on Q
+    "RESET_B": (({"CLK": 1, "D": 1, "Q": 0}, "reset_rise_clk_high_d1", "reset_fall_clk_high_d1"),
+                ({"CLK": 1, "D": 0, "Q": 0}, "reset_rise_clk_high_d0", "reset_fall_clk_high_d0"),
+                ({"CLK": 0, "D": 1, "Q": 0}, "reset_rise_clk_low_d1", "reset_fall_clk_low_d1"),
+                ({"CLK": 0, "D": 0, "Q": 0}, "reset_rise_clk_low_d0", "reset_fall_clk_low_d0"),
+                ({"Q": 1}, None, None)),
+}
 
 
 def _register_templates(scale: Scale) -> list[str]:
@@ -213,6 +235,32 @@ def _timing_group(related: str, kind: str, tables_of, sense: str | None = None, 
     return lines + ["}"]
 
 
+def _when(condition: dict) -> str:
+    terms = [("" if condition[pin] else "!") + pin for pin in ("CLK", "D", "RESET_B", "Q") if pin in condition]
+    if "Q" in condition:
+        terms.append(("!" if condition["Q"] else "") + "Q_N")
+    return "&".join(terms)
+
+
+def _passive(cell: Cell, pin: str, passive: dict, size: int) -> list[str]:
+    """The internal_power groups of one input of the register."""
+    lines = []
+    for condition, rise, fall in REGISTER_POWER[pin]:
+        lines += ["internal_power () {", f'  when : "{_when(condition)}";']
+        for kind, key in (("rise_power", rise), ("fall_power", fall)):
+            if key is None:
+                lines += _indent(_values(kind, "scalar", [[0.0]], ENERGY, _energy), 1)
+                continue
+            if key not in passive:
+                raise LibertyError(f"{cell.name} has no internal energy {key} for pin {pin}")
+            values = passive[key]
+            if len(values) != size or not all(isinstance(value, float) and math.isfinite(value) for value in values):
+                raise LibertyError(f"{cell.name}: internal energy {key} is {values!r}, not {size} finite values")
+            lines += _indent(_values(kind, "passive_7", [values], ENERGY, _energy), 1)
+        lines.append("}")
+    return lines
+
+
 def _register(data: CellData, scale: Scale) -> list[str]:
     """A rising-edge register with an active-low clear: CLK, D, RESET_B in, Q and Q_N out."""
     cell, found = data.cell, data.register
@@ -235,14 +283,9 @@ def _register(data: CellData, scale: Scale) -> list[str]:
     pulses = found.pulses
     width_clk = _timing_group("CLK", "min_pulse_width", [("rise_constraint", [pulses["clk_high"]]),
                                                          ("fall_constraint", [pulses["clk_low"]])], template="width_3")
-    passive = []
-    for when, level in (("D&Q", "1"), ("!D&!Q", "0")):
-        passive += ["internal_power () {", f'  when : "{when}";']
-        for kind, key in (("rise_power", f"clk_rise_{level}"), ("fall_power", f"clk_fall_{level}")):
-            passive += _indent(_values(kind, "passive_7", [found.passive[key]], ENERGY, _energy), 1)
-        passive.append("}")
+    size = len(scale.slews)
     lines += ["  pin (CLK) {", "    direction : input;", "    clock : true;", *capacitance("CLK"),
-              *_indent(width_clk, 2), *_indent(passive, 2), "  }"]
+              *_indent(width_clk, 2), *_indent(_passive(cell, "CLK", found.passive, size), 2), "  }"]
 
     constraints = found.constraints
     setup = _timing_group("CLK", "setup_rising", [("rise_constraint", constraints["setup_rise"]),
@@ -252,7 +295,7 @@ def _register(data: CellData, scale: Scale) -> list[str]:
                                                 ("fall_constraint", constraints["hold_fall"])],
                          template="constraint_3x3")
     lines += ["  pin (D) {", "    direction : input;", "    nextstate_type : data;", *capacitance("D"),
-              *_indent(setup, 2), *_indent(hold, 2), "  }"]
+              *_indent(setup, 2), *_indent(hold, 2), *_indent(_passive(cell, "D", found.passive, size), 2), "  }"]
 
     reset_width = [max(low, high) for low, high in zip(pulses["reset_low"], pulses["reset_low_clk_high"])]
     recovery = _timing_group("CLK", "recovery_rising", [("rise_constraint", constraints["recovery"])],
@@ -262,7 +305,8 @@ def _register(data: CellData, scale: Scale) -> list[str]:
     width_reset = _timing_group("RESET_B", "min_pulse_width", [("fall_constraint", [reset_width])],
                                 template="width_3")
     lines += ["  pin (RESET_B) {", "    direction : input;", *capacitance("RESET_B"), *_indent(recovery, 2),
-              *_indent(removal, 2), *_indent(width_reset, 2), "  }"]
+              *_indent(removal, 2), *_indent(width_reset, 2),
+              *_indent(_passive(cell, "RESET_B", found.passive, size), 2), "  }"]
 
     clock, reset = found.clock, found.reset
     for pin, function, prefix, clear_kind, clear_sense, clear_edge in (

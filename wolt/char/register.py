@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .. import benches
 from ..benches import _check_ports, _connect, _format, subckt_ports
@@ -400,6 +400,47 @@ PINS = Scenario("pins", {"CLK": 0, "D": 0, "RESET_B": 0},
                  Edge("D", 6, 0), Edge("RESET_B", 7, 0), Edge("RESET_B", 8, 1)), 3, 0, 9)
 PIN_WINDOWS = (("d_rise_clk_low", 1), ("d_fall_clk_low", 2), ("d_rise_clk_high", 4), ("d_fall_clk_high", 5),
                ("reset_fall", 6), ("reset_rise", 7))
+# Every event that switches no output and that the clock table does not hold: CLK and D under reset,
+# RESET_B in each CLK and D state with Q at 0, D in both clock phases, and CLK falling with D apart
+# from Q. Each window is named after its event and the state before it.
+EVENTS = Scenario("events", {"CLK": 0, "D": 0, "RESET_B": 0},
+                  (Edge("CLK", 1, 1), Edge("RESET_B", 2, 1), Edge("RESET_B", 3, 0), Edge("CLK", 4, 0),
+                   Edge("RESET_B", 5, 1), Edge("RESET_B", 6, 0), Edge("D", 7, 1), Edge("RESET_B", 8, 1),
+                   Edge("RESET_B", 9, 0), Edge("CLK", 10, 1), Edge("RESET_B", 11, 1), Edge("RESET_B", 12, 0),
+                   Edge("CLK", 13, 0), Edge("D", 14, 0), Edge("RESET_B", 15, 1), Edge("D", 16, 1), Edge("D", 17, 0),
+                   Edge("CLK", 18, 1), Edge("D", 19, 1), Edge("CLK", 20, 0), Edge("CLK", 21, 1), Edge("D", 22, 0),
+                   Edge("CLK", 23, 0)), 20, 1, 24)
+EVENT_WINDOWS = (("clk_rise_reset_d0", 0), ("reset_rise_clk_high_d0", 1), ("reset_fall_clk_high_d0", 2),
+                 ("clk_fall_reset_d0", 3), ("reset_rise_clk_low_d0", 4), ("reset_fall_clk_low_d0", 5),
+                 ("d_rise_clk_low_reset", 6), ("reset_rise_clk_low_d1", 7), ("reset_fall_clk_low_d1", 8),
+                 ("clk_rise_reset_d1", 9), ("reset_rise_clk_high_d1", 10), ("reset_fall_clk_high_d1", 11),
+                 ("clk_fall_reset_d1", 12), ("d_fall_clk_low_reset", 13), ("d_rise_clk_low", 15),
+                 ("d_fall_clk_low", 16), ("d_rise_clk_high", 18), ("clk_fall_d1_q0", 19), ("d_fall_clk_high", 21),
+                 ("clk_fall_d0_q1", 22))
+# Passive energies from the clock table's windows, where D equals Q; two windows are averaged
+CLOCK_PASSIVE = {"clk_rise_d1_q1": ("clk_rise_1",), "clk_fall_d1_q1": ("clk_fall_1", "clk_fall_1b"),
+                 "clk_rise_d0_q0": ("clk_rise_0",), "clk_fall_d0_q0": ("clk_fall_0",)}
+
+
+def follow(scenario: Scenario) -> list[str]:
+    """States (CLK D RESET_B Q) before each edge of a scenario that starts in reset, and after its last,
+    by the register's function."""
+    if scenario.start["RESET_B"]:
+        raise SpiceError(f"{scenario.name} starts with RESET_B high, so Q is not known")
+    times = [edge.at for edge in scenario.edges]
+    if any(edge.skewed for edge in scenario.edges) or times != sorted(set(times)):
+        raise SpiceError(f"{scenario.name} has skewed or coinciding edges, so its order is not known")
+    levels, q = dict(scenario.start), 0
+    found = []
+    for edge in scenario.edges:
+        found.append(state_name((levels["CLK"], levels["D"], levels["RESET_B"], q)))
+        if edge.pin == "CLK" and edge.level and not levels["CLK"] and levels["RESET_B"]:
+            q = levels["D"]
+        levels[edge.pin] = edge.level
+        if not levels["RESET_B"]:
+            q = 0
+    found.append(state_name((levels["CLK"], levels["D"], levels["RESET_B"], q)))
+    return found
 
 
 def windows(scenario: Scenario, setting: Setting, marks) -> list[tuple[str, float, float]]:
@@ -514,6 +555,19 @@ def pins_point(session: Session, setting: Setting) -> dict:
     return values
 
 
+def events_point(session: Session, setting: Setting) -> dict:
+    """Supply and ground charges of every event that switches no output, with Q checked before each edge."""
+    lines, names = charge_measures(EVENTS, setting, EVENT_WINDOWS)
+    levels = follow(EVENTS)
+    checks = tuple((edge.at - 0.05, int(state[3])) for edge, state in zip(EVENTS.edges, levels))
+    checks += ((EVENTS.end - 0.05, int(levels[-1][3])),)
+    more, labels = _levels(EVENTS, setting, checks)
+    values = _require(session.point(setting.params(), setting.analysis(EVENTS.end * setting.spacing), lines + more,
+                                    names + labels), "event point")
+    _settled("event point", values, checks, setting.vdd)
+    return values
+
+
 # LEAKAGE
 def states() -> list[tuple[int, int, int, int]]:
     """(CLK, D, RESET_B, Q) of every state the register can hold: Q is 0 under reset."""
@@ -579,7 +633,7 @@ def leakage(values: dict, vdd: float) -> dict[str, float]:
 # JOBS
 TABLES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
 PULSES = ("clk_high", "clk_low", "reset_low", "reset_low_clk_high")
-KINDS = ("leakage", "clock", "reset", "pins") + TABLES + PULSES
+KINDS = ("leakage", "clock", "reset", "pins", "events") + TABLES + PULSES
 CONSTRAINED = {"setup_rise": "D", "setup_fall": "D", "hold_rise": "D", "hold_fall": "D", "recovery": "RESET_B",
                "removal": "RESET_B", "clk_high": "CLK", "clk_low": "CLK", "reset_low": "RESET_B",
                "reset_low_clk_high": "RESET_B"}
@@ -591,6 +645,15 @@ def setting(scale: tables.Scale, clock: int = 3, data: int = 3, reset: int = 3, 
     unit = scale.unit * max(1.0, value / (tables.WINDOW_LOAD * scale.capacitance))
     return Setting(scale.vdd, unit, scale.slews[clock], scale.slews[data], scale.slews[reset], value,
                    tables.resolution(unit, value, scale.capacitance))
+
+
+def event_setting(scale: tables.Scale, index: int) -> Setting:
+    """A point of the events job: every ramp at one slew index and the smallest load.
+
+    No output switches in the events' windows, so the step follows the FO4 delay and not the finer one
+    of the small load. At tt_1p20V_25C and ss_0p45V_m40C that moved no energy by more than 10 aJ and
+    cut the job's time to 34 % and 25 %."""
+    return replace(setting(scale, clock=index, data=index, reset=index, load=0), resolution=scale.unit)
 
 
 def _constrained(kind: str, scale: tables.Scale, own: int, clock: int) -> Setting:
@@ -611,7 +674,7 @@ def measure(kind: str, cell: Cell, path: str, corner, scale: tables.Scale, folde
         values = spice.simulate([leakage_bench(cell, dut, path, scale.vdd)], corner.process, corner.temp, folder,
                                 name)[0]
         return leakage(values, scale.vdd)
-    scenario = {"clock": CLOCK, "reset": RESET, "pins": PINS}.get(kind) or SCENARIOS[kind]
+    scenario = {"clock": CLOCK, "reset": RESET, "pins": PINS, "events": EVENTS}.get(kind) or SCENARIOS[kind]
     with Session(deck(cell, dut, path, scenario, scale.vdd, models(corner.process, corner.temp)), folder,
                  name) as session:
         if kind == "clock":
@@ -622,6 +685,8 @@ def measure(kind: str, cell: Cell, path: str, corner, scale: tables.Scale, folde
                     for i in range(tables.SIZE)]
         if kind == "pins":
             return pins_point(session, setting(scale))
+        if kind == "events":
+            return [events_point(session, event_setting(scale, i)) for i in range(tables.SIZE)]
         if kind in TABLES:
             return constraint_table(session, kind, lambda row, column: _constrained(
                 kind, scale, CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]))
@@ -635,8 +700,8 @@ def measure(kind: str, cell: Cell, path: str, corner, scale: tables.Scale, folde
 
 def weight(kind: str) -> int:
     """Simulations of a job, roughly, for the progress count."""
-    return {"leakage": 1, "pins": 1, "clock": tables.SIZE ** 2, "reset": tables.SIZE ** 2}.get(
-        kind, 9 * 14 if kind in TABLES else 3 * 14)
+    fixed = {"leakage": 1, "pins": 1, "events": tables.SIZE, "clock": tables.SIZE ** 2, "reset": tables.SIZE ** 2}
+    return fixed.get(kind, 9 * 14 if kind in TABLES else 3 * 14)
 
 
 # ASSEMBLY
@@ -649,7 +714,7 @@ class RegisterData:
     constraints: dict = field(default_factory=dict)  # kind -> 3 by 3
     pulses: dict = field(default_factory=dict)  # kind -> 3 values
     capacitance: dict = field(default_factory=dict)  # pin -> (rise, fall)
-    passive: dict = field(default_factory=dict)  # clk_rise_1, clk_fall_1, clk_rise_0, clk_fall_0 -> 7 values
+    passive: dict = field(default_factory=dict)  # event -> 7 values by the pin's own ramp, with no output switching
     leakage: dict = field(default_factory=dict)  # state CLK D RESET_B Q -> W
 
 
@@ -672,7 +737,8 @@ def assemble(scale: tables.Scale, results: dict) -> RegisterData:
     names = ("q_rise", "q_fall", "qn_rise", "qn_fall")
     data.clock = {key: _grid() for key in names + tuple(f"{n}_slew" for n in names) + ("q_rise_energy",
                                                                                          "q_fall_energy")}
-    data.passive = {key: [0.0] * tables.SIZE for key in ("clk_rise_1", "clk_fall_1", "clk_rise_0", "clk_fall_0")}
+    keys = tuple(CLOCK_PASSIVE) + tuple(name for name, _ in EVENT_WINDOWS)
+    data.passive = {key: [0.0] * tables.SIZE for key in keys}
     for i in range(tables.SIZE):
         for j in range(tables.SIZE):
             values = results["clock"][i][j]
@@ -686,10 +752,15 @@ def assemble(scale: tables.Scale, results: dict) -> RegisterData:
                 start, end = spans[key]
                 data.clock[f"{key}_energy"][i][j] = energy(values, key, start, end, leak[states[key]], vdd, 2 * point.load)
             if j == 0:
-                for key in data.passive:
-                    windows_of = [key, key + "b"] if f"{key}b" in spans else [key]
+                for key, names_of in CLOCK_PASSIVE.items():
                     data.passive[key][i] = sum(energy(values, name, *spans[name], leak[states[name]], vdd, 0)
-                                               for name in windows_of) / len(windows_of)
+                                               for name in names_of) / len(names_of)
+    after = follow(EVENTS)[1:]
+    for i in range(tables.SIZE):
+        values = results["events"][i]
+        point = event_setting(scale, i)
+        for (name, start, end), (_, index) in zip(windows(EVENTS, point, EVENT_WINDOWS), EVENT_WINDOWS):
+            data.passive[name][i] = energy(values, name, start, end, leak[after[index]], vdd, 0)
     data.reset = {key: _grid() for key in ("q_fall", "qn_rise", "q_fall_slew", "qn_rise_slew", "energy")}
     for i in range(tables.SIZE):
         for j in range(tables.SIZE):
