@@ -483,7 +483,8 @@ def test_wide_pulse_has_full_swing_edges(kind, share):
 def test_single_edge_is_one_full_ramp_centred_on_its_time():
     points = _points(register.pwl(SETUP_RISE, "D", 1.2), sk=30e-12, **PARAMS)
     centre = 3e-9 - 30e-12
-    assert points == [(0, 0), pytest.approx((centre - 0.75 * RAMP, 0)), pytest.approx((centre + 0.75 * RAMP, 1.2))]
+    assert points == [(0, 0), pytest.approx((centre - 0.75 * RAMP, 0), rel=1e-9, abs=0),
+                      pytest.approx((centre + 0.75 * RAMP, 1.2), rel=1e-9, abs=0)]
 
 
 @pytest.mark.ngspice
