@@ -176,14 +176,16 @@ CONSTRAINT_INDEX = (1, 3, 5)  # slews of the 3 by 3 constraint tables, as regist
 # Internal energy of the register's inputs, in groups whose `when` is the state before the edge: the
 # condition, then the keys of the rising and the falling edge's energy. None stands where an output
 # arc holds the event, and the group then writes a zero, because a timing tool adds the input pin's
-# internal power to that of any arc the same edge fires.
+# internal power to that of any arc the same edge fires. A condition names no more pins than it needs
+# (no Q_N, and no Q under reset): OpenSTA weights a `when` by the product of its pins' duties, as if
+# they were independent, so a redundant Q_N would halve a group's weight.
 REGISTER_POWER = {
     "CLK": (({"D": 1, "RESET_B": 1, "Q": 1}, "clk_rise_d1_q1", "clk_fall_d1_q1"),
             ({"D": 1, "RESET_B": 1, "Q": 0}, None, "clk_fall_d1_q0"),
             ({"D": 0, "RESET_B": 1, "Q": 1}, None, "clk_fall_d0_q1"),
             ({"D": 0, "RESET_B": 1, "Q": 0}, "clk_rise_d0_q0", "clk_fall_d0_q0"),
-            ({"D": 1, "RESET_B": 0, "Q": 0}, "clk_rise_reset_d1", "clk_fall_reset_d1"),
-            ({"D": 0, "RESET_B": 0, "Q": 0}, "clk_rise_reset_d0", "clk_fall_reset_d0")),
+            ({"D": 1, "RESET_B": 0}, "clk_rise_reset_d1", "clk_fall_reset_d1"),
+            ({"D": 0, "RESET_B": 0}, "clk_rise_reset_d0", "clk_fall_reset_d0")),
     "D": (({"CLK": 1}, "d_rise_clk_high", "d_fall_clk_high"),
           ({"CLK": 0, "RESET_B": 1}, "d_rise_clk_low", "d_fall_clk_low"),
           ({"CLK": 0, "RESET_B": 0}, "d_rise_clk_low_reset", "d_fall_clk_low_reset")),
@@ -236,10 +238,7 @@ def _timing_group(related: str, kind: str, tables_of, sense: str | None = None, 
 
 
 def _when(condition: dict) -> str:
-    terms = [("" if condition[pin] else "!") + pin for pin in ("CLK", "D", "RESET_B", "Q") if pin in condition]
-    if "Q" in condition:
-        terms.append(("!" if condition["Q"] else "") + "Q_N")
-    return "&".join(terms)
+    return "&".join(("" if condition[pin] else "!") + pin for pin in ("CLK", "D", "RESET_B", "Q") if pin in condition)
 
 
 def _passive(cell: Cell, pin: str, passive: dict, size: int) -> list[str]:
