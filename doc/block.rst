@@ -154,14 +154,15 @@ Results
 -------
 
 The figures of this section are from the block step of ``.ci/run`` on a clean
-clone of commit a8973a3 (``wolt block`` on 8 threads, the template of s 1.50),
-and the comparison with the kit below from ``wolt block --kit --threads 2`` on
-the working tree at commit 75eb2de, whose block files equal a8973a3's.
+clone of commit 0b6a379 (``wolt block`` on 8 threads, the template of s 1.50),
+and the kit's from ``wolt block --kit --threads 2`` on a clean clone of commit
+fff9ab1 after ``make install cells extract``. The two commits have the same
+RTL, flow settings and timing script.
 
-The flow took 59 s on 8 threads (synthesis 6 s, floorplan 9 s, placement
-11 s, clock tree 5 s, routing 13 s, finishing 15 s), and the whole step 78 s
-with the FO4 chains and the timing. The detailed router reported 0
-violations, and ``check_antennas`` found 0 net and 0 pin violations.
+The flow took 92 s on 8 threads (synthesis 6 s, floorplan 10 s, placement
+40 s, clock tree 5 s, routing 14 s, finishing 17 s), and the whole step 117 s
+with the FO4 chains and the timing. The detailed router reported 0 violations,
+and ``check_antennas`` found 0 net and 0 pin violations.
 
 .. list-table::
    :header-rows: 1
@@ -208,61 +209,118 @@ at each of the four corners. The SPEF comes from OpenRCX with the platform's
 one rules file, so the wires are the same at every corner. At each corner the
 clock period is 25 FO4 delays of wolt_inv_1 at that corner, and the inputs
 have that corner's FO4 output transition. The FO4 delay and transition are
-those of ``wolt char``'s scale job: ``wolt block`` reruns the same settled FO4
+those of ``wolt char``'s scale job. ``wolt block`` reruns the same settled FO4
 chain on ``build/extracted/wolt_inv_1.spice`` in ngspice at each corner,
 because the Liberty's index scaling holds the FO4 transition but not the delay.
-The worst path is the one with the least slack over every path group, with its
-count of rising and falling cell outputs. The rise over fall ratio is the
-latest data arrival of any path that ends in a rising edge over the latest of
-any that ends in a falling edge, with register data and reset pins and the
+
+The worst setup path is the one with the least slack over every path group,
+with its count of rising and falling cell outputs. The rise over fall ratio is
+the latest data arrival of any path that ends in a rising edge over the latest
+of any that ends in a falling edge, with register data and reset pins and the
 outputs as endpoints. Arrivals include the clock's latency and the external
-input delay. Power is OpenSTA's total with every input and every net but the
-clock at an activity of 0.1 per clock period. The study is judged by no row.
+input delay. The worst hold path is the one with the least slack of
+``report_checks -path_delay min`` over every path group, so removal checks
+take part too. The reader refuses any line of OpenSTA's report that it does
+not recognise. The study is judged by no row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 22 10 10 10
+   :widths: 18 11 11 22 10 10 18
 
    * - Corner
      - FO4 delay
      - Period
-     - Worst path, slack
+     - Worst setup path, slack
      - Stages rising, falling
      - Rise over fall
-     - Power
+     - Worst hold slack
    * - tt_1p20V_25C
      - 68.02 ps
      - 1.700 ns
      - select to out[3], 0.6394 ns
      - 2, 3
      - 0.997
-     - 70.83 uW
+     - 0.2048 ns
    * - ss_1p20V_125C
      - 87.69 ps
      - 2.192 ns
      - select to out[3], 0.8240 ns
      - 2, 3
      - 0.987
-     - 54.41 uW
+     - 0.2659 ns
    * - tt_0p45V_25C
      - 5.264 ns
      - 131.6 ns
      - select to out[3], 54.49 ns
      - 2, 3
      - 0.983
-     - 0.1253 uW
+     - 14.50 ns
    * - ss_0p45V_m40C
      - 193.1 ns
      - 4.829 us
      - select to out[1], 2099 ns
      - 2, 3
      - 0.986
-     - 3.389 nW
+     - 509.0 ns
 
-At At every corner the worst path runs from the select input through the
-multiplexer logic and an output buffer to an output, with two rising and three
-falling stages, and the slowest rising end and the slowest falling end lie
+At every corner the worst setup path runs from the select input through the
+multiplexer logic and an output buffer to an output. It has two rising and
+three falling stages. The slowest rising end and the slowest falling end lie
 within 1.7 % of each other.
+
+The worst hold path at every corner is count[0]'s own loop, from its clock
+through Q_N back to its D pin. The clock reaches launch and capture at the
+same time, so the slack is the clock-to-Q_N delay less the register's hold
+time. The hold times on this path are 49.7 ps, 66.3 ps, 4.42 ns and 159.5 ns
+at the four corners, and the clock-to-Q_N delays 254.0 ps, 331.7 ps, 18.92 ns
+and 668.5 ns, so no corner has a negative hold slack and no
+``plan:block:hold`` row is listed. The next worst is the removal check of
+RESET_B at count[0] (0.2598 ns at tt_1p20V_25C). Hold between two registers
+also depends on the clock skew between them, which a larger clock tree than
+this block's three buffers can move either way.
+
+Power
+-----
+
+Power is OpenSTA's total with every input and every net but the clock at an
+activity of 0.1 per clock period and a duty of 0.5, so each state of a
+register's pins has the weight that its pins' duties give it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 16 16
+
+   * - Corner
+     - Sequential
+     - Combinational
+     - Clock
+     - Total
+   * - tt_1p20V_25C
+     - 50.69 uW
+     - 12.39 uW
+     - 30.53 uW
+     - 93.61 uW
+   * - ss_1p20V_125C
+     - 39.12 uW
+     - 9.543 uW
+     - 23.41 uW
+     - 72.08 uW
+   * - tt_0p45V_25C
+     - 90.55 nW
+     - 21.60 nW
+     - 54.15 nW
+     - 166.3 nW
+   * - ss_0p45V_m40C
+     - 2.458 nW
+     - 0.574 nW
+     - 1.472 nW
+     - 4.504 nW
+
+wolt_dfrbp_1 writes every event once. An event that switches an output is on
+Q's arc, and every other event is on its input pin with a ``when`` for the
+state (``doc/register.rst``). Before this change its CLK pin carried energy
+only in the two states with D equal to Q, and the same block read 70.83 uW at
+tt_1p20V_25C in ``.ci/run`` on a clean clone of commit a8973a3.
 
 Against the kit
 ---------------
@@ -289,15 +347,30 @@ see the same ramp. Its results are in ``build/block-kit``.
    * - core utilisation
      - 4.89 %
      - 4.45 %
-   * - worst path, arrival and slack
+   * - worst setup path, arrival and slack
      - select to out[3], 0.7209 ns, 0.6394 ns
      - select to out[1], 0.7786 ns, 0.5817 ns
    * - latest arrival, rise over fall
      - 0.726 ns, 0.997
      - 0.7786 ns, 0.921
-   * - total power at activity 0.1
-     - 70.83 uW
+   * - worst hold slack
+     - 0.2048 ns
+     - 0.279 ns
+   * - total power at activity 0.1, as OpenSTA reports it
+     - 93.61 uW
      - 233.4 uW
+   * - sequential, combinational and clock power
+     - 50.69, 12.39 and 30.53 uW
+     - 131.7, 13.9 and 87.9 uW
+   * - internal power of one register
+     - 12.27 uW
+     - 32.22 uW
+   * - the same without the kit's CLK group that has no ``when``
+     - 12.27 uW
+     - 13.59 uW
+   * - total power without that group
+     - 93.61 uW
+     - 158.9 uW
    * - detailed-route violations, antenna violations
      - 0, 0
      - 0, 0
@@ -305,16 +378,16 @@ see the same ramp. Its results are in ``build/block-kit``.
 The kit's synthesis maps the multiplexer onto sg13g2_mux2 cells and the
 increment onto XOR and XNOR cells, which WOLT does not have, so WOLT spends
 10 % more cell area on the same function. The kit's stock platform places
-decap cells as fill, which are left out of its cell area.
+decap cells as fill, which are left out of its cell area. The kit's block uses
+sg13g2_dfrbpq_1, a register without Q_N.
 
-The power gap comes mostly from the registers and the clock tree, whose
-buffers are sg13g2_buf_4 in the kit's block and wolt_buf_2 in WOLT's. In the
-earlier run of this block on the template of s 1.55 (a clone of commit d046c5d
-with local changes), a kit register drew 32.4 uW of internal power against
-6.66 uW for wolt_dfrbp_1. Part of WOLT's figure is missing rather than saved: wolt_dfrbp_1's CLK pin carries internal energy only in the
-states D = Q (``when : "D&Q"`` and ``"!D&!Q"``), so OpenSTA counts no clock-pin
-energy while D differs from Q, and the falling clock edge in those states is
-in no table. With activity propagated from the inputs alone, count[0], whose D
-is its own Q_N, showed no internal power at all. The two power figures are
-therefore not a like-for-like comparison until the register's Liberty covers
-every state, which ``signoff/pending`` lists as ``plan:power:dfrbp_1_clock``.
+The kit's register writes its CLK energy in six states and once more in a
+group without ``when``. OpenSTA adds every group of an input pin, each at the
+weight of its ``when``, so it counts the group without ``when`` at full weight
+on top of the six. At the kit registers' clock slew (25.3 ps rising, 20.3 ps
+falling) that group alone is 18.63 uW of each register's 32.22 uW, which we
+read from the kit's Liberty at the clock period of 1.700 ns. Taken out, a kit
+register draws 13.59 uW against wolt_dfrbp_1's 12.27 uW, and the kit's block
+158.9 uW against WOLT's 93.61 uW. The rest of the gap is in the clock tree,
+whose buffers are sg13g2_buf_4 in the kit's block and wolt_buf_2 in WOLT's
+(87.9 uW against 30.53 uW).

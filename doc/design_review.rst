@@ -327,3 +327,97 @@ characterisation, the register and a probe of the routed block.
        at schematic level by the sweep and drawn after the block.
      - The order of the issues. oai21_1's schematic-level figures are in
        ``doc/sizing.rst``, and its cell rows stay in ``signoff/pending``.
+
+Fourth round
+------------
+
+These findings were raised after the first register characterisation, the
+routed block and the effort benches had landed. R22 to R24 and R28 are faults
+in what was built, and R25 to R27 and R29 are findings on the changed plan for
+the parts that follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The block's timing study asked OpenSTA for max paths only, although
+       wolt_dfrbp_1's hold time is positive and grows with the clock
+       transition.
+     - high
+     - ``wolt block`` reports the worst hold path (hold or removal) at each
+       corner with its slack, start and end points. A negative slack is a
+       ``plan:block:hold_CORNER`` row of ``signoff/pending`` with its value.
+     - ``tests/test_block.py`` (the least of two hold slacks in either order,
+       a report without a hold section fails) and the hold column of
+       ``doc/block.rst``.
+   * - R23
+     - The timing reader skipped any line that its patterns did not match, so
+       a garbled endpoint line changed the slowest rising arrival from 0.72911
+       to 0.67357 ns without an error, and nothing compared OpenSTA's arrival
+       with the Liberty.
+     - medium
+     - Every line of a section is matched against the patterns of its kind or
+       refused with the line named. A two-gate netlist is timed through the
+       block's own script and reader.
+     - ``tests/test_block.py``: ``test_unrecognised_line_fails``,
+       ``test_a_register_input_sets_the_rise_over_fall_ratio`` and
+       ``test_two_gate_arrival_against_the_liberty_tables``, which also shows
+       that a swapped rise and fall and a min for a max miss by more than 1 %.
+   * - R24
+     - wolt_dfrbp_1's Liberty carried clock energy only while D = Q and none
+       on D or RESET_B, so the block's power against the kit's was not like
+       for like.
+     - medium
+     - Every event of the register is written once (R28), and both blocks'
+       power is compared again at tt_1p20V_25C.
+     - ``doc/block.rst`` (power of both blocks, with the run) and the tests of
+       R28.
+   * - R25
+     - A shaping stage of one inverter gives the chain's first stage a
+       fanout-of-one edge, so stage 1 runs 38 to 64 % faster than predicted.
+     - high
+     - The shaping stage is loaded to the chain's electrical effort by real,
+       loaded gates.
+     - Not built yet. ``wolt chain`` and its rows stay in ``signoff/pending``.
+   * - R26
+     - Effort fitted on an FO4 edge mispredicts a stage of effort 8 by 14 to
+       21 %.
+     - high
+     - Each candidate stage count is sized and predicted on values fitted on
+       the edge of a uniform chain at its own stage effort.
+     - Not built yet. The effort edge and ``wolt chain`` stay in
+       ``signoff/pending``.
+   * - R27
+     - With the in-context edge the library's chain fault moves the gap past
+       5 % only at ss_0p45V_m40C.
+     - medium
+     - No change to the design. The skewed inverter's entry is the robust
+       catch, and the chain note will state the shift at each corner.
+     - Not built yet. ``plan:fault:chain_rise_fall`` stays in
+       ``signoff/pending``.
+   * - R28
+     - Writing the CLK rise energy in every D and Q state would count the
+       clock edge of a toggling register twice, 1.5 to 1.7 times high.
+     - medium
+     - An event that switches an output is written on that output's arc, one
+       that switches none on the input pin with its ``when``, and the pin's
+       entry is zero where an output arc holds the event.
+     - ``tests/test_register_energy.py``: every input edge in every state of
+       D, Q and RESET_B is found exactly once on a pin or on Q's arc, a
+       missing or garbled energy fails, and a Q_N-to-D toggle loop in ngspice
+       lands within 10 % of the Liberty's sum, which would be 56 % high with
+       the clock event counted twice (``doc/register.rst``).
+   * - R29
+     - The planned fast near-threshold corner misses the bound (nand2_1 1.242
+       at ff, 0.45 V, 125 C), and seven corners use up the 2-core budget.
+     - medium
+     - The fast near-threshold corner joins the sweep's points first, and the
+       characterisation speed-up is measured before new corners join.
+     - Next release. The architecture's budget table is measured on every
+       landing.

@@ -355,8 +355,7 @@ removal and pulse-width constraints.
 - CLK to Q and Q_N: 7 by 7 tables of clock transition and load, both outputs
   loaded alike, indexed as the combinational cells are. The same transient
   gives the internal energy of each Q edge (both rails, less leakage and half
-  the C VDD^2 of each switching output) and the clock's own energy when Q does
-  not change, which CLK carries with ``when`` D equal to Q.
+  the C VDD^2 of each switching output), written on Q's CLK arc.
 - RESET_B to Q and Q_N: 7 by 7 of reset transition and load, measured with CLK
   low and with CLK high, and each output's slower phase written.
 - Setup and hold of D (rising and falling) and recovery and removal of RESET_B:
@@ -458,6 +457,62 @@ rising and 415.4 ps falling, and its RESET_B pulse is 852 ps at 0.516 ns of
 transition. Its tables describe a larger load and slower edges than WOLT's
 middle point, so the two are not compared entry for entry.
 
+Internal energy
+---------------
+
+A timing tool adds an input pin's internal power to that of every output arc
+that the same edge fires, so each event of the register is written in one
+place only. An event that switches an output is on Q's arc: CLK rising while D
+differs from Q, and RESET_B falling while Q is 1. The whole cell's energy of
+such an event goes on Q, and Q_N carries none, so that the two outputs do not
+count it twice. Every other event is written on its input pin with a ``when``
+for each state in which it can happen, and where Q's arc holds the event the
+pin writes zero, as the kit's Liberty does for its own register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Pin
+     - ``when`` groups
+     - Events
+   * - CLK
+     - D and Q with RESET_B high (four states), D with RESET_B low (two)
+     - rising with D equal to Q or under reset, falling in every state
+   * - D
+     - CLK, !CLK&RESET_B, !CLK&!RESET_B
+     - both edges, which move the master only while CLK is low
+   * - RESET_B
+     - CLK and D with Q at 0 (four states), and Q
+     - falling with Q already 0, rising in every state
+
+A ``when`` names no pin that it does not need. It leaves out Q_N, which is
+always the complement of Q, and Q under reset, where Q is always 0. OpenSTA
+weights each group by the product of its pins' duties as if they were
+independent, so a redundant Q_N would halve a group's weight, and with these
+conditions the groups of each pin add up to a weight of one.
+
+Each energy is taken from both rails as for the other cells, in a window from
+the event's first ramp point to the next event, less the leakage of the state
+after it. The clock table's transient gives the four CLK entries with D equal
+to Q. The ``events`` job runs one more transient at each of the seven
+transitions, with every event that switches no output in turn and Q checked
+before each edge, and its 20 entries are indexed by the pin's own transition.
+
+A toggle loop checks the sum. In ``tests/test_register_energy.py`` the
+extracted register runs at tt_1p20V_25C with Q_N wired to D, and its energy
+per cycle from both rails (less leakage and the loads' C VDD^2 / 2 per edge)
+is compared with the Liberty's events of that loop: the mean of Q's CLK rise
+and fall energy, the CLK fall entries of the two states with D unequal to Q,
+and D's edges with CLK high. D's pin capacitance is counted with Q_N's load,
+as a power tool counts it. When CLK falls with D unequal to Q, the master's
+input node charges from the D net, which the CLK fall entries cannot see
+because a source drives D when they are measured. At a CLK ramp of 100.1 ps
+and a load of 6.84 fF the loop draws 35.59 fJ a cycle against the Liberty's
+35.33 fJ (-0.7 %). With the whole clock event written on the CLK rise entry as
+well, the Liberty's sum would be 56.3 % high. These are the test's printout in
+``.ci/run`` on a clean clone of commit 0b6a379.
+
 Sign-off
 --------
 
@@ -472,3 +527,13 @@ Liberty. Both reset faults are caught: the RESET_B PMOS MP5 dropped from the
 layout fails lvs, and dropped from the schematic and the layout fails logic at
 tt_1p20V_25C, where Q stays at 1.2 V under reset. The char step of that run
 took 373 s for the eight drawn cells at the four corners on 8 cores.
+
+In ``.ci/run`` on a clean clone of commit 0b6a379, with every event written
+once, the arcs check passes the register's energy items at the four corners.
+It picks one ``when`` group of each input pin and compares rise plus fall
+energy with ngspice within a factor of 1.35. At tt_1p20V_25C it gave 22.87 fJ
+against 18.76 fJ for CLK under reset with D = 1, 0.221 fJ against 0.139 fJ
+for RESET_B, and 40.36 fJ against 38.05 fJ for Q's CLK arc. For D with CLK
+high the Liberty's sum is 0.070 fJ against 0.0002 fJ in signoff's run, and the
+item passes. Both are under a hundredth of the clock's own entries, and we
+have not looked further into the difference.

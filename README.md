@@ -26,7 +26,7 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 | `wolt sweep-ratio --vdd 1.2 --vdd-low 0.45` | spec/template.yaml (s, Ln, stack factors and lengths, Wn, s_bal, thresholds at 0.13 um and at Ln, schematic-level skews) |
 | `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog (`--views gds,cdl` for some) |
 | `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
-| `wolt block` | build/platform (a copy of the flow's ihp-sg13g2 platform with WOLT's views) and build/block (the counter-and-multiplexer block from rtl/, placed and routed to 6_final.gds), and prints the cells used, the route and antenna counts and the block's timing at the four corners; `--kit` runs the same RTL on the stock platform into build/block-kit |
+| `wolt block` | build/platform (a copy of the flow's ihp-sg13g2 platform with WOLT's views) and build/block (the counter-and-multiplexer block from rtl/, placed and routed to 6_final.gds), and prints the cells used, the route and antenna counts and the block's timing at the four corners (worst setup and hold paths, rise over fall, power); `--kit` runs the same RTL on the stock platform into build/block-kit |
 | `wolt effort [CELL ...] [--corner ...]` | prints g and p, rise and fall, from the RC fit and the fanout fit with their differences and the fanout fit's residual, per pin and corner, beside the lecture's step and estimate (run folders under build/effort) |
 | `wolt chain` | not built yet; signoff/pending lists it |
 
@@ -46,7 +46,7 @@ With no cell names, `wolt build` and `wolt char` take every drawn cell: today in
 | doc/characterisation.rst | how the Liberty is made, the balance summary, and the cells against the kit's |
 | doc/register.rst | the register wolt_dfrbp_1: circuit, sizing, layout, function trials, balance and characterisation |
 | doc/effort.rst | rise and fall logical effort and parasitic delay of every timed cell at four corners, both fits |
-| doc/block.rst | the routed block: platform copy, cells used, route and antenna counts, timing at four corners, and the same RTL on the kit's cells |
+| doc/block.rst | the routed block: platform copy, cells used, route and antenna counts, setup and hold timing and power at four corners, and the same RTL on the kit's cells |
 | rtl/ | the demonstration block and its wrapper |
 | doc/design_review.rst | findings raised on the plan and what covers each |
 | tests/ | pytest suite; tests/cases holds inputs we wrote |
