@@ -446,3 +446,253 @@ def test_fo4_chain_against_a_plain_deck(tmp_path, monkeypatch):
     for key in ("tplh", "tphl", "rise", "fall", "unit", "transition", "ratio"):
         product, second = getattr(chain, key), getattr(plain, key)
         assert product == pytest.approx(second, rel=0.01, abs=0), f"{key}: chain {product:.5g}, plain deck {second:.5g}"
+
+
+# RECORDED EDGE
+def _wave(progress, vdd=1.2, rising=True, step=1e-12):
+    """A wave through the given shares of the swing at equal time steps."""
+    volts = tuple(vdd * share if rising else vdd * (1 - share) for share in progress)
+    return benches.Wave(tuple(step * index for index in range(len(progress))), volts, vdd, rising)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_recorded_crossings_against_a_hand_calculation(rising):
+    wave = _wave([0.0, 0.1, 0.3, 0.6, 0.9, 1.0], rising=rising)
+    # 20 % halfway between 1 ps and 2 ps, 50 % two thirds of the way from 2 ps to 3 ps,
+    # 80 % two thirds of the way from 3 ps to 4 ps
+    assert wave.crossing(0.2) == pytest.approx(1.5e-12, rel=1e-9, abs=0)
+    assert wave.half == pytest.approx(2e-12 + 2e-12 / 3, rel=1e-9, abs=0)
+    assert wave.transition == pytest.approx(3e-12 + 2e-12 / 3 - 1.5e-12, rel=1e-9, abs=0)
+    assert wave.duration == pytest.approx(5e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("progress, message", [
+    ([0.0, 0.05, 0.1, 0.05, 0.0], "never crosses 20 %"),
+    ([0.0, 0.19, 0.199, 0.1, 0.0], "never crosses 20 %"),
+    ([0.0, 0.5, 0.79, 0.799, 0.7], "never crosses 80 %"),
+    ([0.0, 0.3, 0.5, 0.45, 0.9, 1.0], "not monotonic between 20 % and 80 %"),
+    ([0.0, 0.3, 0.5, 0.5 - 1e-6, 0.9, 1.0], "not monotonic between 20 % and 80 %"),
+    ([0.0, 0.3, 0.9, 0.89], "ends at"),
+    ([0.11, 0.3, 0.9, 1.0], "starts at"),
+    ([0.25, 0.3, 0.9, 1.0], "never crosses 20 %"),
+    ([0.05, 0.3, 0.9, 0.85], "ends at"),
+])
+@pytest.mark.parametrize("rising", [True, False])
+def test_recorded_edge_is_refused(progress, message, rising):
+    with pytest.raises(spice.SpiceError, match=message):
+        _wave(progress, rising=rising)
+
+
+@pytest.mark.parametrize("progress", [
+    [0.0, 0.3, 0.5, 0.5, 0.9, 1.0],  # flat between 20 % and 80 % is still monotonic
+    [0.0, 0.3, 0.9, 0.91],  # ends just within its rail's settling band
+    [-0.05, 0.1, 0.3, 0.9, 0.7, 1.02, 1.0],  # kicks before and after the 20 % to 80 % span
+])
+def test_recorded_edge_just_inside_the_limits_is_taken(progress):
+    _wave(progress)
+
+
+@pytest.mark.parametrize("times, volts, message", [
+    ((0.0, 1e-12), (0.0,), "2 times but 1 values"),
+    ((0.0,), (0.0,), "1 points"),
+    ((0.0, 1e-12, 1e-12, 3e-12), (0.0, 0.3, 0.9, 1.2), "times do not increase"),
+    ((0.0, 2e-12, 1e-12, 3e-12), (0.0, 0.3, 0.9, 1.2), "times do not increase"),
+    ((0.0, 1e-12, math.nan, 3e-12), (0.0, 0.3, 0.9, 1.2), "not a number"),
+    ((0.0, 1e-12, 2e-12, 3e-12), (0.0, 0.3, math.inf, 1.2), "not a number"),
+])
+def test_garbled_recorded_edge_is_refused(times, volts, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        benches.Wave(times, volts, 1.2, True)
+
+
+def _recorded(vdd=1.2):
+    rising = _wave([0.0, 0.1, 0.3, 0.6, 0.9, 1.0], vdd, True, 2e-12)
+    falling = _wave([0.0, 0.2, 0.4, 0.6, 0.8, 0.95, 1.0, 1.0], vdd, False, 3e-12)
+    return rising, falling
+
+
+def test_recorded_stimulus_places_each_edge_at_its_start():
+    rising, falling = _recorded()
+    stimulus = benches.Stimulus.recording(rising, falling, 30e-12)
+    assert stimulus.recorded
+    assert stimulus.transition == pytest.approx((rising.transition + falling.transition) / 2, rel=1e-12, abs=0)
+    assert stimulus.span == pytest.approx(21e-12, rel=1e-12, abs=0)
+    assert stimulus.rise_half == pytest.approx(stimulus.rise_at + rising.half, rel=1e-12, abs=0)
+    assert stimulus.fall_half == pytest.approx(stimulus.fall_at + falling.half, rel=1e-12, abs=0)
+    assert stimulus.fall_at == pytest.approx(stimulus.rise_at + 21e-12 + stimulus.window, rel=1e-12, abs=0)
+    points = _pwl(stimulus.source("vramp", "ramp"), "vramp")
+    assert len(points) == 1 + len(rising.times) + len(falling.times)
+    # the deck writes nine digits
+    assert points[1] == pytest.approx((stimulus.rise_at, 0.0), rel=1e-8, abs=0)
+    assert points[1 + len(rising.times)] == pytest.approx((stimulus.fall_at, 1.2), rel=1e-8, abs=0)
+    assert _crossing(points[:1 + len(rising.times)], 0.6) == pytest.approx(stimulus.rise_half, rel=1e-8, abs=0)
+    assert _crossing(points[1 + len(rising.times):], 0.6) == pytest.approx(stimulus.fall_half, rel=1e-8, abs=0)
+
+
+def test_straight_ramp_keeps_its_times():
+    assert STIMULUS.span == STIMULUS.ramp and not STIMULUS.recorded
+    assert STIMULUS.rise_half == pytest.approx(STIMULUS.rise_at + STIMULUS.ramp / 2, rel=1e-12, abs=0)
+    assert STIMULUS.fall_at == pytest.approx(2 * STIMULUS.ramp + STIMULUS.window, rel=1e-12, abs=0)
+
+
+def test_recorded_stimulus_is_refused_when_its_edges_do_not_fit():
+    rising, falling = _recorded()
+    with pytest.raises(spice.SpiceError, match="needs both a rising and a falling edge"):
+        benches.Stimulus(1.2, rising.transition, 30e-12, rising=rising)
+    with pytest.raises(spice.SpiceError, match="rising edge up and a falling edge down"):
+        benches.Stimulus.recording(falling, rising, 30e-12)
+    low = _recorded(0.45)[1]
+    with pytest.raises(spice.SpiceError, match="at 0.45 V cannot drive a stimulus at 1.2 V"):
+        benches.Stimulus(1.2, (rising.transition + low.transition) / 2, 30e-12, None, rising, low)
+    with pytest.raises(spice.SpiceError, match="is not the recorded edges' mean"):
+        benches.Stimulus(1.2, rising.transition, 30e-12, None, rising, falling)
+
+
+# UNIFORM CHAIN
+def _uniform_lines(effort):
+    inverter = schematic.spice("inv_1", _template(), name="chain_inv")
+    return benches.uniform_chain_bench(inverter, STIMULUS, effort).netlist.splitlines()
+
+
+@pytest.mark.parametrize("effort", [2.83, 8.0])
+def test_uniform_chain_loads_every_stage_by_its_effort(effort):
+    lines = _uniform_lines(effort)
+    drivers = {}
+    for line in lines:
+        if line.startswith("x"):
+            fields = line.split()
+            multiple = float(fields[-1][2:]) if fields[-1].startswith("m=") else 1.0
+            drivers[fields[2]] = drivers.get(fields[2], 0.0) + multiple
+    for stage in range(1, benches.STAGES + 1):
+        assert drivers[f"c{stage}"] == pytest.approx(effort, rel=1e-9, abs=0), stage
+        assert drivers[f"d{stage}"] == pytest.approx(effort * (drivers[f"c{stage}"] - (stage < benches.STAGES)),
+                                                     rel=1e-9, abs=0), stage
+
+
+def test_uniform_chain_of_effort_one_loads_only_its_last_stage():
+    sides = [line.split()[0] for line in _uniform_lines(1.0) if line.startswith(("xside", "xend"))]
+    assert sides == [f"xside{benches.STAGES}", f"xend{benches.STAGES}"]
+
+
+@pytest.mark.parametrize("effort", [0.99, 0.0, -4.0, math.nan, math.inf])
+def test_uniform_chain_below_one_is_refused(effort):
+    with pytest.raises(spice.SpiceError, match="stage effort of at least 1"):
+        _uniform_lines(effort)
+    with pytest.raises(spice.SpiceError, match="stage effort of at least 1"):
+        benches.record_chain(lambda bench: {}, schematic.spice("inv_1", _template(), name="i"), 1.2, effort)
+
+
+def test_record_grid_is_fine_across_the_edge():
+    grid = benches.record_grid()
+    steps = [later - earlier for earlier, later in zip(grid, grid[1:])]
+    assert grid[0] == benches.RECORD_SPAN[0] and grid[-1] == pytest.approx(benches.RECORD_SPAN[1], abs=1e-9)
+    assert all(step > 0 for step in steps)
+    fine = [step for earlier, step in zip(grid, steps) if benches.FINE_SPAN[0] <= earlier < benches.FINE_SPAN[1] - 1e-9]
+    assert fine and all(step == pytest.approx(1 / benches.FINE_POINTS, rel=1e-6, abs=0) for step in fine)
+    assert max(steps) == pytest.approx(1 / benches.COARSE_POINTS, rel=1e-6, abs=0)
+
+
+def _fake_chain(late: float):
+    """A simulate for record_chain whose chain has a 100 ps stage delay and transition, and whose
+    crossings sit so that the falling record ends `late` times the transition after the next edge."""
+    transition = 100e-12
+
+    def simulate(bench):
+        fall_at = float(re.search(r"settle_low find \S+ at=(\S+)", "\n".join(bench.measures)).group(1))
+        values = {"tplh": transition, "tphl": transition, "rise": transition, "fall": transition,
+                  "settle_low": 0.0, "settle_high": 1.2,
+                  "cross_fall": fall_at - (benches.RECORD_SPAN[1] - late) * transition,
+                  "cross_rise": fall_at + 2 * transition}
+        count = len(benches.record_grid())
+        for name in bench.names:
+            if name.startswith(benches.SAMPLES):
+                index = int(name[len(benches.SAMPLES):])
+                falling = 1.2 if index % count < count // 3 else 0.0
+                values[name] = falling if index < count else 1.2 - falling
+        return values
+    return simulate
+
+
+def test_record_past_the_window_is_refused():
+    inverter = schematic.spice("inv_1", _template(), name="i")
+    with pytest.raises(spice.MeasureError, match="does not fit in the window"):
+        benches.record_chain(_fake_chain(0.001), inverter, 1.2, 4.0)
+    uniform = benches.record_chain(_fake_chain(-0.001), inverter, 1.2, 4.0)
+    assert not uniform.rising.volts[0] and uniform.falling.volts[0] == 1.2
+
+
+# UNIFORM CHAIN IN NGSPICE
+_UNIFORM = {}
+
+
+def _uniform(name: str, effort: float, folder):
+    """The uniform chain of wolt_inv_1 at a corner and stage effort, recorded once per session."""
+    if (name, effort) not in _UNIFORM:
+        corner = kit.corner(name)
+        path = EXTRACTED / "wolt_inv_1.spice"
+        assert path.is_file(), f"missing {path}; run `signoff extract signoff/wolt.toml wolt_inv_1`"
+
+        def simulate(bench):
+            return spice.simulate([bench], corner.process, corner.temp, folder, "uniform")[0]
+
+        _UNIFORM[(name, effort)] = benches.record_chain(simulate, path.read_text(), corner.vdd, effort,
+                                                        include=str(path.resolve()))
+    return _UNIFORM[(name, effort)]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", ["tt_1p20V_25C", "tt_0p45V_25C"])
+def test_uniform_chain_of_four_against_the_fo4_chain(tmp_path, name, capsys):
+    corner = kit.corner(name)
+    path = EXTRACTED / "wolt_inv_1.spice"
+    fo4 = benches.settle_chain(lambda bench: spice.simulate([bench], corner.process, corner.temp, tmp_path, "fo4")[0],
+                               path.read_text(), corner.vdd, benches.first_guess(corner.vdd),
+                               include=str(path.resolve()))
+    uniform = _uniform(name, 4.0, tmp_path).chain
+    with capsys.disabled():
+        print(f"\n{name}: FO4 chain {fo4}, uniform chain at 4 {uniform}")
+    for key in ("tplh", "tphl", "rise", "fall", "unit", "transition"):
+        product, second = getattr(uniform, key), getattr(fo4, key)
+        assert product == pytest.approx(second, rel=0.005, abs=0), f"{key}: uniform {product:.5g}, FO4 {second:.5g}"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name, effort", [("tt_1p20V_25C", 4.0), ("tt_0p45V_25C", 4.0), ("tt_1p20V_25C", 2.83)])
+def test_recorded_edge_has_the_chains_transition(tmp_path, name, effort):
+    uniform = _uniform(name, effort, tmp_path)
+    assert uniform.rising.transition == pytest.approx(uniform.chain.rise, rel=0.001, abs=0)
+    assert uniform.falling.transition == pytest.approx(uniform.chain.fall, rel=0.001, abs=0)
+    for wave in (uniform.rising, uniform.falling):
+        assert abs(wave.progress[0]) < 0.001 and abs(wave.progress[-1] - 1) < 0.001
+
+
+@pytest.mark.ngspice
+def test_fractional_load_is_its_effort_times_one_gate(tmp_path):
+    """The side load of the measured stage, one instance with m = f - 1, takes f - 1 times the
+    charge of the next stage, a single real gate, on either edge, so the stage drives f times
+    one gate's input."""
+    effort = 2.83
+    corner = kit.corner("tt_1p20V_25C")
+    path = (EXTRACTED / "wolt_inv_1.spice").resolve()
+    stimulus = _uniform("tt_1p20V_25C", effort, tmp_path).chain.stimulus(corner.vdd)
+    bench = benches.uniform_chain_bench(path.read_text(), stimulus, effort, include=str(path))
+    measured = benches.MEASURED
+    lines = []
+    for line in bench.netlist.splitlines():
+        for instance, sense in ((f"xstage{measured + 1}", "next"), (f"xside{measured}", "side")):
+            if line.startswith(instance + " "):
+                assert f" c{measured} " in line
+                line = line.replace(f" c{measured} ", f" s_{sense} ")
+                lines.append(f"v{sense} c{measured} s_{sense} 0")
+        lines.append(line)
+    assert sum("s_" in line for line in lines) == 4
+    windows = {"fall": (stimulus.rise_at, stimulus.fall_at), "rise": (stimulus.fall_at, stimulus.stop)}
+    measures = tuple(f"meas tran q{sense}_{edge} integ i(v{sense}) from={start} to={stop}"
+                     for edge, (start, stop) in windows.items() for sense in ("next", "side"))
+    names = tuple(f"q{sense}_{edge}" for edge in windows for sense in ("next", "side"))
+    values = spice.simulate([spice.Bench("\n".join(lines) + "\n", bench.analysis, bench.measures + measures,
+                                         bench.names + names)], corner.process, corner.temp, tmp_path, "load")[0]
+    for edge in windows:
+        one, side = values[f"qnext_{edge}"], values[f"qside_{edge}"]
+        assert abs(one) > 1e-16, edge
+        assert (one + side) / one == pytest.approx(effort, rel=0.001, abs=0), edge

@@ -33,9 +33,12 @@ def _pin(g: dict, p: dict, corner="tt_1p20V_25C", c_in=C_PIN, arc=NAND_ARC, rc_s
     return effort.Pin(corner, arc, pin_capacitance, c_in, loads, rc, fanout, step_load, step)
 
 
+FAKE_CHAIN = benches.Chain(60e-12, 64e-12, 55e-12, 50e-12)
+
+
 def _unit(corner="tt_1p20V_25C") -> effort.Unit:
     inverter = _pin({"rise": 1.25, "fall": 0.75}, {"rise": 5.0, "fall": 4.0}, corner, C_INVERTER, INVERTER_ARC)
-    return effort.unit(inverter, 60e-12, 55e-12)
+    return effort.unit(inverter, effort.ramp_drive(FAKE_CHAIN, 1.2))
 
 
 ESTIMATE = {"rise": (0.0, 0.0), "fall": (0.0, 0.0)}
@@ -49,6 +52,7 @@ def test_unit_is_the_inverters_mean_slope_per_own_capacitance():
     unit = _unit()
     assert unit.tau == pytest.approx(TAU, rel=1e-12, abs=0)
     assert unit.step == pytest.approx(TAU, rel=1e-12, abs=0)
+    assert unit.fo4 == pytest.approx(62e-12, rel=1e-12, abs=0)
     inverter = _pin({"rise": 1.25, "fall": 0.75}, {"rise": 5.0, "fall": 4.0}, c_in=C_INVERTER, arc=INVERTER_ARC)
     rows = effort.efforts(CELLS["inv_1"], [inverter], unit, {"A": ESTIMATE})
     assert (rows[0].edges["rise"].g_rc + rows[0].edges["fall"].g_rc) / 2 == pytest.approx(1.0, rel=1e-12, abs=0)
@@ -178,7 +182,16 @@ def test_no_arcs_give_no_side_state():
 
 # BENCH DECKS
 def _stimulus():
-    return effort.stimuli(1.2, benches.Chain(60e-12, 64e-12, 55e-12, 50e-12))
+    return effort.stimuli(1.2, FAKE_CHAIN)
+
+
+def _recorded_edges() -> benches.Stimulus:
+    """Edges with a slow tail near the end rail, 50 % at 30 ps from the start of each record."""
+    times = tuple(index * 10e-12 for index in range(9))
+    shares = (0.0, 0.05, 0.3, 0.5, 0.75, 0.9, 0.96, 0.99, 1.0)
+    rising = benches.Wave(times, tuple(1.2 * share for share in shares), 1.2, True)
+    falling = benches.Wave(times, tuple(1.2 * (1 - share) for share in shares), 1.2, False)
+    return benches.Stimulus.recording(rising, falling, 62e-12)
 
 
 NAND = ".subckt wolt_nand2_1 Y A B VDD VSS\n.ends\n"
@@ -206,6 +219,18 @@ def test_charge_is_read_at_the_ramps_50_percent_points():
     assert float(times["qf0"]) == pytest.approx(ramp.fall_at, rel=1e-9, abs=0)
     assert float(times["qf1"]) == pytest.approx(ramp.fall_at + ramp.ramp / 2, rel=1e-9, abs=0)
     assert ramp.transition == pytest.approx(55e-12 / 2 + 50e-12 / 2, rel=1e-9, abs=0)
+
+
+def test_charge_is_read_from_the_start_of_a_recorded_edge_to_its_50_percent_point():
+    edges = _recorded_edges()
+    built = effort.effort_bench(CELLS["nand2_1"], NAND, edges, {"A": (NAND_ARC, 2e-15)})
+    times = dict(re.findall(r"meas tran (q[rf][01])_a find v\(q_a\) at=(\S+)", "\n".join(built.bench.measures)))
+    assert float(times["qr0"]) == pytest.approx(edges.rise_at, rel=1e-8, abs=0)
+    assert float(times["qr1"]) == pytest.approx(edges.rise_at + 30e-12, rel=1e-8, abs=0)
+    assert float(times["qf0"]) == pytest.approx(edges.fall_at, rel=1e-8, abs=0)
+    assert float(times["qf1"]) == pytest.approx(edges.fall_at + 30e-12, rel=1e-8, abs=0)
+    source = next(line for line in built.bench.netlist.splitlines() if line.startswith("vramp "))
+    assert source == edges.source("vramp", "ramp")
 
 
 def _values(built, up: float, down: float, after_rise: float, vdd=1.2) -> dict:
@@ -377,12 +402,27 @@ def test_command_refuses_a_netlist_of_another_cell(tmp_path, monkeypatch, capsys
     assert "holds subcircuit wolt_inv_1, not wolt_nand2_1" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("option, ramp", [([], False), (["--ramp"], True)])
+def test_command_passes_the_choice_of_input(monkeypatch, capsys, option, ramp):
+    chosen = []
+
+    def run(cells, corners, jobs, template, ramp=False):
+        chosen.append(ramp)
+        raise effort.EffortError("stopped here")
+
+    monkeypatch.setattr(effort, "run", run)
+    assert cli.main(["effort", "inv_1", "--corner", "tt_1p20V_25C", "--jobs", "1"] + option) == 2
+    assert chosen == [ramp] and "stopped here" in capsys.readouterr().err
+
+
 @pytest.mark.ngspice
 def test_command_prints_the_inverters_mean_g_of_one(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(effort, "RUN", tmp_path)
     assert cli.main(["effort", "inv_1", "--corner", "tt_1p20V_25C", "--jobs", "1"]) == 0
     out = capsys.readouterr().out
     assert "effort: delay units 1/1, delay unit at tt_1p20V_25C" in out
+    assert re.search(r"^wolt_inv_1 at tt_1p20V_25C: .* input edges recorded at stage effort 4, [0-9.]+ ps rising "
+                     r"and [0-9.]+ ps falling \(20 % to 80 %\)$", out, re.M)
     rows = {match[0]: float(match[1]) for match in re.findall(r"^A\s+-\s+(rise|fall)\s+\S+\s+(\S+)", out, re.M)}
     assert set(rows) == {"rise", "fall"} and rows["rise"] != rows["fall"]
     assert (rows["rise"] + rows["fall"]) / 2 == pytest.approx(1.0, abs=0.001)
@@ -455,9 +495,9 @@ def test_bench_figures_are_the_largest_gaps(tmp_path):
 _MEASURED = {}
 
 
-def _template_inverter(name: str, folder: Path):
-    """Chain, unit and the template inverter's rows at a corner, measured once per session."""
-    if name not in _MEASURED:
+def _template_inverter(name: str, folder: Path, ramp: bool = False):
+    """Inputs, unit and the template inverter's rows at a corner, measured once per session for each input."""
+    if (name, ramp) not in _MEASURED:
         corner = kit.corner(name)
         path = EXTRACTED / "wolt_inv_1.spice"
         assert path.is_file(), f"missing {path}"
@@ -465,10 +505,10 @@ def _template_inverter(name: str, folder: Path):
         def simulate(bench, label):
             return spice.simulate([bench], corner.process, corner.temp, folder, label)[0]
 
-        chain, unit, pins = effort.corner_unit(path.resolve(), corner.vdd, corner.name, simulate)
+        drive, unit, pins = effort.corner_unit(path.resolve(), corner.vdd, corner.name, simulate, ramp)
         rows = effort.efforts(CELLS["inv_1"], pins, unit, {"A": ESTIMATE})
-        _MEASURED[name] = (corner, chain, unit, rows[0], simulate)
-    return _MEASURED[name]
+        _MEASURED[(name, ramp)] = (corner, drive, unit, rows[0], simulate)
+    return _MEASURED[(name, ramp)]
 
 
 def _fo4_from_effort(unit, row) -> float:
@@ -478,23 +518,15 @@ def _fo4_from_effort(unit, row) -> float:
     return unit.tau * (4 * g + p)
 
 
-# Listed miss. The in-context stage's input is the previous stage's output, whose slow tail
-# near the rail delays it well past a straight ramp of the same 20 % to 80 % time, so the
-# in-context FO4 delay is 11 % (1.2 V) and 25 % (0.45 V) longer than tau (4 g + p) from the
-# ramp-driven fits. The test below holds the same formula against a ramp-driven FO4 stage.
 @pytest.mark.ngspice
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="listed miss: the in-context FO4 delay of wolt_inv_1 equals tau (4 g + p) within 10 %; "
-                          "measured 68.0 ps against 61.2 ps (11 % longer) at tt_1p20V_25C and 5264 ps against "
-                          "4203 ps (25 %) at tt_0p45V_25C")
 @pytest.mark.parametrize("name", ["tt_1p20V_25C", "tt_0p45V_25C"])
 def test_fo4_of_the_in_context_chain_against_the_unit(tmp_path, name, capsys):
-    _, chain, unit, row, _ = _template_inverter(name, tmp_path)
+    _, drive, unit, row, _ = _template_inverter(name, tmp_path)
     predicted = _fo4_from_effort(unit, row)
     with capsys.disabled():
-        print(f"\n{name}: in-context FO4 {chain.unit * 1e12:.4g} ps, tau (4 g + p) {predicted * 1e12:.4g} ps, "
+        print(f"\n{name}: in-context FO4 {drive.chain.unit * 1e12:.4g} ps, tau (4 g + p) {predicted * 1e12:.4g} ps, "
               f"tau {unit.tau * 1e12:.4g} ps")
-    assert chain.unit == pytest.approx(predicted, rel=0.10, abs=0)
+    assert drive.chain.unit == pytest.approx(predicted, rel=0.10, abs=0)
 
 
 RAMP_STAGE = ("meas tran ramp_fall trig v(c0) val={half} rise=1 targ v(c1) val={half} fall=1",
@@ -504,9 +536,11 @@ RAMP_STAGE = ("meas tran ramp_fall trig v(c0) val={half} rise=1 targ v(c1) val={
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name", ["tt_1p20V_25C", "tt_0p45V_25C"])
 def test_fo4_of_a_ramp_driven_stage_against_the_unit(tmp_path, name, capsys):
-    corner, chain, unit, row, simulate = _template_inverter(name, tmp_path)
+    corner, drive, unit, row, simulate = _template_inverter(name, tmp_path, ramp=True)
+    chain = drive.chain
     path = (EXTRACTED / "wolt_inv_1.spice").resolve()
     ramp, _ = effort.stimuli(corner.vdd, chain)
+    assert drive.fits == ramp
     # the chain's first stage, driven by the effort benches' ramp and loaded by real loaded gates
     bench = benches.chain_bench(path.read_text(), benches.Stimulus(corner.vdd, ramp.transition, chain.unit),
                                 include=str(path))
@@ -520,6 +554,88 @@ def test_fo4_of_a_ramp_driven_stage_against_the_unit(tmp_path, name, capsys):
     assert stage == pytest.approx(predicted, rel=0.05, abs=0)
 
 
+# STAGE EFFORT
+def _never(bench, label):
+    raise AssertionError("no simulation expected")
+
+
+@pytest.mark.parametrize("wanted, message", [
+    ([4.0, 0.99], "stage effort 0.99 is not a number of at least 1"),
+    ([0.0], "stage effort 0.0 is not"),
+    ([math.nan], "stage effort nan is not"),
+    (["4"], "stage effort '4' is not"),
+    ([], "no stage efforts"),
+])
+def test_stage_effort_below_one_is_refused(wanted, message):
+    with pytest.raises(effort.EffortError, match=message):
+        effort.stage_efforts(EXTRACTED / "wolt_inv_1.spice", kit.corner("tt_1p20V_25C"), wanted, _never)
+
+
+def test_stage_effort_of_one_is_taken_and_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(effort.EffortError, match="missing netlist .*none.spice of the template inverter"):
+        effort.stage_efforts(tmp_path / "none.spice", kit.corner("tt_1p20V_25C"), [1.0], _never)
+
+
+def test_stage_effort_refuses_a_netlist_of_another_cell(tmp_path):
+    path = tmp_path / "wolt_inv_1.spice"
+    path.write_text(NAND2)
+    with pytest.raises(effort.EffortError, match="holds subcircuit wolt_nand2_1, not wolt_inv_1"):
+        effort.stage_efforts(path, kit.corner("tt_1p20V_25C"), [4.0], _never)
+
+
+_STAGES = {}
+
+
+def _stages(name: str, wanted: tuple, folder: Path) -> dict:
+    """stage_efforts of wolt_inv_1 at a corner, run once per session for each order of the efforts."""
+    if (name, wanted) not in _STAGES:
+        corner = kit.corner(name)
+
+        def simulate(bench, label):
+            return spice.simulate([bench], corner.process, corner.temp, folder, label)[0]
+
+        _STAGES[(name, wanted)] = effort.stage_efforts((EXTRACTED / "wolt_inv_1.spice").resolve(), corner, wanted,
+                                                       simulate)
+    return _STAGES[(name, wanted)]
+
+
+@pytest.mark.ngspice
+def test_stage_efforts_are_keyed_by_effort_in_either_order(tmp_path):
+    forward = _stages("tt_1p20V_25C", (4.0, 8.0), tmp_path / "forward")
+    backward = _stages("tt_1p20V_25C", (8.0, 4.0), tmp_path / "backward")
+    for found in (forward, backward):
+        assert set(found) == {4.0, 8.0}
+        assert all(stage.effort == value and stage.corner == "tt_1p20V_25C" for value, stage in found.items())
+        # a stage of effort 8 is slower and sees a slower edge, which p holds
+        assert found[8.0].chain.unit > 1.5 * found[4.0].chain.unit
+        for output in effort.EDGES:
+            assert found[8.0].edges[output].p_rc > found[4.0].edges[output].p_rc
+    for value in (4.0, 8.0):
+        assert backward[value].tau == pytest.approx(forward[value].tau, rel=1e-9, abs=0)
+        assert backward[value].capacitance == pytest.approx(forward[value].capacitance, rel=1e-9, abs=0)
+        for output in effort.EDGES:
+            assert backward[value].edges[output] == forward[value].edges[output]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", ["tt_1p20V_25C", "tt_0p45V_25C"])
+def test_stage_delay_against_the_uniform_chain(tmp_path, name, capsys):
+    found = _stages(name, (4.0, 8.0), tmp_path)
+    for value, stage in found.items():
+        measured = {"rise": stage.chain.tplh, "fall": stage.chain.tphl}
+        # worked out here: tau (f g + p) from the RC fit's g and p at the same f
+        by_hand = {output: stage.tau * (value * stage.edges[output].g_rc + stage.edges[output].p_rc)
+                   for output in effort.EDGES}
+        with capsys.disabled():
+            print(f"\n{name} f = {value:g}: tau {stage.tau * 1e12:.4g} ps, " + ", ".join(
+                f"{output} chain {measured[output] * 1e12:.4g} ps against tau (f g + p) "
+                f"{by_hand[output] * 1e12:.4g} ps (g {stage.edges[output].g_rc:.3f}, p {stage.edges[output].p_rc:.3f})"
+                for output in effort.EDGES))
+        for output in effort.EDGES:
+            assert by_hand[output] == pytest.approx(stage.delay(output, value), rel=1e-12, abs=0)
+            assert measured[output] == pytest.approx(by_hand[output], rel=0.03, abs=0), f"f = {value}, {output}"
+
+
 # SECOND SIMULATION
 PLAIN = """* Plain transient: wolt_nand2_1 and wolt_inv_1 at two loads each, and their charge to the 50 % point
 .lib cornerMOSlv.lib mos_tt
@@ -529,7 +645,7 @@ PLAIN = """* Plain transient: wolt_nand2_1 and wolt_inv_1 at two loads each, and
 .options reltol=1e-4
 
 vsupply vdd 0 {vdd}
-vin in 0 pwl(0 0 {rise_at} 0 {rise_end} {vdd} {fall_at} {vdd} {fall_end} 0)
+{source}
 xnand1 n1 in vdd vdd 0 wolt_nand2_1
 cnand1 n1 0 {nand_load1}
 xnand2 n2 in vdd vdd 0 wolt_nand2_1
@@ -561,28 +677,34 @@ cinvq iq 0 {inverter_fo4}
 
 
 @pytest.mark.ngspice
-def test_nand2_falling_g_against_a_plain_transient(tmp_path, capsys):
-    corner, chain, unit, _, simulate = _template_inverter("tt_1p20V_25C", tmp_path / "unit")
+@pytest.mark.parametrize("ramp", [False, True])
+def test_nand2_falling_g_against_a_plain_transient(tmp_path, capsys, ramp):
+    corner, drive, unit, _, simulate = _template_inverter("tt_1p20V_25C", tmp_path / "unit", ramp)
+    chain, fits = drive.chain, drive.fits
     nand_path, inverter_path = (EXTRACTED / "wolt_nand2_1.spice").resolve(), (EXTRACTED / "wolt_inv_1.spice").resolve()
     assert benches.subckt_ports(nand_path.read_text()) == ("wolt_nand2_1", ["Y", "A", "B", "VDD", "VSS"])
-    pins = effort.measure(CELLS["nand2_1"], nand_path.read_text(), str(nand_path), chain, corner.vdd, corner.name,
+    pins = effort.measure(CELLS["nand2_1"], nand_path.read_text(), str(nand_path), drive, corner.vdd, corner.name,
                           simulate)
     nand = next(pin for pin in pins if pin.arc.pin == "A")
     assert dict(nand.arc.side) == {"B": 1}
     rows = effort.efforts(CELLS["nand2_1"], [nand], unit, {"A": ESTIMATE})
     product = rows[0].edges["fall"].g_rc
 
-    inverter_pin = effort.measure(CELLS["inv_1"], inverter_path.read_text(), str(inverter_path), chain, corner.vdd,
+    inverter_pin = effort.measure(CELLS["inv_1"], inverter_path.read_text(), str(inverter_path), drive, corner.vdd,
                                   corner.name, simulate)[0]
-    ramp, _ = effort.stimuli(corner.vdd, chain)
     vdd = corner.vdd
+    if ramp:
+        start, end = fits.rise_at, fits.fall_at
+        source = (f"vin in 0 pwl(0 0 {start} 0 {start + fits.ramp} {vdd} {end} {vdd} {end + fits.ramp} 0)")
+        rise_half, fall_half = start + fits.ramp / 2, end + fits.ramp / 2
+    else:
+        source, rise_half, fall_half = fits.source("vin", "in"), fits.rise_half, fits.fall_half
     deck = PLAIN.format(
-        nand=nand_path, inverter=inverter_path, vdd=vdd, half=vdd / 2, rise_at=ramp.rise_at,
-        rise_end=ramp.rise_at + ramp.ramp, fall_at=ramp.fall_at, fall_end=ramp.fall_at + ramp.ramp,
-        rise_half=ramp.rise_at + ramp.ramp / 2, fall_half=ramp.fall_at + ramp.ramp / 2,
+        nand=nand_path, inverter=inverter_path, vdd=vdd, half=vdd / 2, source=source, rise_at=fits.rise_at,
+        fall_at=fits.fall_at, rise_half=rise_half, fall_half=fall_half,
         nand_load1=nand.loads[0], nand_load2=nand.loads[1], inverter_load1=inverter_pin.loads[0],
         inverter_load2=inverter_pin.loads[1], nand_fo4=4 * nand.pin_capacitance,
-        inverter_fo4=4 * inverter_pin.pin_capacitance, step=min(ramp.ramp, chain.unit) / 100, stop=ramp.stop)
+        inverter_fo4=4 * inverter_pin.pin_capacitance, step=min(fits.ramp, chain.unit) / 100, stop=fits.stop)
     log = spice.run(deck, tmp_path / "plain", "plain")
     found = {}
     for name in ("nand_fall1", "nand_fall2", "inv_fall1", "inv_fall2", "inv_rise1", "inv_rise2", "nand_q_rise",
@@ -602,6 +724,7 @@ def test_nand2_falling_g_against_a_plain_transient(tmp_path, capsys):
     resistance = nand_slope / math.log(2)
     by_hand = math.log(2) * resistance * nand_c / tau
     with capsys.disabled():
-        print(f"\nnand2_1 A falling g: RC fit {product:.4f}, plain deck {by_hand:.4f}; "
+        print(f"\nnand2_1 A falling g on the {'ramp' if ramp else 'recorded edge'}: RC fit {product:.4f}, "
+              f"plain deck {by_hand:.4f}; "
               f"tau {unit.tau * 1e12:.4g} ps against {tau * 1e12:.4g} ps")
     assert product == pytest.approx(by_hand, rel=0.02, abs=0)

@@ -111,15 +111,89 @@ def arcs(cell: Cell) -> list[Arc]:
     return found
 
 
+# RECORDED EDGE
+@dataclass(frozen=True)
+class Wave:
+    """One recorded edge, times in s from the start of the record and volts, at rest on a rail at both ends."""
+
+    times: tuple
+    volts: tuple
+    vdd: float
+    rising: bool
+
+    def __post_init__(self):
+        direction = "rising" if self.rising else "falling"
+        if len(self.times) != len(self.volts):
+            raise SpiceError(f"recorded {direction} edge: {len(self.times)} times but {len(self.volts)} values")
+        if len(self.times) < 2:
+            raise SpiceError(f"recorded {direction} edge: {len(self.times)} points, a wave needs at least two")
+        if not (math.isfinite(self.vdd) and self.vdd > 0):
+            raise SpiceError(f"recorded {direction} edge: supply {self.vdd!r} is not a positive number")
+        for when, value in zip(self.times, self.volts):
+            if not (math.isfinite(when) and math.isfinite(value)):
+                raise SpiceError(f"recorded {direction} edge: point ({when!r}, {value!r}) is not a number")
+        if any(later <= earlier for earlier, later in zip(self.times, self.times[1:])):
+            raise SpiceError(f"recorded {direction} edge: times do not increase")
+        progress = self.progress
+        low, high = self._index(0.2), self._index(0.8)
+        if any(later < earlier for earlier, later in zip(progress[low:high + 1], progress[low + 1:high + 2])):
+            raise SpiceError(f"recorded {direction} edge is not monotonic between 20 % and 80 % of the swing")
+        for where, index, target in (("starts", 0, 0.0), ("ends", -1, 1.0)):
+            if abs(progress[index] - target) > SETTLED:
+                raise SpiceError(f"recorded {direction} edge {where} at {self.volts[index]:.4g} V, not at rest on "
+                                 f"its rail")
+
+    @property
+    def progress(self) -> list[float]:
+        """Each value as a share of the swing, 0 at the starting rail and 1 at the final one."""
+        return [value / self.vdd if self.rising else 1 - value / self.vdd for value in self.volts]
+
+    def _index(self, share: float) -> int:
+        """The point after which the wave first crosses share of the swing."""
+        progress = self.progress
+        for index, (before, after) in enumerate(zip(progress, progress[1:])):
+            if before < share <= after:
+                return index
+        raise SpiceError(f"recorded {'rising' if self.rising else 'falling'} edge never crosses "
+                         f"{100 * share:g} % of the swing")
+
+    def crossing(self, share: float) -> float:
+        """Time of the first crossing of share of the swing, on the straight line between two points."""
+        index, progress = self._index(share), self.progress
+        before, after = progress[index], progress[index + 1]
+        start, stop = self.times[index], self.times[index + 1]
+        return start + (share - before) * (stop - start) / (after - before)
+
+    @property
+    def transition(self) -> float:
+        """20 % to 80 % time."""
+        return self.crossing(0.8) - self.crossing(0.2)
+
+    @property
+    def half(self) -> float:
+        """Time of the 50 % point from the start of the record."""
+        return self.crossing(0.5)
+
+    @property
+    def duration(self) -> float:
+        return self.times[-1] - self.times[0]
+
+
 # STIMULUS
 @dataclass(frozen=True)
 class Stimulus:
-    """One straight ramp up and one down, with room for the output to settle after each."""
+    """One edge up and one down, with room for the output to settle after each.
+
+    The edges are straight ramps, or, with rising and falling given, recorded edges whose
+    mean 20 % to 80 % time is the transition.
+    """
 
     vdd: float
-    transition: float  # s, 20 % to 80 % of the ramp, equal for both edges
+    transition: float  # s, 20 % to 80 % of the ramp, equal for both edges, or the recorded edges' mean
     unit: float  # s, the delay that the window is scaled from
     resolution: float | None = None  # s, the time that the step is scaled from, where shorter than the unit
+    rising: Wave | None = None
+    falling: Wave | None = None
 
     def __post_init__(self):
         for name in ("vdd", "transition", "unit"):
@@ -128,11 +202,37 @@ class Stimulus:
                 raise SpiceError(f"stimulus {name} must be positive, not {value!r}")
         if self.resolution is not None and not 0 < self.resolution <= self.unit:
             raise SpiceError(f"stimulus resolution must be positive and at most the unit, not {self.resolution!r}")
+        if (self.rising is None) != (self.falling is None):
+            raise SpiceError("a recorded stimulus needs both a rising and a falling edge")
+        if self.recorded:
+            if not self.rising.rising or self.falling.rising:
+                raise SpiceError("a recorded stimulus takes a rising edge up and a falling edge down")
+            for wave in (self.rising, self.falling):
+                if abs(wave.vdd - self.vdd) > 1e-9 * self.vdd:
+                    raise SpiceError(f"a recorded edge at {wave.vdd:g} V cannot drive a stimulus at {self.vdd:g} V")
+            mean = (self.rising.transition + self.falling.transition) / 2
+            if abs(self.transition - mean) > 1e-9 * mean:
+                raise SpiceError(f"stimulus transition {self.transition:.6g} s is not the recorded edges' mean "
+                                 f"{mean:.6g} s")
+
+    @classmethod
+    def recording(cls, rising: Wave, falling: Wave, unit: float) -> "Stimulus":
+        """The recorded edges as a stimulus, with their mean 20 % to 80 % time as its transition."""
+        return cls(rising.vdd, (rising.transition + falling.transition) / 2, unit, None, rising, falling)
+
+    @property
+    def recorded(self) -> bool:
+        return self.rising is not None
 
     @property
     def ramp(self) -> float:
-        """0 % to 100 % time of the ramp."""
+        """0 % to 100 % time of the ramp, or of a ramp of the recorded edges' transition."""
         return self.transition / SWING
+
+    @property
+    def span(self) -> float:
+        """Time that one edge takes in the source."""
+        return max(self.rising.duration, self.falling.duration) if self.recorded else self.ramp
 
     @property
     def window(self) -> float:
@@ -143,12 +243,21 @@ class Stimulus:
         return self.ramp
 
     @property
+    def rise_half(self) -> float:
+        """Time at which the rising edge passes 50 %."""
+        return self.rise_at + (self.rising.half if self.recorded else self.ramp / 2)
+
+    @property
     def fall_at(self) -> float:
-        return self.rise_at + self.ramp + self.window
+        return self.rise_at + self.span + self.window
+
+    @property
+    def fall_half(self) -> float:
+        return self.fall_at + (self.falling.half if self.recorded else self.ramp / 2)
 
     @property
     def stop(self) -> float:
-        return self.fall_at + self.ramp + self.window
+        return self.fall_at + self.span + self.window
 
     @property
     def longest(self) -> float:
@@ -156,7 +265,12 @@ class Stimulus:
 
     def source(self, name: str, node: str) -> str:
         up, down = self.rise_at, self.fall_at
-        points = [(0.0, 0.0), (up, 0.0), (up + self.ramp, self.vdd), (down, self.vdd), (down + self.ramp, 0.0)]
+        if self.recorded:
+            points = [(0.0, self.rising.volts[0])]
+            for start, wave in ((up, self.rising), (down, self.falling)):
+                points += [(start + when - wave.times[0], value) for when, value in zip(wave.times, wave.volts)]
+        else:
+            points = [(0.0, 0.0), (up, 0.0), (up + self.ramp, self.vdd), (down, self.vdd), (down + self.ramp, 0.0)]
         return f"{name} {node} 0 {_pwl(points)}"
 
     def analysis(self) -> str:
@@ -382,10 +496,15 @@ def settle_chain(simulate, inverter: str, vdd: float, guess: float, include: str
     longer unit, and one whose unit lies more than a factor of two from the measured delay is
     repeated with that delay, so that the time step follows the chain. CHAIN_TRIES runs at most.
     """
+    return _settle(simulate, lambda stimulus: chain_bench(inverter, stimulus, include), vdd, guess, "FO4 chain")
+
+
+def _settle(simulate, build, vdd: float, guess: float, label: str) -> Chain:
+    """The chain that build(stimulus) makes, settled as settle_chain describes."""
     unit = transition = guess
     for _ in range(CHAIN_TRIES):
         stimulus = Stimulus(vdd, transition, unit)
-        bench = chain_bench(inverter, stimulus, include)
+        bench = build(stimulus)
         try:
             chain = chain_result(simulate(bench), stimulus)
         except MeasureError:
@@ -394,7 +513,129 @@ def settle_chain(simulate, inverter: str, vdd: float, guess: float, include: str
         if unit / 2 <= chain.unit <= 2 * unit and transition / 2 <= chain.transition <= 2 * transition:
             return chain
         unit, transition = chain.unit, chain.transition
-    raise SpiceError(f"no settled FO4 chain after {CHAIN_TRIES} runs, last unit {unit:.4g} s")
+    raise SpiceError(f"no settled {label} after {CHAIN_TRIES} runs, last unit {unit:.4g} s")
+
+
+# UNIFORM CHAIN
+SAMPLES = "wave"  # prefix of the recorded points' names
+
+
+def uniform_chain_bench(inverter: str, stimulus: Stimulus, effort: float, include: str | None = None,
+                        samples: tuple = ()) -> Bench:
+    """The in-context chain at a stage effort that need not be an integer.
+
+    Each of the STAGES inverters drives the next stage and a side load of effort - 1
+    inverters (effort on the last stage), and each side load drives effort times its own
+    input load, so that every stage sees a load of effort times its input. A side load is one
+    instance with ngspice's multiplier m, which scales every device and capacitor inside it.
+    The measured stage's 50 % crossings are reported as absolute times, and samples are
+    times at which its output is read.
+    """
+    if not (math.isfinite(effort) and effort >= 1):
+        raise SpiceError(f"a uniform chain needs a stage effort of at least 1, not {effort!r}")
+    name, ports = subckt_ports(inverter)
+    _check_ports(f"the chain inverter {name}", ports, ("Y", "A", "VDD", "VSS"))
+    vdd, half = stimulus.vdd, _half(stimulus.vdd)
+    lines = [OPTIONS, _source(inverter, include), "", f"vsupply vdd 0 {_format(vdd)}",
+             stimulus.source("vramp", "c0")]
+    for stage in range(1, STAGES + 1):
+        lines.append(f"xstage{stage} {_connect(ports, A=f'c{stage - 1}', Y=f'c{stage}')} {name}")
+        side = effort - 1 if stage < STAGES else effort
+        if side > 0:
+            load, end = f"d{stage}", f"e{stage}"
+            lines.append(f"xside{stage} {_connect(ports, A=f'c{stage}', Y=load)} {name} m={_format(side)}")
+            lines.append(f"xend{stage} {_connect(ports, A=load, Y=end)} {name} m={_format(side * effort)}")
+
+    into, out = f"v(c{MEASURED - 1})", f"v(c{MEASURED})"
+    low, high = _format(0.2 * vdd), _format(0.8 * vdd)
+    measures = [
+        f"meas tran tphl trig {into} val={half} rise=1 targ {out} val={half} fall=1",
+        f"meas tran tplh trig {into} val={half} fall=1 targ {out} val={half} rise=1",
+        f"meas tran rise trig {out} val={low} rise=1 targ {out} val={high} rise=1",
+        f"meas tran fall trig {out} val={high} fall=1 targ {out} val={low} fall=1",
+        f"meas tran settle_low find {out} at={_format(stimulus.fall_at)}",
+        f"meas tran settle_high find {out} at={_format(stimulus.stop * 0.9999)}",
+        f"meas tran cross_fall when {out}={half} fall=1",
+        f"meas tran cross_rise when {out}={half} rise=1",
+    ]
+    names = CHAIN_NAMES + ("cross_fall", "cross_rise")
+    for index, when in enumerate(samples):
+        measures.append(f"meas tran {SAMPLES}{index} find {out} at={_format(when)}")
+    names += tuple(f"{SAMPLES}{index}" for index in range(len(samples)))
+    return Bench("\n".join(lines) + "\n", stimulus.analysis(), tuple(measures), names)
+
+
+# A record spans RECORD_SPAN of its edge's 20 % to 80 % times around the 50 % point, by when
+# the tail has come within 0.01 % of the rail, with FINE_POINTS points per 20 % to 80 % time
+# across FINE_SPAN and COARSE_POINTS elsewhere. An even grid of 20 points per transition read
+# the transition 0.3 % off the simulator's own measure at tt_1p20V_25C.
+RECORD_SPAN = (-4, 8)
+FINE_SPAN = (-1.5, 2.5)
+FINE_POINTS = 50
+COARSE_POINTS = 10
+RECORD_RESOLUTION = 5  # the record's runs take a time step of a fifth of the usual
+
+
+def record_grid() -> list[float]:
+    """Offsets of a record's points from the 50 % point, in 20 % to 80 % times."""
+    (start, stop), (fine_start, fine_stop) = RECORD_SPAN, FINE_SPAN
+    offsets = [start + index / COARSE_POINTS for index in range(round((fine_start - start) * COARSE_POINTS))]
+    offsets += [fine_start + index / FINE_POINTS for index in range(round((fine_stop - fine_start) * FINE_POINTS))]
+    offsets += [fine_stop + index / COARSE_POINTS for index in range(round((stop - fine_stop) * COARSE_POINTS) + 1)]
+    return offsets
+
+
+@dataclass(frozen=True)
+class Uniform:
+    """The measured stage of a uniform chain at one stage effort, with its output edges as recorded."""
+
+    effort: float
+    chain: Chain
+    rising: Wave
+    falling: Wave
+
+    def stimulus(self) -> Stimulus:
+        """The recorded edges as an input, with a window scaled from this chain's stage delay."""
+        return Stimulus.recording(self.rising, self.falling, self.chain.unit)
+
+
+def record_chain(simulate, inverter: str, vdd: float, effort: float, include: str | None = None) -> Uniform:
+    """The uniform chain at a stage effort, settled as the FO4 chain is, and its measured stage's edges.
+
+    simulate runs one bench and returns its values. Once settled, the chain is run with a
+    window scaled from its own delay and transition for the times of its 50 % crossings, and
+    once more with the same stimulus, reading the measured stage's output on the record grid
+    around each crossing. The chain returned is measured in that last run.
+    """
+    label = f"uniform chain at stage effort {effort:g}"
+    if not (math.isfinite(effort) and effort >= 1):
+        raise SpiceError(f"a uniform chain needs a stage effort of at least 1, not {effort!r}")
+    chain = _settle(simulate, lambda given: uniform_chain_bench(inverter, given, effort, include), vdd,
+                    first_guess(vdd) * effort / FANOUT, label)
+
+    # The settled run's window was scaled from a guess, so its tail may not hold a whole record.
+    # The record's points are read on straight lines between the simulator's, whose kinks
+    # would move the 20 % and 80 % points of the record unless the step is fine.
+    stimulus = Stimulus(vdd, chain.transition, chain.unit, chain.unit / RECORD_RESOLUTION)
+    values = simulate(uniform_chain_bench(inverter, stimulus, effort, include))
+
+    # sample grids
+    grids = []
+    for crossing, transition, ends in ((values["cross_fall"], chain.fall, stimulus.fall_at),
+                                       (values["cross_rise"], chain.rise, stimulus.stop)):
+        grid = [crossing + transition * offset for offset in record_grid()]
+        if grid[0] <= 0 or grid[-1] >= ends:
+            raise MeasureError(f"{label}: the record from {grid[0]:.4g} s to {grid[-1]:.4g} s does not fit in "
+                               f"the window before {ends:.4g} s")
+        grids.append(grid)
+
+    found = simulate(uniform_chain_bench(inverter, stimulus, effort, include, tuple(grids[0] + grids[1])))
+    chain = chain_result(found, stimulus)
+    points = [found[f"{SAMPLES}{index}"] for index in range(len(grids[0]) + len(grids[1]))]
+    falling, rising = points[:len(grids[0])], points[len(grids[0]):]
+    waves = [Wave(tuple(when - grid[0] for when in grid), tuple(wave), vdd, direction)
+             for grid, wave, direction in ((grids[0], falling, False), (grids[1], rising, True))]
+    return Uniform(effort, chain, waves[1], waves[0])
 
 
 # RC FIT

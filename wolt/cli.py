@@ -114,7 +114,7 @@ def effort(args):
     if not args.cells:
         cells = [cell for cell in cells if cell.inputs and not cell.sequential]
     corners = select_corners(args.corner, None, False)
-    results = module.run(cells, corners, args.jobs, template.load(Path(args.template)))
+    results = module.run(cells, corners, args.jobs, template.load(Path(args.template)), ramp=args.ramp)
     for cell in cells:
         for corner in corners:
             unit, rows = results[(cell.short, corner.name)]
@@ -176,6 +176,8 @@ def parser():
     logical.add_argument("--corner", help="processes or corner names, comma-separated (default: all)")
     logical.add_argument("--jobs", type=int, default=pool.cores(), help="ngspice workers")
     logical.add_argument("--template", default=str(template.PATH), help="template that gives s and s_bal")
+    logical.add_argument("--ramp", action="store_true",
+                         help="fit on the balance bench's straight ramp instead of the recorded FO4 edge")
     logical.set_defaults(run=effort)
 
     for name, text in (("chain", "size an inverter chain"),):

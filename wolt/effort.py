@@ -66,17 +66,49 @@ def fit(loads, delays, label: str) -> Line:
     return Line(slope, intercept, residual)
 
 
+# INPUT
+@dataclass(frozen=True)
+class Drive:
+    """The inputs of one corner's effort decks."""
+
+    chain: benches.Chain  # the in-context FO4 chain, whose ramp drives the balance bench
+    fits: Stimulus  # the input of both fits
+    effort: float | None = None  # stage effort of the uniform chain that fits was recorded in, None for the ramp
+    uniform: benches.Chain | None = None  # that chain's measured stage
+
+
+def ramp_drive(chain: benches.Chain, vdd: float) -> Drive:
+    """Both fits on the balance bench's ramp."""
+    return Drive(chain, chain.stimulus(vdd))
+
+
+def recorded_drive(chain: benches.Chain, inverter: str, include: str | None, vdd: float, stage_effort: float,
+                   simulate) -> Drive:
+    """Both fits on the template inverter's own output edges in a uniform chain at a stage effort."""
+    uniform = benches.record_chain(lambda bench: simulate(bench, f"uniform_{stage_effort:g}"), inverter, vdd,
+                                   stage_effort, include)
+    return Drive(chain, uniform.stimulus(), stage_effort, uniform.chain)
+
+
+def describe(drive: Drive) -> str:
+    fits = drive.fits
+    if drive.effort is None:
+        return f"ramp {fits.transition * 1e12:.4g} ps (20 % to 80 %)"
+    return (f"edges recorded at stage effort {drive.effort:g}, {fits.rising.transition * 1e12:.4g} ps rising and "
+            f"{fits.falling.transition * 1e12:.4g} ps falling (20 % to 80 %)")
+
+
 # DELAY UNIT
 @dataclass(frozen=True)
 class Unit:
-    """The delay unit of one corner, from the template inverter's RC fit on the balance bench's ramp."""
+    """The delay unit of one corner, from the template inverter's RC fit on the fits' input."""
 
     corner: str
     tau: float  # s, change of 50 % delay per C_in of the template inverter, mean of both edges
     step: float  # s, the same from the step into one capacitor, for the study column
     capacitance: float  # F, the template inverter's C_in
     fo4: float  # s, in-context FO4 delay
-    transition: float  # s, the ramp's 20 % to 80 % time
+    drive: Drive
 
 
 @dataclass(frozen=True)
@@ -94,11 +126,11 @@ class Pin:
     step: dict  # {edge: delay}
 
 
-def unit(inverter: Pin, fo4: float, transition: float) -> Unit:
+def unit(inverter: Pin, drive: Drive) -> Unit:
     slopes = [fit(inverter.loads, inverter.rc[edge], f"template inverter, output {edge}").slope for edge in EDGES]
     steps = [inverter.step[edge] / inverter.step_load for edge in EDGES]
     return Unit(inverter.corner, inverter.capacitance * sum(slopes) / 2, inverter.capacitance * sum(steps) / 2,
-                inverter.capacitance, fo4, transition)
+                inverter.capacitance, drive.chain.unit, drive)
 
 
 # EFFORT
@@ -112,8 +144,8 @@ class Edge:
     p_fanout: float
     residual: float  # share, the fanout fit's
     g_step: float  # study
-    g_estimate: float  # study, the lecture's hand estimate
-    p_estimate: float
+    g_estimate: float | None  # study, the lecture's hand estimate
+    p_estimate: float | None
 
     @property
     def g_gap(self) -> float:
@@ -150,14 +182,15 @@ def edge(pin: Pin, unit: Unit, output: str, estimate: tuple[float, float]) -> Ed
                 step * pin.capacitance / unit.step, *estimate)
 
 
-def efforts(cell: Cell, pins: list[Pin], unit: Unit, estimates: dict) -> list[Row]:
-    """Rows of g and p for every pin; estimates is {pin: {edge: (g, p)}}."""
+def efforts(cell: Cell, pins: list[Pin], unit: Unit, estimates: dict | None) -> list[Row]:
+    """Rows of g and p for every pin; estimates is {pin: {edge: (g, p)}}, or None to leave them out."""
     rows = []
     for pin in pins:
         if pin.corner != unit.corner:
             raise EffortError(f"{cell.name} pin {pin.arc.pin} was measured at {pin.corner} and cannot take the "
                               f"delay unit of {unit.corner}")
-        found = {output: edge(pin, unit, output, estimates[pin.arc.pin][output]) for output in EDGES}
+        found = {output: edge(pin, unit, output, estimates[pin.arc.pin][output] if estimates else (None, None))
+                 for output in EDGES}
         rows.append(Row(cell.name, pin.arc.pin, side_text(pin.arc), pin.corner, pin.capacitance, found))
     return rows
 
@@ -205,10 +238,11 @@ class EffortBench:
 def effort_bench(cell: Cell, dut: str, stimulus: Stimulus, chosen: dict, include: str | None = None) -> EffortBench:
     """Every pin in its side state: a copy for C_in, the RC fit's lumped loads and the fanout fit.
 
-    chosen is {pin: (arc, pin capacitance in F)}. Every copy is driven by the same ramp. The C_in
-    copy and each fanout copy drive FANOUT times the pin capacitance, so that their outputs
-    switch as they would in a circuit. C_in is the charge into the pin until the ramp reaches
-    50 %, over half the swing, mean of both edges.
+    chosen is {pin: (arc, pin capacitance in F)}. Every copy is driven by the same input, a
+    ramp or recorded edges. The C_in copy and each fanout copy drive FANOUT times the pin
+    capacitance, so that their outputs switch as they would in a circuit. C_in is the charge
+    into the pin from the start of the edge until it reaches 50 %, over half the swing, mean
+    of both edges.
     """
     dut_name, ports = benches.subckt_ports(dut)
     benches._check_ports(dut_name, ports, cell.ports)
@@ -218,7 +252,7 @@ def effort_bench(cell: Cell, dut: str, stimulus: Stimulus, chosen: dict, include
     lines = [benches.OPTIONS, _source(dut, include), "", f"vsupply vdd 0 {_format(vdd)}",
              stimulus.source("vramp", "ramp")]
     measures, names, tagged = [], [], []
-    rise_half, fall_half = stimulus.rise_at + stimulus.ramp / 2, stimulus.fall_at + stimulus.ramp / 2
+    rise_half, fall_half = stimulus.rise_half, stimulus.fall_half
     settle_rise, settle_fall = _format(stimulus.fall_at), _format(stimulus.stop * 0.9999)
 
     def instance(name, arc, pin_net, output_net):
@@ -352,18 +386,18 @@ def stimuli(vdd: float, chain: benches.Chain) -> tuple[Stimulus, Stimulus]:
     return chain.stimulus(vdd), Stimulus(vdd, chain.unit / STEP_SHARE, chain.unit)
 
 
-def measure(cell: Cell, text: str, include: str | None, chain: benches.Chain, vdd: float, corner: str,
+def measure(cell: Cell, text: str, include: str | None, drive: Drive, vdd: float, corner: str,
             simulate) -> list[Pin]:
     """Balance bench for the side states and pin capacitances, then the effort and step decks.
 
     simulate(bench, name) runs one bench and returns its values.
     """
-    balance = benches.balance_bench(cell, text, chain.stimulus(vdd), include=include)
+    ramp, edge_step = stimuli(vdd, drive.chain)
+    balance = benches.balance_bench(cell, text, ramp, include=include)
     values = simulate(balance.bench, f"balance_{cell.short}")
     capacitance = balance.capacitance(values)
     chosen = {pin: (arc, capacitance[pin]) for pin, arc in slowest(balance.skews(values)).items()}
-    ramp, edge_step = stimuli(vdd, chain)
-    effort = effort_bench(cell, text, ramp, chosen, include)
+    effort = effort_bench(cell, text, drive.fits, chosen, include)
     step = step_bench(cell, text, edge_step, chosen, include)
     return pins(corner, effort, simulate(effort.bench, f"effort_{cell.short}"), step,
                 simulate(step.bench, f"step_{cell.short}"))
@@ -596,7 +630,7 @@ def table(rows: list[Row]) -> list[str]:
 
 def heading(cell: Cell, unit: Unit) -> str:
     return (f"{cell.name} at {unit.corner}: tau {unit.tau * 1e12:.4g} ps, FO4 delay {unit.fo4 * 1e12:.4g} ps, "
-            f"ramp {unit.transition * 1e12:.4g} ps (20 % to 80 %)")
+            f"input {describe(unit.drive)}")
 
 
 # RUNS
@@ -617,31 +651,92 @@ def extracted(cell: Cell) -> Path:
     return path.resolve()
 
 
-def corner_unit(inverter: Path, vdd: float, corner: str, simulate) -> tuple[benches.Chain, Unit, list[Pin]]:
-    """The in-context chain, the template inverter's own pins and the delay unit of one corner."""
-    text = inverter.read_text()
-    chain = benches.settle_chain(lambda bench: simulate(bench, "chain"), text, vdd, benches.first_guess(vdd),
-                                 include=str(inverter))
-    found = measure(CELLS[TEMPLATE_CELL], text, str(inverter), chain, vdd, corner, simulate)
-    return chain, unit(found[0], chain.unit, chain.transition), found
+def fo4_chain(text: str, include: str, vdd: float, simulate) -> benches.Chain:
+    return benches.settle_chain(lambda bench: simulate(bench, "chain"), text, vdd, benches.first_guess(vdd),
+                                include=include)
 
 
-def cell_rows(cell: Cell, netlist: Path, inverter: Path, corner: kit.Corner, template, simulate) -> tuple:
+def corner_unit(inverter: Path, vdd: float, corner: str, simulate, ramp: bool = False) -> tuple[Drive, Unit, list[Pin]]:
+    """The inputs, the template inverter's own pins and the delay unit of one corner.
+
+    Both fits take the template inverter's output edges in the uniform chain at a stage effort
+    of FANOUT, or with ramp, the balance bench's ramp.
+    """
+    text, include = inverter.read_text(), str(inverter)
+    chain = fo4_chain(text, include, vdd, simulate)
+    if ramp:
+        drive = ramp_drive(chain, vdd)
+    else:
+        drive = recorded_drive(chain, text, include, vdd, benches.FANOUT, simulate)
+    found = measure(CELLS[TEMPLATE_CELL], text, include, drive, vdd, corner, simulate)
+    return drive, unit(found[0], drive), found
+
+
+def cell_rows(cell: Cell, netlist: Path, inverter: Path, corner: kit.Corner, template, simulate,
+              ramp: bool = False) -> tuple:
     """(unit, rows) of one cell at one corner, with the corner's own delay unit."""
-    chain, found_unit, inverter_pins = corner_unit(inverter, corner.vdd, corner.name, simulate)
+    drive, found_unit, inverter_pins = corner_unit(inverter, corner.vdd, corner.name, simulate, ramp)
     text = netlist.read_text()
     if cell.short == TEMPLATE_CELL:
         found = inverter_pins
     else:
-        found = measure(cell, text, str(netlist), chain, corner.vdd, corner.name, simulate)
+        found = measure(cell, text, str(netlist), drive, corner.vdd, corner.name, simulate)
     return found_unit, efforts(cell, found, found_unit, estimates(cell, text, found, template, corner.vdd))
+
+
+# STAGE EFFORT
+@dataclass(frozen=True)
+class Stage:
+    """The template inverter fitted on its own edges in a uniform chain at one stage effort."""
+
+    effort: float
+    corner: str
+    chain: benches.Chain  # the uniform chain's measured stage
+    tau: float  # s, on these edges
+    capacitance: float  # F, C_in
+    edges: dict  # {output edge: Edge}, in units of tau
+
+    def delay(self, output: str, effort: float) -> float:
+        """tau (effort g + p) of one output edge, from the RC fit."""
+        item = self.edges[output]
+        return self.tau * (effort * item.g_rc + item.p_rc)
+
+
+def stage_efforts(inverter: Path, corner: kit.Corner, wanted, simulate) -> dict[float, Stage]:
+    """{stage effort: Stage} of the template inverter at one corner.
+
+    No value is carried from one stage effort to another, because p holds the delay that the
+    input edge causes. The balance bench, which finds the pin capacitance that sizes the
+    loads, keeps the FO4 chain's ramp.
+    """
+    wanted = list(wanted)
+    if not wanted:
+        raise EffortError("no stage efforts to fit the template inverter at")
+    for value in wanted:
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 1):
+            raise EffortError(f"stage effort {value!r} is not a number of at least 1")
+    if not inverter.is_file():
+        raise EffortError(f"missing netlist {inverter} of the template inverter")
+    cell = CELLS[TEMPLATE_CELL]
+    check_netlist(cell, inverter)
+    text, include = inverter.read_text(), str(inverter.resolve())
+    chain = fo4_chain(text, include, corner.vdd, simulate)
+    found = {}
+    for value in wanted:
+        drive = recorded_drive(chain, text, include, corner.vdd, value, simulate)
+        pins = measure(cell, text, include, drive, corner.vdd, corner.name, simulate)
+        fitted = unit(pins[0], drive)
+        row, = efforts(cell, pins, fitted, None)
+        found[value] = Stage(value, corner.name, drive.uniform, fitted.tau, row.capacitance, row.edges)
+    return found
 
 
 @dataclass(frozen=True)
 class Job:
     corner: kit.Corner
     cell: str = ""  # empty for the corner's delay unit
-    chain: benches.Chain | None = None  # the corner's, for a cell
+    drive: Drive | None = None  # the corner's, for a cell
+    ramp: bool = False
 
 
 def _simulator(corner: kit.Corner, folder: Path, prefix: str):
@@ -656,16 +751,20 @@ def _work(job: Job):
     corner = job.corner
     if not job.cell:
         simulate = _simulator(corner, folder, f"unit_{corner.name}")
-        chain, found_unit, found = corner_unit(extracted(CELLS[TEMPLATE_CELL]), corner.vdd, corner.name, simulate)
-        return (chain, found_unit, found), time.monotonic() - start
+        found = corner_unit(extracted(CELLS[TEMPLATE_CELL]), corner.vdd, corner.name, simulate, job.ramp)
+        return found, time.monotonic() - start
     cell = CELLS[job.cell]
     path = extracted(cell)
-    return measure(cell, path.read_text(), str(path), job.chain, corner.vdd, corner.name,
+    return measure(cell, path.read_text(), str(path), job.drive, corner.vdd, corner.name,
                    _simulator(corner, folder, f"{cell.short}_{corner.name}")), time.monotonic() - start
 
 
-def run(cells: list[Cell], corners, jobs: int, template, progress=print, root: Path | None = None) -> dict:
-    """{(cell, corner): (unit, rows)} for every cell and corner, on the project's worker pool."""
+def run(cells: list[Cell], corners, jobs: int, template, progress=print, root: Path | None = None,
+        ramp: bool = False) -> dict:
+    """{(cell, corner): (unit, rows)} for every cell and corner, on the project's worker pool.
+
+    Both fits take the recorded FO4 edge, or with ramp, the balance bench's ramp.
+    """
     root = Path(root or RUN)
     for cell in cells:
         if not cell.inputs or cell.sequential:
@@ -674,14 +773,14 @@ def run(cells: list[Cell], corners, jobs: int, template, progress=print, root: P
     extracted(CELLS[TEMPLATE_CELL])
     results = {}
     with pool.Runner(jobs, progress, root / "workers", "effort") as runner:
-        units = _gather(runner, [Job(corner) for corner in corners], progress, "delay units")
-        work = [Job(corner, cell.short, units[Job(corner)][0]) for corner in corners for cell in cells
+        units = _gather(runner, [Job(corner, ramp=ramp) for corner in corners], progress, "delay units")
+        work = [Job(corner, cell.short, units[Job(corner, ramp=ramp)][0]) for corner in corners for cell in cells
                 if cell.short != TEMPLATE_CELL]
         measured = _gather(runner, work, progress, "cells")
     for corner in corners:
-        chain, found_unit, inverter_pins = units[Job(corner)]
+        drive, found_unit, inverter_pins = units[Job(corner, ramp=ramp)]
         for cell in cells:
-            found = inverter_pins if cell.short == TEMPLATE_CELL else measured[Job(corner, cell.short, chain)]
+            found = inverter_pins if cell.short == TEMPLATE_CELL else measured[Job(corner, cell.short, drive)]
             results[(cell.short, corner.name)] = (found_unit, efforts(
                 cell, found, found_unit, estimates(cell, texts[cell.short], found, template, corner.vdd)))
     return results
