@@ -516,10 +516,11 @@ def test_recorded_stimulus_places_each_edge_at_its_start():
     stimulus = benches.Stimulus.recording(rising, falling, 30e-12)
     assert stimulus.recorded
     assert stimulus.transition == pytest.approx((rising.transition + falling.transition) / 2, rel=1e-12, abs=0)
-    assert stimulus.span == pytest.approx(21e-12, rel=1e-12, abs=0)
     assert stimulus.rise_half == pytest.approx(stimulus.rise_at + rising.half, rel=1e-12, abs=0)
     assert stimulus.fall_half == pytest.approx(stimulus.fall_at + falling.half, rel=1e-12, abs=0)
-    assert stimulus.fall_at == pytest.approx(stimulus.rise_at + 21e-12 + stimulus.window, rel=1e-12, abs=0)
+    # the window follows each recorded edge's 50 % point
+    assert stimulus.fall_at == pytest.approx(stimulus.rise_half + stimulus.window, rel=1e-12, abs=0)
+    assert stimulus.stop == pytest.approx(stimulus.fall_half + stimulus.window, rel=1e-12, abs=0)
     points = _pwl(stimulus.source("vramp", "ramp"), "vramp")
     assert len(points) == 1 + len(rising.times) + len(falling.times)
     # the deck writes nine digits
@@ -530,9 +531,34 @@ def test_recorded_stimulus_places_each_edge_at_its_start():
 
 
 def test_straight_ramp_keeps_its_times():
-    assert STIMULUS.span == STIMULUS.ramp and not STIMULUS.recorded
+    assert not STIMULUS.recorded
     assert STIMULUS.rise_half == pytest.approx(STIMULUS.rise_at + STIMULUS.ramp / 2, rel=1e-12, abs=0)
     assert STIMULUS.fall_at == pytest.approx(2 * STIMULUS.ramp + STIMULUS.window, rel=1e-12, abs=0)
+    assert STIMULUS.stop == pytest.approx(3 * STIMULUS.ramp + 2 * STIMULUS.window, rel=1e-12, abs=0)
+
+
+def test_recorded_edge_longer_than_its_window_is_refused():
+    rising = _recorded()[0]
+    falling = _wave([0.0, 0.2, 0.4, 0.6, 0.8, 0.95] + [1.0] * 20, rising=False, step=3e-12)
+    # the falling record runs 75 ps - 7.5 ps = 67.5 ps past its 50 % point
+    assert falling.duration - falling.half == pytest.approx(67.5e-12, rel=1e-9, abs=0)
+    ramp = (rising.transition + falling.transition) / 2 / benches.SWING
+    unit = (67.5e-12 - benches.WINDOW_RAMPS * ramp) / benches.WINDOW_UNITS
+    benches.Stimulus.recording(rising, falling, unit * 1.001)
+    with pytest.raises(spice.SpiceError, match="past its 50 % point, beyond the window"):
+        benches.Stimulus.recording(rising, falling, unit * 0.999)
+
+
+def test_simplified_wave_keeps_the_points_off_the_line():
+    shares = [0.0, 0.25, 0.5, 0.75, 1.0, 1.0, 1.0]
+    wave = _wave(shares)
+    # points on a straight line go, the corner at 4 ps stays
+    assert wave.simplified(1e-9).times == (0.0, 4e-12, 6e-12)
+    bent = _wave([0.0, 0.25, 0.5 + 1e-3, 0.75, 1.0])
+    assert len(bent.simplified(1.2e-3 * 1.001).times) == 2
+    assert bent.simplified(1.2e-3 * 0.999).times == bent.times[::2]
+    with pytest.raises(spice.SpiceError, match="tolerance must be zero or more"):
+        wave.simplified(-1e-3)
 
 
 def test_recorded_stimulus_is_refused_when_its_edges_do_not_fit():
