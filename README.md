@@ -27,7 +27,7 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 | `wolt build inv_1 nand2_1` | build/gds, build/cdl, build/lef, build/verilog (`--views gds,cdl` for some) |
 | `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
 | `wolt block` | build/platform (a copy of the flow's ihp-sg13g2 platform with WOLT's views) and build/block (the counter-and-multiplexer block from rtl/, placed and routed to 6_final.gds), and prints the cells used, the route and antenna counts and the block's timing at the four corners (worst setup and hold paths, rise over fall, power); `--kit` runs the same RTL on the stock platform into build/block-kit |
-| `wolt effort [CELL ...] [--corner ...]` | prints g and p, rise and fall, from the RC fit and the fanout fit with their differences and the fanout fit's residual, per pin and corner, beside the lecture's step and estimate (run folders under build/effort) |
+| `wolt effort [CELL ...] [--corner ...] [--ramp]` | prints g and p, rise and fall, from the RC fit and the fanout fit with their differences and the fanout fit's residual, per pin and corner, beside the lecture's step and estimate; both fits are driven by wolt_inv_1's own output edge recorded in a uniform FO4 chain, or by the balance bench's straight ramp with `--ramp` (run folders under build/effort) |
 | `wolt chain` | not built yet; signoff/pending lists it |
 
 With no cell names, `wolt build` and `wolt char` take every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi, tielo and the register dfrbp_1. A cell that the library does not have is an error that names the valid ones, and nothing is written.
