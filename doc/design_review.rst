@@ -58,21 +58,26 @@ Findings on the plan
    * - R4
      - The two effort fits measured different things.
      - high
-     - Both fits use the balance bench's drive and one delay unit tau.
+     - Both fits use one input waveform and one delay unit tau. Since R25
+       and R26 the waveform is wolt_inv_1's own output edge recorded in a
+       uniform FO4 chain, and ``wolt effort --ramp`` keeps the balance
+       bench's ramp for comparison.
      - The effort_CELL benches (``benches/effort.py``) of inv_1, nand2_1,
-       nor2_1, aoi21_1 and buf_2 at four corners run both fits on the balance
-       bench's ramp with one tau. Every p is within 25 %, and every g within
-       10 % but aoi21_1's at 1.2 V, which is pending with its cause
-       (``doc/effort.rst``). ``tests/test_effort.py`` fails the agreement on a
-       doubled R, holds tau (4 g + p) to a ramp-driven FO4 stage, and holds
-       nand2_1's falling g to a plain transient.
+       nor2_1, aoi21_1 and buf_2 at four corners run both fits on the
+       recorded edge with one tau. Every p is within 25 %, and every g within
+       10 % but nand2_1's and aoi21_1's at 1.2 V, which are pending with their
+       cause (``doc/effort.rst``). ``tests/test_effort.py`` fails the
+       agreement on a doubled R, holds tau (4 g + p) to the in-context FO4
+       delay, and holds nand2_1's falling g to a plain transient on both
+       waveforms.
    * - R5
      - Effort kept per supply but judged per corner.
      - high
      - Effort, tau and the slower edge are keyed by corner.
-     - Every effort_CELL bench measures the chain, ramp and tau at the corner
-       signoff runs it at, and the ss_0p45V_m40C effort rows pass. There the
-       inverter's g_rise/g_fall is 1.205, against 0.982 at tt_0p45V_25C.
+     - Every effort_CELL bench measures the chain, the recorded edge and tau
+       at the corner signoff runs it at, and the ss_0p45V_m40C effort rows
+       pass. There the inverter's g_rise/g_fall is 1.130, against 1.006 at
+       tt_0p45V_25C (``doc/effort.rst``).
        ``tests/test_effort.py`` refuses efforts measured at one corner with
        the delay unit of another. The chain rows are pending.
    * - R6
@@ -391,8 +396,11 @@ the parts that follow.
      - high
      - Each candidate stage count is sized and predicted on values fitted on
        the edge of a uniform chain at its own stage effort.
-     - Not built yet. The effort edge and ``wolt chain`` stay in
-       ``signoff/pending``.
+     - ``wolt.effort.stage_efforts`` fits the template inverter on the edge
+       of a uniform chain at any stage effort, and ``tests/test_effort.py``
+       holds tau (f g + p) to that chain's own stage delay within 3 % at
+       f = 4 and 8 at both typical corners. ``wolt chain`` is not built yet
+       and stays in ``signoff/pending``.
    * - R27
      - With the in-context edge the library's chain fault moves the gap past
        5 % only at ss_0p45V_m40C.
