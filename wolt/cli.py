@@ -131,9 +131,29 @@ def effort(args):
     return 0
 
 
-def not_yet(args):
-    print(f"wolt {args.command}: not built yet; signoff/pending lists it", file=sys.stderr)
-    return 2
+# CHAIN
+def chain(args):
+    from . import chain as module
+    from .effort import extracted
+    from .library import CELLS
+
+    start = time.monotonic()
+    corners = select_corners(args.corner, None, args.vdd_low)
+    inverter = Path(args.cell) if args.cell else extracted(CELLS["inv_1"])
+    limits = module.bounds()
+    results = module.run(inverter, corners, args.cin, args.cload, args.jobs)
+    misses = []
+    for result in results:
+        print()
+        for line in module.report(result):
+            print(line)
+        misses += module.misses(result, limits)
+    print()
+    print("gaps are the prediction's difference from ngspice in percent of ngspice; delays are 50 % to 50 %")
+    for line in misses:
+        print(line)
+    print(f"chain: finished in {time.monotonic() - start:.0f} s")
+    return 1 if misses else 0
 
 
 def parser():
@@ -180,10 +200,15 @@ def parser():
                          help="fit on the balance bench's straight ramp instead of the recorded FO4 edge")
     logical.set_defaults(run=effort)
 
-    for name, text in (("chain", "size an inverter chain"),):
-        later = commands.add_parser(name, help=f"{text} (not built yet)")
-        later.add_argument("rest", nargs=argparse.REMAINDER)
-        later.set_defaults(run=not_yet)
+    sizer = commands.add_parser("chain", help="size an inverter chain for its slower input edge and compare the "
+                                              "prediction with ngspice, at the library's corners")
+    sizer.add_argument("--cin", type=float, required=True, help="input capacitance, in units of the template's C_in")
+    sizer.add_argument("--cload", type=float, required=True, help="load, in units of the template's C_in")
+    sizer.add_argument("--vdd-low", action="store_true", help="only the near-threshold corners")
+    sizer.add_argument("--corner", help="processes or corner names, comma-separated (default: all)")
+    sizer.add_argument("--cell", help="inverter netlist to build the chain from (default: the extracted wolt_inv_1)")
+    sizer.add_argument("--jobs", type=int, default=pool.cores(), help="ngspice workers, one corner each")
+    sizer.set_defaults(run=chain)
     return top
 
 
