@@ -28,7 +28,7 @@ The build needs the machine's EDA tools on PATH: ngspice, KLayout, Magic, Netgen
 | `wolt char --corner tt,ss --vdd 1.2` | build/lib/wolt_CORNER.lib at the chosen corners (all four by default), specify blocks in build/verilog, and the balance summary |
 | `wolt block` | build/platform (a copy of the flow's ihp-sg13g2 platform with WOLT's views) and build/block (the counter-and-multiplexer block from rtl/, placed and routed to 6_final.gds), and prints the cells used, the route and antenna counts and the block's timing at the four corners (worst setup and hold paths, rise over fall, power); `--kit` runs the same RTL on the stock platform into build/block-kit |
 | `wolt effort [CELL ...] [--corner ...] [--ramp]` | prints g and p, rise and fall, from the RC fit and the fanout fit with their differences and the fanout fit's residual, per pin and corner, beside the lecture's step and estimate; both fits are driven by wolt_inv_1's own output edge recorded in a uniform FO4 chain, or by the balance bench's straight ramp with `--ramp` (run folders under build/effort) |
-| `wolt chain` | not built yet; signoff/pending lists it |
+| `wolt chain --cin 1 --cload 64 [--vdd-low] [--corner NAME] [--cell NETLIST]` | prints the chain of wolt_inv_1 sized for its slower input edge at each corner (Cin and Cload in units of its C_in), every candidate stage count with the effort values fitted at its own stage effort, and the predicted against the ngspice delay of every stage and of the chain with the three gaps per input edge (run folders under build/chain). `--cell tests/cases/skewed_inverter.sp` builds the chain from the skewed inverter. The command exits with 1 when a gap is past its bound in the specification. |
 
 With no cell names, `wolt build` and `wolt char` take every drawn cell: today inv_1, nand2_1, nor2_1, aoi21_1, buf_2, tiehi, tielo and the register dfrbp_1. A cell that the library does not have is an error that names the valid ones, and nothing is written.
 
@@ -37,7 +37,7 @@ With no cell names, `wolt build` and `wolt char` take every drawn cell: today in
 | Path | Contents |
 |---|---|
 | wolt/ | the package: sizing, schematics, PCells, view writers, benches, ratio sweep |
-| benches/ | bench commands that signoff runs (`skew.py`, `effort.py`) |
+| benches/ | bench commands that signoff runs (`skew.py`, `effort.py`, `chain.py`) |
 | studies/ | studies that signoff does not run: the register's balance and hold studies (`dfrbp_balance.py`, `dfrbp_hold.py`) and the comparison with the kit's cells (`kit_compare.py`) |
 | spec/template.yaml | the sizing template, written by the sweep |
 | cdl/, lef/, verilog/, lib/ | committed views, copied from build/ by `make` |
@@ -46,6 +46,7 @@ With no cell names, `wolt build` and `wolt char` take every drawn cell: today in
 | doc/characterisation.rst | how the Liberty is made, the balance summary, and the cells against the kit's |
 | doc/register.rst | the register wolt_dfrbp_1: circuit, sizing, layout, function trials, balance and characterisation |
 | doc/effort.rst | rise and fall logical effort and parasitic delay of every timed cell at four corners, both fits |
+| doc/chain.rst | the inverter chain sized for its slower input edge: candidates, sizes, predicted against ngspice per stage at four corners, the skewed inverter and the planted rise-for-fall fault |
 | doc/block.rst | the routed block: platform copy, cells used, route and antenna counts, setup and hold timing and power at four corners, and the same RTL on the kit's cells |
 | rtl/ | the demonstration block and its wrapper |
 | doc/design_review.rst | findings raised on the plan and what covers each |
