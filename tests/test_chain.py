@@ -447,6 +447,11 @@ def test_command_refuses_impossible_input_before_any_simulation(tmp_path, capsys
     assert "unknown corner ff" in capsys.readouterr().err
 
 
+def test_command_refuses_no_workers(capsys):
+    assert cli.main(["chain", "--cin", "1", "--cload", "64", "--cell", str(SKEWED), "--jobs", "0"]) == 2
+    assert "jobs must be at least 1" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("options, corners", [
     ([], ["tt_1p20V_25C", "ss_1p20V_125C", "tt_0p45V_25C", "ss_0p45V_m40C"]),
     (["--vdd-low"], ["tt_0p45V_25C", "ss_0p45V_m40C"]),

@@ -24,7 +24,7 @@ RESOLUTION = 4
 SHAPING_STAGES = 2  # like stages before stage 1, as the uniform chain has before its measured stage
 SIGNIFICANT = 9  # digits that a stage effort is kept to, so that 64 ** (1 / 3) is 4
 
-BOUNDS = {"gap": "chain_gap", "stage_gap": "chain_stage_gap"}  # figure: row of the specification
+BOUNDS = {"gap": "chain_gap", "stage_gap": "chain_stage_gap"}  # figure: its row in the limits file
 
 
 class ChainError(spice.SpiceError):
@@ -614,7 +614,7 @@ def run(inverter: Path, corners, cin: float, cload: float, jobs: int, progress=p
     corners = list(corners)
     root = Path(root or RUN)
     work = [Job(corner, inverter.resolve(), cin, cload) for corner in corners]
-    with pool.Runner(max(1, min(jobs, len(work))), progress, root / "workers", "chain") as runner:
+    with pool.Runner(min(jobs, len(work)), progress, root / "workers", "chain") as runner:
         futures = {runner.pool.submit(_work, job): index for index, job in enumerate(work)}
         found = [None] * len(work)
         for done, future in enumerate(as_completed(futures), 1):
