@@ -79,13 +79,20 @@ Findings on the plan
        pass. There the inverter's g_rise/g_fall is 1.130, against 1.006 at
        tt_0p45V_25C (``doc/effort.rst``).
        ``tests/test_effort.py`` refuses efforts measured at one corner with
-       the delay unit of another. The chain rows are pending.
+       the delay unit of another, and ``tests/test_chain.py`` refuses effort
+       values from another corner. The chain bench fits its values at the
+       corner it runs at, and the chain rows pass at all four corners
+       (``doc/chain.rst``).
    * - R6
      - The chain fault was caught only by luck.
      - high
      - The chain gap is the worst of the total and the per-edge sums, and the
        optimiser is also compared on a skewed schematic inverter.
-     - Not built yet. The chain rows and fault are pending.
+     - The chain_gap and chain_stage_gap rows pass at all four corners
+       (2.51 % and 4.13 % at worst). The skewed inverter's fault entry is
+       caught (chain_gap 12.28 % at tt_1p20V_25C). The library's entry is not
+       caught at any corner (4.55 % at ss_0p45V_m40C) and is pending with its
+       shifts (R27).
    * - R7
      - The build overwrote the committed views.
      - high
@@ -388,8 +395,11 @@ the parts that follow.
        fanout-of-one edge, so stage 1 runs 38 to 64 % faster than predicted.
      - high
      - The shaping stage is loaded to the chain's electrical effort by real,
-       loaded gates.
-     - Not built yet. ``wolt chain`` and its rows stay in ``signoff/pending``.
+       loaded gates. One such stage still gave stage 1 an edge 9 to 29 %
+       short of the uniform chain's, so the built chain has two.
+     - ``doc/chain.rst`` (stage 1 within 2.2 % of its prediction with two
+       shaping stages, 8.66 % off with one) and ``tests/test_chain.py`` (the
+       shaping load within one rounding step).
    * - R26
      - Effort fitted on an FO4 edge mispredicts a stage of effort 8 by 14 to
        21 %.
@@ -399,16 +409,20 @@ the parts that follow.
      - ``wolt.effort.stage_efforts`` fits the template inverter on the edge
        of a uniform chain at any stage effort, and ``tests/test_effort.py``
        holds tau (f g + p) to that chain's own stage delay within 3 % at
-       f = 4 and 8 at both typical corners. ``wolt chain`` is not built yet
-       and stays in ``signoff/pending``.
+       f = 4 and 8 at both typical corners. ``wolt chain`` sizes and predicts
+       each candidate stage count on the values at its own f, and every stage
+       of the chosen chains lands within 4.2 % of ngspice (``doc/chain.rst``).
    * - R27
      - With the in-context edge the library's chain fault moves the gap past
        5 % only at ss_0p45V_m40C.
      - medium
      - No change to the design. The skewed inverter's entry is the robust
        catch, and the chain note will state the shift at each corner.
-     - Not built yet. ``plan:fault:chain_rise_fall`` stays in
-       ``signoff/pending``.
+     - The skewed inverter's entry is caught. The library's entry shifts a
+       rising-output stage by -1.9, -0.1, -2.2 and -4.1 % at the four corners
+       and leaves chain_gap under 5 % everywhere, so
+       ``wolt:faults:chain_rise_fall`` stays in ``signoff/pending``
+       (``doc/chain.rst``).
    * - R28
      - Writing the CLK rise energy in every D and Q state would count the
        clock edge of a toggling register twice, 1.5 to 1.7 times high.
