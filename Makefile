@@ -74,8 +74,12 @@ block: extract
 	$(TIMED) block $(WOLT) block
 
 # CHECKS
+# One pytest worker a core that this process may use. A test file stays on one worker, so
+# its module-level fixtures run once.
+CORES := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 test: install
-	$(TIMED) pytest $(VENV)/bin/python -m pytest -q tests
+	$(TIMED) pytest $(VENV)/bin/python -m pytest -q -n $(CORES) --dist loadfile tests
 
 signoff: library block
 	$(TIMED) signoff signoff run signoff/wolt.toml

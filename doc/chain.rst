@@ -21,7 +21,7 @@ g and p of its output edge. For a rising chain input the odd stages' outputs
 fall and take the falling-output g and p, and the even stages take the
 rising-output ones. A falling input swaps them. The delay of the chain for an
 input edge is the sum over its stages. ``tests/test_chain.py`` writes this sum
-out by hand for a three-stage chain.
+out term by term for a three-stage chain.
 
 Sizing
 ------

@@ -9,7 +9,7 @@ On a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | installs the `wolt` package into build/venv, builds every drawn cell, extracts and characterises it, copies the small views into cdl/, lef/, verilog/ and lib/, and places and routes the block |
-| `make check` | builds the library, runs the tests (pytest), places and routes the block and then runs `signoff run signoff/wolt.toml` |
+| `make check` | builds the library, runs the tests (pytest, one worker a core), places and routes the block and then runs `signoff run signoff/wolt.toml` |
 
 `make check` never copies views, so a committed view that differs from a fresh build fails sign-off's rebuilt check. After a change to a cell, run `make` and commit the views.
 
