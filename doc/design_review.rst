@@ -344,9 +344,9 @@ Fourth round
 ------------
 
 These findings were raised after the first register characterisation, the
-routed block and the effort benches had landed. R22 to R24 and R28 are faults
-in what was built, and R25 to R27 and R29 are findings on the changed plan for
-the parts that follow.
+routed block and the effort benches had landed. R22 to R24, R28 and R30 are
+faults in what was built, and R25 to R27 and R29 are findings on the changed
+plan for the parts that follow.
 
 .. list-table::
    :header-rows: 1
@@ -443,3 +443,11 @@ the parts that follow.
        characterisation speed-up is measured before new corners join.
      - Next release. The architecture's budget table is measured on every
        landing.
+   * - R30
+     - Trials at their largest step left the hold with D falling 4.3 ns short
+       at ss_0p45V_m40C.
+     - high
+     - chgtol 1e-20 C and trtol 0.1 in the trials, and a least step of at most
+       1 ps.
+     - ``tests/test_register_constraints.py`` and
+       ``studies/register_constraints.py``.

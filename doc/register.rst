@@ -377,11 +377,26 @@ the RESET_B pulse use the same rule, and removal passes while Q stays under
 10 % of the supply. The bisection starts from the bracket around the
 neighbouring entry's value, moves an end out by the bracket's width where it
 does not hold (eight times at most), and stops once the bracket is narrower
-than 0.5 % of the value or 1/200 of the FO4 delay, whichever is larger, with
-at most 40 simulations an entry. Each table runs in one ngspice process in
-pipe mode, fed one point at a time, with ``destroy all`` after each point and a
-fresh process after 200. A measure that finds no crossing leaves the trial
-failed, and any other ngspice error stops the run.
+than 0.5 % of the value or the least step, whichever is larger, with at most
+40 simulations an entry. The least step is 1/200 of the trial's time unit
+(twice the FO4 delay at the middle load) but at most 1 ps, so that a value
+near zero ends within the 2 ps that a re-simulation may miss it by at either
+supply. Each table runs in one ngspice process in pipe mode, fed one point at
+a time, with ``destroy all`` after each point and a fresh process after 200.
+A measure that finds no crossing leaves the trial failed, and any other
+ngspice error stops the run.
+
+The trials run with ngspice's charge tolerance ``chgtol`` at 1e-20 C and
+``trtol`` at 0.1. The default ``chgtol`` of 1e-14 C is larger than the charge
+of any node of the register, so the truncation error test would never shorten
+a step, and every trial would run at its largest step of a tenth of the time
+unit. At that step a clock-to-Q pushed out by a late D reads a few per cent
+low near threshold. A constraint found by the 10 % rule moves far more than
+that where the push-out grows slowly with the skew: with D at its slowest
+transition the hold with D falling at ss_0p45V_m40C moves by 4 ns for each
+1e-3 of clock-to-Q. With these options the step follows the register's own
+nodes and a trial's clock-to-Q stays within about 1e-4 of a run at a largest
+step of 0.005 FO4 delays.
 
 The tables of commit f719550 at their middle entries (D, RESET_B and CLK
 transitions 99.5 ps at tt_1p20V_25C and 193 ns at ss_0p45V_m40C, load

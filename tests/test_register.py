@@ -88,7 +88,8 @@ def test_trial_without_a_relaxed_delay_raises(relaxed):
 UNIT = 100e-12
 FLOOR = register.FLOOR_UNITS * UNIT
 LIMITS = (-20 * UNIT, 20 * UNIT)
-FIRST = register.neighbour_bracket(None, UNIT, FLOOR)
+FIRST = register.neighbour_bracket(None, UNIT)
+LEAST = register.BRACKET_UNITS * UNIT  # least half width of a bracket
 
 
 def _recorded(boundary, fault_at=None):
@@ -126,6 +127,15 @@ def test_search_returns_the_least_skew_that_passed(boundary):
     assert not any(result for skew, result in calls.items() if skew < high)
     assert low < boundary <= high
     assert high - low <= max(register.RELATIVE_STOP * abs(high), FLOOR)
+
+
+@pytest.mark.parametrize("relative", [register.RELATIVE_STOP, 0.001])
+def test_search_stops_at_the_relative_share_it_is_given(relative):
+    boundary = 2.21 * UNIT
+    found = register.search(_recorded(boundary)[0], FIRST, 1e-18, LIMITS, relative=relative)
+    low, high = found.bracket
+    assert low < boundary <= high
+    assert relative * abs(high) / 2 < high - low <= relative * abs(high)
 
 
 @pytest.mark.parametrize("boundary", [5.5, -4.5])
@@ -207,20 +217,29 @@ def test_first_entry_is_bracketed_in_fo4_delays():
     assert FIRST == (register.FIRST[0] * UNIT, register.FIRST[1] * UNIT)
 
 
-# A quarter of the neighbour's value either side, but at least eight floors, so the two meet at
-# 32 floors.
+# A quarter of the neighbour's value either side, but at least the least half width, so the two
+# meet at four times that.
 @pytest.mark.parametrize("value, half", [
-    (1.01 * 32 * FLOOR, 0.25 * 1.01 * 32 * FLOOR),
-    (0.99 * 32 * FLOOR, 8 * FLOOR),
-    (-1.01 * 32 * FLOOR, 0.25 * 1.01 * 32 * FLOOR),
-    (-0.99 * 32 * FLOOR, 8 * FLOOR),
-    (0.0, 8 * FLOOR),
+    (1.01 * 4 * LEAST, 0.25 * 1.01 * 4 * LEAST),
+    (0.99 * 4 * LEAST, LEAST),
+    (-1.01 * 4 * LEAST, 0.25 * 1.01 * 4 * LEAST),
+    (-0.99 * 4 * LEAST, LEAST),
+    (0.0, LEAST),
     (3 * UNIT, 0.75 * UNIT),
 ])
 def test_neighbour_bracket_is_centred_on_the_neighbour(value, half):
-    low, high = register.neighbour_bracket(value, UNIT, FLOOR)
+    low, high = register.neighbour_bracket(value, UNIT)
     assert low == pytest.approx(value - half, rel=1e-12, abs=0)
     assert high == pytest.approx(value + half, rel=1e-12, abs=0)
+
+
+# The least step is a share of the FO4 delay up to FLOOR_TIME, so that a value near zero ends
+# within the 2 ps that a re-simulation may miss it by at any corner.
+@pytest.mark.parametrize("share, expected", [(0.99, 0.99), (1.01, 1.0), (1000.0, 1.0)])
+def test_least_step_is_the_fo4_share_up_to_the_floor_time(share, expected):
+    unit = share * register.FLOOR_TIME / register.FLOOR_UNITS
+    setting = Setting(0.45, unit, clock=unit, data=unit, reset=unit, load=6e-15)
+    assert setting.floor() == pytest.approx(expected * register.FLOOR_TIME, rel=1e-12, abs=0)
 
 
 # unequal ramps, so that the largest sets the spare room
@@ -526,6 +545,19 @@ def test_deck_connects_ports_by_name():
     assert "xdut vdd vss reset_b d clk q_n q wolt_dfrbp_1" in text.splitlines()
     assert [line.split()[0] for line in text.splitlines() if line.startswith("v")] == [
         "vsupply", "vground", "vclk", "vd", "vreset_b"]
+
+
+# The constraint trials run with the tighter truncation error test; the tables' transients keep the
+# options that the other cells' tables use.
+@pytest.mark.parametrize("kind", register.KINDS[1:])
+def test_trials_alone_take_the_trial_options(kind):
+    scenario = {"clock": register.CLOCK, "reset": register.RESET, "pins": register.PINS,
+                "events": register.EVENTS}.get(kind) or register.SCENARIOS[kind]
+    lines = register.deck(REGISTER, _netlist("Q Q_N CLK D RESET_B VDD VSS"), "dut.spice", scenario, 1.2,
+                          register.models("tt", 25)).splitlines()
+    options = [line for line in lines if line.startswith(".options")]
+    expected = register.TRIAL_OPTIONS if kind in register.TABLES + register.PULSES else benches.OPTIONS
+    assert options == [expected]
 
 
 # SESSION

@@ -20,7 +20,14 @@ LOW, HIGH = 0.1, 0.9  # shares of the supply that a settled output stays under o
 LATE = 1.10  # a trial passes with its delay at most this times the relaxed delay
 RELATIVE_STOP = 0.005  # of the value
 FLOOR_UNITS = 1 / 200  # of the FO4 delay, the least step, so that a boundary at zero ends
+FLOOR_TIME = 1e-12  # s, the least step at most: half the 2 ps that a re-simulated entry may miss by
+BRACKET_UNITS = 0.04  # FO4 delays, the least half width of a bracket around the neighbour's value
 FIRST = (-2.0, 4.0)  # FO4 delays, the first entry's bracket
+# ngspice's default chgtol (1e-14 C) exceeds the whole charge of a register node, so its truncation
+# error test never shortens a step, and a pushed clock-to-Q reads up to 3 % low at ss_0p45V_m40C.
+# With these options clock-to-Q stays within about 1e-4 of a run at 0.005 FO4 delays' step, which a
+# slow push-out needs: there the hold with D falling at the slowest D moves 4 ns per 1e-3.
+TRIAL_OPTIONS = ".options reltol=1e-4 trtol=0.1 chgtol=1e-20"
 WIDEN = 8  # times a bracket is moved out by its own width before its boundary is called outside it
 MAX_TRIALS = 40  # simulations of one entry, bracket and widening included
 AMPLE = 0.4  # spacings of setup, hold or pulse width for the relaxed delay
@@ -166,7 +173,7 @@ class Setting:
         return f"tran {_format(step)} {_format(end)} 0 {_format(step)}"
 
     def floor(self) -> float:
-        return FLOOR_UNITS * self.unit
+        return min(FLOOR_UNITS * self.unit, FLOOR_TIME)
 
     def describe(self) -> str:
         return (f"ramps CLK {self.clock:.4g} s, D {self.data:.4g} s, RESET_B {self.reset:.4g} s, "
@@ -174,11 +181,13 @@ class Setting:
 
 
 def deck(cell: Cell, dut: str, include: str, scenario: Scenario, vdd: float, models: list[str]) -> str:
-    """The scenario's transient on the extracted register, with every time a parameter."""
+    """The scenario's transient on the extracted register, with every time a parameter; a scenario
+    with a skewed edge is a constraint trial, and takes TRIAL_OPTIONS."""
     name, ports = subckt_ports(dut)
     _check_ports(name, ports, cell.ports)
     nets = dict(NETS, VSS="vss")
-    lines = [f"* {cell.name} {scenario.name}", *models, benches.OPTIONS, f".include {include}",
+    options = TRIAL_OPTIONS if any(edge.skewed for edge in scenario.edges) else benches.OPTIONS
+    lines = [f"* {cell.name} {scenario.name}", *models, options, f".include {include}",
              ".param sp=1n sk=0 rc=10p rd=10p rr=10p cl=1f",
              f"vsupply vdd 0 {_format(vdd)}", "vground vss 0 0"]
     for pin in cell.inputs:
@@ -251,12 +260,12 @@ class Found:
 
 
 def search(trial, start: tuple[float, float], floor: float, limits: tuple[float, float],
-           max_trials: int = MAX_TRIALS, widen: int = WIDEN) -> Found:
+           max_trials: int = MAX_TRIALS, widen: int = WIDEN, relative: float = RELATIVE_STOP) -> Found:
     """The least skew at which trial passes, by bisection, for a trial that passes above a boundary.
 
     start is the first bracket (failing end, passing end). Each end that does not hold is moved
     out by the bracket's width, at most widen times and never past limits; the bisection stops
-    once the bracket is narrower than RELATIVE_STOP of the value or floor, whichever is larger.
+    once the bracket is narrower than relative times the value or floor, whichever is larger.
     A boundary outside the reach of the bracket, or one not found in max_trials trials, is an error.
     """
     low, high = start
@@ -288,7 +297,7 @@ def search(trial, start: tuple[float, float], floor: float, limits: tuple[float,
         if moves == widen or low <= limits[0]:
             raise SearchError(f"the boundary lies below {low:.4g} s, outside the bracket")
         low, high = max(low - (high - low), limits[0]), low
-    while high - low > max(RELATIVE_STOP * abs(high), floor):
+    while high - low > max(relative * abs(high), floor):
         middle = (low + high) / 2
         if run(middle):
             high = middle
@@ -297,11 +306,11 @@ def search(trial, start: tuple[float, float], floor: float, limits: tuple[float,
     return Found(high, (low, high), count)
 
 
-def neighbour_bracket(value: float | None, unit: float, floor: float) -> tuple[float, float]:
+def neighbour_bracket(value: float | None, unit: float) -> tuple[float, float]:
     """The first bracket of an entry: around its neighbour's value, or FIRST for the first entry."""
     if value is None:
         return FIRST[0] * unit, FIRST[1] * unit
-    half = max(8 * floor, 0.25 * abs(value))
+    half = max(BRACKET_UNITS * unit, 0.25 * abs(value))
     return value - half, value + half
 
 
@@ -349,7 +358,7 @@ def entry(session: Session, scenario: Scenario, setting: Setting, neighbour: flo
             raise SearchError(f"{scenario.name} at {setting.describe()}: the register fails with an ample skew "
                               f"of {ample:.4g} s")
     span = limits(scenario, setting)
-    low, high = neighbour_bracket(neighbour, setting.unit, setting.floor())
+    low, high = neighbour_bracket(neighbour, setting.unit)
     low, high = max(low, span[0]), min(high, span[1])
     if low >= high:
         low, high = span

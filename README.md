@@ -38,7 +38,7 @@ With no cell names, `wolt build` and `wolt char` take every drawn cell: today in
 |---|---|
 | wolt/ | the package: sizing, schematics, PCells, view writers, benches, ratio sweep |
 | benches/ | bench commands that signoff runs (`skew.py`, `effort.py`, `chain.py`) |
-| studies/ | studies that signoff does not run: the register's balance and hold studies (`dfrbp_balance.py`, `dfrbp_hold.py`) and the comparison with the kit's cells (`kit_compare.py`) |
+| studies/ | studies that signoff does not run: the register's balance and hold studies (`dfrbp_balance.py`, `dfrbp_hold.py`), its constraint and pulse-width entries against a search at a finer step (`register_constraints.py`), and the comparison with the kit's cells (`kit_compare.py`) |
 | spec/template.yaml | the sizing template, written by the sweep |
 | cdl/, lef/, verilog/, lib/ | committed views, copied from build/ by `make` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
