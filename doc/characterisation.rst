@@ -33,6 +33,16 @@ wolt_inv_1. Delays are taken from 50 % to 50 %, and transitions from 20 % to
 80 % and written over ``slew_derate_from_library : 0.6``, so a table's
 transition is a full swing. Inputs are straight ramps.
 
+A straight ramp lacks the slow approach to the rail of an edge that a cell
+drives, so a cell driven by another cell is slower than its table entry. For a
+stage of wolt_inv_1's FO4 chain the ramp-driven figure is 10 % short at 1.2 V
+and 20 to 23 % short at 0.45 V (``doc/effort.rst``, FO4 delay and tau). Timing
+from these tables is therefore optimistic near threshold, and a path of
+library cells at 0.45 V will be slower than OpenSTA reports from them, though
+no such path has been simulated whole. The register's setup and hold are also
+found with straight ramps on CLK and D, and its 0.45 V setup and hold have not
+been checked with CLK and D driven by library cells.
+
 Pin capacitance is the charge over both full edges divided by twice the swing,
 in every side state. Leakage is written for every input vector, as the power
 drawn from the supply and from the sources that hold the inputs high at the

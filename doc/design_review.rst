@@ -344,9 +344,9 @@ Fourth round
 ------------
 
 These findings were raised after the first register characterisation, the
-routed block and the effort benches had landed. R22 to R24, R28 and R30 are
-faults in what was built, and R25 to R27 and R29 are findings on the changed
-plan for the parts that follow.
+routed block and the effort benches had landed. R22 to R24, R28, R30 and R31
+are faults in what was built, and R25 to R27 and R29 are findings on the
+changed plan for the parts that follow.
 
 .. list-table::
    :header-rows: 1
@@ -451,3 +451,10 @@ plan for the parts that follow.
        1 ps.
      - ``tests/test_register_constraints.py`` and
        ``studies/register_constraints.py``.
+   * - R31
+     - The register note printed an older drawing's figures, and the tables'
+       optimism near threshold went unstated.
+     - low
+     - The note's table now holds the committed Liberty's middle entries, and
+       the characterisation note states the optimism.
+     - ``doc/register.rst`` and ``doc/characterisation.rst``.

@@ -398,9 +398,9 @@ transition the hold with D falling at ss_0p45V_m40C moves by 4 ns for each
 nodes and a trial's clock-to-Q stays within about 1e-4 of a run at a largest
 step of 0.005 FO4 delays.
 
-The tables of commit f719550 at their middle entries (D, RESET_B and CLK
-transitions 99.5 ps at tt_1p20V_25C and 193 ns at ss_0p45V_m40C, load
-6.92 fF and 6.00 fF):
+The middle entries of the Liberty files that ``wolt char`` wrote for commit
+a0d2d34 (D, RESET_B and CLK transitions 100.1 ps at tt_1p20V_25C and 195.6 ns
+at ss_0p45V_m40C, load 6.84 fF and 5.93 fF):
 
 .. list-table::
    :header-rows: 1
@@ -410,32 +410,32 @@ transitions 99.5 ps at tt_1p20V_25C and 193 ns at ss_0p45V_m40C, load
      - tt_1p20V_25C
      - ss_0p45V_m40C
    * - CLK to Q rise, fall
-     - 199.4 ps, 201.2 ps
-     - 525.8 ns, 508.1 ns
+     - 227.2 ps, 221.6 ps
+     - 585.9 ns, 575.7 ns
    * - CLK to Q_N rise, fall
-     - 249.2 ps, 242.9 ps
-     - 640.2 ns, 642.0 ns
+     - 269.7 ps, 269.9 ps
+     - 709.4 ns, 701.8 ns
    * - setup, D rising, falling
-     - -10.2 ps, 30.9 ps
-     - 1.1 ns, 171.2 ns
+     - -1.6 ps, 30.1 ps
+     - -15.04 ns, 162.3 ns
    * - hold, D rising, falling
-     - 60.8 ps, 1.7 ps
-     - 185.0 ns, 18.6 ns
+     - 61.8 ps, 2.9 ps
+     - 187.8 ns, 9.55 ns
    * - hold, D rising, at CLK transitions 1/4, 1 and 4 FO4 transitions
-     - 43.2, 60.8, 121.5 ps
-     - 122.0, 185.0, 427.8 ns
+     - 43.5, 61.8, 122.2 ps
+     - 124.8, 187.8, 432.7 ns
    * - recovery, removal
-     - -35.8 ps, 64.8 ps
-     - -70.1 ns, 187.3 ns
+     - -25.9 ps, 57.2 ps
+     - -90.58 ns, 198.6 ns
    * - RESET_B low pulse
-     - 220.1 ps
-     - 1.068 us
+     - 215.3 ps
+     - 1.055 us
    * - CLK high, low pulse
-     - 121.4 ps, 128.4 ps
-     - 358.9 ns, 373.1 ns
+     - 122.9 ps, 132.9 ps
+     - 364.6 ns, 380.8 ns
    * - RESET_B to Q fall
-     - 250.8 ps
-     - 1.071 us
+     - 264.5 ps
+     - 1.109 us
 
 Hold grows with the clock transition, because cp lags cn by an inverter and
 the master's PMOS data gate, on cp, stays open in between. With D falling the
