@@ -89,6 +89,20 @@ def _hold_trial(folder, name: str, corner, ramp: float, load: float, skew: float
     return (float(match.group(1)) if match else None), after
 
 
+def _passes(trial: tuple, relaxed: float, vdd: float) -> bool:
+    """The pass rule on a trial's (CLK to Q, Q at the end)."""
+    delay, after = trial
+    return after > 0.9 * vdd and delay is not None and delay <= LATE * relaxed
+
+
+@pytest.mark.parametrize("trial, expected", [
+    ((1.0999e-9, 0.41), True), ((1.1001e-9, 0.41), False), ((1.0e-9, 0.4049), False), ((1.0e-9, 0.4051), True),
+    ((None, 0.45), False),
+])
+def test_trial_passes_at_most_10_percent_late_with_q_high(trial, expected):
+    assert _passes(trial, 1e-9, 0.45) is expected
+
+
 # The hold with D falling at the middle entry near threshold, where the trial's time step matters
 # most. The Liberty's value must pass the pass rule once the tolerance of a re-simulation is added,
 # and fail once it is taken off.
@@ -127,13 +141,11 @@ def test_hold_with_d_falling_at_the_middle_entry_against_a_converged_trial(name,
                   f"at {label} {(value + sign * tolerance) * 1e9:.4g} ns: "
                   + (f"{found[label][0] / relaxed:.4f} of it" if found[label][0] else "no Q edge")
                   for label, sign in (("late", 1), ("early", -1))))
-    late, late_after = found["late"]
+    late = found["late"][0]
     assert late is not None and coarse is not None
     assert coarse == pytest.approx(late, rel=CONVERGED, abs=0)
-    assert late_after > 0.9 * corner.vdd and late <= LATE * relaxed, "the Liberty's hold is short"
-    early, early_after = found["early"]
-    assert not (early_after > 0.9 * corner.vdd and early is not None and early <= LATE * relaxed), \
-        "the Liberty's hold is long"
+    assert _passes(found["late"], relaxed, corner.vdd), "the Liberty's hold is short"
+    assert not _passes(found["early"], relaxed, corner.vdd), "the Liberty's hold is long"
 
 
 # STUDY OF EVERY ENTRY
