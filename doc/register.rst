@@ -398,6 +398,22 @@ transition the hold with D falling at ss_0p45V_m40C moves by 4 ns for each
 nodes and a trial's clock-to-Q stays within about 1e-4 of a run at a largest
 step of 0.005 FO4 delays.
 
+``tests/test_register_constraints.py`` runs the hold with D falling at the
+middle entry at both 0.45 V corners in a deck of its own, at largest steps of
+0.005 and 0.01 FO4 transitions, and requires the Liberty's value plus 5 % to
+pass the 10 % rule and its value less 5 % to fail it.
+``studies/register_constraints.py`` searches every constraint and pulse-width
+entry of the four corners again, with the benches' options at a largest step
+of 0.005 FO4 delays and a stop at 0.1 % or 0.2 ps, from a bracket around the
+value that ``wolt char`` finds. On a clean clone of commit a0d2d34, after
+``make install cells extract`` and 58 minutes on 6 workers, 263 of the 264
+entries lie within 5 % or 2 ps of the reference, none past 0.30 of its
+tolerance. The miss is setup with D falling at ss_0p45V_m40C with D at the
+middle transition and CLK at the slowest, 0.150 ns against 0.112 ns. There the
+clock-to-Q moves by only 2.8e-3 of itself per ns of skew, so the entry's
+tolerance of 5.6 ps needs the trial's clock-to-Q within 1.6e-5, and ours reads
+1.1e-4 high. The entry is listed in ``signoff/pending``.
+
 The middle entries of the Liberty files that ``wolt char`` wrote for commit
 a0d2d34 (D, RESET_B and CLK transitions 100.1 ps at tt_1p20V_25C and 195.6 ns
 at ss_0p45V_m40C, load 6.84 fF and 5.93 fF):
