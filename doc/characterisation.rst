@@ -40,8 +40,8 @@ and 20 to 23 % short at 0.45 V (``doc/effort.rst``, FO4 delay and tau). Timing
 from these tables is therefore optimistic near threshold, and a path of
 library cells at 0.45 V will be slower than OpenSTA reports from them, though
 no such path has been simulated whole. The register's setup and hold are also
-found with straight ramps on CLK and D, and its 0.45 V setup and hold have not
-been checked with CLK and D driven by library cells.
+found with straight ramps on CLK and D, and with CLK and D driven by library
+cells the register fails at its 0.45 V tables' setup and hold.
 
 Pin capacitance is the charge over both full edges divided by twice the swing,
 in every side state. Leakage is written for every input vector, as the power

@@ -344,8 +344,8 @@ Fourth round
 ------------
 
 These findings were raised after the first register characterisation, the
-routed block and the effort benches had landed. R22 to R24, R28, R30 and R31
-are faults in what was built, and R25 to R27 and R29 are findings on the
+routed block and the effort benches had landed. R22 to R24, R28 and R30 to
+R32 are faults in what was built, and R25 to R27 and R29 are findings on the
 changed plan for the parts that follow.
 
 .. list-table::
@@ -458,3 +458,9 @@ changed plan for the parts that follow.
      - The note's table now holds the committed Liberty's middle entries, and
        the characterisation note states the optimism.
      - ``doc/register.rst`` and ``doc/characterisation.rst``.
+   * - R32
+     - The characterisation note called the register's 0.45 V setup and hold
+       on cell-driven edges unchecked, where the register fails there.
+     - low
+     - The note says that it fails.
+     - ``doc/characterisation.rst``.
