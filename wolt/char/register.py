@@ -17,6 +17,8 @@ STEP_UNITS = 0.1  # largest time step, in FO4 delays
 LOW, HIGH = 0.1, 0.9  # shares of the supply that a settled output stays under or over
 
 # CONSTRAINT SEARCH
+# Times in FO4 delays here are in the Setting's unit: the FO4 delay, grown in proportion to the load
+# past tables.WINDOW_LOAD inverter pins as the tables' window is, so twice it at the middle load.
 LATE = 1.10  # a trial passes with its delay at most this times the relaxed delay
 RELATIVE_STOP = 0.005  # of the value
 FLOOR_UNITS = 1 / 200  # of the FO4 delay, the least step, so that a boundary at zero ends
@@ -25,8 +27,9 @@ BRACKET_UNITS = 0.04  # FO4 delays, the least half width of a bracket around the
 FIRST = (-2.0, 4.0)  # FO4 delays, the first entry's bracket
 # ngspice's default chgtol (1e-14 C) exceeds the whole charge of a register node, so its truncation
 # error test never shortens a step, and a pushed clock-to-Q reads up to 3 % low at ss_0p45V_m40C.
-# With these options clock-to-Q stays within about 1e-4 of a run at 0.005 FO4 delays' step, which a
-# slow push-out needs: there the hold with D falling at the slowest D moves 4 ns per 1e-3.
+# With these options clock-to-Q stays within about 1e-4 of a run at a largest step of 0.005 of the
+# corner's FO4 delay, which a slow push-out needs: there the hold with D falling at the slowest D
+# moves 4 ns per 1e-3.
 TRIAL_OPTIONS = ".options reltol=1e-4 trtol=0.1 chgtol=1e-20"
 WIDEN = 8  # times a bracket is moved out by its own width before its boundary is called outside it
 MAX_TRIALS = 40  # simulations of one entry, bracket and widening included
@@ -150,7 +153,8 @@ SCENARIOS = scenarios()
 # DECKS
 @dataclass(frozen=True)
 class Setting:
-    """Numbers of one point: the FO4 delay, the three ramps (0 % to 100 %), the load on Q and Q_N."""
+    """Numbers of one point: the time unit (the FO4 delay, grown with the load), the three ramps
+    (0 % to 100 %), the load on Q and Q_N."""
 
     vdd: float
     unit: float
